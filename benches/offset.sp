@@ -1,0 +1,168 @@
+Sense offset of one column slice
+.include $ROOT/spice/colslice.sp
+
+vdd vdd 0 {vdd}
+
+* selected pair, static split
+vbl bl0_source 0 {vdd-0.05}
+vblb blb0_source 0 {vdd-0.05}
+rbl bl0_source bl0 2k
+rblb blb0_source blb0 2k
+
+* unselected pairs at VDD
+rbl1 vdd bl1 2k
+rbl2 vdd bl2 2k
+rbl3 vdd bl3 2k
+rblb1 vdd blb1 2k
+rblb2 vdd blb2 2k
+rblb3 vdd blb3 2k
+
+* column 0 selected, precharge and write off
+vlow low 0 0
+rpch vdd pch_b 500
+rcs0 vdd cs0 500
+rcs1 low cs1 500
+rcs2 low cs2 500
+rcs3 low cs3 500
+rcs0_b low cs0_b 500
+rcs1_b vdd cs1_b 500
+rcs2_b vdd cs2_b 500
+rcs3_b vdd cs3_b 500
+rwp low wp 500
+rd low d 500
+
+* preamplifier and sense enables
+vpae pae_source 0 dc 0 pwl(0 0 0.1n 0 0.2n {vdd} 1.9n {vdd} 2.0n 0)
+vsae sae_source 0 pwl(0 0 1.4n 0 1.5n {vdd})
+rpae pae_source pae 500
+rsae sae_source sae 500
+
+xslice bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 pch_b cs0 cs1 cs2 cs3 cs0_b cs1_b cs2_b cs3_b wp d pae sae q vdd 0 colslice
+cq q 0 20f
+
+.save v(q) v(vdd) v(xslice.xsa.set_b) v(xslice.xsa.reset_b)
+.save v(xslice.xsa.o1a) v(xslice.xsa.o1b) v(xslice.xsa.o2a) v(xslice.xsa.o2b) v(xslice.xsa.tail1) v(xslice.xsa.tail2)
+
+.control
+let supply = 0
+let common = 0
+let lo = -39.99m
+let hi = 40.01m
+let step = 0
+let vos = 0
+let side = 0
+let margin1 = 1e3
+let margin2 = 1e3
+let drop1 = 0
+let split1 = 0
+let vd_run = 0
+let dc_bl = 0
+let dc_blb = 0
+
+* centre the split just under VDD
+op
+let supply = v(vdd)
+let common = supply - 50m
+
+* sample the latch and q 0.5 ns after pae has fallen
+set t_held = 2.45n
+set t_stop = 2.5n
+
+* find the decision at the window ends, then bisect
+* Inside the window the sign of the latch outputs is the decision. Within tens of
+* microvolts of the offset the latch is still resolving at t_held, and either
+* answer is then correct to the bisection's step. The window is 10 uV off centre,
+* so that a run without mismatch never lands on the exact balance.
+while step lt 2 | hi - lo gt 0.25m
+  let vd_run = (lo + hi)/2
+  if step eq 0
+    let vd_run = lo
+  end
+  if step eq 1
+    let vd_run = hi
+  end
+  let dc_bl = common + vd_run/2
+  let dc_blb = common - vd_run/2
+  alter vbl dc = $&dc_bl
+  alter vblb dc = $&dc_blb
+  tran 10p $t_stop 0 50p
+  let q_end = -1e3
+  let set_held = -1e3
+  let reset_held = -1e3
+  meas tran q_end find v(q) at=$t_held
+  meas tran set_held find v(xslice.xsa.set_b) at=$t_held
+  meas tran reset_held find v(xslice.xsa.reset_b) at=$t_held
+  if q_end lt -1 | set_held lt -1 | reset_held lt -1
+    echo error: decision not measured at vd = $&vd_run
+    quit 1
+  end
+  let decision = reset_held gt set_held
+  if step lt 2
+    if abs(reset_held - set_held) lt 0.8*supply | (q_end gt 0.2*supply & q_end lt 0.8*supply) | (q_end gt 0.5*supply) ne decision
+      echo error: latch or q not settled, or q disagrees with the latch, at vd = $&vd_run
+      quit 1
+    end
+    if decision ne step
+      echo error: the offset lies outside the 80 mV window
+      quit 1
+    end
+  else
+    if decision eq 1
+      let hi = vd_run
+    else
+      let lo = vd_run
+    end
+  end
+  let step = step + 1
+end
+let vos = (lo + hi)/2
+
+* first-stage gain and headroom, settled with pae held high, 5 mV either side of the offset
+alter vpae dc = $&supply
+while side lt 2
+  let vd_run = vos + 5m*(2*side - 1)
+  let dc_bl = common + vd_run/2
+  let dc_blb = common - vd_run/2
+  alter vbl dc = $&dc_bl
+  alter vblb dc = $&dc_blb
+  op
+  let out1a = v(xslice.xsa.o1a)
+  let out1b = v(xslice.xsa.o1b)
+  let margin_a = out1a - v(xslice.xsa.tail1) - @n.xslice.xsa.xm_in1a.nsg13_lv_nmos[vgt]
+  let margin_b = out1b - v(xslice.xsa.tail1) - @n.xslice.xsa.xm_in1b.nsg13_lv_nmos[vgt]
+  if margin_b lt margin_a
+    let margin_a = margin_b
+  end
+  if margin_a lt margin1
+    let margin1 = margin_a
+  end
+  let margin_a = v(xslice.xsa.o2a) - v(xslice.xsa.tail2) - @n.xslice.xsa.xm_in2a.nsg13_lv_nmos[vgt]
+  let margin_b = v(xslice.xsa.o2b) - v(xslice.xsa.tail2) - @n.xslice.xsa.xm_in2b.nsg13_lv_nmos[vgt]
+  if margin_b lt margin_a
+    let margin_a = margin_b
+  end
+  if margin_a lt margin2
+    let margin2 = margin_a
+  end
+  let drop1 = drop1 + (supply - (out1a + out1b)/2)/2
+  let split1 = split1 + (out1b - out1a)*(2*side - 1)
+  let side = side + 1
+end
+
+if margin1 gt 1 | margin2 gt 1 | drop1 le 0 | split1 le 0
+  echo error: preamplifier not measured
+  quit 1
+end
+
+let vos_mv = vos*1e3
+let gain1 = split1/10m
+let drop1_mv = drop1*1e3
+let margin1_mv = margin1*1e3
+let margin2_mv = margin2*1e3
+echo vos_mv = $&vos_mv
+echo gain1 = $&gain1
+echo drop1_mv = $&drop1_mv
+echo margin1_mv = $&margin1_mv
+echo margin2_mv = $&margin2_mv
+.endc
+.end

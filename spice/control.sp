@@ -1,0 +1,146 @@
+* Self-timed control
+.subckt control clk ce we a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 ra2 ra3 ra4 ra5 d_reg0 d_reg1 d_reg2 d_reg3
++ cs0 cs1 cs2 cs3 cs0_b cs1_b cs2_b cs3_b rdl rwl_far pch_b wl_en pae sae wp vdd vss
+
+* buffer the clock
+xckn0 clk_b clk vss vss sg13_lv_nmos w=0.5u l=0.13u $ first stage, light load on the CLK pin
+xckp0 clk_b clk vdd vdd sg13_lv_pmos w=1u l=0.13u $ as xckn0
+xckn1 ck clk_b vss vss sg13_lv_nmos w=1.5u l=0.13u $ 13 register clock pins and wire, about 30 fF
+xckp1 ck clk_b vdd vdd sg13_lv_pmos w=3u l=0.13u $ as xckn1
+xckn2 ck_b ck vss vss sg13_lv_nmos w=0.3u l=0.13u $ local phase for the cycle flip-flop
+xckp2 ck_b ck vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ as xckn2
+
+* input registers
+xrwe we ck we_r vdd vss dff
+xra0 a0 ck ra0 vdd vss dff
+xra1 a1 ck ra1 vdd vss dff
+xra2 a2 ck ra2 vdd vss dff
+xra3 a3 ck ra3 vdd vss dff
+xra4 a4 ck ra4 vdd vss dff
+xra5 a5 ck ra5 vdd vss dff
+xrd0 d0 ck d_reg0 vdd vss dff
+xrd1 d1 ck d_reg1 vdd vss dff
+xrd2 d2 ck d_reg2 vdd vss dff
+xrd3 d3 ck d_reg3 vdd vss dff
+
+* cycle flip-flop, master
+* It captures CE like the other registers, and done clears both of its latches, so the cycle ends itself.
+xmtn ce ck_b m vss sg13_lv_nmos w=0.3u l=0.13u $ input gate, open while CLK is low
+xmtp ce ck m vdd sg13_lv_pmos w=0.6u l=0.13u $ as xmtn
+xmgn1 mb m mx vss sg13_lv_nmos w=0.6u l=0.13u $ NAND2 with rst_b, stack doubled
+xmgn2 mx rst_b vss vss sg13_lv_nmos w=0.6u l=0.13u $ as xmgn1
+xmgp1 mb m vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ as xmgn1
+xmgp2 mb rst_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ as xmgn1
+xmfn m_fb mb vss vss sg13_lv_nmos w=0.15u l=0.13u $ weak keeper inverter
+xmfp m_fb mb vdd vdd sg13_lv_pmos w=0.15u l=0.13u $ as xmfn
+xmkn m_fb ck m vss sg13_lv_nmos w=0.15u l=0.13u $ keeper gate, closed while CLK is high
+xmkp m_fb ck_b m vdd sg13_lv_pmos w=0.15u l=0.13u $ as xmkn
+
+* cycle flip-flop, slave
+xstn mb ck sb vss sg13_lv_nmos w=0.3u l=0.13u $ slave gate, open while CLK is high
+xstp mb ck_b sb vdd sg13_lv_pmos w=0.6u l=0.13u $ as xstn
+xsgn1 act sb vss vss sg13_lv_nmos w=0.3u l=0.13u $ NOR2 with rst
+xsgn2 act rst vss vss sg13_lv_nmos w=0.3u l=0.13u $ as xsgn1
+xsgp1 act sb sx vdd sg13_lv_pmos w=1.2u l=0.13u $ NOR2 stack doubled
+xsgp2 sx rst vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ as xsgp1
+xsfn sb_fb act vss vss sg13_lv_nmos w=0.15u l=0.13u $ weak keeper inverter
+xsfp sb_fb act vdd vdd sg13_lv_pmos w=0.15u l=0.13u $ as xsfn
+xskn sb_fb ck_b sb vss sg13_lv_nmos w=0.15u l=0.13u $ keeper gate, closed while CLK is low
+xskp sb_fb ck sb vdd sg13_lv_pmos w=0.15u l=0.13u $ as xskn
+
+* release precharge until the far replica wordline has fallen
+xpnn1 pch_n act vss vss sg13_lv_nmos w=0.5u l=0.13u $ NOR2 of act and rwl_far
+xpnn2 pch_n rwl_far vss vss sg13_lv_nmos w=0.5u l=0.13u $ as xpnn1
+xpnp1 pch_n act px vdd sg13_lv_pmos w=2u l=0.13u $ NOR2 stack, drives the pch_b inverter
+xpnp2 px rwl_far vdd vdd sg13_lv_pmos w=2u l=0.13u $ as xpnp1
+xpbn pch_b pch_n vss vss sg13_lv_nmos w=2u l=0.13u $ 17 precharge units, about 50 fF
+xpbp pch_b pch_n vdd vdd sg13_lv_pmos w=4u l=0.13u $ as xpbn
+
+* wordline enable, four stages so the address predecode settles first
+xwen0 we0 act vss vss sg13_lv_nmos w=0.3u l=0.13u $ delay stage
+xwep0 we0 act vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ as xwen0
+xwen1 we1 we0 vss vss sg13_lv_nmos w=0.3u l=0.13u $ delay stage
+xwep1 we1 we0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ as xwen1
+xwen2 we2 we1 vss vss sg13_lv_nmos w=0.5u l=0.13u $ delay stage
+xwep2 we2 we1 vdd vdd sg13_lv_pmos w=1u l=0.13u $ as xwen2
+xwen3 wl_en we2 vss vss sg13_lv_nmos w=1u l=0.13u $ five predecoder enables and wire, about 15 fF
+xwep3 wl_en we2 vdd vdd sg13_lv_pmos w=2u l=0.13u $ as xwen3
+
+* preamplifier enable, from act until wl_en falls
+xaen1 pae_n act vss vss sg13_lv_nmos w=0.3u l=0.13u $ NOR2 of act and wl_en
+xaen2 pae_n wl_en vss vss sg13_lv_nmos w=0.3u l=0.13u $ as xaen1
+xaep1 pae_n act ax vdd sg13_lv_pmos w=1.2u l=0.13u $ NOR2 stack doubled
+xaep2 ax wl_en vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ as xaep1
+xabn pae pae_n vss vss sg13_lv_nmos w=1u l=0.13u $ five bias switches and wire
+xabp pae pae_n vdd vdd sg13_lv_pmos w=2u l=0.13u $ as xabn
+
+* detect the replica data line
+xdtn done rdl vss vss sg13_lv_nmos w=0.3u l=0.13u $ trips near mid-rail
+xdtp done rdl vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ as xdtn
+
+* sense enable, reads only
+xrdn rd we_r vss vss sg13_lv_nmos w=0.3u l=0.13u $ read command
+xrdp rd we_r vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ as xrdn
+xsen1 sae_n done sx1 vss sg13_lv_nmos w=0.6u l=0.13u $ NAND2 of done and rd, stack doubled
+xsen2 sx1 rd vss vss sg13_lv_nmos w=0.6u l=0.13u $ as xsen1
+xsep1 sae_n done vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ as xsen1
+xsep2 sae_n rd vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ as xsen1
+xsbn sae sae_n vss vss sg13_lv_nmos w=1u l=0.13u $ four latch enables and wire
+xsbp sae sae_n vdd vdd sg13_lv_pmos w=2u l=0.13u $ as xsbn
+
+* end the cycle after done, late enough for a write to flip the far cell
+xrsn0 dd0 done vss vss sg13_lv_nmos w=0.3u l=0.13u $ delay stage
+xrsp0 dd0 done vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ as xrsn0
+xrsn1 dd1 dd0 vss vss sg13_lv_nmos w=0.3u l=0.13u $ delay stage
+xrsp1 dd1 dd0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ as xrsn1
+xrsn2 rst_b dd1 vss vss sg13_lv_nmos w=0.3u l=0.13u $ delay stage
+xrsp2 rst_b dd1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ as xrsn2
+xrsn3 rst rst_b vss vss sg13_lv_nmos w=0.3u l=0.13u $ clears the cycle flip-flop
+xrsp3 rst rst_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ as xrsn3
+
+* write pulse, from wl_en until wl_en falls
+xwpn1 wp_n wl_en wx vss sg13_lv_nmos w=0.6u l=0.13u $ NAND2 of wl_en and we_r, stack doubled
+xwpn2 wx we_r vss vss sg13_lv_nmos w=0.6u l=0.13u $ as xwpn1
+xwpp1 wp_n wl_en vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ as xwpn1
+xwpp2 wp_n we_r vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ as xwpn1
+xwbn wp wp_n vss vss sg13_lv_nmos w=1u l=0.13u $ four write drivers, 8 um of gate
+xwbp wp wp_n vdd vdd sg13_lv_pmos w=2u l=0.13u $ as xwbn
+
+* column select from A1:A0
+xa0n ra0_b ra0 vss vss sg13_lv_nmos w=0.3u l=0.13u $ complement
+xa0p ra0_b ra0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ as xa0n
+xa1n ra1_b ra1 vss vss sg13_lv_nmos w=0.3u l=0.13u $ complement
+xa1p ra1_b ra1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ as xa1n
+
+* column 0
+xc0n1 cs0_b ra1_b cx0 vss sg13_lv_nmos w=1u l=0.13u $ NAND2, drives eight 1.5 um mux PMOS, about 25 fF
+xc0n2 cx0 ra0_b vss vss sg13_lv_nmos w=1u l=0.13u $ as xc0n1
+xc0p1 cs0_b ra1_b vdd vdd sg13_lv_pmos w=1u l=0.13u $ as xc0n1
+xc0p2 cs0_b ra0_b vdd vdd sg13_lv_pmos w=1u l=0.13u $ as xc0n1
+xc0bn cs0 cs0_b vss vss sg13_lv_nmos w=1u l=0.13u $ eight 1 um mux NMOS and wire, about 20 fF
+xc0bp cs0 cs0_b vdd vdd sg13_lv_pmos w=2u l=0.13u $ as xc0bn
+
+* column 1
+xc1n1 cs1_b ra1_b cx1 vss sg13_lv_nmos w=1u l=0.13u $ as column 0
+xc1n2 cx1 ra0 vss vss sg13_lv_nmos w=1u l=0.13u $ as column 0
+xc1p1 cs1_b ra1_b vdd vdd sg13_lv_pmos w=1u l=0.13u $ as column 0
+xc1p2 cs1_b ra0 vdd vdd sg13_lv_pmos w=1u l=0.13u $ as column 0
+xc1bn cs1 cs1_b vss vss sg13_lv_nmos w=1u l=0.13u $ as column 0
+xc1bp cs1 cs1_b vdd vdd sg13_lv_pmos w=2u l=0.13u $ as column 0
+
+* column 2
+xc2n1 cs2_b ra1 cx2 vss sg13_lv_nmos w=1u l=0.13u $ as column 0
+xc2n2 cx2 ra0_b vss vss sg13_lv_nmos w=1u l=0.13u $ as column 0
+xc2p1 cs2_b ra1 vdd vdd sg13_lv_pmos w=1u l=0.13u $ as column 0
+xc2p2 cs2_b ra0_b vdd vdd sg13_lv_pmos w=1u l=0.13u $ as column 0
+xc2bn cs2 cs2_b vss vss sg13_lv_nmos w=1u l=0.13u $ as column 0
+xc2bp cs2 cs2_b vdd vdd sg13_lv_pmos w=2u l=0.13u $ as column 0
+
+* column 3
+xc3n1 cs3_b ra1 cx3 vss sg13_lv_nmos w=1u l=0.13u $ as column 0
+xc3n2 cx3 ra0 vss vss sg13_lv_nmos w=1u l=0.13u $ as column 0
+xc3p1 cs3_b ra1 vdd vdd sg13_lv_pmos w=1u l=0.13u $ as column 0
+xc3p2 cs3_b ra0 vdd vdd sg13_lv_pmos w=1u l=0.13u $ as column 0
+xc3bn cs3 cs3_b vss vss sg13_lv_nmos w=1u l=0.13u $ as column 0
+xc3bp cs3 cs3_b vdd vdd sg13_lv_pmos w=2u l=0.13u $ as column 0
+.ends

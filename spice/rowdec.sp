@@ -1,0 +1,65 @@
+* Row decoder
+.subckt rowdec ra2 ra3 ra4 ra5 wl_en wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl vdd vss
+
+* predecode the row address
+xpredecode_a ra2 ra3 wl_en pa0 pa1 pa2 pa3 vdd vss predecode
+xpredecode_b ra4 ra5 vdd pb0 pb1 pb2 pb3 vdd vss predecode
+
+* predecode line wires
+* These capacitors are wire estimates, 58 um of line along the decoder at 0.1 fF/um.
+cwire_pa0 pa0 vss 6f
+cwire_pa1 pa1 vss 6f
+cwire_pa2 pa2 vss 6f
+cwire_pa3 pa3 vss 6f
+cwire_pb0 pb0 vss 6f
+cwire_pb1 pb1 vss 6f
+cwire_pb2 pb2 vss 6f
+cwire_pb3 pb3 vss 6f
+
+* rows 0 to 3
+xrow0 pa0 pb0 wl0 vdd vss wldriver
+xrow1 pa1 pb0 wl1 vdd vss wldriver
+xrow2 pa2 pb0 wl2 vdd vss wldriver
+xrow3 pa3 pb0 wl3 vdd vss wldriver
+
+* rows 4 to 7
+xrow4 pa0 pb1 wl4 vdd vss wldriver
+xrow5 pa1 pb1 wl5 vdd vss wldriver
+xrow6 pa2 pb1 wl6 vdd vss wldriver
+xrow7 pa3 pb1 wl7 vdd vss wldriver
+
+* rows 8 to 11
+xrow8 pa0 pb2 wl8 vdd vss wldriver
+xrow9 pa1 pb2 wl9 vdd vss wldriver
+xrow10 pa2 pb2 wl10 vdd vss wldriver
+xrow11 pa3 pb2 wl11 vdd vss wldriver
+
+* rows 12 to 15
+xrow12 pa0 pb3 wl12 vdd vss wldriver
+xrow13 pa1 pb3 wl13 vdd vss wldriver
+xrow14 pa2 pb3 wl14 vdd vss wldriver
+xrow15 pa3 pb3 wl15 vdd vss wldriver
+
+* replica predecode
+* The replica decodes address 3 with its inputs tied high, so wl_en is its only timing input.
+xreplica_predecode_a vdd vdd wl_en replica_unused_a0 replica_unused_a1 replica_unused_a2 replica_pa vdd vss predecode
+xreplica_predecode_b vdd vdd vdd replica_unused_b0 replica_unused_b1 replica_unused_b2 replica_pb vdd vss predecode
+
+* replica line wires
+* These capacitors are wire estimates, the same as a real predecode line.
+cwire_replica_pa replica_pa vss 6f
+cwire_replica_pb replica_pb vss 6f
+
+* replica row
+xrow_replica replica_pa replica_pb rwl vdd vss wldriver
+
+* load the replica lines
+* Each replica line carries three more driver inputs, held unselected as on a real line.
+xreplica_load_a1 replica_pa vss replica_load_wl1 vdd vss wldriver
+xreplica_load_a2 replica_pa vss replica_load_wl2 vdd vss wldriver
+xreplica_load_a3 replica_pa vss replica_load_wl3 vdd vss wldriver
+xreplica_load_b1 vss replica_pb replica_load_wl4 vdd vss wldriver
+xreplica_load_b2 vss replica_pb replica_load_wl5 vdd vss wldriver
+xreplica_load_b3 vss replica_pb replica_load_wl6 vdd vss wldriver
+
+.ends rowdec
