@@ -6,7 +6,7 @@
 xckn0 clk_b clk vss vss sg13_lv_nmos w=0.5u l=0.13u $ first stage, light load on the CLK pin
 xckp0 clk_b clk vdd vdd sg13_lv_pmos w=1u l=0.13u $ as xckn0
 xckn1 ck clk_b vss vss sg13_lv_nmos w=1.5u l=0.13u $ 13 register clock pins and wire, about 30 fF
-xckp1 ck clk_b vdd vdd sg13_lv_pmos w=3u l=0.13u $ as xckn1
+xckp1 ck clk_b vdd vdd sg13_lv_pmos w=5u l=0.25u $ off in standby, L 0.25 leaks a sixth as much at ff 85 C
 xckn2 ck_b ck vss vss sg13_lv_nmos w=0.3u l=0.13u $ local phase for the cycle flip-flop
 xckp2 ck_b ck vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ as xckn2
 
@@ -54,7 +54,7 @@ xpnn2 pch_n rwl_far vss vss sg13_lv_nmos w=0.5u l=0.13u $ as xpnn1
 xpnp1 pch_n act px vdd sg13_lv_pmos w=2u l=0.13u $ NOR2 stack, drives the pch_b inverter
 xpnp2 px rwl_far vdd vdd sg13_lv_pmos w=2u l=0.13u $ as xpnp1
 xpbn pch_b pch_n vss vss sg13_lv_nmos w=2u l=0.13u $ 17 precharge units, about 50 fF
-xpbp pch_b pch_n vdd vdd sg13_lv_pmos w=4u l=0.13u $ as xpbn
+xpbp pch_b pch_n vdd vdd sg13_lv_pmos w=6u l=0.25u $ off in standby, long L for leakage
 
 * wordline enable, four stages so the address predecode settles first
 xwen0 we0 act vss vss sg13_lv_nmos w=0.3u l=0.13u $ delay stage
@@ -63,8 +63,8 @@ xwen1 we1 we0 vss vss sg13_lv_nmos w=0.3u l=0.13u $ delay stage
 xwep1 we1 we0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ as xwen1
 xwen2 we2 we1 vss vss sg13_lv_nmos w=0.5u l=0.13u $ delay stage
 xwep2 we2 we1 vdd vdd sg13_lv_pmos w=1u l=0.13u $ as xwen2
-xwen3 wl_en we2 vss vss sg13_lv_nmos w=1u l=0.13u $ five predecoder enables and wire, about 15 fF
-xwep3 wl_en we2 vdd vdd sg13_lv_pmos w=2u l=0.13u $ as xwen3
+xwen3 wl_en we2 vss vss sg13_lv_nmos w=1u l=0.13u $ eight predecoder enables and wire, about 23 fF
+xwep3 wl_en we2 vdd vdd sg13_lv_pmos w=3u l=0.25u $ off in standby, long L for leakage
 
 * preamplifier enable, from act until wl_en falls
 xaen1 pae_n act vss vss sg13_lv_nmos w=0.3u l=0.13u $ NOR2 of act and wl_en
@@ -72,7 +72,7 @@ xaen2 pae_n wl_en vss vss sg13_lv_nmos w=0.3u l=0.13u $ as xaen1
 xaep1 pae_n act ax vdd sg13_lv_pmos w=1.2u l=0.13u $ NOR2 stack doubled
 xaep2 ax wl_en vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ as xaep1
 xabn pae pae_n vss vss sg13_lv_nmos w=1u l=0.13u $ five bias switches and wire
-xabp pae pae_n vdd vdd sg13_lv_pmos w=2u l=0.13u $ as xabn
+xabp pae pae_n vdd vdd sg13_lv_pmos w=3u l=0.25u $ off in standby, long L for leakage
 
 * detect the replica data line
 xdtn done rdl vss vss sg13_lv_nmos w=0.3u l=0.13u $ trips near mid-rail
@@ -86,7 +86,7 @@ xsen2 sx1 rd vss vss sg13_lv_nmos w=0.6u l=0.13u $ as xsen1
 xsep1 sae_n done vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ as xsen1
 xsep2 sae_n rd vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ as xsen1
 xsbn sae sae_n vss vss sg13_lv_nmos w=1u l=0.13u $ four latch enables and wire
-xsbp sae sae_n vdd vdd sg13_lv_pmos w=2u l=0.13u $ as xsbn
+xsbp sae sae_n vdd vdd sg13_lv_pmos w=3u l=0.25u $ off in standby, long L for leakage
 
 * end the cycle after done, late enough for a write to flip the far cell
 xrsn0 dd0 done vss vss sg13_lv_nmos w=0.3u l=0.13u $ delay stage
@@ -104,7 +104,7 @@ xwpn2 wx we_r vss vss sg13_lv_nmos w=0.6u l=0.13u $ as xwpn1
 xwpp1 wp_n wl_en vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ as xwpn1
 xwpp2 wp_n we_r vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ as xwpn1
 xwbn wp wp_n vss vss sg13_lv_nmos w=1u l=0.13u $ four write drivers, 8 um of gate
-xwbp wp wp_n vdd vdd sg13_lv_pmos w=2u l=0.13u $ as xwbn
+xwbp wp wp_n vdd vdd sg13_lv_pmos w=3u l=0.25u $ off in standby, long L for leakage
 
 * column select from A1:A0
 xa0n ra0_b ra0 vss vss sg13_lv_nmos w=0.3u l=0.13u $ complement
@@ -118,7 +118,7 @@ xc0n2 cx0 ra0_b vss vss sg13_lv_nmos w=1u l=0.13u $ as xc0n1
 xc0p1 cs0_b ra1_b vdd vdd sg13_lv_pmos w=1u l=0.13u $ as xc0n1
 xc0p2 cs0_b ra0_b vdd vdd sg13_lv_pmos w=1u l=0.13u $ as xc0n1
 xc0bn cs0 cs0_b vss vss sg13_lv_nmos w=1u l=0.13u $ eight 1 um mux NMOS and wire, about 20 fF
-xc0bp cs0 cs0_b vdd vdd sg13_lv_pmos w=2u l=0.13u $ as xc0bn
+xc0bp cs0 cs0_b vdd vdd sg13_lv_pmos w=3u l=0.25u $ off in standby on three columns, long L for leakage
 
 * column 1
 xc1n1 cs1_b ra1_b cx1 vss sg13_lv_nmos w=1u l=0.13u $ as column 0
@@ -126,7 +126,7 @@ xc1n2 cx1 ra0 vss vss sg13_lv_nmos w=1u l=0.13u $ as column 0
 xc1p1 cs1_b ra1_b vdd vdd sg13_lv_pmos w=1u l=0.13u $ as column 0
 xc1p2 cs1_b ra0 vdd vdd sg13_lv_pmos w=1u l=0.13u $ as column 0
 xc1bn cs1 cs1_b vss vss sg13_lv_nmos w=1u l=0.13u $ as column 0
-xc1bp cs1 cs1_b vdd vdd sg13_lv_pmos w=2u l=0.13u $ as column 0
+xc1bp cs1 cs1_b vdd vdd sg13_lv_pmos w=3u l=0.25u $ as column 0
 
 * column 2
 xc2n1 cs2_b ra1 cx2 vss sg13_lv_nmos w=1u l=0.13u $ as column 0
@@ -134,7 +134,7 @@ xc2n2 cx2 ra0_b vss vss sg13_lv_nmos w=1u l=0.13u $ as column 0
 xc2p1 cs2_b ra1 vdd vdd sg13_lv_pmos w=1u l=0.13u $ as column 0
 xc2p2 cs2_b ra0_b vdd vdd sg13_lv_pmos w=1u l=0.13u $ as column 0
 xc2bn cs2 cs2_b vss vss sg13_lv_nmos w=1u l=0.13u $ as column 0
-xc2bp cs2 cs2_b vdd vdd sg13_lv_pmos w=2u l=0.13u $ as column 0
+xc2bp cs2 cs2_b vdd vdd sg13_lv_pmos w=3u l=0.25u $ as column 0
 
 * column 3
 xc3n1 cs3_b ra1 cx3 vss sg13_lv_nmos w=1u l=0.13u $ as column 0
@@ -142,5 +142,5 @@ xc3n2 cx3 ra0 vss vss sg13_lv_nmos w=1u l=0.13u $ as column 0
 xc3p1 cs3_b ra1 vdd vdd sg13_lv_pmos w=1u l=0.13u $ as column 0
 xc3p2 cs3_b ra0 vdd vdd sg13_lv_pmos w=1u l=0.13u $ as column 0
 xc3bn cs3 cs3_b vss vss sg13_lv_nmos w=1u l=0.13u $ as column 0
-xc3bp cs3 cs3_b vdd vdd sg13_lv_pmos w=2u l=0.13u $ as column 0
+xc3bp cs3 cs3_b vdd vdd sg13_lv_pmos w=3u l=0.25u $ as column 0
 .ends

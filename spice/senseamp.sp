@@ -2,28 +2,34 @@
 .subckt senseamp dl dlb pae sae q vdd vss
 
 * bias reference
-xm_pae_p pae_b pae vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ inverter for the switch and clamp gates
+xm_pae_p pae_b pae vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ drives only the switch and clamp gates
 xm_pae_n pae_b pae vss vss sg13_lv_nmos w=0.3u l=0.13u $ as xm_pae_p
 xm_switch reference pae_b vdd vdd sg13_lv_pmos w=2u l=0.13u $ about 25 mV drop at 25 uA
-xr_reference reference bias vss rppd w=1u l=95u $ 25 uA at tt, sets (VDD - Vgs)/R, same material as the loads
-xm_diode bias bias vss vss sg13_lv_nmos w=1u l=0.4u $ mirror unit, L 0.4 um to track the tails, small gate to settle in 0.9 ns
+xr_reference reference bias vss rppd w=1u l=95u $ 25 uA at tt, the loads' material so the drop tracks (VDD - Vgs)
+xm_diode bias bias vss vss sg13_lv_nmos w=1u l=0.4u $ mirror unit, L 0.4 um matches the tails, small gates settle 0.8 ns after pae
 xm_clamp bias pae_b vss vss sg13_lv_nmos w=0.3u l=0.13u $ holds the tails off while pae is low
 
 * first stage
-xm_tail1a tail1 bias vss vss sg13_lv_nmos w=1u l=0.4u $ mirror unit, two for 25 uA a side
-xm_tail1b tail1 bias vss vss sg13_lv_nmos w=1u l=0.4u $ mirror unit
-xm_in1a o1a dl tail1 vss sg13_lv_nmos w=8u l=0.25u ng=4 $ W L 2 um2 for 3.9 mV pair offset, W/L 32 keeps Vgs - Vt low for headroom
+xm_tail1a tail1 bias vss vss sg13_lv_nmos w=1u l=0.4u $ mirror unit, two give 25 uA a side at tt
+xm_tail1b tail1 bias vss vss sg13_lv_nmos w=1u l=0.4u $ as xm_tail1a
+xm_in1a o1a dl tail1 vss sg13_lv_nmos w=8u l=0.25u ng=4 $ W L 2 um2 for 3.9 mV pair offset, W/L 32 keeps Vgs - Vt near 50 mV
 xm_in1b o1b dlb tail1 vss sg13_lv_nmos w=8u l=0.25u ng=4 $ as xm_in1a
-xr_load1a vdd o1a vss rppd w=1u l=33u $ 0.16 V drop at ss, 0.28 V at ff
+xr_load1a vdd o1a vss rppd w=1u l=33u $ drop 0.16 V at ss, 0.28 V at ff, gain near 2.9
 xr_load1b vdd o1b vss rppd w=1u l=33u $ as xr_load1a
 
 * second stage
-xm_tail2a tail2 bias vss vss sg13_lv_nmos w=1u l=0.4u $ mirror unit, two for 25 uA a side
-xm_tail2b tail2 bias vss vss sg13_lv_nmos w=1u l=0.4u $ mirror unit
+xm_tail2a tail2 bias vss vss sg13_lv_nmos w=1u l=0.4u $ as xm_tail1a
+xm_tail2b tail2 bias vss vss sg13_lv_nmos w=1u l=0.4u $ as xm_tail1a
 xm_in2a o2a o1a tail2 vss sg13_lv_nmos w=3u l=0.5u ng=2 $ W L 1.5 um2, its offset is divided by the first gain
 xm_in2b o2b o1b tail2 vss sg13_lv_nmos w=3u l=0.5u ng=2 $ as xm_in2a
-xr_load2a vdd o2a vss rppd w=1u l=50u $ 0.23 V drop at ss, the pair keeps 0.2 V of margin
+xr_load2a vdd o2a vss rppd w=1u l=50u $ drop 0.23 V at ss, 0.4 V at ff, the pair keeps 0.1 V of margin
 xr_load2b vdd o2b vss rppd w=1u l=50u $ as xr_load2a
+
+* hold the latch inputs at VDD while pae is low
+* The clamps also absorb the latch's kick when sae falls, which would otherwise
+* lift o2a and o2b about 0.4 V above VDD at ff.
+xm_idle_a o2a pae vdd vdd sg13_lv_pmos w=1u l=0.13u $ overshoot under 0.1 V at ff
+xm_idle_b o2b pae vdd vdd sg13_lv_pmos w=1u l=0.13u $ as xm_idle_a
 
 * regenerative latch
 xm_fire latch_tail sae vss vss sg13_lv_nmos w=2u l=0.13u $ latch tail
@@ -31,8 +37,8 @@ xm_latch_ina latch_a o2a latch_tail vss sg13_lv_nmos w=2u l=0.25u $ W L 0.5 um2 
 xm_latch_inb latch_b o2b latch_tail vss sg13_lv_nmos w=2u l=0.25u $ as xm_latch_ina
 xm_cross_na set_b reset_b latch_a vss sg13_lv_nmos w=1.5u l=0.18u $ W L 0.27 um2 for offset, L 0.18 um regenerates fastest at ss
 xm_cross_nb reset_b set_b latch_b vss sg13_lv_nmos w=1.5u l=0.18u $ as xm_cross_na
-xm_cross_pa set_b reset_b vdd vdd sg13_lv_pmos w=1.5u l=0.18u $ W L 0.27 um2 for offset, L 0.18 um regenerates fastest at ss
-xm_cross_pb reset_b set_b vdd vdd sg13_lv_pmos w=1.5u l=0.18u $ as xm_cross_pa
+xm_cross_pa set_b reset_b vdd vdd sg13_lv_pmos w=1.5u l=0.18u $ as xm_cross_na
+xm_cross_pb reset_b set_b vdd vdd sg13_lv_pmos w=1.5u l=0.18u $ as xm_cross_na
 xm_reset_a set_b sae vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ restores the outputs within sae low
 xm_reset_b reset_b sae vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ as xm_reset_a
 xm_reset_c latch_a sae vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ clears the inner node, no memory between reads
@@ -41,22 +47,20 @@ xm_reset_d latch_b sae vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ as xm_reset_c
 * buffer the latch outputs
 * Inverters keep the hold latch off the latch nodes. Loaded directly, its state
 * gives one side more Miller charge and shifts the decision by about 2 mV.
-xm_set_p set set_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ equal light load on both latch nodes
+xm_set_p set set_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ high threshold, switches early on the falling latch node
 xm_set_n set set_b vss vss sg13_lv_nmos w=0.3u l=0.13u $ as xm_set_p
-xm_clear_p clear reset_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ as xm_set_p
+xm_clear_p clear reset_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ as xm_set_p
 xm_clear_n clear reset_b vss vss sg13_lv_nmos w=0.3u l=0.13u $ as xm_set_p
 
 * hold latch
-xm_hold_b_p1 hold_b_mid set vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ NOR, series PMOS sized up
-xm_hold_b_p2 hold_b hold hold_b_mid vdd sg13_lv_pmos w=1.2u l=0.13u $ as xm_hold_b_p1
-xm_hold_b_n1 hold_b set vss vss sg13_lv_nmos w=0.6u l=0.13u $ NOR, pulls the driver gate down in 60 ps at ss
-xm_hold_b_n2 hold_b hold vss vss sg13_lv_nmos w=0.6u l=0.13u $ as xm_hold_b_n1
-xm_hold_p1 hold_mid clear vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ as xm_hold_b_p1
-xm_hold_p2 hold hold_b hold_mid vdd sg13_lv_pmos w=1.2u l=0.13u $ as xm_hold_b_p1
-xm_hold_n1 hold clear vss vss sg13_lv_nmos w=0.6u l=0.13u $ as xm_hold_b_n1
-xm_hold_n2 hold hold_b vss vss sg13_lv_nmos w=0.6u l=0.13u $ as xm_hold_b_n1
+xm_hold_p hold hold_b vdd vdd sg13_lv_pmos w=1u l=0.13u $ 1 um so each node rises fast once the other is written low
+xm_hold_n hold hold_b vss vss sg13_lv_nmos w=0.15u l=0.13u $ weak, gives way as soon as the other node falls
+xm_hold_b_p hold_b hold vdd vdd sg13_lv_pmos w=1u l=0.13u $ as xm_hold_p
+xm_hold_b_n hold_b hold vss vss sg13_lv_nmos w=0.15u l=0.13u $ as xm_hold_n
+xm_write_set hold_b set vss vss sg13_lv_nmos w=2u l=0.13u $ twice the keeper PMOS, writes at sf
+xm_write_clear hold clear vss vss sg13_lv_nmos w=2u l=0.13u $ as xm_write_set
 
 * drive q
-xm_out_p q hold_b vdd vdd sg13_lv_pmos w=2u l=0.13u $ 20 fF load within 0.1 ns at ss
-xm_out_n q hold_b vss vss sg13_lv_nmos w=1u l=0.13u $ as xm_out_p
+xm_out_p q hold_b vdd vdd sg13_lv_pmos w=2u l=0.13u $ 20 fF load, q within 0.3 ns of the latch at ss
+xm_out_n q hold_b vss vss sg13_lv_nmos w=1.5u l=0.13u $ as xm_out_p
 .ends senseamp

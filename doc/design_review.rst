@@ -1,0 +1,102 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it, and a second
+review of the plan added cases C1 to C5. Each finding below gives the failing case, its
+severity, the fix, and the run that covers it. Where the covering run does not exist yet,
+the row says so and the item is listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 10 26 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A replica wordline from the control starts early, so at ss the far cell is sensed with almost no split.
+     - serious
+     - A seventeenth driver in ``rowdec.sp`` passes the same predecode and driver gates as a row, drives a full-width replica row in ``array.sp``, and the replica column hangs on its far end (``rwl_far``).
+     - ``macro`` split_mv and access_ns on the far word (row 15, column 3), every corner in ``signoff run``
+   * - R2
+     - Precharge returns while the far wordline is still high, and a write of 0 at sf, -40 C is undone by the equaliser.
+     - serious
+     - ``control.sp`` holds ``pch_b`` high until both the cycle flip-flop and ``rwl_far`` have fallen.
+     - ``macro`` errors after the far-word write and read at every corner; ``mc_rw`` writes at ss
+   * - R3
+     - A write fires the latch through sae, so Q changes in a write cycle.
+     - moderate
+     - sae is the replica detect gated by the registered read command; writes end on the same detect through wl_en.
+     - ``macro`` counts any Q change in a judged write or idle cycle as an error
+   * - R4
+     - The self-test controller launches inputs on the sampling edge and breaks the 0.5 ns hold.
+     - serious
+     - Falling-edge launch in the controller and the model's setup and hold check.
+     - not built yet (controller, flow and model are pending)
+   * - R5
+     - The split is measured on the bitline, but the preamplifier sees the data line through the mux PMOS.
+     - serious
+     - split_mv is taken on dl and dlb at sae; the replica carries a copy of the mux, write driver and sense amplifier as its data-line load; mux PMOS 1.5 um.
+     - ``macro`` split_dl_mv at every corner, both temperatures at 1.08 V
+   * - R6
+     - A resistor-referenced bias grows 2.3 times over the corners and puts the first-stage pair in triode at ff.
+     - serious
+     - First-stage load drop near 0.15 V at ss, inside 0.15 to 0.35 V at every corner.
+     - ``offset`` prints drop1_mv, gain1 and both pair margins at every corner
+   * - R7
+     - The plan's CPU budgets were too low for signoff's shared runs.
+     - serious
+     - Budgets per bench; ``mc_rw`` trimmed to the row 15 decoder path with one reset cycle.
+     - CPU times of the CI run in the README
+   * - R8
+     - The preamplifier bias needs about 0.8 ns to settle.
+     - moderate
+     - pae rises with the precharge release, straight from the cycle flip-flop.
+     - ``macro`` access_ns and energy_pj
+   * - R9
+     - A minimum latch adds too much offset after a low first-stage gain.
+     - moderate
+     - Latch pairs of at least 0.25 um2, loads at least 1 um wide.
+     - ``offset`` vos_mv sigma and offset_stretch
+   * - R10
+     - CLK to wl_en was budgeted below the clock buffer and register alone.
+     - moderate
+     - 0.85 ns budget.
+     - ``macro`` access_ns at ss
+   * - R11
+     - ``mc_rw`` writes and reads only the far cell, so a weak cell elsewhere in the critical row or column escapes.
+     - moderate
+     - ``mc_rw`` checks that all 31 cells hold; ``make mc`` over all 19 words is to extend it.
+     - ``mc_rw`` in CI; ``make mc`` not built yet (pending)
+   * - R12
+     - Latches start anywhere, so the first read may give no Q edge.
+     - moderate
+     - Every bench ramps the supply from the array's initial condition, then runs idle cycles and one unmeasured read.
+     - ``macro`` and the measurement tests (a read that must toggle and does not fails the run)
+   * - C1
+     - An address-wiring slip (ra5 wired to A4, or A1 to A0) loses half the words, and no row sees it, since the macro bench uses two addresses and checkerboards alias.
+     - serious
+     - The ``address`` bench writes each row's number into column 0 of all 16 rows and distinct words into the four columns of row 5, then reads all 19 back.
+     - project row ``address_tt`` in ``signoff/khaps.toml``
+   * - C2
+     - The preamplifier lags the data-line ramp, so at sae the latch sees less than the data-line split.
+     - moderate
+     - split_mv is the smaller of the data-line split and the stage-two output at sae divided by the static gain of a biased copy of the amplifier in the bench.
+     - ``macro`` split_mv, split_dl_mv and split_pre_mv; the access budget entry is still to be added
+   * - C3
+     - ``mc_rw`` reads and writes one of the 31 critical cells, so a failure rate of 0.1 % per cell escapes nine times in ten.
+     - moderate
+     - ``make mc`` must write and read both values in all 31 cells with all four slices present.
+     - not built yet, listed as ``mc_all_cells`` in ``signoff/pending``
+   * - C4
+     - No bench uses the extracted slice that the access, offset, mismatch and energy rows require, so routing asymmetry never shows.
+     - serious
+     - A configuration of kind analog for the drawn column slice, whose extracted netlist the benches include.
+     - not built yet, listed as ``colslice_layout`` in ``signoff/pending``
+   * - C5
+     - Inputs that change at the falling edge give about 5 ns of setup and hold, so the published 1.0 ns and 0.5 ns are never tested.
+     - serious
+     - Every bench input holds its value only from 1.0 ns before to 0.5 ns after the rising edge, and its complement otherwise (``benches/gen_macro.py``).
+     - ``macro``, ``address``, ``standby`` and ``mc_rw`` at every corner they run
