@@ -27,7 +27,8 @@ tt: $(VENV)/ready
 
 $(TT)/decks: $(VENV)/ready
 	$(PYTHON) benches/gen_macro.py --backgrounds $(TT)
-	printf "osdi '%s/psp103.osdi'\nosdi '%s/r3_cmc.osdi'\nset num_threads=1\n" $(KIT_OSDI) $(KIT_OSDI) > $(TT)/.spiceinit
+	printf "osdi '%s/%s'\n" $(KIT_OSDI) psp103.osdi $(KIT_OSDI) psp103_nqs.osdi $(KIT_OSDI) r3_cmc.osdi > $(TT)/.spiceinit
+	echo "set num_threads=1" >> $(TT)/.spiceinit
 	touch $@
 
 $(TT)/%.log: $(TT)/decks

@@ -64,9 +64,8 @@ op
 let supply = v(vdd)
 let common = supply - 50m
 
-* sample the latch and q 0.5 ns after pae has fallen
+* end each run with the latch and q 0.5 ns after pae has fallen
 set t_held = 2.45n
-set t_stop = 2.5n
 
 * find the decision at the window ends, then bisect
 * Inside the window the sign of the latch outputs is the decision. Within tens of
@@ -85,13 +84,14 @@ while step lt 2 | hi - lo gt 0.25m
   let dc_blb = common - vd_run/2
   alter vbl dc = $&dc_bl
   alter vblb dc = $&dc_blb
-  tran 10p $t_stop 0 50p
+  tran 10p $t_held 0 50p
   let q_end = -1e3
   let set_held = -1e3
   let reset_held = -1e3
-  meas tran q_end find v(q) at=$t_held
-  meas tran set_held find v(xslice.xsa.set_b) at=$t_held
-  meas tran reset_held find v(xslice.xsa.reset_b) at=$t_held
+  let last = length(time) - 1
+  let q_end = v(q)[last]
+  let set_held = v(xslice.xsa.set_b)[last]
+  let reset_held = v(xslice.xsa.reset_b)[last]
   if q_end lt -1 | set_held lt -1 | reset_held lt -1
     echo error: decision not measured at vd = $&vd_run
     quit 1

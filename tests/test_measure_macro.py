@@ -102,12 +102,12 @@ class Macro:
             value = new
         return "pwl(" + " ".join(f"{t:.4f}n {v:.6g}" for t, v in points) + ")"
 
-    def save(self, folder, stop_ns=None, omit=()):
+    def save(self, folder, stop_ns=None, omit=(), extra=None):
         """Write macro.json and simulate macro.raw in folder."""
         folder = Path(folder)
         stop_ns = stop_ns or FIRST_EDGE + PERIOD * len(self.cycles)
         vectors = {"period_ns": PERIOD, "slices": SLICES, "gain_probe_mv": PROBE_MV, "signals": SIGNALS,
-                   "cycles": self.cycles}
+                   "cycles": self.cycles, **(extra or {})}
         (folder / "macro.json").write_text(json.dumps(vectors, indent=1))
 
         # Place the xdut and xgain nodes in portless subcircuits to get hierarchical names
@@ -312,6 +312,23 @@ def test_read_that_does_not_toggle_fails(tmp_path):
     assert figures["errors"] == 1
     assert "access_ns" not in figures and "access_rise_ns" not in figures
     assert figures["access_fall_ns"] == pytest.approx(1.5, abs=0.003)
+
+
+def test_solid_background_needs_no_toggle_only_when_told(tmp_path):
+    for required, expected_code in ((False, 0), (True, 1)):
+        macro = Macro()
+        reset(macro)
+        macro.read(macro.q)
+        macro.read(macro.q)
+        folder = tmp_path / str(required)
+        folder.mkdir()
+        code, figures, log = measure(*macro.save(folder, extra={"access_required": required}))
+
+        print(f"checking reads that never toggle Q with access_required {required}")
+        assert code == expected_code
+        assert figures["errors"] == 0
+        assert "access_ns" not in figures
+        assert ("no judged read toggles Q" in log) == required
 
 
 def test_missing_sae_and_bad_gain_fail(tmp_path):
