@@ -14,6 +14,7 @@ HOLD = 0.5
 RAMP = 0.125
 FAR, NEAR = 63, 0
 GAIN_PROBE_MV = 10.0
+LAG_LEVEL_MV = 48.0  # split limit, six times the 8 mV offset limit
 STANDBY_TAIL = 40.0
 
 # parents of the leaf cells, in the order they are defined
@@ -197,7 +198,7 @@ def deck(title, cycles, background_ic, standalone, standby=False):
 
 def vectors(cycles, access_required=True):
     timed = [dict(entry, edge_ns=FIRST_EDGE + k * PERIOD) for k, entry in enumerate(cycles)]
-    return {"period_ns": PERIOD, "slices": 4, "gain_probe_mv": GAIN_PROBE_MV,
+    return {"period_ns": PERIOD, "slices": 4, "gain_probe_mv": GAIN_PROBE_MV, "lag_level_mv": LAG_LEVEL_MV,
             "access_required": access_required, "signals": signals(), "cycles": timed}
 
 

@@ -16,7 +16,7 @@ OPERATIONS = ("idle", "read", "write")
 SLICE_SIGNALS = ("q", "dl", "dlb", "pre_a", "pre_b")
 SCALAR_SIGNALS = ("clk", "vdd", "supply_current", "sae", "gain_a", "gain_b")
 FIGURES = {"errors": sum, "energy_pj": np.mean, "access_rise_ns": max, "access_fall_ns": max,
-           "split_dl_mv": min, "split_pre_mv": min}
+           "split_dl_mv": min, "split_pre_mv": min, "pre_lag_ns": max}
 
 
 class MeasureError(Exception):
@@ -72,11 +72,12 @@ def load_vectors(path):
                 raise ValueError(f"signal {name} does not list {slices} trace names")
         cycles = [(float(c["edge_ns"]), c["op"], int(c["data"]), c["judge"]) for c in vectors["cycles"]]
         access_required = vectors.get("access_required", True)
+        lag_level = float(vectors["lag_level_mv"])
         if not isinstance(access_required, bool):
             raise ValueError("access_required is not true or false")
         edges = [edge for edge, _, _, _ in cycles]
-        if not cycles or period <= 0 or slices <= 0 or probe_mv <= 0:
-            raise ValueError("no cycles, or a period, slice count or probe that is not positive")
+        if not cycles or period <= 0 or slices <= 0 or probe_mv <= 0 or lag_level <= 0:
+            raise ValueError("no cycles, or a period, slice count, probe or lag level that is not positive")
         if any(b <= a for a, b in zip(edges, edges[1:])):
             raise ValueError("cycle edges do not increase")
         if any(op not in OPERATIONS or not isinstance(judge, bool) for _, op, _, judge in cycles):
@@ -87,7 +88,7 @@ def load_vectors(path):
     # Run each cycle from its edge to the next
     ends = edges[1:] + [edges[-1] + period]
     return {"period_ns": period, "slices": slices, "gain_probe_mv": probe_mv, "signals": signals,
-            "access_required": access_required,
+            "access_required": access_required, "lag_level_mv": lag_level,
             "cycles": [(edge, end, op, data, judge) for (edge, op, data, judge), end in zip(cycles, ends)]}
 
 
@@ -139,6 +140,12 @@ class Run:
     def split_mv(self, a, b, j, at):
         return (sample(self.time, self.wave(a, j), at) - sample(self.time, self.wave(b, j), at)) * 1e3
 
+    def reaches(self, a, b, j, scale, level, start, stop):
+        """First time that (a - b) * scale rises through level mV, or None."""
+        wave = (self.wave(a, j) - self.wave(b, j)) * scale * 1e3 - level
+        times = window(crossings(self.time, wave, +1), start, stop)
+        return times[0] if len(times) else None
+
 
 class Tally:
     """Values of each figure, the figures that a failure voids, and the failures."""
@@ -167,6 +174,19 @@ def measure_hold(run, tally, name, edge, end, slices):
     changed = [j for j in range(slices) if len(run.edges("q", j, 0, edge, end))]
     tally.values["errors"].append(len(changed))
     log(f"{name}, " + (", ".join(f"q{j} changed" for j in changed) if changed else "q held"))
+
+
+def measure_lag(run, tally, name, j, sign, gain, edge, sense, level):
+    """Time by which the preamplifier output, referred to its input, trails the data lines."""
+    line = run.reaches("dl", "dlb", j, sign, level, edge, sense)
+    pre = run.reaches("pre_a", "pre_b", j, sign / gain, level, edge, sense)
+    if line is None or pre is None:
+        # leave the lag out: the split figures already show a level missed by sae
+        tally.void.add("pre_lag_ns")
+        log(f"{name}, slice {j} does not reach {level:g} mV at both points before sae, no lag")
+        return
+    tally.values["pre_lag_ns"].append(pre - line)
+    log(f"{name}, slice {j} preamplifier lag {pre - line:.3f} ns at {level:g} mV")
 
 
 def measure_read(run, tally, name, edge, end, expected, vectors):
@@ -213,6 +233,7 @@ def measure_read(run, tally, name, edge, end, expected, vectors):
                 pre = run.split_mv("pre_a", "pre_b", j, sense[0]) * sign / gain
                 tally.values["split_pre_mv"].append(pre)
                 log(f"{name}, slice {j} split {pre:.1f} mV at the preamplifier, gain {gain:.2f}")
+                measure_lag(run, tally, name, j, sign, gain, edge, sense[0], vectors["lag_level_mv"])
 
     # Integrate supply power over the cycle, W ns to pJ
     power = run.wave("vdd") * -run.wave("supply_current")

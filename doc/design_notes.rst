@@ -22,3 +22,8 @@ Standby current above the limit
 -------------------------------
 
 ``signoff sim signoff/khaps.toml standby --corner ff`` gave 1.087 uA against the 1 uA limit. The largest avoidable share was the control's output drivers, whose PMOS are off in standby at L = 0.13 um and leak about 4 nA/um at ff, 85 C. Those PMOS (clock buffer, pch_b, wl_en, pae, sae, wp and the column selects) now use L = 0.25 um at 1.5 times the width, which leaks about a sixth as much per device.
+
+Preamplifier behind the data lines at sense enable
+--------------------------------------------------
+
+With the output split referred to the preamplifier's input (``split_pre_mv``, the stage-two output at sae divided by the static gain of a biased copy), ``signoff sim signoff/khaps.toml macro --corner tt`` gave 38.8 mV at -40 C and 1.08 V, and the ff corner gave 35.3 mV, against the 48 mV limit, while the data lines had split by over 450 mV. The bias needs about 0.8 ns from pae to settle, and the stage-two outputs only leave VDD about 0.3 ns before the replica trips, so the latch fired while the preamplifier was still rising. A lower stage-two gain alone (input pair W/L from 6 to 1.5 at the same area) left the figure at 41.6 mV. The fix holds ``done`` back by four inverters after the replica detect, three of them at L = 0.5 um, so sae, the cycle reset and the end of pae all move about 0.45 ns later. The same runs then gave 78.5 mV at tt, 78.4 mV at ff and 74.9 mV at ss (all at -40 C and 1.08 V), with the worst access time 3.34 ns at ss, 85 C.

@@ -75,8 +75,20 @@ xabn pae pae_n vss vss sg13_lv_nmos w=1u l=0.13u $ five bias switches and wire
 xabp pae pae_n vdd vdd sg13_lv_pmos w=3u l=0.25u $ off in standby, long L for leakage
 
 * detect the replica data line
-xdtn done rdl vss vss sg13_lv_nmos w=0.3u l=0.13u $ trips near mid-rail
-xdtp done rdl vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ as xdtn
+xdtn det rdl vss vss sg13_lv_nmos w=0.3u l=0.13u $ trips near mid-rail
+xdtp det rdl vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ as xdtn
+
+* wait for the preamplifier
+* Its bias starts with pae and its two stages trail the data lines, so at -40 C the
+* stage-two output is still rising when the replica trips. Four long-L stages hold done back.
+xdln0 dw0 det vss vss sg13_lv_nmos w=0.3u l=0.5u $ L 0.5 um, about 80 ps a stage at -40 C
+xdlp0 dw0 det vdd vdd sg13_lv_pmos w=0.6u l=0.5u $ as xdln0
+xdln1 dw1 dw0 vss vss sg13_lv_nmos w=0.3u l=0.5u $ as xdln0
+xdlp1 dw1 dw0 vdd vdd sg13_lv_pmos w=0.6u l=0.5u $ as xdln0
+xdln2 dw2 dw1 vss vss sg13_lv_nmos w=0.3u l=0.5u $ as xdln0
+xdlp2 dw2 dw1 vdd vdd sg13_lv_pmos w=0.6u l=0.5u $ as xdln0
+xdln3 done dw2 vss vss sg13_lv_nmos w=0.6u l=0.13u $ drives the sae NAND and the reset chain
+xdlp3 done dw2 vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ as xdln3
 
 * sense enable, reads only
 xrdn rd we_r vss vss sg13_lv_nmos w=0.3u l=0.13u $ read command

@@ -21,8 +21,8 @@ xr_load1b vdd o1b vss rppd w=1u l=35u $ as xr_load1a
 * second stage
 xm_tail2a tail2 bias foot vss sg13_lv_nmos w=1u l=0.4u $ as xm_tail1a
 xm_tail2b tail2 bias foot vss sg13_lv_nmos w=1u l=0.4u $ as xm_tail1a
-xm_in2a o2a o1a tail2 vss sg13_lv_nmos w=3u l=0.5u ng=2 $ W L 1.5 um2, its offset is divided by the first gain
-xm_in2b o2b o1b tail2 vss sg13_lv_nmos w=3u l=0.5u ng=2 $ as xm_in2a
+xm_in2a o2a o1a tail2 vss sg13_lv_nmos w=1.5u l=1u $ W L 1.5 um2 for offset, W/L 1.5 keeps the full swing over 48 mV times the gain
+xm_in2b o2b o1b tail2 vss sg13_lv_nmos w=1.5u l=1u $ as xm_in2a
 xr_load2a vdd o2a vss rppd w=1u l=50u $ drop 0.21 V at ss, 0.37 V at ff, the pair keeps 0.15 V of margin
 xr_load2b vdd o2b vss rppd w=1u l=50u $ as xr_load2a
 

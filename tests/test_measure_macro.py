@@ -21,6 +21,7 @@ FIRST_EDGE = 5.0
 CLOCK_DELAY = 0.12
 GAIN = 8.0
 PROBE_MV = 10.0
+LAG_LEVEL_MV = 40.0
 SLICES = 4
 SIGNALS = {
     "clk": "v(clk)", "vdd": "v(vdd)", "supply_current": "i(vvdd)", "sae": "v(xdut.sae)",
@@ -71,7 +72,7 @@ class Macro:
             self.step(f"v(q{j})", edge + 3.0, level)
 
     def read(self, data, rise=1.5, fall=1.5, split_dl=100.0, split_pre=80.0, judge=True, current_ma=1.5,
-             stuck=(), sense=True, expected=None, edges=None):
+             stuck=(), sense=True, expected=None, edges=None, pre_delay=0.0):
         """Read data onto Q; edges gives one bit its own (delay, level) steps instead."""
         edge = self.cycle("read", data if expected is None else expected, judge, current_ma)
         split_dl = split_dl if isinstance(split_dl, list) else [split_dl] * SLICES
@@ -89,7 +90,7 @@ class Macro:
             line, pre = sign * split_dl[j] / 2e3, sign * split_pre * GAIN / 2e3
             for node, value in ((f"v(xdut.dl{j})", VDD - 0.2 + line), (f"v(xdut.dlb{j})", VDD - 0.2 - line),
                                 (f"v(xdut.o2a{j})", 0.6 + pre), (f"v(xdut.o2b{j})", 0.6 - pre)):
-                self.step(node, edge + 0.5, value)
+                self.step(node, edge + 0.5 + (pre_delay if "o2" in node else 0.0), value)
                 self.step(node, edge + 2.5, self.start[node])
         if sense:
             self.step("v(xdut.sae)", edge + 1.2, VDD)
@@ -107,6 +108,7 @@ class Macro:
         folder = Path(folder)
         stop_ns = stop_ns or FIRST_EDGE + PERIOD * len(self.cycles)
         vectors = {"period_ns": PERIOD, "slices": SLICES, "gain_probe_mv": PROBE_MV, "signals": SIGNALS,
+                   "lag_level_mv": LAG_LEVEL_MV,
                    "cycles": self.cycles, **(extra or {})}
         (folder / "macro.json").write_text(json.dumps(vectors, indent=1))
 
@@ -255,6 +257,34 @@ def test_smallest_split_in_both_orders(tmp_path, splits):
     assert figures["split_dl_mv"] == pytest.approx(90.0, abs=0.01)
     assert figures["split_pre_mv"] == pytest.approx(70.0, abs=0.01)
     assert figures["split_mv"] == pytest.approx(70.0, abs=0.01)
+
+
+@pytest.mark.parametrize("delays", [(0.1, 0.3), (0.3, 0.1)])
+def test_worst_preamplifier_lag_in_both_orders(tmp_path, delays):
+    macro = Macro()
+    reset(macro)
+    for data, delay in zip((0b1010, 0b0101), delays):
+        macro.read(data, pre_delay=delay)
+    code, figures, log = measure(*macro.save(tmp_path))
+
+    # dl reaches 40 of 100 mV 0.01 ns before the middle of its ramp, the preamplifier 40 of 80 mV at it
+    print(f"checking preamplifier steps {delays} ns after the data lines give a lag of 0.31 ns")
+    assert code == 0, log
+    assert figures["pre_lag_ns"] == pytest.approx(0.31, abs=0.003)
+
+
+def test_lag_left_out_when_the_preamplifier_misses_sae(tmp_path):
+    macro = Macro()
+    reset(macro)
+    macro.read(0b1010, pre_delay=0.2)
+    macro.read(0b0101, pre_delay=1.0)
+    code, figures, log = measure(*macro.save(tmp_path))
+
+    print("checking a preamplifier that reaches the level after sae gives no lag and a low split")
+    assert code == 0, log
+    assert "pre_lag_ns" not in figures
+    assert figures["split_pre_mv"] < 1.0
+    assert "no lag" in log
 
 
 def test_wrong_signed_split_is_negative(tmp_path):
