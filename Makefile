@@ -27,6 +27,7 @@ tt: $(VENV)/ready
 
 $(TT)/decks: $(VENV)/ready
 	$(PYTHON) benches/gen_macro.py --backgrounds $(TT)
+	git describe --always --dirty > $(TT)/source
 	printf "osdi '%s/%s'\n" $(KIT_OSDI) psp103.osdi $(KIT_OSDI) psp103_nqs.osdi $(KIT_OSDI) r3_cmc.osdi > $(TT)/.spiceinit
 	echo "set num_threads=1" >> $(TT)/.spiceinit
 	touch $@

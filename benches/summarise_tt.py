@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Typical whole-array run record"""
 
-import subprocess
 import sys
 from pathlib import Path
 
@@ -28,7 +27,7 @@ def ngspice_status(folder):
 
 def main():
     build, record = Path(sys.argv[1]), Path(sys.argv[2])
-    commit = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True).stdout.strip()
+    commit = (build / "source").read_text().strip()
     rows = []
     failed = False
     for background in BACKGROUNDS:

@@ -27,3 +27,8 @@ Preamplifier behind the data lines at sense enable
 --------------------------------------------------
 
 With the output split referred to the preamplifier's input (``split_pre_mv``, the stage-two output at sae divided by the static gain of a biased copy), ``signoff sim signoff/khaps.toml macro --corner tt`` gave 38.8 mV at -40 C and 1.08 V, and the ff corner gave 35.3 mV, against the 48 mV limit, while the data lines had split by over 450 mV. The bias needs about 0.8 ns from pae to settle, and the stage-two outputs only leave VDD about 0.3 ns before the replica trips, so the latch fired while the preamplifier was still rising. A lower stage-two gain alone (input pair W/L from 6 to 1.5 at the same area) left the figure at 41.6 mV. The fix holds ``done`` back by four inverters after the replica detect, three of them at L = 0.5 um, so sae, the cycle reset and the end of pae all move about 0.45 ns later. The same runs then gave 78.5 mV at tt, 78.4 mV at ff and 74.9 mV at ss (all at -40 C and 1.08 V), with the worst access time 3.34 ns at ss, 85 C.
+
+Macro bench over its CPU budget
+-------------------------------
+
+The macro deck runs nine cycles (three of reset, six judged), the most that the 2.5-minute budget allows, and with Gear integration one run at tt took 243 s of wall time with six runs sharing eight cores. Trapezoidal integration took 187 s on the same deck in the same batch, and its figures agreed with Gear's within 1 mV of split and 0.1 % of access time and energy. ``gen_macro.py`` now writes every whole-macro deck with trapezoidal integration. The README gives the time of each bench in the CI run.

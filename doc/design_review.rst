@@ -83,8 +83,8 @@ the row says so and the item is listed in ``signoff/pending``.
    * - C2
      - The preamplifier lags the data-line ramp, so at sae the latch sees less than the data-line split.
      - moderate
-     - split_mv is the smaller of the data-line split and the stage-two output at sae divided by the static gain of a biased copy of the amplifier in the bench.
-     - ``macro`` split_mv, split_dl_mv and split_pre_mv; the access budget entry is still to be added
+     - split_mv is the smaller of the data-line split and the stage-two output at sae divided by the static gain of a biased copy of the amplifier in the bench. That figure first missed 48 mV at -40 C, so ``done`` is now held back four stages after the replica detect, and the access budget in the README has an entry for the wait.
+     - ``macro`` split_mv, split_dl_mv, split_pre_mv and pre_lag_ns at every corner
    * - C3
      - ``mc_rw`` reads and writes one of the 31 critical cells, so a failure rate of 0.1 % per cell escapes nine times in ten.
      - moderate

@@ -74,7 +74,7 @@ Every file in `spice/` is hand-written except `array.sp`. The bench decks `bench
 
 ## Cycle
 
-At the rising clock edge the registers capture the inputs, and with CE high the cycle flip-flop sets `act`. That releases precharge (`pch_b` high) and raises `pae` at once, then `wl_en` four stages later, after the row address has settled in the predecoders. The selected wordline and the replica wordline rise through identical gates. When the replica data line `rdl` falls through mid-rail, `done` rises. In a read, `done` and the registered read command fire `sae`, and the latch sets the hold latch and Q. Three stages after `done`, the cycle flip-flop is cleared, which ends `wl_en` and the write pulse `wp` and then `pae`. Precharge returns once `rwl_far` has fallen.
+At the rising clock edge the registers capture the inputs, and with CE high the cycle flip-flop sets `act`. That releases precharge (`pch_b` high) and raises `pae` at once, then `wl_en` four stages later, after the row address has settled in the predecoders. The selected wordline and the replica wordline rise through identical gates. When the replica data line `rdl` falls through mid-rail, the detect starts four more inverter stages, three of them at L = 0.5 um, and then `done` rises. That wait lets the preamplifier's bias and both of its stages settle, so the latch starts from the amplified split and not from one still rising. In a read, `done` and the registered read command fire `sae`, and the latch sets the hold latch and Q. Three stages after `done`, the cycle flip-flop is cleared, which ends `wl_en` and the write pulse `wp` and then `pae`. Precharge returns once `rwl_far` has fallen.
 
 ## Benches
 
@@ -82,13 +82,13 @@ Every bench feeds its inputs from PWL sources through 500 ohm with 100 ps edges.
 
 | Bench | Circuit | Sequence | Prints |
 |---|---|---|---|
-| macro | whole macro, checkerboard at the start | two idle cycles, a read of word 0, then write 1111 to word 63, read it, write 1111 to word 0, write 0000 to word 63, read it, read word 0 | errors, access_ns, split_mv, split_dl_mv, split_pre_mv, energy_pj |
+| macro | whole macro, checkerboard at the start | two idle cycles, a read of word 0, then write 1111 to word 63, read it, write 1111 to word 0, write 0000 to word 63, read it, read word 0 | errors, access_ns, split_mv, split_dl_mv, split_pre_mv, pre_lag_ns, energy_pj |
 | address | whole macro | each row's number into column 0 of all 16 rows, distinct words into columns 1 to 3 of row 5, all 19 read back | errors and the same figures |
 | standby | whole macro | a reset and one read, then the clock stopped low for 40 ns | leak_ua, the supply current averaged over the last 20 ns |
 | offset | one column slice | static differential on bitline pair 0, bisection to 0.25 mV | vos_mv, gain1, drop1_mv, margin1_mv, margin2_mv |
 | mc_rw | row 15 and column 15 cells, slice 3, replica, row 15 decoder path and the control, other columns lumped | one idle cycle, then write and read 0 and 1 on the far cell (row 15, column 15), then every one of the 31 cells must hold its data | fails |
 
-`split_mv` is the smaller of the data-line split at sae and the stage-two output at sae divided by the static gain of a second, always-biased sense amplifier in the bench (`split_pre_mv`). The figure therefore includes the preamplifier's lag behind a ramping data line.
+`split_mv` is the smaller of the data-line split at sae and the stage-two output at sae divided by the static gain of a second, always-biased sense amplifier in the bench (`split_pre_mv`). The figure therefore includes the preamplifier's lag behind a ramping data line. `pre_lag_ns` is the worst time by which that input-referred output reaches 48 mV after the data lines do.
 
 ## Not built yet
 
