@@ -29,7 +29,7 @@ the row says so and the item is listed in ``signoff/pending``.
      - A write fires the latch through sae, so Q changes in a write cycle.
      - moderate
      - sae is the replica detect gated by the registered read command; writes end on the same detect through wl_en.
-     - ``macro`` counts any Q change in a judged write or idle cycle as an error
+     - ``macro`` counts any Q change in a judged write or idle cycle as an error, and the planted fault ``tests/faults/sae_without_read_gate.patch`` must fail function_tt
    * - R4
      - The self-test controller launches inputs on the sampling edge and breaks the 0.5 ns hold.
      - serious

@@ -92,4 +92,4 @@ Every bench feeds its inputs from PWL sources through 500 ohm with 100 ps edges.
 
 ## Not built yet
 
-The column slice layout and its extraction, the real-number model, the March C- controller and its flow are not built yet. Their rows, and the planted faults, are listed in `signoff/pending`, which `.ci/run` prints. So are the rows that are built but not met.
+The column slice layout and its extraction, the real-number model, the March C- controller and its flow are not built yet. Their rows, and three of the four planted faults, are listed in `signoff/pending`, which `.ci/run` prints. So are the rows that are built but not met. The one planted fault that exists, `tests/faults/sae_without_read_gate.patch`, ties the read input of the sae gate to VDD, so Q takes the written data in a write, and `signoff run` checks that function_tt fails on it.
