@@ -24,12 +24,13 @@ MISSING_SLICES_FF = {"cs0": 9, "cs1": 9, "cs2": 9, "cs3": 9, "cs0_b": 13, "cs1_b
 
 
 def cycles():
-    """One idle cycle to clear the control, then both values on the far cell"""
+    """One idle cycle to clear the control, then both values on the far cell, which starts at 0,
+    so both writes flip it"""
     return [cycle("idle", judge=False),
-        cycle("write", FAR, 0x0),
-        cycle("read", FAR, 0x0),
         cycle("write", FAR, 0xF),
         cycle("read", FAR, 0xF),
+        cycle("write", FAR, 0x0),
+        cycle("read", FAR, 0x0),
     ]
 
 
@@ -94,6 +95,39 @@ def netlist():
     return lines
 
 
+def analog_figures(sequence):
+    """Slowest far-cell write, and the smallest split at sae on the data lines and at the preamplifier's
+    output, signed so that a split the wrong way is negative, so that mismatch shows beside the count"""
+    far = f"v(xr{ROW}c{COLUMN}.q)"
+    lines = ["let write_ns = 0", "let read_split_mv = 1e6", "let read_pre_mv = 1e6"]
+    for k, entry in enumerate(sequence):
+        edge = FIRST_EDGE + k * PERIOD
+        bit = (entry["data"] >> SLICE) & 1
+        if entry["op"] == "write":
+            # time the cell node through half VDD after the edge
+            # preset an impossible 1 s, which a failed measure leaves in place
+            lines += [f"let tw{k} = 1",
+                      f"meas tran tw{k} when {far}=$&half {'rise' if bit else 'fall'}=1 td={edge:g}n",
+                      f"let now = (tw{k} - {edge:g}e-9) * 1e9",
+                      "let write_ns = (write_ns + now + abs(write_ns - now)) / 2"]
+        elif entry["op"] == "read" and entry["judge"]:
+            # take the data lines and the preamplifier's output at the rise of sae
+            sign = 1 if bit else -1
+            when = f"when v(sae)=$&half rise=1 td={edge:g}n"
+            # preset a 1 kV split the wrong way, which a failed measure leaves in place
+            lines += [f"let dl{k} = {-sign} * 1e3", f"let dlb{k} = 0",
+                      f"let oa{k} = {-sign} * 1e3", f"let ob{k} = 0",
+                      f"meas tran dl{k} find v(xslice.dl) {when}",
+                      f"meas tran dlb{k} find v(xslice.dlb) {when}",
+                      f"meas tran oa{k} find v(xslice.xsa.o2a) {when}",
+                      f"meas tran ob{k} find v(xslice.xsa.o2b) {when}",
+                      f"let now = {sign} * (dl{k} - dlb{k}) * 1e3",
+                      "let read_split_mv = (read_split_mv + now - abs(read_split_mv - now)) / 2",
+                      f"let now = {sign} * (oa{k} - ob{k}) * 1e3",
+                      "let read_pre_mv = (read_pre_mv + now - abs(read_pre_mv - now)) / 2"]
+    return lines
+
+
 def main():
     sequence = cycles()
     stop = FIRST_EDGE + len(sequence) * PERIOD
@@ -132,7 +166,8 @@ def main():
             lines.append(f"let fails = fails + (vecmin({node} * inside + 2 * (1 - inside)) lt half)")
         else:
             lines.append(f"let fails = fails + (vecmax({node} * inside) gt half)")
-    lines += ["print fails", ".endc", ".end"]
+    lines += analog_figures(sequence)
+    lines += ["print fails", "print write_ns", "print read_split_mv", "print read_pre_mv", ".endc", ".end"]
 
     out = Path(__file__).with_name("mc_rw.sp")
     out.write_text("\n".join(lines) + "\n")

@@ -32,3 +32,8 @@ Macro bench over its CPU budget
 -------------------------------
 
 The macro deck runs nine cycles (three of reset, six judged), the most that the 2.5-minute budget allows, and with Gear integration one run at tt took 243 s of wall time with six runs sharing eight cores. Trapezoidal integration took 187 s on the same deck in the same batch, and its figures agreed with Gear's within 1 mV of split and 0.1 % of access time and energy. ``gen_macro.py`` now writes every whole-macro deck with trapezoidal integration. The README gives the time of each bench in the CI run.
+
+Mismatch bench with nothing analog beside its count
+---------------------------------------------------
+
+The CI run of ``signoff run signoff/khaps.toml`` stopped the mismatch_fails row with an error: all 100 samples at ss, -40 C, 1.08 V printed the same failure count, 0, so nothing showed that mismatch reached the circuit. The deck printed only ``fails``. ``gen_mc_rw.py`` now also prints ``write_ns``, ``read_split_mv`` and ``read_pre_mv`` for the far cell, and the two writes go 0 to 1 and 1 to 0, so both flip the cell. In ``signoff sim signoff/khaps.toml mc_rw --corner tt`` the 100 samples at -40 C spread read_pre_mv from 365 to 481 mV (sigma 23.8 mV) and write_ns from 1.223 to 1.298 ns, with 0 failures.
