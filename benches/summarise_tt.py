@@ -43,15 +43,19 @@ def main():
     text = [
         "# make tt",
         "",
+        "Written by `benches/summarise_tt.py` at the end of `make tt`.",
+        "",
         f"Whole macro, schematic, typical corner (tt, 1.2 V, 27 C), source `{commit}`. Each background is written",
-        "into all 64 words and read back, one ngspice deck each. Access time is timed only where Q toggles, so the",
-        "solid backgrounds give none.",
+        "into all 64 words and read back, one ngspice deck each. The array starts at the complement, which the reset",
+        "read of word 0 puts on Q. Access time is timed only where Q toggles, so the solid backgrounds time only",
+        "their first read.",
         "",
         "| Background | Errors | Access (ns) | Split (mV) | Energy per read (pJ) | ngspice exit | measure exit | Result |",
         "|---|---|---|---|---|---|---|---|",
         *rows,
         "",
     ]
+    record.parent.mkdir(parents=True, exist_ok=True)
     record.write_text("\n".join(text))
     print(f"summarise_tt: wrote {record}")
     return 1 if failed else 0

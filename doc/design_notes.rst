@@ -37,3 +37,8 @@ Mismatch bench with nothing analog beside its count
 ---------------------------------------------------
 
 The CI run of ``signoff run signoff/khaps.toml`` stopped the mismatch_fails row with an error: all 100 samples at ss, -40 C, 1.08 V printed the same failure count, 0, so nothing showed that mismatch reached the circuit. The deck printed only ``fails``. ``gen_mc_rw.py`` now also prints ``write_ns``, ``read_split_mv`` and ``read_pre_mv`` for the far cell, and the two writes go 0 to 1 and 1 to 0, so both flip the cell. In ``signoff sim signoff/khaps.toml mc_rw --corner tt`` the 100 samples at -40 C spread read_pre_mv from 365 to 481 mV (sigma 23.8 mV) and write_ns from 1.223 to 1.298 ns, with 0 failures.
+
+Benches over their CPU budgets
+------------------------------
+
+In the CI run of commit 1e5ed13, ``macro`` took a median 209 s of CPU a run against its 150 s budget, ``standby`` 96 s against 60 s, and ``mc_rw`` a median 32 s against 20 s (README, "CPU time in CI"). The whole macro costs about 23 s of CPU per 10 ns of simulated time with the kit's PSP103 models, and ``macro`` simulates nine cycles: three to reset the control and hold latches and six that are judged. In the deck of one ``mc_rw`` run of ``signoff sim signoff/khaps.toml mc_rw --corner tt`` (-40 C, sample 1), run again by hand with ``rusage all`` added, 88 % of the analysis time went into loading the device equations: 1540 accepted time points, about 4.5 Newton iterations each, on 3218 equations. The 50 ps step ceiling alone sets 1080 points over the 54 ns deck. What would bring them down, not yet done: fewer reset cycles ahead of the judged ones, a shorter stopped-clock tail in ``standby``, and the replica column, its data-line copy and the unused decoder gates in ``mc_rw`` lumped as loads. Each cut has to keep the reset sequence and the far-cell path that the rows judge.

@@ -49,7 +49,7 @@ the row says so and the item is listed in ``signoff/pending``.
      - The plan's CPU budgets were too low for signoff's shared runs.
      - serious
      - Budgets per bench; ``mc_rw`` trimmed to the row 15 decoder path with one reset cycle.
-     - CPU times of the CI run in the README
+     - CPU times of the CI run in the README; ``macro``, ``standby`` and ``mc_rw`` are over their budgets there, and cutting them down is still open
    * - R8
      - The preamplifier bias needs about 0.8 ns to settle.
      - moderate
@@ -88,7 +88,7 @@ the row says so and the item is listed in ``signoff/pending``.
    * - C3
      - ``mc_rw`` reads and writes one of the 31 critical cells, so a failure rate of 0.1 % per cell escapes nine times in ten.
      - moderate
-     - ``make mc`` must write and read both values in all 31 cells with all four slices present.
+     - ``make mc`` must write and read both values in all 31 cells with all four slices present. Until then ``mc_rw`` prints the far cell's write time and read splits beside its count.
      - not built yet, listed as ``mc_all_cells`` in ``signoff/pending``
    * - C4
      - No bench uses the extracted slice that the access, offset, mismatch and energy rows require, so routing asymmetry never shows.
