@@ -49,7 +49,7 @@ the row says so and the item is listed in ``signoff/pending``.
      - The plan's CPU budgets were too low for signoff's shared runs.
      - serious
      - Budgets per bench; ``mc_rw`` trimmed to the row 15 decoder path with one reset cycle.
-     - CPU times of the CI run in the README; ``macro``, ``standby`` and ``mc_rw`` are over their budgets there, and cutting them down is still open
+     - CPU times of the CI run in the README; ``macro``, ``standby`` and ``mc_rw`` are over their budgets there, and cutting them down is still open (``cpu_budgets`` in ``signoff/pending``)
    * - R8
      - The preamplifier bias needs about 0.8 ns to settle.
      - moderate

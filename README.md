@@ -133,7 +133,7 @@ In the CI run of commit 1e5ed13 the CPU time (user plus system) of every ngspice
 | mc_rw | 200 | median 32 s, at most 46 s | 20 s, over |
 | address | 1 | 865 s | none, the project's own row |
 
-Three benches are over the plan's budgets, and the whole run is over the 30 minutes that CI aims at. See `doc/design_notes.rst`, "Benches over their CPU budgets".
+Run again by hand one at a time with `/usr/bin/time` on an otherwise idle machine, the same decks took 186.5 s (`macro` at tt), 161.7 s (`macro` at ss, 85 C), 85.2 s (`standby` at ff) and 42.0 s (`mc_rw` at ss, -40 C, sample 1, which took 40 s in CI), so sharing the cores added little. Three benches are over the plan's budgets, listed as `cpu_budgets` in `signoff/pending`, and the whole run is over the 30 minutes that CI aims at. See `doc/design_notes.rst`, "Benches over their CPU budgets".
 
 ## Not built yet
 
