@@ -152,7 +152,6 @@ def main():
         lines.append(f".ic v(xr{r}c{c}.q)={{vdd*{value}}} v(xr{r}c{c}.qb)={{vdd*{1 - value}}}")
 
     # sample each read just before the next edge, and every cell at the end
-    lines += ["", ".control", f"tran 50p {stop:g}n 0 50p uic", "let half = vecmax(v(vdd)) / 2", "let fails = 0"]
     checks = []
     for k, entry in enumerate(sequence):
         if entry["op"] == "read" and entry["judge"]:
@@ -160,12 +159,15 @@ def main():
     final = {cell: checkerboard(*cell) for cell in critical_cells()}
     final[(ROW, COLUMN)] = (sequence[-1]["data"] >> SLICE) & 1
     checks += [(f"v(xr{r}c{c}.q)", stop, value) for (r, c), value in final.items()]
+    # count every check as failed until it passes, so that a check that cannot run stays a failure
+    lines += ["", ".control", f"tran 50p {stop:g}n 0 50p uic", "let half = vecmax(v(vdd)) / 2",
+              f"let fails = {len(checks)}"]
     for node, end, value in checks:
         lines.append(f"let inside = (time gt {end - 0.4:g}n) * (time lt {end - 0.1:g}n)")
         if value:
-            lines.append(f"let fails = fails + (vecmin({node} * inside + 2 * (1 - inside)) lt half)")
+            lines.append(f"let fails = fails - (vecmin({node} * inside + 2 * (1 - inside)) ge half)")
         else:
-            lines.append(f"let fails = fails + (vecmax({node} * inside) gt half)")
+            lines.append(f"let fails = fails - (vecmax({node} * inside) le half)")
     lines += analog_figures(sequence)
     lines += ["print fails", "print write_ns", "print read_split_mv", "print read_pre_mv", ".endc", ".end"]
 

@@ -31,14 +31,14 @@ With the output split referred to the preamplifier's input (``split_pre_mv``, th
 Macro bench over its CPU budget
 -------------------------------
 
-The macro deck runs nine cycles (three of reset, six judged), the most that the 2.5-minute budget allows, and with Gear integration one run at tt took 243 s of wall time with six runs sharing eight cores. Trapezoidal integration took 187 s on the same deck in the same batch, and its figures agreed with Gear's within 1 mV of split and 0.1 % of access time and energy. ``gen_macro.py`` now writes every whole-macro deck with trapezoidal integration. The README gives the time of each bench in the CI run.
+The macro deck runs nine cycles (three of reset, six judged), and with Gear integration one run at tt took 243 s of wall time with six runs sharing eight cores. Trapezoidal integration took 187 s on the same deck in the same batch, and its figures agreed with Gear's within 1 mV of split and 0.1 % of access time and energy. ``gen_macro.py`` now writes every whole-macro deck with trapezoidal integration. The README gives the time of each bench in the CI run.
 
 Mismatch bench with nothing analog beside its count
 ---------------------------------------------------
 
-The CI run of ``signoff run signoff/khaps.toml`` stopped the mismatch_fails row with an error: all 100 samples at ss, -40 C, 1.08 V printed the same failure count, 0, so nothing showed that mismatch reached the circuit. The deck printed only ``fails``. ``gen_mc_rw.py`` now also prints ``write_ns``, ``read_split_mv`` and ``read_pre_mv`` for the far cell, and the two writes go 0 to 1 and 1 to 0, so both flip the cell. In ``signoff sim signoff/khaps.toml mc_rw --corner tt`` the 100 samples at -40 C spread read_pre_mv from 365 to 481 mV (sigma 23.8 mV) and write_ns from 1.223 to 1.298 ns, with 0 failures.
+The CI run of commit 3bfbdae (``signoff run signoff/khaps.toml``) stopped the mismatch_fails row with an error: all 100 samples at ss, -40 C, 1.08 V printed the same failure count, 0, so nothing showed that mismatch reached the circuit. The deck printed only ``fails``. ``gen_mc_rw.py`` now also prints ``write_ns``, ``read_split_mv`` and ``read_pre_mv`` for the far cell, and the two writes go 0 to 1 and 1 to 0, so both flip the cell. In ``signoff sim signoff/khaps.toml mc_rw --corner tt`` on the deck of commit 1e5ed13, the 100 samples at -40 C spread read_pre_mv from 365 to 481 mV (sigma 23.8 mV) and write_ns from 1.223 to 1.298 ns, with 0 failures.
 
 Benches over their CPU budgets
 ------------------------------
 
-In the CI run of commit 1e5ed13, ``macro`` took a median 209 s of CPU a run against its 150 s budget, ``standby`` 96 s against 60 s, and ``mc_rw`` a median 32 s against 20 s (README, "CPU time in CI"). The whole macro costs about 23 s of CPU per 10 ns of simulated time with the kit's PSP103 models, and ``macro`` simulates nine cycles: three to reset the control and hold latches and six that are judged. In the deck of one ``mc_rw`` run of ``signoff sim signoff/khaps.toml mc_rw --corner tt`` (-40 C, sample 1), run again by hand with ``rusage all`` added, 88 % of the analysis time went into loading the device equations: 1540 accepted time points, about 4.5 Newton iterations each, on 3218 equations. The 50 ps step ceiling alone sets 1080 points over the 54 ns deck. What would bring them down, not yet done: fewer reset cycles ahead of the judged ones, a shorter stopped-clock tail in ``standby``, and the replica column, its data-line copy and the unused decoder gates in ``mc_rw`` lumped as loads. Each cut has to keep the reset sequence and the far-cell path that the rows judge.
+In the CI run of commit 1e5ed13, ``macro`` took a median 209 s of CPU a run against its 150 s budget, ``standby`` 96 s against 60 s, and ``mc_rw`` a median 32 s against 20 s (README, "CPU time in CI"). The whole macro costs about 23 s of CPU per 10 ns of simulated time with the kit's PSP103 models (the 209 s median over the deck's 94 ns), and ``macro`` simulates nine cycles: three to reset the control and hold latches and six that are judged. In the deck of one ``mc_rw`` run of ``signoff sim signoff/khaps.toml mc_rw --corner tt`` (-40 C, sample 1), run again by hand with ``rusage all`` added, 88 % of the analysis time went into loading the device equations: 1540 accepted time points, about 4.5 Newton iterations each, on 3218 equations. The 50 ps step ceiling alone sets 1080 points over the 54 ns deck. What would bring them down, not yet done: fewer reset cycles ahead of the judged ones, a shorter stopped-clock tail in ``standby``, and the replica column, its data-line copy and the unused decoder gates in ``mc_rw`` lumped as loads. Each cut has to keep the reset sequence and the far-cell path that the rows judge.
