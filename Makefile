@@ -5,8 +5,11 @@ PYTHON = $(CURDIR)/$(VENV)/bin/python3
 KIT_OSDI = $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi
 BACKGROUNDS = zeros ones checker inverse
 TT = build/tt
+CORNERS = build/corners
+CORNER_NAMES = ss ff sf fs tt
+JOBS ?= $(shell nproc)
 
-.PHONY: netlists tt test clean
+.PHONY: netlists tt corners test clean
 
 # Python packages in a local environment
 $(VENV)/ready:
@@ -36,6 +39,26 @@ $(TT)/%.log: $(TT)/decks
 	mkdir -p $(TT)/$*
 	cd $(TT)/$* && cp ../.spiceinit . && ngspice -b ../$*.sp > ngspice.log 2>&1; echo "ngspice exit $$?" >> ngspice.log
 	-$(PYTHON) benches/measure_macro.py $(TT)/$*.json --raw $(TT)/$*/macro.raw > $@ 2> $(TT)/$*.measure.log; echo "measure exit $$?" >> $@
+
+# four backgrounds at every corner, one deck a core; a deck with a log is not run again
+corners: $(VENV)/ready
+	$(MAKE) -j$(JOBS) $(foreach c,$(CORNER_NAMES),$(addprefix $(CORNERS)/$(c)/,$(addsuffix .log,$(BACKGROUNDS))))
+	$(PYTHON) benches/summarise_corners.py $(CORNERS) runs/corners.md
+
+$(CORNERS)/decks: | $(VENV)/ready
+	$(PYTHON) benches/gen_corners.py $(CORNERS)
+	git describe --always --dirty > $(CORNERS)/source
+	printf "osdi '%s/%s'\n" $(KIT_OSDI) psp103.osdi $(KIT_OSDI) psp103_nqs.osdi $(KIT_OSDI) r3_cmc.osdi > $(CORNERS)/.spiceinit
+	echo "set num_threads=1" >> $(CORNERS)/.spiceinit
+	touch $@
+
+# write the log under another name first, so an interrupted deck runs again
+$(CORNERS)/%.log: | $(CORNERS)/decks
+	mkdir -p $(CORNERS)/$*
+	cd $(CORNERS)/$* && cp ../../.spiceinit . && ngspice -b ../$(notdir $*).sp > ngspice.log 2>&1; echo "ngspice exit $$?" >> ngspice.log
+	-$(PYTHON) benches/measure_macro.py $(CORNERS)/$*.json --raw $(CORNERS)/$*/macro.raw > $@.part 2> $(CORNERS)/$*.measure.log; echo "measure exit $$?" >> $@.part
+	rm -f $(CORNERS)/$*/macro.raw
+	mv $@.part $@
 
 # generated files as committed, unit tests, then every sign-off configuration
 test: netlists
