@@ -40,7 +40,25 @@ rsae sae_source sae 500
 xslice bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 pch_b cs0 cs1 cs2 cs3 cs0_b cs1_b cs2_b cs3_b wp d pae sae q vdd 0 colslice
 cq q 0 20f
 
-.save v(q) v(vdd) v(xslice.xsa.set_b) v(xslice.xsa.reset_b)
+* pair copies for the saturation margins
+* The extracted slice renumbers its devices, so their parameters cannot be read. Each
+* copy is set to the gate, drain and source voltages of its pair device in a second
+* operating point and reports its own vgt there. The copies draw mismatch of their
+* own, a few mV against margins of over 100 mV.
+vc_g1a c_g1a 0 0
+vc_g1b c_g1b 0 0
+vc_d1a c_d1a 0 0
+vc_d1b c_d1b 0 0
+vc_s1 c_s1 0 0
+vc_d2a c_d2a 0 0
+vc_d2b c_d2b 0 0
+vc_s2 c_s2 0 0
+xc_in1a c_d1a c_g1a c_s1 0 sg13_lv_nmos w=8u l=0.25u ng=4 $ as the slice's xm_in1a
+xc_in1b c_d1b c_g1b c_s1 0 sg13_lv_nmos w=8u l=0.25u ng=4 $ as the slice's xm_in1b
+xc_in2a c_d2a c_d1a c_s2 0 sg13_lv_nmos w=1.5u l=1u $ as the slice's xm_in2a
+xc_in2b c_d2b c_d1b c_s2 0 sg13_lv_nmos w=1.5u l=1u $ as the slice's xm_in2b
+
+.save v(q) v(vdd) v(xslice.xsa.set_b) v(xslice.xsa.reset_b) v(xslice.dl) v(xslice.dlb)
 .save v(xslice.xsa.o1a) v(xslice.xsa.o1b) v(xslice.xsa.o2a) v(xslice.xsa.o2b) v(xslice.xsa.tail1) v(xslice.xsa.tail2)
 
 .control
@@ -128,16 +146,41 @@ while side lt 2
   op
   let out1a = v(xslice.xsa.o1a)
   let out1b = v(xslice.xsa.o1b)
-  let margin_a = out1a - v(xslice.xsa.tail1) - @n.xslice.xsa.xm_in1a.nsg13_lv_nmos[vgt]
-  let margin_b = out1b - v(xslice.xsa.tail1) - @n.xslice.xsa.xm_in1b.nsg13_lv_nmos[vgt]
+  let out2a = v(xslice.xsa.o2a)
+  let out2b = v(xslice.xsa.o2b)
+  let tail1 = v(xslice.xsa.tail1)
+  let tail2 = v(xslice.xsa.tail2)
+  let gate1a = v(xslice.dl)
+  let gate1b = v(xslice.dlb)
+
+  * bias the copies where the pairs sit
+  alter vc_g1a dc = $&gate1a
+  alter vc_g1b dc = $&gate1b
+  alter vc_d1a dc = $&out1a
+  alter vc_d1b dc = $&out1b
+  alter vc_s1 dc = $&tail1
+  alter vc_d2a dc = $&out2a
+  alter vc_d2b dc = $&out2b
+  alter vc_s2 dc = $&tail2
+  op
+
+  * read the slice again in the new plot, where the vectors above are not seen
+  let out1a = v(xslice.xsa.o1a)
+  let out1b = v(xslice.xsa.o1b)
+  let out2a = v(xslice.xsa.o2a)
+  let out2b = v(xslice.xsa.o2b)
+  let tail1 = v(xslice.xsa.tail1)
+  let tail2 = v(xslice.xsa.tail2)
+  let margin_a = out1a - tail1 - @n.xc_in1a.nsg13_lv_nmos[vgt]
+  let margin_b = out1b - tail1 - @n.xc_in1b.nsg13_lv_nmos[vgt]
   if margin_b lt margin_a
     let margin_a = margin_b
   end
   if margin_a lt margin1
     let margin1 = margin_a
   end
-  let margin_a = v(xslice.xsa.o2a) - v(xslice.xsa.tail2) - @n.xslice.xsa.xm_in2a.nsg13_lv_nmos[vgt]
-  let margin_b = v(xslice.xsa.o2b) - v(xslice.xsa.tail2) - @n.xslice.xsa.xm_in2b.nsg13_lv_nmos[vgt]
+  let margin_a = out2a - tail2 - @n.xc_in2a.nsg13_lv_nmos[vgt]
+  let margin_b = out2b - tail2 - @n.xc_in2b.nsg13_lv_nmos[vgt]
   if margin_b lt margin_a
     let margin_a = margin_b
   end
