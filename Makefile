@@ -7,9 +7,11 @@ BACKGROUNDS = zeros ones checker inverse
 TT = build/tt
 CORNERS = build/corners
 CORNER_NAMES = ss ff sf fs tt
+CROSSINGS = ss_cold_high ff_hot_low ss_res_low ff_res_high
+CROSSING_BENCHES = offset noise mc_rw macro
 JOBS ?= $(shell nproc)
 
-.PHONY: netlists tt corners test clean
+.PHONY: netlists tt corners crossings test clean
 
 # Python packages in a local environment
 $(VENV)/ready:
@@ -59,6 +61,16 @@ $(CORNERS)/%.log: | $(CORNERS)/decks
 	-$(PYTHON) benches/measure_macro.py $(CORNERS)/$*.json --raw $(CORNERS)/$*/macro.raw > $@.part 2> $(CORNERS)/$*.measure.log; echo "measure exit $$?" >> $@.part
 	rm -f $(CORNERS)/$*/macro.raw
 	mv $@.part $@
+
+# each bench once at the crossings of benches/crossings.toml, without mismatch
+crossings: $(VENV)/ready
+	mkdir -p build/crossings
+	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+		echo "crossings: $$bench at $$corner"; \
+		PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 \
+			> build/crossings/$$corner.$$bench.txt 2>&1; echo "signoff exit $$?" >> build/crossings/$$corner.$$bench.txt; \
+	done; done
+	tail -n +1 build/crossings/*.txt
 
 # generated files as committed, unit tests, then every sign-off configuration
 test: netlists
