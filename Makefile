@@ -11,7 +11,7 @@ TT = build/tt
 # Python packages in a local environment
 $(VENV)/ready:
 	/usr/bin/python3 -m venv $(VENV)
-	$(VENV)/bin/pip install --no-cache-dir -q numpy matplotlib pytest spicelib
+	$(VENV)/bin/pip install --no-cache-dir -q numpy matplotlib pytest spicelib klayout
 	touch $@
 
 # regenerate the typed-out netlists and decks
