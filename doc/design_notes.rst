@@ -42,3 +42,24 @@ Benches over their CPU budgets
 ------------------------------
 
 In the CI run of commit 1e5ed13, ``macro`` took a median 209 s of CPU a run against its 150 s budget, ``standby`` 96 s against 60 s, and ``mc_rw`` a median 32 s against 20 s (README, "CPU time in CI"). The whole macro costs about 23 s of CPU per 10 ns of simulated time with the kit's PSP103 models (the 209 s median over the deck's 94 ns), and ``macro`` simulates nine cycles: three to reset the control and hold latches and six that are judged. In the deck of one ``mc_rw`` run of ``signoff sim signoff/khaps.toml mc_rw --corner tt`` (-40 C, sample 1), run again by hand with ``rusage all`` added, 88 % of the analysis time went into loading the device equations: 1540 accepted time points, about 4.5 Newton iterations each, on 3218 equations. The 50 ps step ceiling alone sets 1080 points over the 54 ns deck. What would bring them down, not yet done: fewer reset cycles ahead of the judged ones, a shorter stopped-clock tail in ``standby``, and the replica column, its data-line copy and the unused decoder gates in ``mc_rw`` lumped as loads. Each cut has to keep the reset sequence and the far-cell path that the rows judge.
+
+Offset stretch missed at three corners
+--------------------------------------
+
+The CI run of commit 1e5ed13 gave an offset sigma of 5.37 mV at ff, 5.23 mV at fs and 5.07 mV at ss over 100 samples, against the 5 mV stretch. Three larger pairs were tried one at a time on the schematic, each with ``signoff sim signoff/khaps.toml offset --corner ff --samples 100`` on a copy of the project:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Sigma at ff (mV)
+   * - none (commit 1e5ed13, CI)
+     - 5.37
+   * - stage-one pair 12 um (six 2 um fingers) at L = 0.25 um, W L 3 um2 a side
+     - 4.83
+   * - latch input pair 4 um and cross-coupled NMOS 3 um, twice the area
+     - 5.08
+   * - stage-two pair 2 um at L = 1.5 um, W L 3 um2 a side
+     - 5.50
+
+The stage-one pair dominates, so only that change was kept. With it the same command gave 4.71 mV at fs and 4.63 mV at ss. The larger pair adds gate capacitance to the data lines, so ``signoff sim signoff/khaps.toml macro --corner ss`` on the copy gave a split of 66.6 mV at -40 C (74.7 mV before) and an access time of 3.35 ns at 85 C (3.33 ns before). The slice stays 10.4 um wide.
