@@ -3,6 +3,7 @@
 VENV = build/venv
 PYTHON = $(CURDIR)/$(VENV)/bin/python3
 KIT_OSDI = $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi
+SLICE_GDS = build/layout/colslice.gds
 BACKGROUNDS = zeros ones checker inverse
 TT = build/tt
 CORNERS = build/corners
@@ -11,7 +12,7 @@ CROSSINGS = ss_cold_high ff_hot_low ss_res_low ff_res_high
 CROSSING_BENCHES = offset noise mc_rw macro
 JOBS ?= $(shell nproc)
 
-.PHONY: netlists tt corners crossings test clean
+.PHONY: netlists gds layout pex tt corners crossings test clean
 
 # Python packages in a local environment
 $(VENV)/ready:
@@ -24,6 +25,20 @@ netlists: $(VENV)/ready
 	$(PYTHON) spice/gen_array.py
 	$(PYTHON) benches/gen_macro.py
 	$(PYTHON) benches/gen_mc_rw.py
+
+# column slice drawn from the kit's PCells
+gds:
+	@test -x "$(PYTHON_EXE)" || { echo "make: PYTHON_EXE must name the Python that has KLayout's module" >&2; exit 1; }
+	$(PYTHON_EXE) layout/colslice.py
+
+# drawn slice through the kit's DRC and LVS, then the project's own two rules
+layout: gds $(VENV)/ready
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run signoff/colslice.toml --only drc,lvs
+	$(PYTHON) layout/rules.py $(SLICE_GDS) --top colslice
+
+# capacitance of the drawn slice, the netlist that the benches simulate through its layout key
+pex: layout
+	signoff extract signoff/colslice.toml colslice
 
 # four backgrounds over all 64 words at typical, one deck each, run in parallel
 tt: $(VENV)/ready
@@ -49,7 +64,6 @@ corners: $(VENV)/ready
 
 $(CORNERS)/decks: | $(VENV)/ready
 	$(PYTHON) benches/gen_corners.py $(CORNERS)
-	git describe --always --dirty > $(CORNERS)/source
 	printf "osdi '%s/%s'\n" $(KIT_OSDI) psp103.osdi $(KIT_OSDI) psp103_nqs.osdi $(KIT_OSDI) r3_cmc.osdi > $(CORNERS)/.spiceinit
 	echo "set num_threads=1" >> $(CORNERS)/.spiceinit
 	touch $@
@@ -73,8 +87,9 @@ crossings: $(VENV)/ready
 	tail -n +1 build/crossings/*.txt
 
 # generated files as committed, unit tests, then every sign-off configuration
-test: netlists
+test: netlists gds
 	git diff --exit-code -- spice benches
+	$(PYTHON) layout/rules.py $(SLICE_GDS) --top colslice
 	$(PYTHON) -m pytest tests -q
 	for config in signoff/*.toml; do case $$config in *.limits.toml) continue;; esac; \
 		echo "signoff run $$config"; PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run $$config || exit 1; done

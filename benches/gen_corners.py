@@ -2,6 +2,8 @@
 """Whole-array decks at every corner"""
 
 import argparse
+import shutil
+import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -40,16 +42,27 @@ def main():
     parser.add_argument("folder", help="one subfolder a corner is written below it")
     args = parser.parse_args()
 
+    # copy the netlists, so that a run of several hours reads one version of them
+    top = Path(args.folder).resolve()
+    netlists = top / "spice"
+    netlists.mkdir(parents=True, exist_ok=True)
+    for source in sorted((ROOT / "spice").glob("*.sp")):
+        shutil.copy(source, netlists / source.name)
+    commit = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True,
+                            text=True, check=True).stdout.strip()
+
     for corner in corners():
-        folder = Path(args.folder) / corner["name"]
+        folder = top / corner["name"]
         for background in BACKGROUNDS:
             cycles = gen_macro.background_cycles(background)
             # start each cell at the opposite of what will be written
             start = lambda r, c, b=background: 1 - ((gen_macro.word(b, (r << 2) | (c & 3)) >> (c >> 2)) & 1)
             title = f"Khaps whole array, {background} background, corner {corner['name']}"
             text = at_corner(gen_macro.deck(title, cycles, start, standalone=True), corner)
+            text = text.replace(f"{ROOT}/spice/", f"{netlists}/")
             table = gen_macro.vectors(cycles, background in ("checker", "inverse"))
             gen_macro.write(folder, background, text, table)
+        (folder / "source").write_text(commit + "\n")
 
 
 if __name__ == "__main__":

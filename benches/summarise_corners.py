@@ -11,7 +11,8 @@ from summarise_tt import FIGURES, figures, ngspice_status  # noqa: E402
 
 def main():
     build, record = Path(sys.argv[1]), Path(sys.argv[2])
-    commit = (build / "source").read_text().strip()
+    sources = {c["name"]: (build / c["name"] / "source").read_text().strip() for c in corners()
+               if (build / c["name"] / "source").exists()}
     rows = []
     missing = failed = 0
     for corner in corners():
@@ -20,7 +21,7 @@ def main():
             log = build / name / f"{background}.log"
             if not log.exists():
                 missing += 1
-                rows.append(f"| {name} | {background} | {' | '.join(['not run'] * len(FIGURES))} | not run | not run | NOT RUN |")
+                rows.append(f"| {name} | {sources.get(name, 'unknown')} | {background} | {' | '.join(['not run'] * len(FIGURES))} | not run | not run | NOT RUN |")
                 print(f"summarise_corners: {name} {background}: not run")
                 continue
             values, status = figures(log)
@@ -28,7 +29,7 @@ def main():
             ok = spice == "0" and status.get("measure") == "0" and values.get("errors") == "0"
             failed += not ok
             cells = [values.get(figure, "none") for figure in FIGURES]
-            rows.append(f"| {name} | {background} | {' | '.join(cells)} | {spice} | {status.get('measure', 'missing')} | {'pass' if ok else 'FAIL'} |")
+            rows.append(f"| {name} | {sources.get(name, 'unknown')} | {background} | {' | '.join(cells)} | {spice} | {status.get('measure', 'missing')} | {'pass' if ok else 'FAIL'} |")
             print(f"summarise_corners: {name} {background}: {'pass' if ok else 'FAIL'}")
 
     conditions = ", ".join(f"{c['name']} ({c['process']}, {c['vdd']} V, {c['temp']} C, rppd {c.get('res', 'typ')})" for c in corners())
@@ -37,15 +38,16 @@ def main():
         "",
         "Written by `benches/summarise_corners.py` at the end of `make corners`.",
         "",
-        f"Whole macro, schematic, source `{commit}`, at every corner of `signoff/khaps.toml`: {conditions}.",
+        f"Whole macro, schematic, at every corner of `signoff/khaps.toml`: {conditions}. The source column names",
+        "the commit whose netlists each corner's decks read.",
         "Each background is written into all 64 words and read back, one ngspice deck each, from an array that",
         "starts at the complement. Access time is timed only where Q toggles, so the solid backgrounds time only",
         "their first read.",
         "",
         f"{len(rows) - missing - failed} decks passed, {failed} failed and {missing} were not run.",
         "",
-        "| Corner | Background | Errors | Access (ns) | Split (mV) | Energy per read (pJ) | ngspice exit | measure exit | Result |",
-        "|---|---|---|---|---|---|---|---|---|",
+        "| Corner | Source | Background | Errors | Access (ns) | Split (mV) | Energy per read (pJ) | ngspice exit | measure exit | Result |",
+        "|---|---|---|---|---|---|---|---|---|---|",
         *rows,
         "",
     ]
