@@ -10,7 +10,7 @@ import sg13g2_pycell_lib  # noqa: F401, registers SG13_dev
 
 WIDTH = 10.4
 PITCH = 2.6
-LAYERS = {"activ": (1, 0), "poly": (5, 0), "m1": (8, 0), "m2": (10, 0), "m3": (30, 0), "nwell": (31, 0), "psd": (14, 0),
+LAYERS = {"activ": (1, 0), "poly": (5, 0), "m1": (8, 0), "m2": (10, 0), "m3": (30, 0), "m4": (50, 0), "nwell": (31, 0), "psd": (14, 0), "salblock": (28, 0), "extblock": (111, 0),
           "m1.label": (8, 25), "m2.label": (10, 25), "m3.label": (30, 25)}
 WIRE = 0.29  # Metal2 and Metal3 width, also every via pad
 
@@ -60,14 +60,14 @@ def label(name, layer, x, y):
 
 def via(x, y, bottom, up):
     """A via stack from bottom up to up, with pads big enough for the minimum areas."""
-    names = ["GatPoly", "Metal1", "Metal2", "Metal3"]
-    short = {"GatPoly": "poly", "Metal1": "m1", "Metal2": "m2", "Metal3": "m3"}
+    names = ["GatPoly", "Metal1", "Metal2", "Metal3", "Metal4"]
+    short = {"GatPoly": "poly", "Metal1": "m1", "Metal2": "m2", "Metal3": "m3", "Metal4": "m4"}
     first, last = names.index(bottom), names.index(up)
     for lower, upper in zip(names[first:last], names[first + 1:last + 1]):
         place(pcell("via_stack", b_layer=lower, t_layer=upper, vn_columns=1, vn_rows=1), x, y)
     for name in names[max(first, 1):last + 1]:
         side = 0.3 if name == "Metal1" else WIRE
-        height = 0.5 if name in ("Metal2", "Metal3") and name not in (bottom, up) else side
+        height = 0.5 if name not in ("Metal1", bottom, up) else side
         rect(short[name], x - side / 2, y - height / 2, x + side / 2, y + height / 2)
 
 
@@ -115,11 +115,15 @@ def join(fingers, y, contact=None):
         via(contact, y, "GatPoly", "Metal1")
 
 
-def rail(y, ties, kind, half=0.3):
-    """A supply rail on Metal1 across the slice, with well or substrate ties under it."""
-    rect("m1", 0, y - half, WIDTH, y + half)
+rails = {"vdd": [], "vss": []}
+
+
+def rail(y, net, ties):
+    """A supply rail on Metal1 across the slice, with well (vdd) or substrate (vss) ties under it."""
+    rect("m1", 0, y - 0.3, WIDTH, y + 0.3)
+    rails[net].append(y)
     for x in ties:
-        if kind == "ntap1":
+        if net == "vdd":
             place(pcell("ntap1", w="1u", l="0.78u"), x - 0.5, y - 0.39)
         else:
             place(pcell("ptap1", w="0.78u", l="0.78u"), x - 0.39, y - 0.39)
@@ -129,7 +133,7 @@ def rail(y, ties, kind, half=0.3):
 columns = [PITCH * i for i in range(4)]
 VDD_TOP = -0.65
 PRE = -2.3
-rail(VDD_TOP, [1.3, 9.1], "ntap1")
+rail(VDD_TOP, "vdd", [1.3, 9.1])
 rect("psd", 0, PRE - 1.26, WIDTH, PRE + 0.9)
 for xc in columns:
     left = Fet("pmos", xc + 0.46, PRE, 0.6)
@@ -192,7 +196,7 @@ STACK = WVDD - 3.84
 WVSS = WVDD - 4.84
 D = WVDD - 1.51
 rect("nwell", 0, WVDD + 0.63, 3.6, WVDD - 1.47)
-rail(WVDD, [0.9], "ntap1")
+rail(WVDD, "vdd", [0.9])
 xpi = Fet("pmos", 2.2, WVDD - 1.16, 0.6)
 xni = Fet("nmos", 2.2, WVDD - 2.16, 0.3)
 xpi.strap(0, WVDD)
@@ -220,7 +224,7 @@ for strip, trunk, y in ((4.18, DL_X, DL), (6.22, DLB_X, DLB)):
     via(trunk, STACK + 1.0, "Metal1", "Metal2")
     via(trunk, y, "Metal2", "Metal3")
     vwire("m2", trunk, y, STACK - 2.0)
-rail(WVSS, [1.0, 3.0, 7.4, 9.4], "ptap1")
+rail(WVSS, "vss", [1.0, 3.0, 7.4, 9.4])
 
 
 # stage-one loads, interdigitated with a dummy at each side
@@ -228,15 +232,15 @@ def column(k):
     return 0.72 + 1.28 * k
 
 
-def resistor(k, bottom, length):
-    """A straight rppd strip in column k; returns its bottom and top head centres."""
-    place(pcell("rppd", w="1u", l=f"{length:g}u", b="0", ps="0.18u"), column(k) - 0.5, bottom)
+def resistor(x, bottom, length):
+    """A straight rppd strip centred on x; returns its bottom and top head centres."""
+    place(pcell("rppd", w="1u", l=f"{length:g}u", b="0", ps="0.18u"), x - 0.5, bottom)
     return bottom - 0.28, bottom + length + 0.28
 
 
 LOAD1 = -36.5
 SVDD = -37.5
-low, high = [resistor(k, LOAD1, 17.5) for k in range(1, 7)][0]
+low, high = [resistor(column(k), LOAD1, 17.5) for k in range(1, 7)][0]
 for k in (1, 3, 4, 6):
     rect("m1", column(k) - 0.48, SVDD, column(k) + 0.48, low)
 for k in (1, 6):
@@ -248,7 +252,7 @@ for a, b, y in ((2, 4, high), (3, 5, high + 0.55)):
         vwire("m1", column(k), high, y, 0.3)
         via(column(k), y, "Metal1", "Metal3")
     hwire("m3", column(a), column(b), y)
-rail(SVDD, [], "ptap1")
+rail(SVDD, "vdd", [])
 
 # stage-one input pair, AABBBBAA about the shared tail with a dummy at each end
 IN1 = -40.5
@@ -257,6 +261,7 @@ strips = [fet.strips[0] for fet in in1] + [in1[-1].strips[1]]
 O1A, O1B = IN1 + 2.3, IN1 + 2.85
 for k in (2, 4, 6, 8):
     via(strips[k], IN1 + 1.7, "Metal1", "Metal2")
+via(strips[2], low, "Metal1", "Metal2")
 vwire("m2", strips[2], low, IN1 + 1.7)
 vwire("m2", strips[8], IN1 + 1.7, O1A)
 via(strips[8], O1A, "Metal2", "Metal3")
@@ -314,7 +319,8 @@ for x in (2.65, 7.75):
     rect("m1", x - 0.08, TAILS + 0.5, x + 0.08, TAIL1)
 TAIL2_X = (4.21, 6.19)
 for x in TAIL2_X:
-    via(x, TAILS + 0.3, "Metal1", "Metal2")
+    via(x, TAILS + 0.3, "Metal1", "Metal3")
+hwire("m3", *TAIL2_X, TAILS + 0.3)
 
 # foot switch, turned so that its drain strip collects the tails' sources
 FOOT = -44.86
@@ -327,7 +333,7 @@ via(2.87, FOOT + 0.455, "Metal1", "Metal2")
 BVSS = -45.35
 for x in (3.6, 5.2, 6.8):
     rect("m1", x - 0.15, FOOT + 0.15, x + 0.15, BVSS)
-rail(BVSS, [0.7, 9.7], "ptap1")
+rail(BVSS, "vss", [0.7, 9.7])
 
 # bias: reference switch over the bias clamp, and the pae inverter
 CLAMP = BVSS - 0.95
@@ -359,16 +365,16 @@ vwire("m2", 2.87, FOOT + 0.455, CROSS)
 via(2.87, CROSS, "Metal2", "Metal3")
 via(9.4, CROSS, "Metal1", "Metal3")
 line("pae", CROSS)
-rail(BVDD, [5.2], "ntap1")
+rail(BVDD, "vdd", [5.2])
 
 # reference resistor, two strips at the slice's sides joined at the bottom
 R_TOP = BVDD - 1.6
 R_LENGTH = 47.5
-r_left = resistor(0, R_TOP - R_LENGTH, R_LENGTH)
-r_right = resistor(7, R_TOP - R_LENGTH, R_LENGTH)
+r_left = resistor(column(0), R_TOP - R_LENGTH, R_LENGTH)
+r_right = resistor(column(7), R_TOP - R_LENGTH, R_LENGTH)
 via(2.01, SWITCH + 0.5, "Metal1", "Metal2")
-vwire("m2", 2.01, SWITCH + 0.5, r_left[1])
-hwire("m2", 2.01, column(0), r_left[1])
+hwire("m2", 2.01, column(0), SWITCH + 0.5)
+vwire("m2", column(0), SWITCH + 0.5, r_left[1])
 via(column(0), r_left[1], "Metal1", "Metal2")
 via(9.95, BIAS, "Metal2", "Metal3")
 vwire("m2", 9.95, BIAS, r_right[1])
@@ -400,6 +406,274 @@ for upper, lower in zip(TAIL2_X, (3.47, 6.93)):
     hwire("m2", upper, lower, JOG2)
     vwire("m2", lower, JOG2, IN2 + 0.375)
     via(lower, IN2 + 0.375, "Metal1", "Metal2")
+
+# stage-two outputs onto the latch inputs
+OUT2 = IN2 - 0.33
+for x in (2.09, 8.31):
+    via(x, IN2 + 0.375, "Metal1", "Metal2")
+for x in (4.85, 5.55):
+    rect("m1", x - 0.08, IN2 + 0.375, x + 0.08, OUT2)
+hwire("m1", 4.85, 5.55, OUT2, 0.3)
+via(5.2, OUT2, "Metal1", "Metal2")
+
+# latch input pair, AABBBBAA about the shared latch tail
+LATCH = IN2 - 2.3
+pair = [Fet("nmos", 2.05 + 0.63 * k, LATCH, 0.5, 0.25) for k in range(10)]
+A_IN, B_IN = LATCH + 0.83, LATCH + 1.63
+for fet, strip in ((pair[0], 0), (pair[9], 1)):
+    x, y = fet.gate(0, 1)
+    vwire("m1", fet.strips[strip], LATCH + 0.5, y, 0.16)
+    hwire("m1", fet.strips[strip], x, y, 0.3)
+for first, last, contacts in ((1, 2, [strips[2]]), (3, 6, [strips[4], strips[6]]), (7, 8, [strips[8]])):
+    join([(pair[k], 0) for k in range(first, last + 1)], A_IN)
+    for x in contacts:
+        via(x, A_IN, "GatPoly", "Metal1")
+for x in (strips[2], strips[8]):
+    via(x, A_IN, "Metal1", "Metal3")
+for x in (strips[4], strips[6]):
+    via(x, A_IN, "Metal1", "Metal2")
+    vwire("m2", x, A_IN, B_IN)
+    via(x, B_IN, "Metal2", "Metal3")
+hwire("m3", 2.09, 8.31, A_IN)
+hwire("m3", 2.09, 8.31, B_IN)
+for x in (2.09, 8.31):
+    vwire("m2", x, IN2 + 0.375, A_IN)
+    via(x, A_IN, "Metal2", "Metal3")
+vwire("m2", 5.2, OUT2, B_IN)
+via(5.2, B_IN, "Metal2", "Metal3")
+O2_DOWN = (strips[3], strips[7])
+via(O2_DOWN[0], A_IN, "Metal2", "Metal3")
+via(O2_DOWN[1], B_IN, "Metal2", "Metal3")
+for k in (2, 4, 6, 8):
+    via(strips[k], LATCH + 0.15, "Metal1", "Metal2")
+
+# latch tail and the sense enable switch, turned like the foot
+LTAIL = LATCH - 0.45
+for k in (0, 1, 3, 5, 7, 9, 10):
+    rect("m1", strips[k] - 0.08, LATCH + 0.25, strips[k] + 0.08, LTAIL)
+hwire("m1", strips[0], strips[10], LTAIL, 0.3)
+FIRE = LTAIL - 0.66
+place(pcell("nmos", w="2u", l="0.13u", ng="1"), 6.2, FIRE, 1)
+SAE = FIRE + 0.1
+rect("poly", 2.55, SAE - 0.15, 2.85, FIRE + 0.47)
+rect("poly", 2.85, FIRE + 0.34, 4.02, FIRE + 0.47)
+via(2.7, SAE, "GatPoly", "Metal1")
+via(2.7, SAE, "Metal1", "Metal3")
+line("sae", SAE)
+LVSS = FIRE - 0.55
+for x in (4.6, 5.8):
+    rect("m1", x - 0.15, FIRE + 0.15, x + 0.15, LVSS)
+rail(LVSS, "vss", [2.6, 7.8])
+
+# latch nodes to the cross-coupled pair, mirror images
+LA, LB = LVSS - 0.65, LVSS - 1.2
+for x, y in ((strips[2], LA), (strips[8], LA), (strips[4], LB), (strips[6], LB)):
+    vwire("m2", x, LATCH + 0.15, y)
+    via(x, y, "Metal2", "Metal3")
+hwire("m3", 2.3, strips[8], LA)
+hwire("m3", strips[2], 8.1, LB)
+
+# cross-coupled pair, NMOS over PMOS with shared gates
+CROSS_N = LB - 2.0
+CHANNEL = CROSS_N - 0.35
+CROSS_P = CHANNEL - 1.85
+cross_n = [Fet("nmos", 2.3, CROSS_N, 1.5, 0.18), Fet("nmos", 7.54, CROSS_N, 1.5, 0.18)]
+cross_p = [Fet("pmos", 2.3, CROSS_P, 1.5, 0.18), Fet("pmos", 7.54, CROSS_P, 1.5, 0.18)]
+SET_B, RESET_B = CHANNEL + 0.55, CHANNEL - 0.55
+for n, p, pad in ((cross_n[0], cross_p[0], 2.08), (cross_n[1], cross_p[1], 8.32)):
+    x, length = n.gates[0]
+    rect("poly", x - length / 2, p.top, x + length / 2, n.bottom)
+    rect("poly", pad, CHANNEL - 0.15, x, CHANNEL + 0.15)
+    via(pad, CHANNEL, "GatPoly", "Metal1")
+for x, source in ((2.3, LA), (8.1, LB)):
+    via(x, source, "Metal2", "Metal3")
+    vwire("m2", x, source, CROSS_N + 0.75)
+    via(x, CROSS_N + 0.75, "Metal1", "Metal2")
+for x, y in ((2.86, SET_B), (7.54, RESET_B)):
+    vwire("m1", x, CROSS_P + 1.2, CROSS_N + 0.3, 0.16)
+    via(x, CHANNEL, "Metal1", "Metal2")
+    vwire("m2", x, CHANNEL, y)
+    via(x, y, "Metal2", "Metal3")
+for x, y in ((2.08, RESET_B), (8.32, SET_B)):
+    via(x, CHANNEL, "Metal1", "Metal2")
+    vwire("m2", x, CHANNEL, y)
+    via(x, y, "Metal2", "Metal3")
+hwire("m3", 2.86, 8.32, SET_B)
+hwire("m3", 2.08, 7.54, RESET_B)
+
+# latch resets, sharing a supply strip at the centre
+resets = [Fet("pmos", 4.69, CROSS_P + 1.0, 0.5), Fet("pmos", 5.2, CROSS_P + 1.0, 0.5)]
+join([(resets[0], 0), (resets[1], 0)], CHANNEL, 5.2)
+for x, y in ((4.69, SET_B), (5.71, RESET_B)):
+    via(x, CROSS_P + 1.25, "Metal1", "Metal2")
+    rect("m2", x - WIRE / 2, CROSS_P + 1.0, x + WIRE / 2, CROSS_P + 1.5)
+    vwire("m2", x, CROSS_P + 1.25, y)
+    via(x, y, "Metal2", "Metal3")
+via(5.2, CHANNEL, "Metal1", "Metal2")
+via(5.2, SAE, "Metal2", "Metal3")
+vwire("m2", 5.2, SAE, CHANNEL)
+VA = CROSS_P - 0.52
+for fet in cross_p:
+    fet.strap(0 if fet is cross_p[0] else 1, VA)
+resets[1].strap(0, VA)
+
+# latch node and stage-two output resets
+R5 = VA - 0.52
+resets += [Fet("pmos", 2.4, R5 - 0.3, 0.3), Fet("pmos", 7.49, R5 - 0.3, 0.3)]
+idle = [Fet("pmos", 3.43, R5 - 1.0, 1.0), Fet("pmos", 6.46, R5 - 1.0, 1.0)]
+PADS = R5 - 1.33
+SAE2, PAE2 = PADS - 0.55, PADS - 1.1
+rect("nwell", 1.75, CHANNEL, 8.65, PADS - 0.2)
+rail(VA, "vdd", [5.2])
+for fet, strip in ((resets[2], 0), (resets[3], 1), (idle[0], 0), (idle[1], 1)):
+    fet.strap(strip, VA)
+for fet, pad, y in ((resets[2], 2.655, SAE2), (resets[3], 7.745, SAE2), (idle[0], 3.2, PAE2), (idle[1], 7.2, PAE2)):
+    x, length = fet.gates[0]
+    rect("poly", x - length / 2, PADS, x + length / 2, fet.bottom)
+    rect("poly", min(pad - 0.15, x - length / 2), PADS - 0.15, max(pad + 0.15, x + length / 2), PADS + 0.15)
+    via(pad, PADS, "GatPoly", "Metal1")
+    via(pad, PADS, "Metal1", "Metal2")
+    vwire("m2", pad, PADS, y)
+    via(pad, y, "Metal2", "Metal3")
+vwire("m2", 5.2, CHANNEL, SAE2)
+via(5.2, SAE2, "Metal2", "Metal3")
+hwire("m3", 2.655, 7.745, SAE2)
+vwire("m2", 9.4, CROSS, PAE2)
+via(9.4, PAE2, "Metal2", "Metal3")
+hwire("m3", 3.2, 9.4, PAE2)
+for x, y in ((2.91, LA), (7.49, LB)):
+    via(x, y, "Metal3", "Metal4")
+    vwire("m4", x, y, R5 - 0.15)
+    via(x, R5 - 0.15, "Metal1", "Metal4")
+for x in O2_DOWN:
+    via(x, R5 - 0.5, "Metal1", "Metal2")
+
+# stage-two loads beside the latch, interdigitated with a dummy at each side
+VB = PADS - 1.4
+LOAD2 = VB - 0.98 - 25.0
+# Keep the pitch 0.06 um under stage one's, so that the outer dummies clear the reference's salicide block.
+def column2(k):
+    return WIDTH / 2 + 1.22 * (k - 3.5)
+
+
+high2, low2 = [resistor(column2(k), LOAD2, 25.0) for k in range(1, 7)][0][::-1]
+for x1, x2 in ((column(0) + 0.5, column2(1) - 0.5), (column2(6) + 0.5, column(7) - 0.5)):
+    for layer in ("psd", "extblock"):
+        rect(layer, x1, LOAD2 - 0.61, x2, LOAD2 + 25.61)
+    rect("salblock", x1, LOAD2, x2, LOAD2 + 25.0)
+rail(VB, "vdd", [])
+for k in (1, 3, 4, 6):
+    rect("m1", column2(k) - 0.48, VB, column2(k) + 0.48, high2)
+for k in (1, 6):
+    via(column2(k), low2, "Metal1", "Metal2")
+    via(column2(k), high2, "Metal1", "Metal2")
+    vwire("m2", column2(k), low2, high2)
+for a, b, y in ((2, 4, low2), (3, 5, low2 - 0.55)):
+    for k in (a, b):
+        vwire("m1", column2(k), low2, y, 0.3)
+        via(column2(k), y, "Metal1", "Metal3")
+    hwire("m3", column2(a), column2(b), y)
+O2_JOG = VB - 0.25
+for x, k, y in ((O2_DOWN[0], 2, A_IN), (O2_DOWN[1], 5, B_IN)):
+    vwire("m2", x, y, O2_JOG)
+    hwire("m2", x, column2(k), O2_JOG)
+    vwire("m2", column2(k), O2_JOG, high2)
+    via(column2(k), high2, "Metal1", "Metal2")
+
+# set and clear buffers, and the hold latch's write pull-downs
+XS = LOAD2 - 1.55
+rail(XS, "vss", [5.2])
+NX = XS - 0.52
+VM = NX - 3.0
+SET_X = 3.6
+for side in (1, -1):
+    def at(x):
+        return x if side > 0 else WIDTH - x
+    inv_n = Fet("nmos", min(at(2.3), at(2.81)), NX - 0.3, 0.3)
+    inv_p = Fet("pmos", min(at(2.3), at(2.81)), NX - 1.6, 0.6)
+    write = Fet("nmos", min(at(3.8), at(4.31)), NX - 2.0, 2.0)
+    source, drain = (0, 1) if side > 0 else (1, 0)
+    inv_n.strap(source, XS)
+    inv_p.strap(source, VM)
+    write.strap(source, XS)
+    gate, _ = inv_n.gates[0]
+    rect("poly", gate - 0.065, inv_p.top, gate + 0.065, inv_n.bottom)
+    rect("poly", min(at(2.05), gate), NX - 0.8, max(at(2.05), gate), NX - 0.5)
+    via(at(2.05), NX - 0.65, "GatPoly", "Metal1")
+    via(at(2.05), NX - 0.65, "Metal1", "Metal4")
+    vwire("m4", at(2.05), NX - 0.65, NX - 0.65)
+    vwire("m1", at(2.81), inv_n.bottom + 0.15, NX - 2.33, 0.16)
+    x, _ = write.gate(0, -1)
+    hwire("m1", at(2.81), x, NX - 2.33, 0.3)
+    via(write.strips[drain], NX - 1.0, "Metal1", "Metal2")
+    rect("nwell", min(at(1.75), at(3.3)), NX - 0.65, max(at(1.75), at(3.3)), NX - 2.35)
+for x, y, pad in ((SET_X, SET_B, 2.05), (WIDTH - SET_X, RESET_B, WIDTH - 2.05)):
+    via(x, y, "Metal3", "Metal4")
+    vwire("m4", x, y, NX + 0.5)
+    hwire("m4", x, pad, NX + 0.5)
+    vwire("m4", pad, NX + 0.5, NX - 0.65)
+
+# hold latch and q driver
+PB = VM - 2.52
+YC = PB - 0.35
+YS = PB - 2.72
+rect("nwell", 1.75, NX - 2.35, 8.65, YC + 0.02)
+rail(VM, "vdd", [6.3])
+hold_b_p, hold_p, out_p = Fet("pmos", 2.3, PB, 1.0), Fet("pmos", 7.59, PB, 1.0), Fet("pmos", 4.69, PB, 2.0)
+hold_b_n, hold_n, out_n = Fet("nmos", 2.3, YC - 0.55, 0.15), Fet("nmos", 7.53, YC - 0.55, 0.15), Fet("nmos", 4.69, YC - 1.85, 1.5)
+for p, n, pad in ((hold_b_p, hold_b_n, 2.05), (hold_p, hold_n, 8.35), (out_p, out_n, 3.9)):
+    (xp, _), (xn, _) = p.gates[0], n.gates[0]
+    rect("poly", xp - 0.065, p.bottom, xp + 0.065, YC)
+    rect("poly", xn - 0.065, n.top, xn + 0.065, YC)
+    rect("poly", min(pad, xp, xn) - 0.15 * (pad < xp), YC - 0.15, max(pad, xp, xn) + 0.15 * (pad > xp), YC + 0.15)
+    via(pad, YC, "GatPoly", "Metal1")
+hold_b_p.strap(0, VM)
+out_p.strap(0, VM)
+hold_p.strap(1, VM)
+hold_b_n.strap(0, YS)
+out_n.strap(0, YS)
+hold_n.strap(1, YS)
+rect("m1", 2.73, hold_b_n.bottom + 0.15, 2.95, PB + 0.5)
+rect("m1", 7.45, hold_n.bottom + 0.15, 7.67, PB + 0.5)
+rect("m1", 5.12, out_n.bottom + 0.75, 5.28, PB + 1.0)
+HOLD, HOLD_B = YC + 0.55, YC - 0.55
+hwire("m1", 2.84, 3.9, YC, 0.3)
+for x, y in ((3.9, HOLD_B), (8.35, HOLD_B), (7.56, HOLD), (2.05, HOLD)):
+    via(x, YC, "Metal1", "Metal2")
+    vwire("m2", x, YC, y)
+    via(x, y, "Metal2", "Metal3")
+hwire("m3", 3.9, 8.35, HOLD_B)
+hwire("m3", 2.05, 7.56, HOLD)
+vwire("m2", 4.31, NX - 1.0, VM)
+hwire("m2", 4.31, 3.9, VM)
+vwire("m2", 3.9, VM, YC)
+vwire("m2", WIDTH - 4.31, NX - 1.0, HOLD)
+via(WIDTH - 4.31, HOLD, "Metal2", "Metal3")
+rail(YS, "vss", [3.3, 7.1])
+
+# reference strips joined at their bottom ends
+for x in (column(0), column(7)):
+    via(x, r_left[0], "Metal1", "Metal4")
+hwire("m4", column(0), column(7), r_left[0])
+
+# q out at the bottom edge
+BOTTOM = YS - 0.6
+via(5.2, out_n.bottom + 0.75, "Metal1", "Metal2")
+rect("m2", 5.2 - WIRE / 2, BOTTOM, 5.2 + WIRE / 2, out_n.bottom + 0.75)
+label("q", "m2", 5.2, BOTTOM + 0.2)
+
+# supply rails joined by Metal4 straps at the slice's edges
+for net, x in (("vdd", 0.2), ("vss", WIDTH - 0.2)):
+    for y in rails[net]:
+        via(x, y, "Metal1", "Metal4")
+    vwire("m4", x, min(rails[net]), max(rails[net]))
+    label(net, "m1", WIDTH / 2, rails[net][0])
+
+# probed nets
+for name, layer, x, y in (("dl", "m3", 4.0, DL), ("dlb", "m3", 6.4, DLB), ("o1a", "m3", 5.0, O1A), ("o1b", "m3", 5.0, O1B),
+                          ("o2a", "m3", 5.0, A_IN), ("o2b", "m3", 6.0, B_IN), ("tail1", "m1", 5.2, TAIL1),
+                          ("tail2", "m2", 3.47, IN2 + 0.375), ("set_b", "m3", 6.0, SET_B), ("reset_b", "m3", 4.5, RESET_B)):
+    label(name, layer, x, y)
 
 # write the layout and report its size
 os.makedirs("build/layout", exist_ok=True)
