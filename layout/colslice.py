@@ -187,6 +187,10 @@ for i in range(4):
 hwire("m3", 0.46, 8.26, DL)
 hwire("m3", 2.14, 9.94, DLB)
 
+# Shield dlb from below as cs3 sits above dl, so that the pair sees the same neighbours.
+SHIELD = DLB - 0.53
+hwire("m3", 0.46, 9.94, SHIELD)
+
 # data-line trunks, mirror images about the centre line
 DL_X, DLB_X = 3.94, WIDTH - 3.94
 
@@ -197,6 +201,10 @@ WVSS = WVDD - 4.84
 D = WVDD - 1.51
 rect("nwell", 0, WVDD + 0.63, 3.6, WVDD - 1.47)
 rail(WVDD, "vdd", [0.9])
+for x in (1.3, WIDTH - 1.3):
+    via(x, SHIELD, "Metal2", "Metal3")
+    rect("m2", x - WIRE / 2, WVDD - 0.3, x + WIRE / 2, SHIELD + WIRE / 2)
+    via(x, WVDD, "Metal1", "Metal2")
 xpi = Fet("pmos", 2.2, WVDD - 1.16, 0.6)
 xni = Fet("nmos", 2.2, WVDD - 2.16, 0.3)
 xpi.strap(0, WVDD)
@@ -409,6 +417,7 @@ for upper, lower in zip(TAIL2_X, (3.47, 6.93)):
 
 # stage-two outputs onto the latch inputs
 OUT2 = IN2 - 0.33
+O2B_RISER = 2.0
 for x in (2.09, 8.31):
     via(x, IN2 + 0.375, "Metal1", "Metal2")
 for x in (4.85, 5.55):
@@ -439,7 +448,8 @@ hwire("m3", 2.09, 8.31, B_IN)
 for x in (2.09, 8.31):
     vwire("m2", x, IN2 + 0.375, A_IN)
     via(x, A_IN, "Metal2", "Metal3")
-vwire("m2", 5.2, OUT2, B_IN)
+# Run o2b's riser on up between the stage-two diffusions, to match the two risers of o2a.
+vwire("m2", 5.2, IN2 + O2B_RISER, B_IN)
 via(5.2, B_IN, "Metal2", "Metal3")
 O2_DOWN = (strips[3], strips[7])
 via(O2_DOWN[0], A_IN, "Metal2", "Metal3")
@@ -455,10 +465,11 @@ hwire("m1", strips[0], strips[10], LTAIL, 0.3)
 FIRE = LTAIL - 0.66
 place(pcell("nmos", w="2u", l="0.13u", ng="1"), 6.2, FIRE, 1)
 SAE = FIRE + 0.1
-rect("poly", 2.55, SAE - 0.15, 2.85, FIRE + 0.47)
-rect("poly", 2.85, FIRE + 0.34, 4.02, FIRE + 0.47)
-via(2.7, SAE, "GatPoly", "Metal1")
-via(2.7, SAE, "Metal1", "Metal3")
+for pad in (2.7, WIDTH - 2.7):
+    rect("poly", pad - 0.15, SAE - 0.15, pad + 0.15, FIRE + 0.47)
+    rect("poly", pad, FIRE + 0.34, WIDTH / 2, FIRE + 0.47)
+    via(pad, SAE, "GatPoly", "Metal1")
+    via(pad, SAE, "Metal1", "Metal3")
 line("sae", SAE)
 LVSS = FIRE - 0.55
 for x in (4.6, 5.8):
@@ -479,7 +490,7 @@ CHANNEL = CROSS_N - 0.35
 CROSS_P = CHANNEL - 1.85
 cross_n = [Fet("nmos", 2.3, CROSS_N, 1.5, 0.18), Fet("nmos", 7.54, CROSS_N, 1.5, 0.18)]
 cross_p = [Fet("pmos", 2.3, CROSS_P, 1.5, 0.18), Fet("pmos", 7.54, CROSS_P, 1.5, 0.18)]
-SET_B, RESET_B = CHANNEL + 0.55, CHANNEL - 0.55
+SET_B, RESET_B = CHANNEL + 0.27, CHANNEL - 0.27
 for n, p, pad in ((cross_n[0], cross_p[0], 2.08), (cross_n[1], cross_p[1], 8.32)):
     x, length = n.gates[0]
     rect("poly", x - length / 2, p.top, x + length / 2, n.bottom)
@@ -504,10 +515,10 @@ hwire("m3", 2.08, 7.54, RESET_B)
 # latch resets, sharing a supply strip at the centre
 resets = [Fet("pmos", 4.69, CROSS_P + 1.0, 0.5), Fet("pmos", 5.2, CROSS_P + 1.0, 0.5)]
 join([(resets[0], 0), (resets[1], 0)], CHANNEL, 5.2)
+# Run both risers up to the set_b line, so that the two latch nodes stay mirror images about sae.
 for x, y in ((4.69, SET_B), (5.71, RESET_B)):
     via(x, CROSS_P + 1.25, "Metal1", "Metal2")
-    rect("m2", x - WIRE / 2, CROSS_P + 1.0, x + WIRE / 2, CROSS_P + 1.5)
-    vwire("m2", x, CROSS_P + 1.25, y)
+    vwire("m2", x, CROSS_P + 1.25, SET_B)
     via(x, y, "Metal2", "Metal3")
 via(5.2, CHANNEL, "Metal1", "Metal2")
 via(5.2, SAE, "Metal2", "Metal3")
@@ -670,9 +681,9 @@ for net, x in (("vdd", 0.2), ("vss", WIDTH - 0.2)):
     label(net, "m1", WIDTH / 2, rails[net][0])
 
 # probed nets
-for name, layer, x, y in (("dl", "m3", 4.0, DL), ("dlb", "m3", 6.4, DLB), ("o1a", "m3", 5.0, O1A), ("o1b", "m3", 5.0, O1B),
-                          ("o2a", "m3", 5.0, A_IN), ("o2b", "m3", 6.0, B_IN), ("tail1", "m1", 5.2, TAIL1),
-                          ("tail2", "m2", 3.47, IN2 + 0.375), ("set_b", "m3", 6.0, SET_B), ("reset_b", "m3", 4.5, RESET_B)):
+for name, layer, x, y in (("dl", "m3", 4.0, DL), ("dlb", "m3", 6.4, DLB), ("xsa_o1a", "m3", 5.0, O1A), ("xsa_o1b", "m3", 5.0, O1B),
+                          ("xsa_o2a", "m3", 5.0, A_IN), ("xsa_o2b", "m3", 6.0, B_IN), ("xsa_tail1", "m1", 5.2, TAIL1),
+                          ("xsa_tail2", "m2", 3.47, IN2 + 0.375), ("xsa_set_b", "m3", 6.0, SET_B), ("xsa_reset_b", "m3", 4.5, RESET_B)):
     label(name, layer, x, y)
 
 # write the layout and report its size
