@@ -335,9 +335,11 @@ FOOT = -44.86
 place(pcell("nmos", w="4u", l="0.13u", ng="1"), 7.2, FOOT, 1)
 for x in (3.43, 5.59, 6.97):
     rect("m1", x - 0.08, TAILS + 0.5, x + 0.08, FOOT + 0.66)
-rect("poly", 2.72, FOOT + 0.305, 3.02, FOOT + 0.605)
-via(2.87, FOOT + 0.455, "GatPoly", "Metal1")
-via(2.87, FOOT + 0.455, "Metal1", "Metal2")
+FOOT_PADS = (2.87,)
+for x in FOOT_PADS:
+    rect("poly", x - 0.15, FOOT + 0.305, x + 0.15, FOOT + 0.605)
+    via(x, FOOT + 0.455, "GatPoly", "Metal1")
+    via(x, FOOT + 0.455, "Metal1", "Metal2")
 BVSS = -45.35
 for x in (3.6, 5.2, 6.8):
     rect("m1", x - 0.15, FOOT + 0.15, x + 0.15, BVSS)
@@ -369,8 +371,9 @@ via(2.01, BIAS, "Metal1", "Metal3")
 vwire("m2", 4.81, BIAS_BAR, BIAS)
 via(4.81, BIAS, "Metal2", "Metal3")
 hwire("m3", 2.01, 9.95, BIAS)
-vwire("m2", 2.87, FOOT + 0.455, CROSS)
-via(2.87, CROSS, "Metal2", "Metal3")
+for x in FOOT_PADS:
+    vwire("m2", x, FOOT + 0.455, CROSS)
+    via(x, CROSS, "Metal2", "Metal3")
 via(9.4, CROSS, "Metal1", "Metal3")
 line("pae", CROSS)
 rail(BVDD, "vdd", [5.2])
@@ -389,7 +392,7 @@ vwire("m2", 9.95, BIAS, r_right[1])
 via(9.95, r_right[1], "Metal1", "Metal2")
 
 # stage-two input pair, two diffusions crossed for a common centroid
-IN2 = R_TOP - 0.25
+IN2 = R_TOP - 0.85
 in2 = [Fet("nmos", x, IN2, 0.75, 1.0) for x in (2.09, 3.47, 5.55, 6.93)]
 A2, B2 = IN2 + 1.08, IN2 + 1.88
 for fet in in2:
@@ -403,7 +406,7 @@ for fet in (in2[1], in2[2]):
     via(x, B2, "Metal2", "Metal3")
 hwire("m3", 2.78, 7.62, A2)
 hwire("m3", 2.78, 7.62, B2)
-JOG1, JOG2 = B2 + 1.1, B2 + 0.55
+JOG1, JOG2 = B2 + 1.65, B2 + 1.1
 for upper, lower, y in ((O1_DOWN[0], 2.78, A2), (O1_DOWN[1], 7.62, B2)):
     vwire("m2", upper, O1_JOG, JOG1)
     hwire("m2", upper, lower, JOG1)
@@ -417,7 +420,7 @@ for upper, lower in zip(TAIL2_X, (3.47, 6.93)):
 
 # stage-two outputs onto the latch inputs
 OUT2 = IN2 - 0.33
-O2B_RISER = 2.0
+O2B_RISER = 2.4
 for x in (2.09, 8.31):
     via(x, IN2 + 0.375, "Metal1", "Metal2")
 for x in (4.85, 5.55):
