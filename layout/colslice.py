@@ -524,8 +524,14 @@ for x, y in ((4.69, SET_B), (5.71, RESET_B)):
     vwire("m2", x, CROSS_P + 1.25, SET_B)
     via(x, y, "Metal2", "Metal3")
 via(5.2, CHANNEL, "Metal1", "Metal2")
-via(5.2, SAE, "Metal2", "Metal3")
-vwire("m2", 5.2, SAE, CHANNEL)
+# Bring sae down the left edge and across under the cross-coupled PMOS, so that no riser runs beside latch_b alone.
+SAE3 = CROSS_P + 0.3
+via(1.0, SAE, "Metal2", "Metal3")
+vwire("m2", 1.0, SAE, SAE3)
+via(1.0, SAE3, "Metal2", "Metal3")
+hwire("m3", 1.0, WIDTH - 1.0, SAE3)
+via(5.2, SAE3, "Metal2", "Metal3")
+vwire("m2", 5.2, SAE3, CHANNEL)
 VA = CROSS_P - 0.52
 for fet in cross_p:
     fet.strap(0 if fet is cross_p[0] else 1, VA)
