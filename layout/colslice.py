@@ -12,7 +12,8 @@ import sg13g2_pycell_lib  # noqa: F401, registers SG13_dev
 
 WIDTH = 10.4
 PITCH = 2.6
-LAYERS = {"activ": (1, 0), "poly": (5, 0), "m1": (8, 0), "m2": (10, 0), "m3": (30, 0), "m4": (50, 0), "nwell": (31, 0), "psd": (14, 0), "salblock": (28, 0), "extblock": (111, 0),
+LAYERS = {"activ": (1, 0), "poly": (5, 0), "m1": (8, 0), "m2": (10, 0), "m3": (30, 0), "m4": (50, 0),
+          "nwell": (31, 0), "psd": (14, 0), "salblock": (28, 0), "extblock": (111, 0),
           "m1.label": (8, 25), "m2.label": (10, 25), "m3.label": (30, 25)}
 WIRE = 0.29  # Metal2 and Metal3 width, also every via pad
 
@@ -40,7 +41,7 @@ def vwire(layer, x, y1, y2, width=WIRE):
 
 
 def line(name, y):
-    """A control line on Metal3 from edge to edge."""
+    """Draw a labelled control line on Metal3 from edge to edge."""
     rect("m3", 0, y - 0.15, WIDTH, y + 0.15)
     label(name, "m3", 0.2, y)
 
@@ -61,7 +62,7 @@ def label(name, layer, x, y):
 
 
 def via(x, y, bottom, up):
-    """A via stack from bottom up to up, with pads big enough for the minimum areas."""
+    """Stack the kit's vias from bottom up to up, with pads big enough for the minimum areas."""
     names = ["GatPoly", "Metal1", "Metal2", "Metal3", "Metal4"]
     short = {"GatPoly": "poly", "Metal1": "m1", "Metal2": "m2", "Metal3": "m3", "Metal4": "m4"}
     first, last = names.index(bottom), names.index(up)
@@ -74,7 +75,7 @@ def via(x, y, bottom, up):
 
 
 class Fet:
-    """A kit transistor placed with its first source or drain strip centred on x and its channel from y up."""
+    """Place a kit transistor with its first source or drain strip centred on x and its channel from y up."""
 
     def __init__(self, kind, x, y, w, l=0.13, ng=1):
         cell = pcell(kind, w=f"{w:.4g}u", l=f"{l:.4g}u", ng=str(ng))
@@ -86,13 +87,12 @@ class Fet:
         self.strips = sorted({round(s + dx, 4) for s in metal})
         self.gates = [((a + b) / 2 + dx, b - a) for a, b in poly]
         self.bottom, self.top = y, y + activ.height()
-        self.left, self.right = activ.left + dx, activ.right + dx
 
-    def gate(self, k, side, reach=0.0):
+    def gate(self, k, side):
         """Contact gate k above (side 1) or below (side -1) the channel; returns the contact's centre."""
         x, length = self.gates[k]
         edge = self.top if side > 0 else self.bottom
-        centre = edge + side * (0.33 + reach)
+        centre = edge + side * 0.33
         rect("poly", x - length / 2, edge, x + length / 2, centre)
         via(x, centre, "GatPoly", "Metal1")
         return x, centre
@@ -101,7 +101,6 @@ class Fet:
         """Run source or drain strip k on Metal1 out to y."""
         x = self.strips[k]
         rect("m1", x - 0.08, (self.bottom + self.top) / 2, x + 0.08, y)
-
 
 
 def join(fingers, y, contact=None):
@@ -121,7 +120,7 @@ rails = {"vdd": [], "vss": []}
 
 
 def rail(y, net, ties):
-    """A supply rail on Metal1 across the slice, with well (vdd) or substrate (vss) ties under it."""
+    """Draw a supply rail on Metal1 across the slice, with well (vdd) or substrate (vss) ties under it."""
     rect("m1", 0, y - 0.3, WIDTH, y + 0.3)
     rails[net].append(y)
     for x in ties:
@@ -131,7 +130,7 @@ def rail(y, net, ties):
             place(pcell("ptap1", w="0.78u", l="0.78u"), x - 0.39, y - 0.39)
 
 
-# precharge and equalise, under each bitline pair
+# precharge and equalise
 columns = [PITCH * i for i in range(4)]
 VDD_TOP = -0.65
 PRE = -2.3
@@ -152,7 +151,7 @@ for xc in columns:
         via(x, PRE - 0.81, "Metal1", "Metal2")
 line("pch_b", PRE - 0.33)
 
-# column mux, PMOS row then NMOS row
+# column mux
 PMUX = -7.03
 NMUX = -8.65
 CS_B = [-3.3 - 0.53 * i for i in range(4)]
@@ -189,24 +188,29 @@ for i in range(4):
 hwire("m3", 0.46, 8.26, DL)
 hwire("m3", 2.14, 9.94, DLB)
 
-# Shield dlb from below as cs3 sits above dl, so that the pair sees the same neighbours.
+# data-line shield
+# A supply line under dlb stands for cs3 above dl, so that both lines see the same neighbours.
 SHIELD = DLB - 0.53
 hwire("m3", 0.46, 9.94, SHIELD)
 
-# data-line trunks, mirror images about the centre line
+# data-line trunks
 DL_X, DLB_X = 3.94, WIDTH - 3.94
 
-# write driver, d complement and two pull-down stacks
+# write driver
 WVDD = -12.65
 STACK = WVDD - 3.84
 WVSS = WVDD - 4.84
 D = WVDD - 1.51
 rect("nwell", 0, WVDD + 0.63, 3.6, WVDD - 1.47)
 rail(WVDD, "vdd", [0.9])
+
+# tie the shield to the rail below
 for x in (1.3, WIDTH - 1.3):
     via(x, SHIELD, "Metal2", "Metal3")
     rect("m2", x - WIRE / 2, WVDD - 0.3, x + WIRE / 2, SHIELD + WIRE / 2)
     via(x, WVDD, "Metal1", "Metal2")
+
+# invert d for the dl stack
 xpi = Fet("pmos", 2.2, WVDD - 1.16, 0.6)
 xni = Fet("nmos", 2.2, WVDD - 2.16, 0.3)
 xpi.strap(0, WVDD)
@@ -216,6 +220,8 @@ rect("poly", 1.905, D - 0.15, 2.52, D + 0.15)
 via(2.055, D, "GatPoly", "Metal1")
 via(2.055, D, "Metal1", "Metal3")
 vwire("m1", 2.71, xpi.bottom + 0.3, xni.bottom + 0.15, 0.16)
+
+# pull-down stacks, mirrored about their shared source
 stack = [Fet("nmos", 4.18 + 0.51 * k, STACK, 2.0) for k in range(4)]
 hwire("m1", 2.71, stack[1].gates[0][0], D, 0.3)
 stack[1].gate(0, 1)
@@ -237,17 +243,19 @@ for strip, trunk, y in ((4.18, DL_X, DL), (6.22, DLB_X, DLB)):
 rail(WVSS, "vss", [1.0, 3.0, 7.4, 9.4])
 
 
-# stage-one loads, interdigitated with a dummy at each side
+# stage-one loads
 def column(k):
     return 0.72 + 1.28 * k
 
 
 def resistor(x, bottom, length):
-    """A straight rppd strip centred on x; returns its bottom and top head centres."""
+    """Place a straight rppd strip centred on x; returns its bottom and top head centres."""
     place(pcell("rppd", w="1u", l=f"{length:g}u", b="0", ps="0.18u"), x - 0.5, bottom)
     return bottom - 0.28, bottom + length + 0.28
 
 
+# Each load is two 17.5 um strips in series, interleaved ABAB with a dummy at each side. The
+# extra pair of heads adds 70 ohm (0.8 %) to each load in the extracted netlist, alike on both sides.
 LOAD1 = -36.5
 SVDD = -37.5
 low, high = [resistor(column(k), LOAD1, 17.5) for k in range(1, 7)][0]
@@ -264,7 +272,10 @@ for a, b, y in ((2, 4, high), (3, 5, high + 0.55)):
     hwire("m3", column(a), column(b), y)
 rail(SVDD, "vdd", [])
 
-# stage-one input pair, AABBBBAA about the shared tail with a dummy at each end
+# stage-one input pair
+# Each side's four 2 um fingers are drawn as one-finger cells that share their strips, in the
+# order AABBBBAA about tail1, so that o1a and o1b each own two inner drains. The end fingers
+# are dummies with gate, source and drain on tail1, which LVS drops.
 IN1 = -40.5
 in1 = [Fet("nmos", 2.05 + 0.63 * k, IN1, 2.0, 0.25) for k in range(10)]
 strips = [fet.strips[0] for fet in in1] + [in1[-1].strips[1]]
@@ -310,7 +321,7 @@ for k in (0, 1, 3, 5, 7, 9, 10):
     rect("m1", strips[k] - 0.08, IN1 + 1.0, strips[k] + 0.08, TAIL1)
 hwire("m1", strips[0], strips[10], TAIL1, 0.3)
 
-# stage-one outputs down to stage two, mirror images
+# stage-one outputs down
 O1_JOG = -42.2
 O1_DOWN = (3.43, WIDTH - 3.43)
 for x, y, down in ((strips[1], O1A, O1_DOWN[0]), (strips[9], O1B, O1_DOWN[1])):
@@ -318,7 +329,7 @@ for x, y, down in ((strips[1], O1A, O1_DOWN[0]), (strips[9], O1B, O1_DOWN[1])):
     vwire("m2", x, y, O1_JOG)
     hwire("m2", x, down, O1_JOG)
 
-# tails and mirror in one row, common-centroid about the diode
+# tails about the diode
 TAILS = -43.8
 tails = [Fet("nmos", x, TAILS, 1.0, 0.4) for x in (2.65, 3.43, 4.81, 6.19, 6.97)]
 BIAS_BAR = TAILS + 1.33
@@ -332,22 +343,21 @@ for x in TAIL2_X:
     via(x, TAILS + 0.3, "Metal1", "Metal3")
 hwire("m3", *TAIL2_X, TAILS + 0.3)
 
-# foot switch, turned so that its drain strip collects the tails' sources
+# foot switch
+# Turned on its side, so that its drain strip collects the tails' sources.
 FOOT = -44.86
 place(pcell("nmos", w="4u", l="0.13u", ng="1"), 7.2, FOOT, 1)
 for x in (3.43, 5.59, 6.97):
     rect("m1", x - 0.08, TAILS + 0.5, x + 0.08, FOOT + 0.66)
-FOOT_PADS = (2.87,)
-for x in FOOT_PADS:
-    rect("poly", x - 0.15, FOOT + 0.305, x + 0.15, FOOT + 0.605)
-    via(x, FOOT + 0.455, "GatPoly", "Metal1")
-    via(x, FOOT + 0.455, "Metal1", "Metal2")
+rect("poly", 2.72, FOOT + 0.305, 3.02, FOOT + 0.605)
+via(2.87, FOOT + 0.455, "GatPoly", "Metal1")
+via(2.87, FOOT + 0.455, "Metal1", "Metal2")
 BVSS = -45.35
 for x in (3.6, 5.2, 6.8):
     rect("m1", x - 0.15, FOOT + 0.15, x + 0.15, BVSS)
 rail(BVSS, "vss", [0.7, 9.7])
 
-# bias: reference switch over the bias clamp, and the pae inverter
+# bias and pae inverter
 CLAMP = BVSS - 0.95
 CROSS = CLAMP - 0.42
 SWITCH = CROSS - 1.35
@@ -373,14 +383,14 @@ via(2.01, BIAS, "Metal1", "Metal3")
 vwire("m2", 4.81, BIAS_BAR, BIAS)
 via(4.81, BIAS, "Metal2", "Metal3")
 hwire("m3", 2.01, 9.95, BIAS)
-for x in FOOT_PADS:
-    vwire("m2", x, FOOT + 0.455, CROSS)
-    via(x, CROSS, "Metal2", "Metal3")
+vwire("m2", 2.87, FOOT + 0.455, CROSS)
+via(2.87, CROSS, "Metal2", "Metal3")
 via(9.4, CROSS, "Metal1", "Metal3")
 line("pae", CROSS)
 rail(BVDD, "vdd", [5.2])
 
-# reference resistor, two strips at the slice's sides joined at the bottom
+# reference resistor
+# Two 47.5 um strips at the slice's sides, joined at the bottom, leave the middle to the latch.
 R_TOP = BVDD - 1.6
 R_LENGTH = 47.5
 r_left = resistor(column(0), R_TOP - R_LENGTH, R_LENGTH)
@@ -393,7 +403,9 @@ via(9.95, BIAS, "Metal2", "Metal3")
 vwire("m2", 9.95, BIAS, r_right[1])
 via(9.95, r_right[1], "Metal1", "Metal2")
 
-# stage-two input pair, two diffusions crossed for a common centroid
+# stage-two input pair
+# Each side is split into two 0.75 um fingers in two diffusions, o2a A tail2 B o2b and its mirror,
+# so that the pair is common-centroid and each output owns one outer drain in each diffusion.
 IN2 = R_TOP - 0.85
 in2 = [Fet("nmos", x, IN2, 0.75, 1.0) for x in (2.09, 3.47, 5.55, 6.93)]
 A2, B2 = IN2 + 1.08, IN2 + 1.88
@@ -420,7 +432,7 @@ for upper, lower in zip(TAIL2_X, (3.47, 6.93)):
     vwire("m2", lower, JOG2, IN2 + 0.375)
     via(lower, IN2 + 0.375, "Metal1", "Metal2")
 
-# stage-two outputs onto the latch inputs
+# stage-two outputs
 OUT2 = IN2 - 0.33
 O2B_RISER = 2.4
 for x in (2.09, 8.31):
@@ -430,7 +442,7 @@ for x in (4.85, 5.55):
 hwire("m1", 4.85, 5.55, OUT2, 0.3)
 via(5.2, OUT2, "Metal1", "Metal2")
 
-# latch input pair, AABBBBAA about the shared latch tail
+# latch input pair
 LATCH = IN2 - 2.3
 pair = [Fet("nmos", 2.05 + 0.63 * k, LATCH, 0.5, 0.25) for k in range(10)]
 A_IN, B_IN = LATCH + 0.83, LATCH + 1.63
@@ -462,7 +474,7 @@ via(O2_DOWN[1], B_IN, "Metal2", "Metal3")
 for k in (2, 4, 6, 8):
     via(strips[k], LATCH + 0.15, "Metal1", "Metal2")
 
-# latch tail and the sense enable switch, turned like the foot
+# latch tail and fire switch
 LTAIL = LATCH - 0.45
 for k in (0, 1, 3, 5, 7, 9, 10):
     rect("m1", strips[k] - 0.08, LATCH + 0.25, strips[k] + 0.08, LTAIL)
@@ -481,7 +493,7 @@ for x in (4.6, 5.8):
     rect("m1", x - 0.15, FIRE + 0.15, x + 0.15, LVSS)
 rail(LVSS, "vss", [2.6, 7.8])
 
-# latch nodes to the cross-coupled pair, mirror images
+# latch nodes
 LA, LB = LVSS - 0.65, LVSS - 1.2
 for x, y in ((strips[2], LA), (strips[8], LA), (strips[4], LB), (strips[6], LB)):
     vwire("m2", x, LATCH + 0.15, y)
@@ -489,7 +501,7 @@ for x, y in ((strips[2], LA), (strips[8], LA), (strips[4], LB), (strips[6], LB))
 hwire("m3", 2.3, strips[8], LA)
 hwire("m3", strips[2], 8.1, LB)
 
-# cross-coupled pair, NMOS over PMOS with shared gates
+# cross-coupled pair
 CROSS_N = LB - 2.0
 CHANNEL = CROSS_N - 0.35
 CROSS_P = CHANNEL - 1.85
@@ -517,7 +529,7 @@ for x, y in ((2.08, RESET_B), (8.32, SET_B)):
 hwire("m3", 2.86, 8.32, SET_B)
 hwire("m3", 2.08, 7.54, RESET_B)
 
-# latch resets, sharing a supply strip at the centre
+# latch output resets
 resets = [Fet("pmos", 4.69, CROSS_P + 1.0, 0.5), Fet("pmos", 5.2, CROSS_P + 1.0, 0.5)]
 join([(resets[0], 0), (resets[1], 0)], CHANNEL, 5.2)
 # Run both risers up to the set_b line, so that the two latch nodes stay mirror images about sae.
@@ -539,7 +551,7 @@ for fet in cross_p:
     fet.strap(0 if fet is cross_p[0] else 1, VA)
 resets[1].strap(0, VA)
 
-# latch node and stage-two output resets
+# latch node and idle resets
 R5 = VA - 0.52
 resets += [Fet("pmos", 2.4, R5 - 0.3, 0.3), Fet("pmos", 7.49, R5 - 0.3, 0.3)]
 idle = [Fet("pmos", 3.43, R5 - 1.0, 1.0), Fet("pmos", 6.46, R5 - 1.0, 1.0)]
@@ -570,13 +582,15 @@ for x, y in ((2.91, LA), (7.49, LB)):
 for x in O2_DOWN:
     via(x, R5 - 0.5, "Metal1", "Metal2")
 
-# stage-two loads beside the latch, interdigitated with a dummy at each side
-VB = PADS - 1.4
-LOAD2 = VB - 0.98 - 25.0
-# Keep the pitch 0.06 um under stage one's, so that the outer dummies clear the reference's salicide block.
+# stage-two loads
+# Two 25 um strips in series each, ABAB between dummies, right under the latch. The pitch is
+# 0.06 um under stage one's, so that the outer dummies clear the reference's salicide block.
 def column2(k):
     return WIDTH / 2 + 1.22 * (k - 3.5)
 
+
+VB = PADS - 1.4
+LOAD2 = VB - 0.98 - 25.0
 
 high2, low2 = [resistor(column2(k), LOAD2, 25.0) for k in range(1, 7)][0][::-1]
 for x1, x2 in ((column(0) + 0.5, column2(1) - 0.5), (column2(6) + 0.5, column(7) - 0.5)):
@@ -602,7 +616,7 @@ for x, k, y in ((O2_DOWN[0], 2, A_IN), (O2_DOWN[1], 5, B_IN)):
     vwire("m2", column2(k), O2_JOG, high2)
     via(column2(k), high2, "Metal1", "Metal2")
 
-# set and clear buffers, and the hold latch's write pull-downs
+# set and clear buffers
 XS = LOAD2 - 1.55
 rail(XS, "vss", [5.2])
 NX = XS - 0.52
@@ -623,12 +637,13 @@ for side in (1, -1):
     rect("poly", min(at(2.05), gate), NX - 0.8, max(at(2.05), gate), NX - 0.5)
     via(at(2.05), NX - 0.65, "GatPoly", "Metal1")
     via(at(2.05), NX - 0.65, "Metal1", "Metal4")
-    vwire("m4", at(2.05), NX - 0.65, NX - 0.65)
     vwire("m1", at(2.81), inv_n.bottom + 0.15, NX - 2.33, 0.16)
     x, _ = write.gate(0, -1)
     hwire("m1", at(2.81), x, NX - 2.33, 0.3)
     via(write.strips[drain], NX - 1.0, "Metal1", "Metal2")
     rect("nwell", min(at(1.75), at(3.3)), NX - 0.65, max(at(1.75), at(3.3)), NX - 2.35)
+
+# bring set_b and reset_b down on Metal4
 for x, y, pad in ((SET_X, SET_B, 2.05), (WIDTH - SET_X, RESET_B, WIDTH - 2.05)):
     via(x, y, "Metal3", "Metal4")
     vwire("m4", x, y, NX + 0.5)
@@ -673,18 +688,18 @@ vwire("m2", WIDTH - 4.31, NX - 1.0, HOLD)
 via(WIDTH - 4.31, HOLD, "Metal2", "Metal3")
 rail(YS, "vss", [3.3, 7.1])
 
-# reference strips joined at their bottom ends
+# reference joint
 for x in (column(0), column(7)):
     via(x, r_left[0], "Metal1", "Metal4")
 hwire("m4", column(0), column(7), r_left[0])
 
-# q out at the bottom edge
+# q output
 BOTTOM = YS - 0.6
 via(5.2, out_n.bottom + 0.75, "Metal1", "Metal2")
 rect("m2", 5.2 - WIRE / 2, BOTTOM, 5.2 + WIRE / 2, out_n.bottom + 0.75)
 label("q", "m2", 5.2, BOTTOM + 0.2)
 
-# supply rails joined by Metal4 straps at the slice's edges
+# supply straps
 for net, x in (("vdd", 0.2), ("vss", WIDTH - 0.2)):
     for y in rails[net]:
         via(x, y, "Metal1", "Metal4")
@@ -697,7 +712,7 @@ for name, layer, x, y in (("dl", "m3", 4.0, DL), ("dlb", "m3", 6.4, DLB), ("xsa_
                           ("xsa_tail2", "m2", 3.47, IN2 + 0.375), ("xsa_set_b", "m3", 6.0, SET_B), ("xsa_reset_b", "m3", 4.5, RESET_B)):
     label(name, layer, x, y)
 
-# write the layout and report its size
+# layout file and size
 os.makedirs("build/layout", exist_ok=True)
 LIFT = -top.dbbox().bottom
 top.transform(pya.DTrans(0, LIFT))
