@@ -134,7 +134,7 @@ def rail(y, net, ties):
 columns = [PITCH * i for i in range(4)]
 VDD_TOP = -0.65
 PRE = -2.3
-rail(VDD_TOP, "vdd", [1.3, 9.1])
+rail(VDD_TOP, "vdd", [2.6, 7.8])
 rect("psd", 0, PRE - 1.26, WIDTH, PRE + 0.9)
 for xc in columns:
     left = Fet("pmos", xc + 0.46, PRE, 0.6)
@@ -190,7 +190,7 @@ hwire("m3", 2.14, 9.94, DLB)
 
 # data-line shield
 # A supply line under dlb stands for cs3 above dl, so that both lines see the same neighbours.
-SHIELD = DLB - 0.53
+SHIELD = DLB - 0.5
 hwire("m3", 0.46, 9.94, SHIELD)
 
 # data-line trunks
@@ -396,9 +396,9 @@ R_LENGTH = 47.5
 r_left = resistor(column(0), R_TOP - R_LENGTH, R_LENGTH)
 r_right = resistor(column(7), R_TOP - R_LENGTH, R_LENGTH)
 via(2.01, SWITCH + 0.5, "Metal1", "Metal2")
-hwire("m2", 2.01, column(0), SWITCH + 0.5)
-vwire("m2", column(0), SWITCH + 0.5, r_left[1])
-via(column(0), r_left[1], "Metal1", "Metal2")
+hwire("m2", 2.01, 1.0, SWITCH + 0.5)
+vwire("m2", 1.0, SWITCH + 0.5, r_left[1])
+via(1.0, r_left[1], "Metal1", "Metal2")
 via(9.95, BIAS, "Metal2", "Metal3")
 vwire("m2", 9.95, BIAS, r_right[1])
 via(9.95, r_right[1], "Metal1", "Metal2")
@@ -690,8 +690,16 @@ rail(YS, "vss", [3.3, 7.1])
 
 # reference joint
 for x in (column(0), column(7)):
-    via(x, r_left[0], "Metal1", "Metal4")
-hwire("m4", column(0), column(7), r_left[0])
+    via(x, r_left[0], "Metal1", "Metal2")
+    vwire("m2", x, r_left[0], YS + 0.6)
+    via(x, YS + 0.6, "Metal2", "Metal3")
+hwire("m3", column(0), column(7), YS + 0.6)
+
+# salicide block and implants out to the edges, where the next slice's reference strips continue them
+for x1, x2 in ((0, column(0) - 0.5), (column(7) + 0.5, WIDTH)):
+    for layer in ("psd", "extblock"):
+        rect(layer, x1, r_left[0] - 0.33, x2, r_left[1] + 0.33)
+    rect("salblock", x1, r_left[0] + 0.28, x2, r_left[1] - 0.28)
 
 # q output
 BOTTOM = YS - 0.6
@@ -700,7 +708,7 @@ rect("m2", 5.2 - WIRE / 2, BOTTOM, 5.2 + WIRE / 2, out_n.bottom + 0.75)
 label("q", "m2", 5.2, BOTTOM + 0.2)
 
 # supply straps
-for net, x in (("vdd", 0.2), ("vss", WIDTH - 0.2)):
+for net, x in (("vdd", 0.35), ("vss", WIDTH - 0.35)):
     for y in rails[net]:
         via(x, y, "Metal1", "Metal4")
     vwire("m4", x, min(rails[net]), max(rails[net]))
@@ -718,7 +726,6 @@ LIFT = -top.dbbox().bottom
 top.transform(pya.DTrans(0, LIFT))
 layout.write("build/layout/colslice.gds")
 box = top.dbbox()
-print(f"colslice: width {box.width():.2f} um, height {box.height():.2f} um, area {box.width() * box.height():.1f} um2")
 
 
 def picture(path, height=900, width=300):
@@ -747,3 +754,4 @@ def picture(path, height=900, width=300):
 
 picture("doc/colslice.png")
 print("wrote build/layout/colslice.gds and doc/colslice.png")
+print(f"colslice: width {box.width():.2f} um, height {box.height():.2f} um, area {box.width() * box.height():.1f} um2")
