@@ -53,8 +53,8 @@ vc_s1 c_s1 0 0
 vc_d2a c_d2a 0 0
 vc_d2b c_d2b 0 0
 vc_s2 c_s2 0 0
-xc_in1a c_d1a c_g1a c_s1 0 sg13_lv_nmos w=12u l=0.25u ng=6 $ as the slice's xm_in1a
-xc_in1b c_d1b c_g1b c_s1 0 sg13_lv_nmos w=12u l=0.25u ng=6 $ as the slice's xm_in1b
+xc_in1a c_d1a c_g1a c_s1 0 sg13_lv_nmos w=12u l=0.25u ng=4 $ as the slice's xm_in1a
+xc_in1b c_d1b c_g1b c_s1 0 sg13_lv_nmos w=12u l=0.25u ng=4 $ as the slice's xm_in1b
 xc_in2a c_d2a c_d1a c_s2 0 sg13_lv_nmos w=1.5u l=1u $ as the slice's xm_in2a
 xc_in2b c_d2b c_d1b c_s2 0 sg13_lv_nmos w=1.5u l=1u $ as the slice's xm_in2b
 

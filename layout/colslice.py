@@ -273,23 +273,24 @@ for a, b, y in ((2, 4, high), (3, 5, high + 0.55)):
 rail(SVDD, "vdd", [])
 
 # stage-one input pair
-# Each side's four 2 um fingers are drawn as one-finger cells that share their strips, in the
+# Each side's four 3 um fingers are drawn as one-finger cells that share their strips, in the
 # order AABBBBAA about tail1, so that o1a and o1b each own two inner drains. The end fingers
 # are dummies with gate, source and drain on tail1, which LVS drops.
-IN1 = -40.5
-in1 = [Fet("nmos", 2.05 + 0.63 * k, IN1, 2.0, 0.25) for k in range(10)]
+IN1 = -41.5
+IN1_TOP = IN1 + 3.0
+in1 = [Fet("nmos", 2.05 + 0.63 * k, IN1, 3.0, 0.25) for k in range(10)]
 strips = [fet.strips[0] for fet in in1] + [in1[-1].strips[1]]
-O1A, O1B = IN1 + 2.3, IN1 + 2.85
+O1A, O1B = IN1_TOP + 0.3, IN1_TOP + 0.85
 for k in (2, 4, 6, 8):
-    via(strips[k], IN1 + 1.7, "Metal1", "Metal2")
+    via(strips[k], IN1_TOP - 0.3, "Metal1", "Metal2")
 via(strips[2], low, "Metal1", "Metal2")
-vwire("m2", strips[2], low, IN1 + 1.7)
-vwire("m2", strips[8], IN1 + 1.7, O1A)
+vwire("m2", strips[2], low, IN1_TOP - 0.3)
+vwire("m2", strips[8], IN1_TOP - 0.3, O1A)
 via(strips[8], O1A, "Metal2", "Metal3")
 via(strips[2], O1A, "Metal2", "Metal3")
 hwire("m3", strips[1], strips[8], O1A)
 for x in (strips[4], strips[6]):
-    vwire("m2", x, IN1 + 1.7, O1B)
+    vwire("m2", x, IN1_TOP - 0.3, O1B)
     via(x, O1B, "Metal2", "Metal3")
 via(column(5), low, "Metal1", "Metal2")
 vwire("m2", column(5), low, O1B)
@@ -297,7 +298,7 @@ via(column(5), O1B, "Metal2", "Metal3")
 hwire("m3", strips[2], strips[9], O1B)
 for fet, strip in ((in1[0], 0), (in1[9], 1)):
     x, y = fet.gate(0, 1)
-    vwire("m1", fet.strips[strip], IN1 + 2.0, y, 0.16)
+    vwire("m1", fet.strips[strip], IN1_TOP, y, 0.16)
     hwire("m1", fet.strips[strip], x, y, 0.3)
 GATE1 = IN1 - 0.33
 for first, last, contacts in ((1, 2, [strips[2]]), (3, 6, [strips[4], strips[6]]), (7, 8, [strips[8]])):
@@ -318,11 +319,11 @@ vwire("m2", DLB_X, STACK - 2.0, GATE1 - 0.53)
 via(DLB_X, GATE1 - 0.53, "Metal2", "Metal3")
 TAIL1 = IN1 - 1.4
 for k in (0, 1, 3, 5, 7, 9, 10):
-    rect("m1", strips[k] - 0.08, IN1 + 1.0, strips[k] + 0.08, TAIL1)
+    rect("m1", strips[k] - 0.08, IN1 + 1.5, strips[k] + 0.08, TAIL1)
 hwire("m1", strips[0], strips[10], TAIL1, 0.3)
 
 # stage-one outputs down
-O1_JOG = -42.2
+O1_JOG = -43.2
 O1_DOWN = (3.43, WIDTH - 3.43)
 for x, y, down in ((strips[1], O1A, O1_DOWN[0]), (strips[9], O1B, O1_DOWN[1])):
     via(x, y, "Metal2", "Metal3")
@@ -330,7 +331,7 @@ for x, y, down in ((strips[1], O1A, O1_DOWN[0]), (strips[9], O1B, O1_DOWN[1])):
     hwire("m2", x, down, O1_JOG)
 
 # tails about the diode
-TAILS = -43.8
+TAILS = -44.8
 tails = [Fet("nmos", x, TAILS, 1.0, 0.4) for x in (2.65, 3.43, 4.81, 6.19, 6.97)]
 BIAS_BAR = TAILS + 1.33
 join([(fet, 0) for fet in tails], BIAS_BAR, 4.81)
@@ -345,14 +346,14 @@ hwire("m3", *TAIL2_X, TAILS + 0.3)
 
 # foot switch
 # Turned on its side, so that its drain strip collects the tails' sources.
-FOOT = -44.86
+FOOT = -45.86
 place(pcell("nmos", w="4u", l="0.13u", ng="1"), 7.2, FOOT, 1)
 for x in (3.43, 5.59, 6.97):
     rect("m1", x - 0.08, TAILS + 0.5, x + 0.08, FOOT + 0.66)
 rect("poly", 2.72, FOOT + 0.305, 3.02, FOOT + 0.605)
 via(2.87, FOOT + 0.455, "GatPoly", "Metal1")
 via(2.87, FOOT + 0.455, "Metal1", "Metal2")
-BVSS = -45.35
+BVSS = -46.35
 for x in (3.6, 5.2, 6.8):
     rect("m1", x - 0.15, FOOT + 0.15, x + 0.15, BVSS)
 rail(BVSS, "vss", [0.7, 9.7])

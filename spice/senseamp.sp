@@ -13,8 +13,8 @@ xm_foot foot pae vss vss sg13_lv_nmos w=4u l=0.13u $ under 30 mV drop, stacked u
 * first stage
 xm_tail1a tail1 bias foot vss sg13_lv_nmos w=1u l=0.4u $ mirror unit, two give 24 uA a side at tt
 xm_tail1b tail1 bias foot vss sg13_lv_nmos w=1u l=0.4u $ as xm_tail1a
-xm_in1a o1a dl tail1 vss sg13_lv_nmos w=12u l=0.25u ng=6 $ W L 3 um2 for 3.2 mV pair offset, keeps the 5 mV stretch at ff, fs and ss
-xm_in1b o1b dlb tail1 vss sg13_lv_nmos w=12u l=0.25u ng=6 $ as xm_in1a
+xm_in1a o1a dl tail1 vss sg13_lv_nmos w=12u l=0.25u ng=4 $ W L 3 um2 for 3.2 mV pair offset, keeps the 5 mV stretch at ff, fs and ss
+xm_in1b o1b dlb tail1 vss sg13_lv_nmos w=12u l=0.25u ng=4 $ as xm_in1a
 xr_load1a vdd o1a vss rppd w=1u l=35u $ drop 0.16 V at ss, 0.28 V at ff, gain near 2.9
 xr_load1b vdd o1b vss rppd w=1u l=35u $ as xr_load1a
 
