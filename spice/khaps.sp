@@ -17,17 +17,18 @@ xslice1 bl4 bl5 bl6 bl7 blb4 blb5 blb6 blb7 pch_b cs0 cs1 cs2 cs3 cs0_b cs1_b cs
 xslice2 bl8 bl9 bl10 bl11 blb8 blb9 blb10 blb11 pch_b cs0 cs1 cs2 cs3 cs0_b cs1_b cs2_b cs3_b wp d_reg2 pae sae q2 vdd vss colslice
 xslice3 bl12 bl13 bl14 bl15 blb12 blb13 blb14 blb15 pch_b cs0 cs1 cs2 cs3 cs0_b cs1_b cs2_b cs3_b wp d_reg3 pae sae q3 vdd vss colslice
 
-* control wire estimates, 45 um across the slices at about 0.2 fF/um
-cw_pch pch_b vss 9f
-cw_pae pae vss 9f
-cw_sae sae vss 9f
-cw_wp wp vss 9f
-cw_cs0 cs0 vss 9f
-cw_cs1 cs1 vss 9f
-cw_cs2 cs2 vss 9f
-cw_cs3 cs3 vss 9f
-cw_cs0_b cs0_b vss 9f
-cw_cs1_b cs1_b vss 9f
-cw_cs2_b cs2_b vss 9f
-cw_cs3_b cs3_b vss 9f
+* control wire estimates, 10 um from the control to the first slice at about 0.2 fF/um
+* The drawn slices carry their own Metal3 lines across, so only this stretch is estimated.
+cw_pch pch_b vss 2f
+cw_pae pae vss 2f
+cw_sae sae vss 2f
+cw_wp wp vss 2f
+cw_cs0 cs0 vss 2f
+cw_cs1 cs1 vss 2f
+cw_cs2 cs2 vss 2f
+cw_cs3 cs3 vss 2f
+cw_cs0_b cs0_b vss 2f
+cw_cs1_b cs1_b vss 2f
+cw_cs2_b cs2_b vss 2f
+cw_cs3_b cs3_b vss 2f
 .ends
