@@ -5,22 +5,40 @@ from pathlib import Path
 
 from gen_macro import FIRST_EDGE, INPUTS, PERIOD, checkerboard, clock, cycle, intended, pwl
 
+SPICE = Path(__file__).resolve().parent.parent / "spice"
 FAR = 63
 SLICE = 3
 ROW = 15
 COLUMN = 15
 
-# wire estimates, as in the array
+# wire estimates, as in the array and the top level
 WORDLINE_OHMS = 10
 WORDLINE_FF = 0.5
 BITLINE_FF = 11.2
+CONTROL_WIRE_FF = 9
+CONTROL_LINES = ["pch_b", "pae", "sae", "wp", "cs0", "cs1", "cs2", "cs3", "cs0_b", "cs1_b", "cs2_b", "cs3_b"]
 # junctions of the fifteen cells left out of a lumped column
 LUMPED_CELLS_FF = 1.5
 # one wordline driver input left out
 DRIVER_INPUT_FF = 1.5
+
+# Lumped loads are the charge that the devices left out draw over their swing, divided by the swing.
+# Each was measured at tt, 1.2 V, 27 C and at ss, 1.08 V, -40 and 85 C, and varied by under 7 % between them.
 # gates of the three slices left out, on each control line
-MISSING_SLICES_FF = {"cs0": 9, "cs1": 9, "cs2": 9, "cs3": 9, "cs0_b": 13, "cs1_b": 13, "cs2_b": 13,
-                     "cs3_b": 13, "wp": 18, "pae": 10, "sae": 10}
+MISSING_SLICES_FF = {"cs0": 7.2, "cs1": 7.2, "cs2": 7.2, "cs3": 7.2, "cs0_b": 13, "cs1_b": 13, "cs2_b": 13,
+                     "cs3_b": 13, "wp": 18, "pae": 34, "sae": 21}
+# the replica's sense amplifier copy on pae
+REPLICA_PAE_FF = 11.3
+# three predecoder outputs left out, on the enable
+ENABLE_GATES_FF = 7.2
+# complement inverter and one output gate left out, on each address input
+ADDRESS_GATES_FF = 3.2
+# twelve replica cells held off
+HELD_CELLS_FF = 1.5
+# off mux devices, write driver and sense amplifier copy on the replica data line, with pae on
+# Their charge over the fall to half VDD gives 18 fF, but 15 fF puts sae within 1 ps of the full
+# replica column at ss, 1.08 V, -40 and 85 C, so the timing value is used.
+DATA_LINE_COPY_FF = 15
 
 
 def cycles():
@@ -41,21 +59,59 @@ def critical_cells():
     return cells
 
 
+def copy_devices(block, names, nodes=None, prefix=""):
+    """Device lines of a block in spice/, renamed and with their terminals mapped"""
+    found = {}
+    for line in (SPICE / f"{block}.sp").read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0] in names:
+            fields[1:5] = [(nodes or {}).get(node, node) for node in fields[1:5]]
+            found[fields[0]] = " ".join([fields[0].replace("x", "x" + prefix, 1)] + fields[1:])
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SystemExit(f"gen_mc_rw: spice/{block}.sp lacks {', '.join(missing)}")
+    return [found[name] for name in names]
+
+
+def predecoder_output3():
+    """Predecoder reduced to output 3, the one that row 15 and the replica row use"""
+    names = [f"xm{kind}_p3{gate}" for kind in "np" for gate in ("_en", "_a1", "_a0", "")]
+    return [".subckt predecode_output3 a0 a1 en p3 vdd vss"] + copy_devices("predecode", names) + [".ends", ""]
+
+
+def replica():
+    """Replica column at the far end of the replica row, its pulling cells and the pass gate onto rdl simulated"""
+    pulling = [line.split()[0][len("xpg"):] for line in (SPICE / "replica.sp").read_text().splitlines()
+               if line.startswith("xpg") and line.split()[2] == "rwl"]
+    if len(pulling) != 4:
+        raise SystemExit(f"gen_mc_rw: spice/replica.sp has {len(pulling)} pulling cells, the lumped loads assume 4")
+    nodes = {"rwl": "rwl_far", "vss": "0"} | {f"q{k}": f"replica_q{k}" for k in pulling}
+    lines = ["* replica column, the cells held off and the data-line copy lumped"]
+    lines += copy_devices("replica", [f"{kind}{k}" for k in pulling for kind in ("xpg", "xpd")], nodes, "replica_")
+    lines += [f"cb_replica rbl 0 {BITLINE_FF + HELD_CELLS_FF:g}f", f"cbb_replica rblb 0 {BITLINE_FF:g}f",
+              "xpc_replica rbl rblb pch_b vdd precharge"]
+    lines += copy_devices("colmux", ["xn0", "xp0"], {"bl0": "rbl", "cs0": "vdd", "cs0_b": "0", "dl": "rdl", "vss": "0"},
+                          "replica_")
+    lines += [f"cline_rdl rdl 0 {DATA_LINE_COPY_FF:g}f", f"cline_replica_pae pae 0 {REPLICA_PAE_FF:g}f"]
+    return lines
+
+
 def netlist():
-    lines = ["* control, decoder and replica as in the macro",
+    lines = ["* control as in the macro",
              "xctl clk ce we a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 ra2 ra3 ra4 ra5 d_reg0 d_reg1 d_reg2 d_reg3",
-             "+ cs0 cs1 cs2 cs3 cs0_b cs1_b cs2_b cs3_b rdl rwl_far pch_b wl_en pae sae wp vdd 0 control",
-             "xrep rwl_far pch_b pae rdl vdd 0 replica", "",
-             "* decoder path of row 15 and of the replica row, other drivers lumped",
-             "xpredecode_a ra2 ra3 wl_en pa0 pa1 pa2 pa3 vdd 0 predecode",
-             "xpredecode_b ra4 ra5 vdd pb0 pb1 pb2 pb3 vdd 0 predecode",
-             f"xrow{ROW} pa3 pb3 wl{ROW} vdd 0 wldriver",
-             "xreplica_a vdd vdd wl_en ua0 ua1 ua2 replica_pa vdd 0 predecode",
-             "xreplica_b vdd vdd vdd ub0 ub1 ub2 replica_pb vdd 0 predecode",
-             "xrow_replica replica_pa replica_pb rwl vdd 0 wldriver"]
-    lines += [f"cline_{net} {net} 0 {6 + DRIVER_INPUT_FF * (3 if net in ('pa3', 'pb3', 'replica_pa', 'replica_pb') else 4):g}f"
-              for net in ("pa0", "pa1", "pa2", "pa3", "pb0", "pb1", "pb2", "pb3", "replica_pa", "replica_pb")]
-    lines.append("")
+             "+ cs0 cs1 cs2 cs3 cs0_b cs1_b cs2_b cs3_b rdl rwl_far pch_b wl_en pae sae wp vdd 0 control", ""]
+    lines += replica()
+
+    lines += ["", "* decoder path of row 15 and of the replica row, other outputs and drivers lumped",
+              "xpredecode_a ra2 ra3 wl_en pa3 vdd 0 predecode_output3",
+              "xpredecode_b ra4 ra5 vdd pb3 vdd 0 predecode_output3",
+              f"xrow{ROW} pa3 pb3 wl{ROW} vdd 0 wldriver",
+              "xreplica_a vdd vdd wl_en replica_pa vdd 0 predecode_output3",
+              "xreplica_b vdd vdd vdd replica_pb vdd 0 predecode_output3",
+              "xrow_replica replica_pa replica_pb rwl vdd 0 wldriver"]
+    lines += [f"cline_{net} {net} 0 {6 + DRIVER_INPUT_FF * 3:g}f" for net in ("pa3", "pb3", "replica_pa", "replica_pb")]
+    lines += [f"cgates_{net} {net} 0 {ADDRESS_GATES_FF:g}f" for net in ("ra2", "ra3", "ra4", "ra5")]
+    lines += [f"cgates_wl_en wl_en 0 {2 * ENABLE_GATES_FF:g}f", ""]
 
     # replica row wire with access-gate loads
     lines.append("* replica row")
@@ -91,8 +147,16 @@ def netlist():
               "cq q 0 20f", "", "* other columns, precharge only"]
     lines += [f"xpc{c} bl{c} blb{c} pch_b vdd precharge" for c in range(4 * SLICE)]
     lines += ["", "* gates of the slices left out"]
-    lines += [f"cmiss_{net} {net} 0 {ff}f" for net, ff in MISSING_SLICES_FF.items()]
+    lines += [f"cmiss_{net} {net} 0 {ff:g}f" for net, ff in MISSING_SLICES_FF.items()]
+    lines += ["", "* control wire estimates, as in the macro"]
+    lines += [f"cw_{net} {net} 0 {CONTROL_WIRE_FF}f" for net in CONTROL_LINES]
     return lines
+
+
+def checked(name, low, high, what):
+    """Stop the run when a measure left its preset, since a failed meas keeps its old value"""
+    return [f"if ({name} lt {low}) | ({name} gt {high})",
+            f"  echo \"mc_rw: error: {what}\"", "  quit 1", "end"]
 
 
 def analog_figures(sequence):
@@ -102,26 +166,26 @@ def analog_figures(sequence):
     lines = ["let write_ns = 0", "let read_split_mv = 1e6", "let read_pre_mv = 1e6"]
     for k, entry in enumerate(sequence):
         edge = FIRST_EDGE + k * PERIOD
+        end = edge + PERIOD
         bit = (entry["data"] >> SLICE) & 1
         if entry["op"] == "write":
-            # time the cell node through half VDD after the edge
-            # preset an impossible 1 s, which a failed measure leaves in place
-            lines += [f"let tw{k} = 1",
-                      f"meas tran tw{k} when {far}=$&half {'rise' if bit else 'fall'}=1 td={edge:g}n",
-                      f"let now = (tw{k} - {edge:g}e-9) * 1e9",
+            # time the cell node through half VDD within the cycle
+            lines += [f"let tw{k} = 0",
+                      f"meas tran tw{k} when {far}=$&half {'rise' if bit else 'fall'}=1 td={edge:g}n"]
+            lines += checked(f"tw{k}", f"{edge:g}e-9", f"{end:g}e-9",
+                             f"the write at {edge:g} ns does not flip the far cell within its cycle")
+            lines += [f"let now = (tw{k} - {edge:g}e-9) * 1e9",
                       "let write_ns = (write_ns + now + abs(write_ns - now)) / 2"]
         elif entry["op"] == "read" and entry["judge"]:
             # take the data lines and the preamplifier's output at the rise of sae
             sign = 1 if bit else -1
-            when = f"when v(sae)=$&half rise=1 td={edge:g}n"
-            # preset a 1 kV split the wrong way, which a failed measure leaves in place
-            lines += [f"let dl{k} = {-sign} * 1e3", f"let dlb{k} = 0",
-                      f"let oa{k} = {-sign} * 1e3", f"let ob{k} = 0",
-                      f"meas tran dl{k} find v(xslice.dl) {when}",
-                      f"meas tran dlb{k} find v(xslice.dlb) {when}",
-                      f"meas tran oa{k} find v(xslice.xsa.o2a) {when}",
-                      f"meas tran ob{k} find v(xslice.xsa.o2b) {when}",
-                      f"let now = {sign} * (dl{k} - dlb{k}) * 1e3",
+            lines += [f"let ts{k} = 0", f"meas tran ts{k} when v(sae)=$&half rise=1 td={edge:g}n"]
+            lines += checked(f"ts{k}", f"{edge:g}e-9", f"{end:g}e-9", f"sae does not rise in the read at {edge:g} ns")
+            for name, node in ((f"dl{k}", "v(xslice.dl)"), (f"dlb{k}", "v(xslice.dlb)"),
+                               (f"oa{k}", "v(xslice.xsa.o2a)"), (f"ob{k}", "v(xslice.xsa.o2b)")):
+                lines += [f"let {name} = -1e3", f"meas tran {name} find {node} at=$&ts{k}"]
+                lines += checked(name, -1, 3, f"{node} cannot be read at sae in the read at {edge:g} ns")
+            lines += [f"let now = {sign} * (dl{k} - dlb{k}) * 1e3",
                       "let read_split_mv = (read_split_mv + now - abs(read_split_mv - now)) / 2",
                       f"let now = {sign} * (oa{k} - ob{k}) * 1e3",
                       "let read_pre_mv = (read_pre_mv + now - abs(read_pre_mv - now)) / 2"]
@@ -133,11 +197,11 @@ def main():
     stop = FIRST_EDGE + len(sequence) * PERIOD
     lines = ["Khaps critical row and column under mismatch",
              "* Generated by benches/gen_mc_rw.py; edit the script, not this file.", "",
-             ".include $ROOT/spice/replica.sp",
              ".include $ROOT/spice/colslice.sp", ".include $ROOT/spice/control.sp", "",
              "* Trapezoidal integration runs this deck a quarter faster than Gear, and it runs 200 times.",
-             ".options method=trap", "",
-             "vvdd vdd 0 pwl(0 0 1n {vdd})", ""]
+             ".options method=trap", ""]
+    lines += predecoder_output3()
+    lines += ["vvdd vdd 0 pwl(0 0 1n {vdd})", ""]
     lines += netlist()
 
     lines += ["", "* clock and inputs through 500 ohm, 100 ps edges",
@@ -168,8 +232,10 @@ def main():
             lines.append(f"let fails = fails - (vecmin({node} * inside + 2 * (1 - inside)) ge half)")
         else:
             lines.append(f"let fails = fails - (vecmax({node} * inside) le half)")
+    # print the count first, so that it shows even when an analog figure stops the run
+    lines += ["print fails"]
     lines += analog_figures(sequence)
-    lines += ["print fails", "print write_ns", "print read_split_mv", "print read_pre_mv", ".endc", ".end"]
+    lines += ["print write_ns", "print read_split_mv", "print read_pre_mv", ".endc", ".end"]
 
     out = Path(__file__).with_name("mc_rw.sp")
     out.write_text("\n".join(lines) + "\n")
