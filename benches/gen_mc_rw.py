@@ -26,7 +26,7 @@ LUMPED_CELLS_FF = 1.5
 DRIVER_INPUT_FF = 1.5
 
 # Lumped loads are the charge that the devices left out draw over their swing, divided by the swing.
-# Each was measured at tt, 1.2 V, 27 C and at ss, 1.08 V, -40 and 85 C, and varied by under 7 % between them.
+# Each was measured at tt, 1.2 V, 27 C and at ss, 1.08 V, -40 C, and moved by under 7 % between them.
 # gates of the three slices left out, on each control line
 MISSING_SLICES_FF = {"cs0": 7.2, "cs1": 7.2, "cs2": 7.2, "cs3": 7.2, "cs0_b": 13, "cs1_b": 13, "cs2_b": 13,
                      "cs3_b": 13, "wp": 18, "pae": 34, "sae": 21}

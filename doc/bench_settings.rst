@@ -1,0 +1,617 @@
+Bench settings
+==============
+
+Each transient bench deck sets its own integration method, step ceiling and truncation
+tolerance in its ``.options`` and ``tran`` lines. ``benches/gen_macro.py`` keeps them for the
+``macro``, ``address`` and ``standby`` decks in ``SETTINGS``, and ``benches/gen_mc_rw.py``
+writes those of ``mc_rw``. The sign-off configuration adds ``reltol=1e-4 klu`` to every
+bench. A setting is taken only after a reference run of the same deck, with Gear
+integration, a 10 ps maximum step and reltol=1e-4, has shown that it keeps the deck's own
+figures within these bounds:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Figures and bounds against the reference
+   * - macro, address
+     - access_ns within 1 %, split_mv within 2 mV, energy_pj within 2 %
+   * - mc_rw
+     - write_ns within 2 %, read_split_mv and read_pre_mv within 2 mV
+   * - standby
+     - leak_ua within 2 %
+
+Running a reference
+-------------------
+
+Run the bench once through ``signoff sim signoff/khaps.toml macro --corner tt`` after
+``make netlists``. The run's deck is left in ``build/signoff/khaps.sim.macro/spec/``. Copy
+its ``run.sp`` and ``cells.spice`` into a folder of your own under ``build/`` and write a
+``.spiceinit`` there with the kit's three ``osdi`` lines (as the Makefile's ``tt`` target
+writes them) and ``set num_threads=1``. For the reference, change the deck's
+``.options method=...`` line to ``.options method=gear`` and its ``tran`` line to
+``tran 10p STOP 0 10p uic``, and leave everything else alone, so that the reference and the
+candidate differ only in their settings. Run ``/usr/bin/time ngspice -b run.sp`` in that
+folder and take the CPU time as user plus system. ``rusage all`` at the end of the
+``.control`` block also prints the time points and Newton iterations. Measure a macro or
+address run with ``build/venv/bin/python benches/measure_macro.py benches/macro.json --raw
+macro.raw``. The other decks print their figures in the log.
+
+The CPU times below come from one ngspice process with one thread, while other simulations
+shared the machine's eight cores. The same simulation repeated took up to 15 % more or less
+CPU, so the iteration counts are the steadier measure of cost.
+
+Deck structure
+--------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Before
+     - Now
+   * - macro
+     - two idle cycles and an unjudged read of word 0, then six judged cycles (94 ns)
+     - one idle cycle and the unjudged read, then the same six judged cycles (84 ns)
+   * - address
+     - reset, each row's number into column 0 of all 16 rows and three words into row 5, all 19 read back (41 cycles, 414 ns)
+     - reset, then 13 words written and read back (28 cycles, 284 ns)
+   * - standby
+     - reset of three cycles, then 40 ns with the clock stopped (74 ns)
+     - reset of two cycles, then 40 ns with the clock stopped (64 ns)
+   * - mc_rw
+     - full replica column, its data-line copy and four full predecoders
+     - replica cells held off, the data-line copy and the unused predecoder outputs lumped as capacitors
+
+The idle cycle loads every register and clears the cycle flip-flop, and the unjudged read
+sets the four hold latches, so the first judged read still toggles all four outputs from a
+known value.
+
+The address sequence writes each row's number into column 0 of rows 0, 1, 2, 4, 8, 15, 14,
+13, 11 and 7 (all zeros, walking ones, all ones and walking zeros on A5 to A2), then 1010,
+0101 and 1100 into columns 1, 2 and 3 of row 0 (walking ones and zeros on A1 and A0). Every
+word is distinct, and the column words sit in row 0, so the written addresses include all
+zeros and the walking ones over all six address bits. A model of the sequence in a few lines
+of Python, with each address mapped through a faulty decode before the write and the read, finds every
+stuck address bit and every pair of bits shorted together (both polarities, and either bit
+driving the other) as at least one wrong word.
+
+Lumped loads in mc_rw
+---------------------
+
+A lumped load is the charge that the devices left out draw over their swing, divided by the
+swing. Each was measured in a small deck of its own at tt, 1.2 V, 27 C and at ss, 1.08 V,
+-40 C (the decoder and replica loads also at 85 C), and no value moved by more than 7 %
+between them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Load
+     - Node
+     - Value
+   * - three slices left out
+     - cs0 to cs3, cs0_b to cs3_b, wp, pae, sae
+     - 7.2, 13, 18, 34 and 21 fF (before, 9, 13, 18, 10 and 10 fF)
+   * - control wire, as in the macro
+     - the twelve control lines
+     - 9 fF each (before, none)
+   * - sense amplifier of the replica's data-line copy
+     - pae
+     - 11.3 fF
+   * - three predecoder outputs left out
+     - wl_en, once for each of the two predecoders it enables
+     - 7.2 fF
+   * - complement inverter and one output gate left out
+     - ra2 to ra5
+     - 3.2 fF
+   * - twelve replica cells held off
+     - rbl
+     - 1.5 fF
+   * - off mux devices, write driver and sense amplifier of the data-line copy
+     - rdl
+     - 15 fF
+
+The charge on rdl gives 18 fF, but with that value sae fired 30 ps later than with the full
+replica column. 15 fF puts sae within 1 ps of it. The comparison below uses nominal models
+(no mismatch), trapezoidal integration with a 50 ps ceiling, and the same deck with and
+without the lumps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Deck
+     - sae after the read edge
+     - write_ns
+     - read_split_mv
+     - read_pre_mv
+     - CPU s
+   * - ss, 1.08 V, -40 C
+     - all simulated
+     - 2.6371 ns
+     - 1.5588 ns
+     - 832.22 mV
+     - 398.12 mV
+     - 44
+   * - ss, 1.08 V, -40 C
+     - lumped
+     - 2.6368 ns
+     - 1.5567 ns
+     - 833.27 mV
+     - 397.68 mV
+     - 24
+   * - ss, 1.08 V, 85 C
+     - all simulated
+     - 2.6848 ns
+     - 1.6147 ns
+     - 870.27 mV
+     - 352.12 mV
+     - 35
+   * - ss, 1.08 V, 85 C
+     - lumped
+     - 2.6848 ns
+     - 1.6113 ns
+     - 872.14 mV
+     - 351.98 mV
+     - 22
+
+The heavier pae and sae loads and the wire estimates moved the deck's figures as well. At
+tt, 1.08 V, -40 C with the mismatch draw of seed 10001, the deck before these changes
+printed write_ns 1.245 ns, read_split_mv 843.9 mV and read_pre_mv 470.5 mV. The lumped deck with the corrected loads
+prints 1.273 ns, 921.1 mV and 419.8 mV, since sae and the preamplifier's bias now rise later,
+as they do in the macro.
+
+Standby settling
+----------------
+
+The standby figure is the supply current averaged over the last 20 ns of the run. After the
+clock stops, the current keeps falling for a few hundred nanoseconds while leakage settles
+the internal nodes, so a shorter tail gives a higher figure. The table gives the average over
+the 20 ns that end a given time after the clock stops, at ff, 1.32 V, 85 C, from one run
+with a 300 ns tail (Gear, 500 ps ceiling).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Window ends after the clock stops
+     - Supply current
+     - Above the 300 ns value
+   * - 25 ns
+     - 0.960 uA
+     - 13.1 %
+   * - 35 ns
+     - 0.914 uA
+     - 7.7 %
+   * - 45 ns (the deck's window)
+     - 0.893 uA
+     - 5.2 %
+   * - 60 ns
+     - 0.876 uA
+     - 3.2 %
+   * - 100 ns
+     - 0.859 uA
+     - 1.2 %
+   * - 200 ns
+     - 0.850 uA
+     - 0.2 %
+   * - 300 ns
+     - 0.849 uA
+     - 0
+
+The deck keeps its 40 ns tail after the last cycle, so its window still ends 45 ns after the
+clock stops and the figure stays about 5 % above the settled current. A shorter tail would
+raise the figure further, and a settled one would need about 200 ns. With Gear and a 500 ps
+ceiling the tail costs about 0.1 s of CPU for each nanosecond, so its length is not what
+sets the deck's time.
+
+With trapezoidal integration the supply current rings from one time point to the next by
+about 28 uA at ff once the clock stops, and the 20 ns average of 0.9 uA rests on the
+cancellation of that ringing over 400 points. Gear does not ring, which is why the standby
+deck uses it.
+
+Reference and candidate runs
+----------------------------
+
+Every run below was made on the deck as it stands now, apart from its settings line, with
+nominal models for macro, address and standby and one mismatch draw (seed 1) for mc_rw. A
+candidate is within bounds when every figure is, and the chosen one is the cheapest of those.
+The two mc_rw runs with a 5 ps Gear step and a 10 ps trapezoidal step check the reference
+itself. They agree with each other within 0.01 mV and lie 0.5 mV below it on read_split_mv,
+so the reference is good to about a quarter of the 2 mV bound.
+
+For mc_rw the step ceiling hardly matters, because the deck spends its time points in the
+six active nanoseconds of each cycle, where the truncation error sets the step. The dl
+split at sae falls by about 0.3 mV for each picosecond that sae is late, so read_split_mv
+needs sae within about 6 ps of the reference. The 50 ps trapezoidal setting that the deck
+used before was 7 ps late at -40 C (2.5 mV high), and no looser setting stayed within
+bounds. A trtol of 4 with a 1 ns ceiling does, for about the same number of Newton
+iterations as before.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Corner
+     - Settings
+     - CPU s
+     - Iterations
+     - Figures
+     - Against the reference
+   * - macro
+     - tt, 1.2 V, 27 C
+     - Gear, 10 ps
+     - 399
+     - not recorded
+     - access_ns 2.1310 ns; split_mv 95.54 mV; energy_pj 2.9914 pJ
+     - reference
+   * - macro
+     - tt, 1.2 V, 27 C
+     - trapezoidal, 50 ps
+     - 177
+     - not recorded
+     - access_ns 2.1398 ns; split_mv 94.95 mV; energy_pj 3.0009 pJ
+     - +0.41 %; -0.59 mV; +0.32 %
+   * - macro
+     - tt, 1.2 V, 27 C
+     - trapezoidal, 200 ps
+     - 141
+     - not recorded
+     - access_ns 2.1362 ns; split_mv 95.57 mV; energy_pj 2.9959 pJ
+     - +0.24 %; +0.04 mV; +0.15 %
+   * - macro
+     - tt, 1.2 V, 27 C
+     - trapezoidal, 400 ps
+     - 143
+     - 8932
+     - access_ns 2.1365 ns; split_mv 95.57 mV; energy_pj 2.9958 pJ
+     - +0.26 %; +0.04 mV; +0.15 %
+   * - macro
+     - tt, 1.2 V, 27 C
+     - trapezoidal, 1000 ps
+     - 145
+     - 8865
+     - access_ns 2.1363 ns; split_mv 95.57 mV; energy_pj 2.9957 pJ
+     - +0.25 %; +0.04 mV; +0.15 %
+   * - macro
+     - tt, 1.2 V, 27 C
+     - trapezoidal, 200 ps, trtol 14
+     - 122
+     - 7573
+     - access_ns 2.1471 ns; split_mv 95.21 mV; energy_pj 3.0133 pJ
+     - +0.76 %; -0.33 mV; +0.73 %
+   * - macro
+     - tt, 1.2 V, 27 C
+     - trapezoidal, 200 ps, trtol 10 (chosen)
+     - 130
+     - 8381
+     - access_ns 2.1380 ns; split_mv 95.32 mV; energy_pj 3.0072 pJ
+     - +0.33 %; -0.21 mV; +0.53 %
+   * - macro
+     - ss, 1.08 V, -40 C
+     - Gear, 10 ps
+     - 373
+     - 25151
+     - access_ns 3.1167 ns; split_mv 74.64 mV; energy_pj 2.4580 pJ
+     - reference
+   * - macro
+     - ss, 1.08 V, -40 C
+     - trapezoidal, 50 ps
+     - 147
+     - 10115
+     - access_ns 3.1238 ns; split_mv 74.75 mV; energy_pj 2.4618 pJ
+     - +0.23 %; +0.10 mV; +0.16 %
+   * - macro
+     - ss, 1.08 V, -40 C
+     - trapezoidal, 200 ps, trtol 14
+     - 118
+     - 7449
+     - access_ns 3.1343 ns; split_mv 74.83 mV; energy_pj 2.4776 pJ
+     - +0.57 %; +0.19 mV; +0.80 %
+   * - macro
+     - ss, 1.08 V, -40 C
+     - trapezoidal, 200 ps, trtol 10 (chosen)
+     - 124
+     - 8143
+     - access_ns 3.1235 ns; split_mv 74.82 mV; energy_pj 2.4698 pJ
+     - +0.22 %; +0.17 mV; +0.48 %
+   * - address
+     - tt, 1.2 V, 27 C
+     - Gear, 10 ps
+     - 1299
+     - not recorded
+     - access_ns 2.1308 ns; split_mv 95.29 mV; energy_pj 2.8771 pJ
+     - reference
+   * - address
+     - tt, 1.2 V, 27 C
+     - trapezoidal, 50 ps
+     - 586
+     - 38711
+     - access_ns 2.1373 ns; split_mv 95.13 mV; energy_pj 2.8834 pJ
+     - +0.30 %; -0.15 mV; +0.22 %
+   * - address
+     - tt, 1.2 V, 27 C
+     - trapezoidal, 200 ps, trtol 10
+     - 446
+     - 29977
+     - access_ns 2.1412 ns; split_mv 95.06 mV; energy_pj 2.8941 pJ
+     - +0.49 %; -0.22 mV; +0.59 %
+   * - address
+     - tt, 1.2 V, 27 C
+     - trapezoidal, 200 ps, trtol 14 (chosen)
+     - 403
+     - 27262
+     - access_ns 2.1465 ns; split_mv 93.79 mV; energy_pj 2.8980 pJ
+     - +0.74 %; -1.50 mV; +0.73 %
+   * - standby
+     - ff, 1.32 V, 85 C
+     - Gear, 10 ps
+     - 232
+     - 14578
+     - leak_ua 0.8930 uA
+     - reference
+   * - standby
+     - ff, 1.32 V, 85 C
+     - trapezoidal, 50 ps
+     - 76
+     - 4302
+     - leak_ua 0.8929 uA
+     - -0.02 %
+   * - standby
+     - ff, 1.32 V, 85 C
+     - Gear, 200 ps
+     - 54
+     - 3196
+     - leak_ua 0.8927 uA
+     - -0.04 %
+   * - standby
+     - ff, 1.32 V, 85 C
+     - Gear, 500 ps (chosen)
+     - 48
+     - 2812
+     - leak_ua 0.8921 uA
+     - -0.10 %
+   * - standby
+     - ff, 1.32 V, 85 C
+     - Gear, 1000 ps
+     - 49
+     - 2678
+     - leak_ua 0.8918 uA
+     - -0.13 %
+   * - mc_rw
+     - ss, 1.08 V, -40 C, sample 1
+     - Gear, 10 ps
+     - 64
+     - not recorded
+     - write_ns 1.5682 ns; read_split_mv 809.15 mV; read_pre_mv 411.69 mV
+     - reference
+   * - mc_rw
+     - ss, 1.08 V, -40 C, sample 1
+     - Gear, 5 ps
+     - 109
+     - 28902
+     - write_ns 1.5670 ns; read_split_mv 808.68 mV; read_pre_mv 411.59 mV
+     - -0.07 %; -0.46 mV; -0.11 mV
+   * - mc_rw
+     - ss, 1.08 V, -40 C, sample 1
+     - trapezoidal, 10 ps
+     - 59
+     - 15854
+     - write_ns 1.5670 ns; read_split_mv 808.69 mV; read_pre_mv 411.58 mV
+     - -0.07 %; -0.45 mV; -0.11 mV
+   * - mc_rw
+     - ss, 1.08 V, -40 C, sample 1
+     - trapezoidal, 50 ps
+     - 25
+     - not recorded
+     - write_ns 1.5703 ns; read_split_mv 811.66 mV; read_pre_mv 411.92 mV
+     - +0.14 %; +2.52 mV; +0.22 mV
+   * - mc_rw
+     - ss, 1.08 V, -40 C, sample 1
+     - trapezoidal, 100 ps
+     - 24
+     - not recorded
+     - write_ns 1.5699 ns; read_split_mv 813.77 mV; read_pre_mv 412.23 mV
+     - +0.11 %; +4.62 mV; +0.54 mV
+   * - mc_rw
+     - ss, 1.08 V, -40 C, sample 1
+     - trapezoidal, 200 ps
+     - 21
+     - not recorded
+     - write_ns 1.5684 ns; read_split_mv 813.20 mV; read_pre_mv 412.14 mV
+     - +0.01 %; +4.05 mV; +0.45 mV
+   * - mc_rw
+     - ss, 1.08 V, -40 C, sample 1
+     - trapezoidal, 400 ps
+     - 23
+     - not recorded
+     - write_ns 1.5695 ns; read_split_mv 813.49 mV; read_pre_mv 412.24 mV
+     - +0.08 %; +4.35 mV; +0.55 mV
+   * - mc_rw
+     - ss, 1.08 V, -40 C, sample 1
+     - trapezoidal, 1000 ps
+     - 20
+     - 5527
+     - write_ns 1.5703 ns; read_split_mv 813.72 mV; read_pre_mv 412.21 mV
+     - +0.14 %; +4.57 mV; +0.52 mV
+   * - mc_rw
+     - ss, 1.08 V, -40 C, sample 1
+     - Gear, 200 ps
+     - 26
+     - not recorded
+     - write_ns 1.5760 ns; read_split_mv 813.14 mV; read_pre_mv 412.37 mV
+     - +0.50 %; +3.99 mV; +0.68 mV
+   * - mc_rw
+     - ss, 1.08 V, -40 C, sample 1
+     - trapezoidal, 200 ps, trtol 20
+     - 16
+     - 4302
+     - write_ns 1.5712 ns; read_split_mv 822.81 mV; read_pre_mv 413.45 mV
+     - +0.20 %; +13.66 mV; +1.76 mV
+   * - mc_rw
+     - ss, 1.08 V, -40 C, sample 1
+     - trapezoidal, 200 ps, trtol 50
+     - 14
+     - 3414
+     - write_ns 1.5806 ns; read_split_mv 836.60 mV; read_pre_mv 413.08 mV
+     - +0.79 %; +27.45 mV; +1.38 mV
+   * - mc_rw
+     - ss, 1.08 V, -40 C, sample 1
+     - trapezoidal, 200 ps, reltol 3e-4
+     - 15
+     - 4087
+     - write_ns 1.5686 ns; read_split_mv 824.32 mV; read_pre_mv 413.28 mV
+     - +0.03 %; +15.18 mV; +1.58 mV
+   * - mc_rw
+     - ss, 1.08 V, -40 C, sample 1
+     - trapezoidal, 200 ps, reltol 1e-3
+     - 14
+     - 3019
+     - write_ns 1.5529 ns; read_split_mv 866.20 mV; read_pre_mv 371.51 mV
+     - -0.98 %; +57.05 mV; -40.19 mV
+   * - mc_rw
+     - ss, 1.08 V, -40 C, sample 1
+     - trapezoidal, 200 ps, reltol 3e-4, trtol 2.3
+     - 22
+     - 5543
+     - write_ns 1.5670 ns; read_split_mv 816.01 mV; read_pre_mv 412.34 mV
+     - -0.07 %; +6.86 mV; +0.64 mV
+   * - mc_rw
+     - ss, 1.08 V, -40 C, sample 1
+     - trapezoidal, 200 ps, reltol 1e-3, trtol 0.7
+     - 18
+     - 5370
+     - write_ns 1.5684 ns; read_split_mv 813.20 mV; read_pre_mv 412.14 mV
+     - +0.02 %; +4.05 mV; +0.45 mV
+   * - mc_rw
+     - ss, 1.08 V, -40 C, sample 1
+     - trapezoidal, 200 ps, trtol 3
+     - 27
+     - 7592
+     - write_ns 1.5687 ns; read_split_mv 811.17 mV; read_pre_mv 411.83 mV
+     - +0.03 %; +2.02 mV; +0.14 mV
+   * - mc_rw
+     - ss, 1.08 V, -40 C, sample 1
+     - trapezoidal, 1000 ps, trtol 2
+     - 30
+     - 8167
+     - write_ns 1.5679 ns; read_split_mv 809.78 mV; read_pre_mv 411.69 mV
+     - -0.01 %; +0.63 mV; -0.01 mV
+   * - mc_rw
+     - ss, 1.08 V, -40 C, sample 1
+     - trapezoidal, 1000 ps, trtol 2.5
+     - 30
+     - 7666
+     - write_ns 1.5679 ns; read_split_mv 809.53 mV; read_pre_mv 411.65 mV
+     - -0.02 %; +0.38 mV; -0.04 mV
+   * - mc_rw
+     - ss, 1.08 V, -40 C, sample 1
+     - trapezoidal, 1000 ps, trtol 3
+     - 26
+     - 7361
+     - write_ns 1.5678 ns; read_split_mv 811.18 mV; read_pre_mv 411.83 mV
+     - -0.02 %; +2.04 mV; +0.13 mV
+   * - mc_rw
+     - ss, 1.08 V, -40 C, sample 1
+     - trapezoidal, 1000 ps, trtol 4 (chosen)
+     - 23
+     - 6667
+     - write_ns 1.5693 ns; read_split_mv 810.48 mV; read_pre_mv 411.89 mV
+     - +0.07 %; +1.33 mV; +0.20 mV
+   * - mc_rw
+     - ss, 1.08 V, -40 C, sample 1
+     - trapezoidal, 1000 ps, trtol 5
+     - 24
+     - 6193
+     - write_ns 1.5692 ns; read_split_mv 811.51 mV; read_pre_mv 411.98 mV
+     - +0.07 %; +2.36 mV; +0.29 mV
+   * - mc_rw
+     - ss, 1.08 V, -40 C, sample 1
+     - trapezoidal, 1000 ps, xmu 0.4
+     - 21
+     - 5494
+     - write_ns 1.5615 ns; read_split_mv 804.32 mV; read_pre_mv 409.77 mV
+     - -0.43 %; -4.83 mV; -1.93 mV
+   * - mc_rw
+     - ss, 1.08 V, -40 C, sample 1
+     - trapezoidal, 1000 ps, trtol 2.5, xmu 0.4
+     - 29
+     - 7492
+     - write_ns 1.5640 ns; read_split_mv 807.02 mV; read_pre_mv 410.52 mV
+     - -0.26 %; -2.13 mV; -1.18 mV
+   * - mc_rw
+     - ss, 1.08 V, 85 C, sample 1
+     - Gear, 10 ps
+     - 57
+     - 16042
+     - write_ns 1.6167 ns; read_split_mv 855.78 mV; read_pre_mv 364.79 mV
+     - reference
+   * - mc_rw
+     - ss, 1.08 V, 85 C, sample 1
+     - trapezoidal, 50 ps
+     - 22
+     - 6036
+     - write_ns 1.6204 ns; read_split_mv 857.66 mV; read_pre_mv 364.78 mV
+     - +0.23 %; +1.87 mV; -0.00 mV
+   * - mc_rw
+     - ss, 1.08 V, 85 C, sample 1
+     - trapezoidal, 1000 ps, trtol 2.5
+     - 25
+     - 7117
+     - write_ns 1.6174 ns; read_split_mv 856.78 mV; read_pre_mv 364.78 mV
+     - +0.05 %; +1.00 mV; -0.01 mV
+   * - mc_rw
+     - ss, 1.08 V, 85 C, sample 1
+     - trapezoidal, 1000 ps, trtol 4 (chosen)
+     - 22
+     - 6244
+     - write_ns 1.6181 ns; read_split_mv 857.13 mV; read_pre_mv 364.70 mV
+     - +0.09 %; +1.35 mV; -0.09 mV
+   * - mc_rw
+     - ss, 1.08 V, 85 C, sample 1
+     - trapezoidal, 1000 ps, trtol 5
+     - 24
+     - 5774
+     - write_ns 1.6187 ns; read_split_mv 855.97 mV; read_pre_mv 364.74 mV
+     - +0.13 %; +0.19 mV; -0.04 mV
+
+Chosen settings
+---------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Settings
+     - CPU s a run at tt, before
+     - CPU s a run at tt, now
+   * - macro
+     - trapezoidal, trtol 10, 200 ps ceiling
+     - 187
+     - 118
+   * - address
+     - trapezoidal, trtol 14, 200 ps ceiling
+     - 890
+     - 375
+   * - standby
+     - Gear, 500 ps ceiling
+     - 86
+     - 47
+   * - mc_rw
+     - trapezoidal, trtol 4, 1 ns ceiling
+     - 35
+     - 23
+
+Both columns come from ``/usr/bin/time`` around ``signoff sim signoff/khaps.toml BENCH
+--corner tt --at vdd=1.2 --at temp=27 -j 1`` (``--at vdd=1.08 --at temp=-40 --samples 2``
+for mc_rw, halved), on the decks before and after the changes above, so they include a
+second or two of the sign-off command and the measurement script.
+
+The macro setting holds access_ns within 0.33 %, split_mv within 0.21 mV and energy_pj
+within 0.53 % at tt, and within 0.22 %, 0.17 mV and 0.48 % at ss, 1.08 V, -40 C. A trtol
+of 14 would save another 10 % of the Newton iterations but puts access_ns 0.76 % long at
+tt. The address deck judges only its errors and takes that trtol of 14, which keeps its
+figures within 0.74 %, 1.5 mV and 0.73 % and its run near 400 s.
+
+mc_rw still takes about 23 s a run. Lumping took about a third off its time, and no setting
+that keeps read_split_mv within 2 mV of the reference is cheaper than the one it had.
