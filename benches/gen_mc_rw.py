@@ -8,11 +8,12 @@ from gen_macro import FIRST_EDGE, INPUTS, PERIOD, checkerboard, clock, cycle, in
 SPICE = Path(__file__).resolve().parent.parent / "spice"
 FAR = 63
 SLICE = 3
+ROW = 15
+COLUMN = 15
+
 # integration options and step ceiling, chosen against a 10 ps Gear run of this deck
 OPTIONS = "method=trap trtol=4"
 CEILING_PS = 1000
-ROW = 15
-COLUMN = 15
 
 # wire estimates, as in the array and the top level
 WORDLINE_OHMS = 10
