@@ -235,21 +235,24 @@ def main():
             cycles = background_cycles(background)
             # start each cell at the opposite of what will be written
             start = lambda r, c, b=background: 1 - ((word(b, (r << 2) | (c & 3)) >> (c >> 2)) & 1)
-            text = deck(f"Khaps whole array, {background} background", cycles, start, True, SETTINGS["macro"])
+            text = deck(f"Khaps whole array, {background} background", cycles, start, standalone=True,
+                        settings=SETTINGS["macro"])
             write(Path(args.backgrounds), background, text, vectors(cycles, background in ("checker", "inverse")))
         return
 
     cycles = reset(NEAR)
-    text = deck("Khaps standby bench", cycles, checkerboard, False, SETTINGS["standby"], standby=True)
+    text = deck("Khaps standby bench", cycles, checkerboard, standalone=False, settings=SETTINGS["standby"],
+                standby=True)
     (Path(__file__).parent / "standby.sp").write_text(text)
     print("gen_macro: wrote standby.sp")
 
     cycles = macro_cycles()
-    text = deck("Khaps macro bench", cycles, checkerboard, False, SETTINGS["macro"])
+    text = deck("Khaps macro bench", cycles, checkerboard, standalone=False, settings=SETTINGS["macro"])
     write(Path(__file__).parent, "macro", text, vectors(cycles))
 
     cycles = address_cycles()
-    text = deck("Khaps address decoding bench", cycles, checkerboard, False, SETTINGS["address"])
+    text = deck("Khaps address decoding bench", cycles, checkerboard, standalone=False,
+                settings=SETTINGS["address"])
     write(Path(__file__).parent, "address", text, vectors(cycles))
 
 
