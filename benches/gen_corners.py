@@ -58,7 +58,8 @@ def main():
             # start each cell at the opposite of what will be written
             start = lambda r, c, b=background: 1 - ((gen_macro.word(b, (r << 2) | (c & 3)) >> (c >> 2)) & 1)
             title = f"Khaps whole array, {background} background, corner {corner['name']}"
-            text = at_corner(gen_macro.deck(title, cycles, start, standalone=True), corner)
+            text = at_corner(gen_macro.deck(title, cycles, start, standalone=True,
+                                             settings=gen_macro.SETTINGS["macro"]), corner)
             text = text.replace(f"{ROOT}/spice/", f"{netlists}/")
             table = gen_macro.vectors(cycles, background in ("checker", "inverse"))
             gen_macro.write(folder, background, text, table)

@@ -140,16 +140,29 @@ def clock(count):
 
 
 def signals():
+    """Raw-file names of the probed nodes, the same for the schematic and the extracted slice"""
     slices = range(4)
     return {
         "clk": "v(clk)", "vdd": "v(vdd)", "supply_current": "i(vvdd)", "sae": "v(xdut.sae)",
         "q": [f"v(q{j})" for j in slices],
-        "dl": [f"v(xdut.xslice{j}.dl)" for j in slices],
-        "dlb": [f"v(xdut.xslice{j}.dlb)" for j in slices],
-        "pre_a": [f"v(xdut.xslice{j}.xsa.o2a)" for j in slices],
-        "pre_b": [f"v(xdut.xslice{j}.xsa.o2b)" for j in slices],
+        # ngspice writes a vector made by let as v(name)
+        "dl": [f"v(dl{j})" for j in slices], "dlb": [f"v(dlb{j})" for j in slices],
+        "pre_a": [f"v(pre_a{j})" for j in slices], "pre_b": [f"v(pre_b{j})" for j in slices],
         "gain_a": "v(xgain.o2a)", "gain_b": "v(xgain.o2b)",
     }
+
+
+def slice_nodes(standalone):
+    """Nodes inside each slice behind the fixed names"""
+    # The extracted slice is flat, so the amplifier's nets are xsa_o2a and not xsa.o2a.
+    inner = "." if standalone else "_"
+    nodes = {}
+    for j in range(4):
+        nodes[f"dl{j}"] = f"v(xdut.xslice{j}.dl)"
+        nodes[f"dlb{j}"] = f"v(xdut.xslice{j}.dlb)"
+        nodes[f"pre_a{j}"] = f"v(xdut.xslice{j}.xsa{inner}o2a)"
+        nodes[f"pre_b{j}"] = f"v(xdut.xslice{j}.xsa{inner}o2b)"
+    return nodes
 
 
 def deck(title, cycles, background_ic, standalone, settings, standby=False):
@@ -202,13 +215,15 @@ def deck(title, cycles, background_ic, standalone, settings, standby=False):
         return "\n".join(lines) + "\n"
 
     saved = signals()
+    nodes = slice_nodes(standalone)
     vectors = [saved["clk"], saved["vdd"], saved["supply_current"], saved["sae"], saved["gain_a"], saved["gain_b"]]
-    for key in ("q", "dl", "dlb", "pre_a", "pre_b"):
-        vectors += saved[key]
+    vectors += saved["q"]
     vectors += ["v(xdut.pch_b)", "v(xdut.pae)", "v(xdut.wl_en)", "v(xdut.wp)", "v(xdut.rdl)",
                 "v(xdut.rwl_far)", "v(xdut.wl15)", "v(xdut.wl0)", "v(xdut.bl15)", "v(xdut.blb15)"]
-    lines += ["", ".control", f"save {' '.join(vectors)}", f"tran 50p {stop:g}n 0 {ceiling}p uic",
-              f"write macro.raw {' '.join(vectors)}", ".endc", ".end"]
+    lines += ["", ".control", f"save {' '.join(vectors + list(nodes.values()))}",
+              f"tran 50p {stop:g}n 0 {ceiling}p uic"]
+    lines += [f"let {name} = {node}" for name, node in nodes.items()]
+    lines += [f"write macro.raw {' '.join(vectors + list(nodes))}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 

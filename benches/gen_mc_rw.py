@@ -19,7 +19,10 @@ CEILING_PS = 1000
 WORDLINE_OHMS = 10
 WORDLINE_FF = 0.5
 BITLINE_FF = 11.2
-CONTROL_WIRE_FF = 9
+CONTROL_WIRE_FF = 2
+# wiring of each control line inside one drawn slice, from its extracted netlist, for the three slices left out
+DRAWN_SLICE_WIRE_FF = {"pch_b": 4.4, "pae": 8.5, "sae": 7.1, "wp": 1.8, "cs0": 3.2, "cs1": 5.1, "cs2": 5.2,
+                       "cs3": 4.9, "cs0_b": 4.7, "cs1_b": 5.4, "cs2_b": 5.3, "cs3_b": 3.3}
 CONTROL_LINES = ["pch_b", "pae", "sae", "wp", "cs0", "cs1", "cs2", "cs3", "cs0_b", "cs1_b", "cs2_b", "cs3_b"]
 # junctions of the fifteen cells left out of a lumped column
 LUMPED_CELLS_FF = 1.5
@@ -152,6 +155,7 @@ def netlist():
     lines += [f"xpc{c} bl{c} blb{c} pch_b vdd precharge" for c in range(4 * SLICE)]
     lines += ["", "* gates of the slices left out"]
     lines += [f"cmiss_{net} {net} 0 {ff:g}f" for net, ff in MISSING_SLICES_FF.items()]
+    lines += [f"cdrawn_{net} {net} 0 {3 * ff:g}f" for net, ff in DRAWN_SLICE_WIRE_FF.items()]
     lines += ["", "* control wire estimates, as in the macro"]
     lines += [f"cw_{net} {net} 0 {CONTROL_WIRE_FF}f" for net in CONTROL_LINES]
     return lines

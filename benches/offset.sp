@@ -32,8 +32,11 @@ rwp low wp 500
 rd low d 500
 
 * preamplifier and sense enables
-vpae pae_source 0 dc 0 pwl(0 0 0.1n 0 0.2n {vdd} 1.9n {vdd} 2.0n 0)
-vsae sae_source 0 pwl(0 0 1.4n 0 1.5n {vdd})
+* sae comes 2.4 ns after pae, as in the macro at ss and -40 C, where the drawn slice's
+* preamplifier is slowest. The offset is then that of the settled preamplifier at
+* every corner, and the macro's split_mv carries the preamplifier's lag at its own timing.
+vpae pae_source 0 dc 0 pwl(0 0 0.1n 0 0.2n {vdd} 3.0n {vdd} 3.1n 0)
+vsae sae_source 0 pwl(0 0 2.5n 0 2.6n {vdd})
 rpae pae_source pae 500
 rsae sae_source sae 500
 
@@ -64,8 +67,8 @@ xc_in2b c_d2b c_d1b c_s2 0 sg13_lv_nmos w=1.5u l=1u $ as the slice's xm_in2b
 .control
 let supply = 0
 let common = 0
-let lo = -39.99m
-let hi = 40.01m
+let lo = -29.99m
+let hi = 30.01m
 let step = 0
 let vos = 0
 let side = 0
@@ -83,14 +86,14 @@ let supply = v(vdd)
 let common = supply - 50m
 
 * end each run with the latch and q 0.5 ns after pae has fallen
-set t_held = 2.45n
+set t_held = 3.55n
 
 * find the decision at the window ends, then bisect
 * Inside the window the sign of the latch outputs is the decision. Within tens of
 * microvolts of the offset the latch is still resolving at t_held, and either
 * answer is then correct to the bisection's step. The window is 10 uV off centre,
 * so that a run without mismatch never lands on the exact balance.
-while step lt 2 | hi - lo gt 0.25m
+while step lt 2 | hi - lo gt 0.5m
   let vd_run = (lo + hi)/2
   if step eq 0
     let vd_run = lo
@@ -121,7 +124,7 @@ while step lt 2 | hi - lo gt 0.25m
       quit 1
     end
     if decision ne step
-      echo error: the offset lies outside the 80 mV window
+      echo error: the offset lies outside the 60 mV window
       quit 1
     end
   else

@@ -80,15 +80,20 @@ xdtp det rdl vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ as xdtn
 
 * wait for the preamplifier
 * Its bias starts with pae and its two stages trail the data lines, so at -40 C the
-* stage-two output is still rising when the replica trips. Four long-L stages hold done back.
+* stage-two output is still rising when the replica trips. Six long-L stages hold done back,
+* two of them added for the wiring of the drawn slice, which slows both stages.
 xdln0 dw0 det vss vss sg13_lv_nmos w=0.3u l=0.5u $ L 0.5 um, about 80 ps a stage at -40 C
 xdlp0 dw0 det vdd vdd sg13_lv_pmos w=0.6u l=0.5u $ as xdln0
 xdln1 dw1 dw0 vss vss sg13_lv_nmos w=0.3u l=0.5u $ as xdln0
 xdlp1 dw1 dw0 vdd vdd sg13_lv_pmos w=0.6u l=0.5u $ as xdln0
 xdln2 dw2 dw1 vss vss sg13_lv_nmos w=0.3u l=0.5u $ as xdln0
 xdlp2 dw2 dw1 vdd vdd sg13_lv_pmos w=0.6u l=0.5u $ as xdln0
-xdln3 done dw2 vss vss sg13_lv_nmos w=0.6u l=0.13u $ drives the sae NAND and the reset chain
-xdlp3 done dw2 vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ as xdln3
+xdln3 dw3 dw2 vss vss sg13_lv_nmos w=0.3u l=0.75u $ L 0.75 um, about 0.15 ns a stage at -40 C
+xdlp3 dw3 dw2 vdd vdd sg13_lv_pmos w=0.6u l=0.75u $ as xdln3
+xdln4 dw4 dw3 vss vss sg13_lv_nmos w=0.3u l=0.75u $ as xdln3
+xdlp4 dw4 dw3 vdd vdd sg13_lv_pmos w=0.6u l=0.75u $ as xdln3
+xdln5 done dw4 vss vss sg13_lv_nmos w=0.6u l=0.13u $ drives the sae NAND and the reset chain
+xdlp5 done dw4 vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ as xdln5
 
 * sense enable, reads only
 xrdn rd we_r vss vss sg13_lv_nmos w=0.3u l=0.13u $ read command
