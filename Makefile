@@ -81,7 +81,7 @@ crossings: $(VENV)/ready
 	mkdir -p build/crossings
 	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 		echo "crossings: $$bench at $$corner"; \
-		PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 \
+		PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 -j $(JOBS) \
 			> build/crossings/$$corner.$$bench.txt 2>&1; echo "signoff exit $$?" >> build/crossings/$$corner.$$bench.txt; \
 	done; done
 	tail -n +1 build/crossings/*.txt

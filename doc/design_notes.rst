@@ -41,7 +41,7 @@ The CI run of commit 3bfbdae (``signoff run signoff/khaps.toml``) stopped the mi
 Benches over their CPU budgets
 ------------------------------
 
-In the CI run of commit 1e5ed13, ``macro`` took a median 209 s of CPU a run against its 150 s budget, ``standby`` 96 s against 60 s, and ``mc_rw`` a median 32 s against 20 s (README, "CPU time in CI"). The whole macro costs about 23 s of CPU per 10 ns of simulated time with the kit's PSP103 models (the 209 s median over the deck's 94 ns), and ``macro`` simulates nine cycles: three to reset the control and hold latches and six that are judged. In the deck of one ``mc_rw`` run of ``signoff sim signoff/khaps.toml mc_rw --corner tt`` (-40 C, sample 1), run again by hand with ``rusage all`` added, 88 % of the analysis time went into loading the device equations: 1540 accepted time points, about 4.5 Newton iterations each, on 3218 equations. The 50 ps step ceiling alone sets 1080 points over the 54 ns deck. What would bring them down, not yet done: fewer reset cycles ahead of the judged ones, a shorter stopped-clock tail in ``standby``, and the replica column, its data-line copy and the unused decoder gates in ``mc_rw`` lumped as loads. Each cut has to keep the reset sequence and the far-cell path that the rows judge.
+In the CI run of commit 1e5ed13, ``macro`` took a median 209 s of CPU a run against its 150 s budget, ``standby`` 96 s against 60 s, and ``mc_rw`` a median 32 s against 20 s (the README of that commit). The whole macro costs about 23 s of CPU per 10 ns of simulated time with the kit's PSP103 models (the 209 s median over the deck's 94 ns), and ``macro`` simulates nine cycles: three to reset the control and hold latches and six that are judged. In the deck of one ``mc_rw`` run of ``signoff sim signoff/khaps.toml mc_rw --corner tt`` (-40 C, sample 1), run again by hand with ``rusage all`` added, 88 % of the analysis time went into loading the device equations: 1540 accepted time points, about 4.5 Newton iterations each, on 3218 equations. The 50 ps step ceiling alone sets 1080 points over the 54 ns deck. The cuts since made are one reset cycle ahead of the judged ones, a 13-word address sequence, the replica's held cells, its data-line copy and the unused decoder gates in ``mc_rw`` lumped as loads, and each deck's step settings chosen against a 10 ps Gear run of that deck (``doc/bench_settings.rst``). The standby tail stays at 40 ns, because its current is still falling there. Run alone at tt, ``macro`` then took 118 s, ``address`` 375 s, ``standby`` 47 s and ``mc_rw`` 23 s, which is still over its 20 s budget. The CPU time of each bench in CI is in ``doc/cpu_time.rst``.
 
 Offset stretch missed at three corners
 --------------------------------------
@@ -62,4 +62,16 @@ The CI run of commit 1e5ed13 gave an offset sigma of 5.37 mV at ff, 5.23 mV at f
    * - stage-two pair 2 um at L = 1.5 um, W L 3 um2 a side
      - 5.50
 
-The stage-one pair dominates, so only that change was kept. With it the same command gave 4.71 mV at fs and 4.63 mV at ss. The larger pair adds gate capacitance to the data lines, so ``signoff sim signoff/khaps.toml macro --corner ss`` on the copy gave a split of 66.6 mV at -40 C (74.7 mV before) and an access time of 3.35 ns at 85 C (3.33 ns before). The slice stays 10.4 um wide.
+The stage-one pair dominates, so only that change was kept, drawn as four 3 um fingers a side. With it the same command gave 4.71 mV at fs and 4.63 mV at ss on the schematic. The larger pair adds gate capacitance to the data lines, so ``signoff sim signoff/khaps.toml macro --corner ss`` on the copy gave a split of 66.6 mV at -40 C (74.7 mV before) and an access time of 3.35 ns at 85 C (3.33 ns before). The slice stays 10.4 um wide.
+
+Preamplifier slower on the drawn slice
+--------------------------------------
+
+With the extracted slice in the macro, ``signoff sim signoff/khaps.toml macro --corner tt`` gave a split at sense enable of 47.2 mV at -40 C and 1.08 V, under the 48 mV limit, with a preamplifier lag of 0.98 ns. On the same extracted slice the offset bench, which then fired sae 1.3 ns after pae, gave an offset sigma of 12.2 mV over 16 samples at ss against 4.9 mV for the schematic slice with the same seeds. A probe deck that stepped the input with the bias already settled showed why. The stage-one outputs of the drawn slice settle with a time constant of about 0.42 ns at ss, against 0.27 ns in the schematic, because the wiring adds about 8 fF to each output and the resistor joints add about 6 fF more. The latch then fired on a preamplifier that had reached about a fifth of its output, so the latch's own offset was divided by far less than the static gain.
+
+Two inverters at L = 0.75 um now follow the four hold-off stages in ``spice/control.sp``, which moves sae about 0.35 ns later at ss. A first try at L = 1 um gave 66.1 mV of split at ss, -40 C but an access time of 4.80 ns at ss, 85 C. At L = 0.75 um the same runs gave 64.0 mV and 4.35 ns, and at tt, 1.2 V 89.5 mV and 2.81 ns. The macro then fires sae 2.4 ns after pae at ss, -40 C, 2.7 ns at ss, 85 C, and 1.8 ns at tt. The offset bench now fires sae 2.4 ns after pae, the slow corner's interval, and resolves the offset to 0.5 mV inside a 60 mV window, which takes two transients fewer and keeps its CPU time. With it the extracted slice gave 4.06 mV over 20 samples at ss.
+
+Slice nets unreachable in the macro's raw file
+----------------------------------------------
+
+The first macro run with the extracted slice stopped with "no writable vector found". The deck saved ``v(xdut.xslice0.xsa.o2a)``, which the flat extracted slice calls ``xsa_o2a``, and ``signoff`` renames such probes only on an instance at the top of the deck. ``benches/gen_macro.py`` now saves the nets under the name that each netlist uses and copies them into fixed vectors (``pre_a0`` and so on) before the raw file is written.

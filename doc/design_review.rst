@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had no part in it, and a second
-review of the plan added cases C1 to C5. Each finding below gives the failing case, its
+review of the plan added cases C1 to C5. A review of the layout and simulation-cost plan added
+L1 to L6, and a review of the schematic macro added D1 to D4. Each finding below gives the failing case, its
 severity, the fix, and the run that covers it. Where the covering run does not exist yet,
 the row says so and the item is listed in ``signoff/pending``.
 
@@ -49,7 +50,7 @@ the row says so and the item is listed in ``signoff/pending``.
      - The plan's CPU budgets were too low for signoff's shared runs.
      - serious
      - Budgets per bench; ``mc_rw`` trimmed to the row 15 decoder path with one reset cycle.
-     - CPU times of the CI run in the README; ``macro``, ``standby`` and ``mc_rw`` are over their budgets there, and cutting them down is still open (``cpu_budgets`` in ``signoff/pending``)
+     - CPU time of each bench in the CI run, recorded in ``doc/cpu_time.rst`` (see D1)
    * - R8
      - The preamplifier bias needs about 0.8 ns to settle.
      - moderate
@@ -79,11 +80,11 @@ the row says so and the item is listed in ``signoff/pending``.
      - An address-wiring slip (ra5 wired to A4, or A1 to A0) loses half the words, and no row sees it, since the macro bench uses two addresses and checkerboards alias.
      - serious
      - The ``address`` bench writes each row's number into column 0 of all 16 rows and distinct words into the four columns of row 5, then reads all 19 back.
-     - project row ``address_tt`` in ``signoff/khaps.toml``
+     - project row ``address_tt`` in ``signoff/khaps.toml``, now with walking ones and zeros over the row and column address bits (13 words)
    * - C2
      - The preamplifier lags the data-line ramp, so at sae the latch sees less than the data-line split.
      - moderate
-     - split_mv is the smaller of the data-line split and the stage-two output at sae divided by the static gain of a biased copy of the amplifier in the bench. That figure first missed 48 mV at -40 C, so ``done`` is now held back four stages after the replica detect, and the access budget in the README has an entry for the wait.
+     - split_mv is the smaller of the data-line split and the stage-two output at sae divided by the static gain of a biased copy of the amplifier in the bench. That figure first missed 48 mV at -40 C, so ``done`` is now held back after the replica detect (six stages since the slice was drawn), and the access budget in the README has an entry for the wait.
      - ``macro`` split_mv, split_dl_mv, split_pre_mv and pre_lag_ns at every corner
    * - C3
      - ``mc_rw`` reads and writes one of the 31 critical cells, so a failure rate of 0.1 % per cell escapes nine times in ten.
@@ -94,9 +95,59 @@ the row says so and the item is listed in ``signoff/pending``.
      - No bench uses the extracted slice that the access, offset, mismatch and energy rows require, so routing asymmetry never shows.
      - serious
      - A configuration of kind analog for the drawn column slice, whose extracted netlist the benches include.
-     - not built yet, listed as ``colslice_layout`` in ``signoff/pending``
+     - ``signoff/colslice.toml`` (DRC, LVS, extraction and the offset row on the extracted slice); the slice's ``layout`` key in ``signoff/khaps.toml`` puts the extracted netlist into every bench
    * - C5
      - Inputs that change at the falling edge give about 5 ns of setup and hold, so the published 1.0 ns and 0.5 ns are never tested.
      - serious
      - Every bench input holds its value only from 1.0 ns before to 0.5 ns after the rising edge, and its complement otherwise (``benches/gen_macro.py``).
      - ``macro``, ``address``, ``standby`` and ``mc_rw`` at every corner they run
+   * - L1
+     - Extraction flattens the slice and renumbers its devices, so the offset bench's device-parameter probes and the macro bench's raw-file names would fail on the extracted netlist.
+     - serious
+     - Every probed net is labelled in the top cell under its flattened name (``xsa_o1a``). The offset bench reads node voltages only and takes each pair's overdrive from a copy of the pair device set to the slice's voltages. The macro decks write the slice's nets under fixed vector names (``pre_a0``).
+     - ``offset`` and ``macro`` on the extracted slice at every corner in ``signoff run``
+   * - L2
+     - Moving the reference resistor to rhigh breaks the load-to-reference ratio over the corners and puts the stage-two pair near triode at ff.
+     - serious
+     - The reference and the loads stay rppd, drawn as straight strips in series, and the slice is 102 um tall.
+     - ``offset`` drop1_mv and pair margins at every corner, and ``make crossings`` (``runs/crossings.md``)
+   * - L3
+     - CI over its CPU budget, and step settings chosen against the macro's reference only.
+     - serious
+     - Structural cuts (one reset cycle, a 13-word address sequence, lumped loads in ``mc_rw``), then each deck's settings against a 10 ps Gear run of the same deck (``doc/bench_settings.rst``).
+     - CPU per bench and the whole run's CPU and wall time in ``doc/cpu_time.rst``
+   * - L4
+     - Extracted wiring slows the preamplifier, untracked by the replica, and the split at sense enable falls.
+     - moderate
+     - With the drawn slice the split fell to 47.2 mV at tt, -40 C, 1.08 V. Two more hold-off stages at L = 0.75 um (``spice/control.sp``) restored it (``doc/design_notes.rst``).
+     - ``macro`` split_mv and pre_lag_ns on the extracted slice at every corner
+   * - L5
+     - An ABBA order unbalances the drain areas of a pair and shifts its mean offset, which the sigma row does not judge.
+     - moderate
+     - AABBBBAA for the stage-one and latch pairs, crossed diffusions for stage two, mirrored routing. Extracted wiring on dl and dlb, o1a and o1b, o2a and o2b, set_b and reset_b differs by under 2 %.
+     - project row ``offset_systematic`` (offset without mismatch on the extracted slice, every corner)
+   * - L6
+     - The control-line estimates in ``khaps.sp`` would count the slices' own Metal3 lines twice.
+     - moderate
+     - ``khaps.sp`` keeps 2 fF a line for the 10 um outside the slices. ``mc_rw`` adds the extracted wiring of the three slices that it leaves out.
+     - ``macro`` access_ns and energy_pj on the extracted slice
+   * - D1
+     - CI took 210 CPU-minutes, over the 150 that the drawn slice leaves room for, and started its longest run last.
+     - serious
+     - Cuts of L3, benches listed longest run first in ``signoff/khaps.toml``.
+     - ``doc/cpu_time.rst``, from the CI run
+   * - D2
+     - A write time or split that ``mc_rw`` cannot measure left a preset value instead of stopping the run.
+     - moderate
+     - Every measure is checked against its window and a failed one ends the run with an error. Pass and fail checks run on a 50 ps grid, so a sparse step cannot skip them.
+     - copies of the deck with a misnamed node, run by hand, stop with an error (``doc/bench_settings.rst``)
+   * - D3
+     - The README spoke of the plan's budgets and carried measurement detail.
+     - minor
+     - The README is a user guide with the results. Benches and CPU time are in ``doc/benches.rst`` and ``doc/cpu_time.rst``.
+     - none needed
+   * - D4
+     - Nothing estimated the sense amplifier's noise.
+     - moderate
+     - ``benches/noise.sp`` estimates the input-referred noise of the biased preamplifier from ``.noise``, and the goal ``split_margin_mv`` holds the worst split to six times the root sum of the worst offset sigma and that noise.
+     - project row ``noise`` and goal ``split_margin_mv`` in ``signoff/khaps.toml``

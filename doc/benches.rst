@@ -1,0 +1,96 @@
+Benches
+=======
+
+Every bench is a plain ngspice deck in ``benches/``. ``signoff run signoff/khaps.toml`` runs
+them at the corners of the specification, and ``signoff run signoff/colslice.toml`` runs the
+offset bench on the drawn slice alone. Both configurations simulate the column slice from its
+extracted netlist. The rest of the macro stays schematic, with the wire estimates of
+``spice/array.sp`` and ``spice/khaps.sp``.
+
+Stimulus
+--------
+
+Every bench feeds its inputs from PWL sources through 500 ohm with 100 ps edges. Each input
+holds its value only from 1.0 ns before to 0.5 ns after the rising edge and is at its
+complement otherwise, so the setup and hold times are exercised in every run. A macro full of
+latches has no operating point that ngspice can find, so each whole-macro run starts from the
+array's initial condition with the supply ramping up in 1 ns, then runs one idle cycle and one
+unmeasured read before anything is judged.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 25 40 25
+
+   * - Bench
+     - Circuit
+     - Sequence
+     - Prints
+   * - macro
+     - whole macro, checkerboard at the start
+     - an idle cycle and a read of word 0, then write 1111 to word 63, read it, write 1111 to word 0, write 0000 to word 63, read it, read word 0
+     - errors, access_ns, split_mv, split_dl_mv, split_pre_mv, pre_lag_ns, energy_pj
+   * - address
+     - whole macro
+     - walking ones and zeros over A5 to A2 in column 0 (ten rows, each holding its row number) and over A1 and A0 in row 0 (three words), every word distinct, all 13 read back
+     - errors and the same figures
+   * - standby
+     - whole macro
+     - an idle cycle and one read, then the clock stopped low for 40 ns
+     - leak_ua, the supply current averaged over the last 20 ns
+   * - offset
+     - one column slice
+     - static differential on bitline pair 0, sae 2.4 ns after pae, bisection to 0.5 mV inside a 60 mV window
+     - vos_mv, gain1, drop1_mv, margin1_mv, margin2_mv
+   * - noise
+     - one column slice, preamplifier biased
+     - ``.noise`` from bitline 0 to the stage-two outputs, 1 MHz to 100 GHz
+     - noise_mv, gain_pre
+   * - mc_rw
+     - row 15 and column 15 cells, slice 3, replica, row 15 decoder path and the control, other columns lumped
+     - one idle cycle, then on the far cell (row 15, column 15), which starts at 0, write 1, read it, write 0, read it; then every one of the 31 cells must hold its data
+     - fails, write_ns, read_split_mv, read_pre_mv
+
+Figures
+-------
+
+``split_mv`` is the smaller of the data-line split at sae and the stage-two output at sae
+divided by the static gain of a second, always-biased sense amplifier in the bench
+(``split_pre_mv``). The figure therefore includes the preamplifier's lag behind a ramping data
+line. ``pre_lag_ns`` is the worst time by which that input-referred output reaches 48 mV after
+the data lines do.
+
+The offset bench fires sae 2.4 ns after pae, the interval that the macro shows at ss and
+-40 C, where the drawn slice's preamplifier settles slowest. At the faster corners the macro
+fires sae sooner (1.8 ns at tt and 1.2 V), so there the offset is that of the settled
+preamplifier, and the macro's ``split_mv`` carries the lag. The pair margins are read from
+node voltages only, since the extracted slice renumbers its devices. Four copies of the pair
+devices in the deck are set to the slice's gate, drain and source voltages in a second
+operating point, and give the overdrive that each margin subtracts.
+
+``noise_mv`` is an estimate. ngspice has no periodic noise analysis and its devices are
+silent in transient, so the deck runs ``.noise`` on the biased preamplifier, integrates the
+stage-two output noise from 1 MHz to 100 GHz and refers it to the bitline pair by the
+low-frequency gain. The configuration holds the worst split at sense enable to six times the
+root sum of the worst offset sigma and that noise (goal ``split_margin_mv``).
+
+``mc_rw`` stops with an error when a write time, a sense-enable time or a split cannot be
+measured, because a failed ``meas`` keeps its old value.
+
+Names of probed nets
+--------------------
+
+The extracted slice is flat, so a net inside its sense amplifier is ``xsa_o2a`` where the
+schematic has ``xsa.o2a``. Each whole-macro deck reads the slice's nets after the transient
+into fixed vector names (``dl0``, ``dlb0``, ``pre_a0``, ``pre_b0`` and so on) and writes those
+to its raw file, so ``benches/measure_macro.py`` reads the same names from the schematic decks
+of ``make tt`` and ``make corners`` and from the extracted decks of ``signoff``. The labels in
+``layout/colslice.py`` carry the flattened names, so the nets stay reachable on an extracted
+netlist.
+
+Step settings
+-------------
+
+Each deck's integration method and step ceiling were chosen against a 10 ps Gear reference of
+that deck, as recorded in ``doc/bench_settings.rst``. Those comparisons were made with the
+schematic slice. They were not repeated with the extracted slice, whose netlist adds
+capacitors but no faster nodes.
