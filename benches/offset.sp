@@ -32,11 +32,11 @@ rwp low wp 500
 rd low d 500
 
 * preamplifier and sense enables
-* sae comes 2.4 ns after pae, as in the macro at ss and -40 C, where the drawn slice's
-* preamplifier is slowest. The offset is then that of the settled preamplifier at
-* every corner, and the macro's split_mv carries the preamplifier's lag at its own timing.
-vpae pae_source 0 dc 0 pwl(0 0 0.1n 0 0.2n {vdd} 3.0n {vdd} 3.1n 0)
-vsae sae_source 0 pwl(0 0 2.5n 0 2.6n {vdd})
+* Each run starts from the operating point with pae high, so sae fires on the settled
+* preamplifier, and pae falls 0.5 ns later as in the macro. The macro's split_mv carries
+* the preamplifier's lag at its own timing.
+vpae pae_source 0 dc {vdd} pwl(0 {vdd} 0.6n {vdd} 0.7n 0)
+vsae sae_source 0 pwl(0 0 0.1n 0 0.2n {vdd})
 rpae pae_source pae 500
 rsae sae_source sae 500
 
@@ -86,7 +86,7 @@ let supply = v(vdd)
 let common = supply - 50m
 
 * end each run with the latch and q 0.5 ns after pae has fallen
-set t_held = 3.55n
+set t_held = 1.15n
 
 * find the decision at the window ends, then bisect
 * Inside the window the sign of the latch outputs is the decision. Within tens of

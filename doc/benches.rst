@@ -39,7 +39,7 @@ unmeasured read before anything is judged.
      - leak_ua, the supply current averaged over the last 20 ns
    * - offset
      - one column slice
-     - static differential on bitline pair 0, sae 2.4 ns after pae, bisection to 0.5 mV inside a 60 mV window
+     - static differential on bitline pair 0, from the operating point with pae high, sae 0.1 ns in; bisection to 0.5 mV inside a 60 mV window
      - vos_mv, gain1, drop1_mv, margin1_mv, margin2_mv
    * - noise
      - one column slice, preamplifier biased
@@ -59,10 +59,11 @@ divided by the static gain of a second, always-biased sense amplifier in the ben
 line. ``pre_lag_ns`` is the worst time by which that input-referred output reaches 48 mV after
 the data lines do.
 
-The offset bench fires sae 2.4 ns after pae, the interval that the macro shows at ss and
--40 C, where the drawn slice's preamplifier settles slowest. At the faster corners the macro
-fires sae sooner (1.8 ns at tt and 1.2 V), so there the offset is that of the settled
-preamplifier, and the macro's ``split_mv`` carries the lag. The pair margins are read from
+The offset bench starts each run from the operating point with pae high, so sae fires on a
+settled preamplifier at every corner. In the macro, sae comes 2.4 ns after pae at ss and -40 C,
+where the drawn slice's preamplifier is slowest, and there the offset over 8 samples was
+4.48 mV with that timing against 4.38 mV settled (``doc/design_notes.rst``). The macro's
+``split_mv`` carries the preamplifier's lag at every corner. The pair margins are read from
 node voltages only, since the extracted slice renumbers its devices. Four copies of the pair
 devices in the deck are set to the slice's gate, drain and source voltages in a second
 operating point, and give the overdrive that each margin subtracts.
