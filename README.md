@@ -1,6 +1,6 @@
 # Khaps
 
-Khaps is the array and read/write periphery of a 64-word by 4-bit synchronous SRAM macro on IHP SG13G2, the retention RAM of a microcontroller. It runs from 1.08 to 1.32 V with a 100 MHz clock over -40 to 85 C. Every block is a hand-written transistor netlist on the kit's `sg13_lv_nmos` and `sg13_lv_pmos` devices and its rppd resistors, simulated in ngspice.
+Khaps is the array and read/write periphery of a 64-word by 4-bit synchronous SRAM macro on IHP SG13G2, the retention RAM of a microcontroller. It runs from 1.08 to 1.32 V with a 100 MHz clock over -40 to 85 C. Every block is a hand-written transistor netlist on the kit's `sg13_lv_nmos` and `sg13_lv_pmos` devices and its rppd resistors, simulated in ngspice. The column slice is drawn in KLayout from the kit's PCells, and every bench simulates it from its extracted netlist.
 
 A read is sensed by a pre-amplified latch: two resistor-loaded common-source stages with NMOS input pairs, biased only while `pae` is high, ahead of a cross-coupled latch fired by `sae`. A replica bitline at the far end of a replica wordline times `sae`, so the data-line split at sense enable tracks the far cell at every corner.
 
@@ -57,14 +57,24 @@ At typical (tt, 1.2 V, 27 C) the same run's `macro` bench printed access_ns 2.14
 
 ## Using it
 
-You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, GNU make, Python 3 with venv, and `signoff`, the project's sign-off command (`signoff help`). Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is on the pending list, `signoff/pending`.
+You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, KLayout's Python module in `$PYTHON_EXE`, GNU make, Python 3 with venv, and `signoff`, the project's sign-off command (`signoff help`). Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, `signoff/pending`.
 
 ```
 make tt      # the whole macro at typical: four backgrounds over all 64 words, recorded in runs/tt.md
-make test    # regenerated netlists, the unit tests, then signoff run on every configuration
+make test    # regenerated netlists, the drawn slice and its rule check, the unit tests, then signoff run on every configuration
 ```
 
-`make tt` runs four decks in parallel, one for each background (all 0, all 1, checkerboard, inverse checkerboard), and writes `runs/tt.md`. `make test` is what `.ci/run` calls. It first regenerates the typed-out netlists and decks and fails if they differ from the committed ones, then runs pytest and `signoff run signoff/khaps.toml`. While you work on one bench, run it alone at one corner with `signoff sim signoff/khaps.toml macro --corner tt`.
+`make test` is what `.ci/run` calls. It regenerates the typed-out netlists and decks and fails if they differ from the committed ones, draws the slice into `build/layout/colslice.gds`, runs the project's rule script on it and pytest, then `signoff run` on `signoff/colslice.toml` and `signoff/khaps.toml`. The other targets:
+
+| Target | What it does | Record |
+|---|---|---|
+| `make tt` | four decks in parallel, one for each background (all 0, all 1, checkerboard, inverse checkerboard), schematic slice | `runs/tt.md` |
+| `make corners` | the same four decks at every corner of `signoff/khaps.toml`, one deck a core (`JOBS=N`), from a copy of the netlists; a deck with a result is not run again | `runs/corners.md` |
+| `make crossings` | each bench once, without mismatch, at the crossings in `benches/crossings.toml` | `runs/crossings.md` |
+| `make layout` | draws the slice and `doc/colslice.png`, runs the kit's DRC and LVS through `signoff`, then `layout/rules.py` | printed |
+| `make pex` | `make layout`, then `signoff extract` of the slice into `build/extracted/colslice.spice` | printed |
+
+While you work on one bench, run it alone at one corner with `signoff sim signoff/khaps.toml macro --corner tt -j 2`. The benches, their sequences and figures are described in `doc/benches.rst`, their step settings in `doc/bench_settings.rst`, and their CPU time in CI in `doc/cpu_time.rst`.
 
 ## Files
 
@@ -80,16 +90,16 @@ make test    # regenerated netlists, the unit tests, then signoff run on every c
 | colmux | spice/colmux.sp | bl0..3 blb0..3 cs0..3 cs0_b..cs3_b dl dlb vdd vss | 4:1 transmission gates. |
 | writedrv | spice/writedrv.sp | dl dlb d wp vdd vss | NMOS pull-down stacks gated by the data and wp. |
 | senseamp | spice/senseamp.sp | dl dlb pae sae q vdd vss | Two-stage preamplifier, latch, hold latch and Q driver. |
-| colslice | spice/colslice.sp | bl0..3 blb0..3 pch_b cs0..3 cs0_b..cs3_b wp d pae sae q vdd vss | Four precharge units, mux, write driver and sense amplifier. |
+| colslice | spice/colslice.sp | bl0..3 blb0..3 pch_b cs0..3 cs0_b..cs3_b wp d pae sae q vdd vss | Four precharge units, mux, write driver and sense amplifier. Drawn by layout/colslice.py. |
 | dff | spice/dff.sp | d clk q vdd vss | Static transmission-gate master-slave flip-flop. |
 | control | spice/control.sp | clk ce we a0..5 d0..3 ra2..5 d_reg0..3 cs0..3 cs0_b..cs3_b rdl rwl_far pch_b wl_en pae sae wp vdd vss | Clock buffer, input registers, self-resetting cycle flip-flop, precharge release, wordline and preamplifier enables, replica detect, sense enable and write pulse, column select. |
-| khaps | spice/khaps.sp | the macro ports | Top level with control wire estimates. |
+| khaps | spice/khaps.sp | the macro ports | Top level with the control wire estimates outside the slices. |
 
-Every file in `spice/` is hand-written except `array.sp`. The bench decks `benches/macro.sp`, `address.sp`, `standby.sp` and `mc_rw.sp`, and their vector files, are written by `benches/gen_macro.py` and `benches/gen_mc_rw.py`; `benches/offset.sp` is hand-written. `benches/measure_macro.py` measures the macro and address runs, and `tests/` holds its tests.
+Every file in `spice/` is hand-written except `array.sp`. The bench decks `benches/macro.sp`, `address.sp`, `standby.sp` and `mc_rw.sp`, and their vector files, are written by `benches/gen_macro.py` and `benches/gen_mc_rw.py`, and `benches/gen_corners.py` writes the decks of `make corners`. `benches/offset.sp` and `benches/noise.sp` are hand-written. `benches/measure_macro.py` measures the macro and address runs. `layout/colslice.py` draws the slice and `layout/rules.py` measures two of the kit's rules on it (`doc/layout_rules.rst`). `tests/` holds the tests of both scripts and the planted faults.
 
 ## Cycle
 
-At the rising clock edge the registers capture the inputs, and with CE high the cycle flip-flop sets `act`. That releases precharge (`pch_b` high) and raises `pae` at once, then `wl_en` four stages later, after the row address has settled in the predecoders. The selected wordline and the replica wordline rise through identical gates. When the replica data line `rdl` falls through mid-rail, the detect starts four more inverter stages, three of them at L = 0.5 um, and then `done` rises. That wait lets the preamplifier's bias and both of its stages settle, so the latch starts from the amplified split and not from one still rising. In a read, `done` and the registered read command fire `sae`, and the latch sets the hold latch and Q. Three stages after `done`, the cycle flip-flop is cleared, which ends `wl_en` and the write pulse `wp` and then `pae`. Precharge returns once `rwl_far` has fallen.
+At the rising clock edge the registers capture the inputs, and with CE high the cycle flip-flop sets `act`. That releases precharge (`pch_b` high) and raises `pae`, then `wl_en` four stages later, after the row address has settled in the predecoders. The selected wordline and the replica wordline rise through identical gates. When the replica data line `rdl` falls through mid-rail, the detect starts six more inverter stages, three at L = 0.5 um and two at L = 0.75 um, and then `done` rises. That wait lets the preamplifier's bias and both of its stages settle, so the latch starts from the amplified split and not from one still rising. In a read, `done` and the registered read command fire `sae`, and the latch sets the hold latch and Q. Three stages after `done`, the cycle flip-flop is cleared, which ends `wl_en` and the write pulse `wp` and then `pae`. Precharge returns once `rwl_far` has fallen.
 
 ## Access budget
 

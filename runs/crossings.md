@@ -35,7 +35,7 @@ The smallest pair margin is 83 mV, at ff devices with high-resistance rppd, wher
 | ff_res_high | 1.08 V, -40 C | 0 | 2.70 | 60.9 | 1.02 | 2.83 |
 | ff_res_high | 1.08 V, 85 C | 0 | 3.05 | 102.2 | 0.88 | 3.05 |
 
-The lowest split, 59.7 mV, is at ss devices, -40 C and the high supply, where the stage-two output swings least against its gain. It stays above the 48 mV limit.
+The lowest split, 59.7 mV, is at ss devices, -40 C and the high supply, above the 48 mV limit.
 
 ## Critical row and column (mc_rw, no mismatch)
 
