@@ -13,11 +13,14 @@ RUN = re.compile(r"build/signoff/([^/]+)/spec/([^/]+)/([^/]+)/")
 PERIOD_S = 2.0
 
 
-def sample(seen):
+def sample(seen, root):
     for pid in os.listdir("/proc"):
         if not pid.isdigit():
             continue
         try:
+            # count only runs inside this checkout, not other simulations on the machine
+            if not os.readlink(f"/proc/{pid}/cwd").startswith(root):
+                continue
             with open(f"/proc/{pid}/cmdline", "rb") as handle:
                 command = handle.read().replace(b"\0", b" ").decode(errors="replace")
             if not command.startswith("ngspice"):
@@ -51,12 +54,13 @@ def report(seen, path):
 
 def main():
     path = sys.argv[1]
+    root = os.getcwd()
     seen = {}
     stop = []
     signal.signal(signal.SIGTERM, lambda *_: stop.append(1))
     print(f"cpu_sample: sampling ngspice every {PERIOD_S:g} s into {path}", flush=True)
     while not stop:
-        sample(seen)
+        sample(seen, root)
         time.sleep(PERIOD_S)
     report(seen, path)
 

@@ -38,22 +38,34 @@ Inputs have a setup time of 1.0 ns and a hold time of 0.5 ns. Each Q drives 20 f
 
 ## Results
 
-Every figure below is from the schematic: no block is drawn or extracted yet. The rows come from the CI run of commit 1e5ed13 (`signoff run signoff/khaps.toml`, called by `.ci/run` on a clean clone), whose verdict was SIGNOFF OPEN with every failing item on the pending list.
+The column slice is drawn (`layout/colslice.py`, 10.40 by 102.06 um, 1061.4 um2) and every bench simulates it from its extracted netlist (capacitance only). The rest of the macro is schematic, with the wire estimates of `spice/array.sp` and `spice/khaps.sp`. The figures below come from the CI run of commit e61691b (`.ci/run` on a clean clone with an empty HOME), in which `signoff run signoff/colslice.toml` gave SIGNOFF PASS and `signoff run signoff/khaps.toml` gave SIGNOFF OPEN, every failing item being on the pending list.
 
-| Row | Limit | Figure | Where |
-|---|---|---|---|
-| function_tt, wrong bits, whole macro | 0 | 0 bits | tt, 1.2 V, 27 C |
-| function, wrong bits, whole macro | 0 | 0 bits at every corner | tt, ss, ff, sf, fs |
-| access, clock to Q | at most 5 ns (stretch 4 ns) | worst 3.33 ns, least 2.10 ns; the stretch is met | worst at ss, 1.08 V, 85 C |
-| split at sae, the smaller of dl and dlb and the preamplifier's output over its gain | at least 48 mV | least 74.7 mV, greatest 120.5 mV | least at ss, 1.08 V, -40 C |
-| energy per read | at most 5 pJ | 3.00 pJ | tt, 1.2 V |
-| standby current | at most 1 uA | 0.889 uA | ff, 1.32 V, 85 C |
-| offset sigma, 100 samples | at most 8 mV (stretch 5 mV) | worst 5.37 mV at ff, then 5.23 fs, 5.07 ss, 4.95 tt, 4.93 sf; the stretch is missed at ff, fs and ss | every process corner |
-| mismatch_fails, 100 samples each | 0 | 0 of 200 | ss, 1.08 V, -40 and 85 C |
-| address_tt, the project's row for wrong bits after writing every row and one row's columns | 0 | 0 bits | tt |
-| model_agreement, march_on_model, bist_bench, bist_reset, bist_route, bist_setup, bist_hold | as locked | not measured: the model, the March C- controller and its flow are not built yet | pending |
+| Row | Limit | Figure | Where | Netlist |
+|---|---|---|---|---|
+| function_tt, wrong bits, whole macro | 0 | 0 bits | tt, 1.2 V, 27 C | extracted slice |
+| function, wrong bits, whole macro | 0 | 0 bits at every corner | tt, ss, ff, sf, fs | extracted slice |
+| access, clock to Q | at most 5 ns (stretch 4 ns) | worst 4.35 ns, least 2.70 ns; the stretch is missed at ss, 85 C | worst at ss, 1.08 V, 85 C | extracted slice |
+| split at sae, the smaller of dl and dlb and the preamplifier's output over its gain | at least 48 mV | least 64.0 mV, greatest 114.1 mV | least at ss, 1.08 V, -40 C | extracted slice |
+| energy per read | at most 5 pJ | 3.62 pJ | tt, 1.2 V | extracted slice |
+| standby current | at most 1 uA | 0.964 uA | ff, 1.32 V, 85 C | extracted slice |
+| offset sigma, 100 samples | at most 8 mV (stretch 5 mV) | worst 4.89 mV at ff, then 4.76 fs, 4.55 tt, 4.46 ss, 4.46 sf; the stretch is met | every process corner | extracted slice |
+| offset sigma of the slice alone (`signoff/colslice.toml`), 100 samples | at most 8 mV (stretch 5 mV) | 4.55 mV | tt | extracted slice |
+| mismatch_fails, 100 samples each | 0 | 0 of 200 | ss, 1.08 V, -40 and 85 C | extracted slice |
+| address_tt, the project's row for wrong bits after walking the row and column address bits | 0 | 0 bits | tt | extracted slice |
+| offset_systematic, the project's row for the offset without mismatch | -2 to 2 mV | -0.69 mV at tt, ss and sf, -1.16 mV at ff and fs | every corner | extracted slice |
+| noise, the project's row for the input-referred noise, an estimate from `.noise` | at most 2 mV rms | 0.32 to 0.44 mV rms, worst at ff | every corner | extracted slice |
+| split_margin_mv, the project's goal: least split less six times the root sum of the worst offset sigma and noise | at least 0 | 34.5 mV | worst of each | extracted slice |
+| model_agreement, march_on_model, bist_bench, bist_reset, bist_route, bist_setup, bist_hold | as locked | not measured: the model, the March C- controller and its flow are not built yet | pending | |
 
-At typical (tt, 1.2 V, 27 C) the same run's `macro` bench printed access_ns 2.14 (Q rising 2.10, falling 2.14), split_mv 95.0 (95.0 at the preamplifier, 962.5 on dl and dlb), pre_lag_ns 0.51 and energy_pj 3.00. Across the 200 `mc_rw` samples at ss the far cell's write took 1.48 to 1.63 ns, and the preamplifier's output at sae was 305 to 448 mV the right way. `make tt` at the same commit wrote and read all four backgrounds over all 64 words with 0 errors, access 2.10 to 2.14 ns and split 94.9 to 95.2 mV (`runs/tt.md`).
+At typical (tt, 1.2 V, 27 C) the same run's `macro` bench printed access_ns 2.81 (Q rising 2.76, falling 2.81), split_mv 89.5 (89.5 at the preamplifier, 842.9 on dl and dlb), pre_lag_ns 0.85 and energy_pj 3.62. Across the 200 `mc_rw` samples at ss the far cell's write took 1.58 to 1.71 ns, the split on dl and dlb at sae was 618 to 807 mV, and the preamplifier's output at sae was 292 to 467 mV, all the right way.
+
+The drawn slice is clean in the kit's DRC and matches its schematic in LVS. The project's own rule script (`layout/rules.py`) gave a worst LU.b distance of 9.57 um against 20 um and no wide-metal spacing violation, the closest being a 0.220 um space beside a wide Metal1 rail, exactly the rule. Its planted fault, `tests/faults/layout_missing_via.patch`, leaves out the via that joins the o1a load to its riser, and LVS fails on it.
+
+![The drawn column slice, whole and in three close-ups](doc/colslice.png)
+
+`doc/colslice.png` is written by `layout/colslice.py`. From the array edge at the top: precharge and equalise, the 4:1 mux, the write driver, the stage-one loads and input pair, the bias, the reference strips at both edges, the stage-two pair, the latch, the stage-two loads, and the hold latch and Q driver at the bottom.
+
+The input-referred noise of the biased preamplifier is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so `benches/noise.sp` runs `.noise` on the biased stage, integrates its output noise from 1 MHz to 100 GHz and refers it to the bitlines by the low-frequency gain. The whole macro at typical with the schematic slice, `make tt`, is recorded in `runs/tt.md` for commit 1e5ed13, before the slice was drawn. `runs/corners.md` and `runs/crossings.md` hold the other corners and the crossings of the specification's ranges.
 
 ## Using it
 
@@ -103,48 +115,19 @@ At the rising clock edge the registers capture the inputs, and with CE high the 
 
 ## Access budget
 
-The plan's budget for a read at ss, 1.08 V, into 20 fF, and the stage that the settled preamplifier adds:
+The project's budget for a read at ss, 1.08 V, into 20 fF, against the stages of the far word's read (row 15) in `signoff sim signoff/khaps.toml macro --corner ss` on commit 5941a24, extracted slice, at 85 C, where the access time is longest. Each stage ends where its signal crosses half the supply.
 
-| Stage | Budget |
-|---|---|
-| CLK buffer, register clock to output, predecode, wl_en | 0.85 ns |
-| wordline driver and wordline to the far column | 0.45 ns |
-| data-line development to 48 mV through the mux, replica detect | 0.60 ns |
-| preamplifier settling, four stages from the replica detect to `done` | 0.50 ns |
-| latch regeneration | 0.30 ns |
-| hold latch and Q driver into 20 fF | 0.40 ns |
-| total | 3.10 ns |
+| Stage | Budget | Measured |
+|---|---|---|
+| CLK buffer, register clock to output, predecode, wl_en | 0.85 ns | 0.86 ns |
+| wordline driver and wordline to the far column | 0.45 ns | 0.51 ns |
+| replica data line to mid-rail | 0.60 ns | 0.38 ns |
+| replica detect, six hold-off stages and sense enable | 0.50 ns | 2.00 ns |
+| latch, hold latch and Q driver into 20 fF | 0.70 ns | 0.53 ns (Q rising) |
+| total | 3.10 ns | 4.27 ns (Q rising), 4.35 ns (Q falling) |
 
-The same CI run measured 3.33 ns at ss, 85 C, 1.08 V (the worst case, with 0.58 ns of preamplifier lag, pre_lag_ns), and 3.12 ns at ss, -40 C, where pre_lag_ns was 0.68 ns, its worst. The first is 0.23 ns over the 3.10 ns sum above; both are inside the 5.0 ns limit and the 4.0 ns stretch. The measurement is from the schematic, so the slice's wiring is not in it yet.
-
-## Benches
-
-Every bench feeds its inputs from PWL sources through 500 ohm with 100 ps edges. Each input holds its value only from 1.0 ns before to 0.5 ns after the rising edge and is at its complement otherwise, so the setup and hold times are exercised in every run. A macro full of latches has no operating point that ngspice can find, so each run starts from the array's initial condition with the supply ramping up in 1 ns, then runs idle cycles and one unmeasured read before anything is judged.
-
-| Bench | Circuit | Sequence | Prints |
-|---|---|---|---|
-| macro | whole macro, checkerboard at the start | two idle cycles, a read of word 0, then write 1111 to word 63, read it, write 1111 to word 0, write 0000 to word 63, read it, read word 0 | errors, access_ns, split_mv, split_dl_mv, split_pre_mv, pre_lag_ns, energy_pj |
-| address | whole macro | each row's number into column 0 of all 16 rows, distinct words into columns 1 to 3 of row 5, all 19 read back | errors and the same figures |
-| standby | whole macro | a reset and one read, then the clock stopped low for 40 ns | leak_ua, the supply current averaged over the last 20 ns |
-| offset | one column slice | static differential on bitline pair 0, bisection to 0.25 mV | vos_mv, gain1, drop1_mv, margin1_mv, margin2_mv |
-| mc_rw | row 15 and column 15 cells, slice 3, replica, row 15 decoder path and the control, other columns lumped | one idle cycle, then on the far cell (row 15, column 15), which starts at 0, write 1, read it, write 0, read it; then every one of the 31 cells must hold its data | fails; write_ns, the slowest write from the clock edge to the far cell's node at half VDD; read_split_mv and read_pre_mv, the smallest split at sae on dl and dlb and at the preamplifier's stage-two output, signed so that a split the wrong way is negative |
-
-`split_mv` is the smaller of the data-line split at sae and the stage-two output at sae divided by the static gain of a second, always-biased sense amplifier in the bench (`split_pre_mv`). The figure therefore includes the preamplifier's lag behind a ramping data line. `pre_lag_ns` is the worst time by which that input-referred output reaches 48 mV after the data lines do.
-
-### CPU time in CI
-
-In the CI run of commit 1e5ed13 the CPU time (user plus system) of every ngspice process was read from `/proc` every 2 s, so each figure is at most 2 s short. Eight runs shared the machine's eight logical cores, and `make tt` ran beside them at the lowest priority. The spec check took 2387 s of wall time and the planted fault 199 s.
-
-| Bench | Runs | CPU per run | Plan's budget |
-|---|---|---|---|
-| macro | 15, and 1 for the planted fault | median 209 s, at most 224 s | 150 s, over |
-| standby | 1 | 96 s | 60 s, over |
-| offset | 500 | at most 3 s in the 372 runs that were sampled; sample 1 at tt and at ff, run again by hand with `/usr/bin/time`, took 2.2 s and 2.9 s | 3 s, met |
-| mc_rw | 200 | median 32 s, at most 46 s | 20 s, over |
-| address | 1 | 865 s | none, the project's own row |
-
-Run again by hand one at a time with `/usr/bin/time` on an otherwise idle machine, the same decks took 186.5 s (`macro` at tt), 161.7 s (`macro` at ss, 85 C), 85.2 s (`standby` at ff) and 42.0 s (`mc_rw` at ss, -40 C, sample 1, which took 40 s in CI), so sharing the cores added little. Three benches are over the plan's budgets, listed as `cpu_budgets` in `signoff/pending`, and the whole run is over the 30 minutes that CI aims at. See `doc/design_notes.rst`, "Benches over their CPU budgets".
+The hold-off is 1.5 ns over its entry. It waits for the drawn slice's preamplifier, which is slowest at -40 C, but its long-L inverters are slowest at 85 C, where the preamplifier needs the wait least (1.64 ns at -40 C in the same run). The read stays inside the 5.0 ns limit and misses the 4.0 ns stretch.
 
 ## Not built yet
 
-The column slice layout and its extraction, the real-number model, the March C- controller and its flow are not built yet. Their rows, and three of the four planted faults, are listed in `signoff/pending`, which `.ci/run` prints. A row that is built but not met goes there too; in the CI run of commit 1e5ed13 there was none. The offset stretch, missed at three corners, is a stretch row, which `signoff` notes and does not fail. The one planted fault that exists, `tests/faults/sae_without_read_gate.patch`, ties the read input of the sae gate to VDD, so Q takes the written data in a write, and `signoff run` checks that function_tt fails on it.
+The real-number model, the March C- controller and its flow, `make mc` and `make datasheet` are not built yet. Their rows, and the two planted faults that come with them, are listed in `signoff/pending`, which `.ci/run` prints together with the project's own open items. The planted faults that exist are `tests/faults/sae_without_read_gate.patch`, which ties the read input of the sae gate to VDD so that Q takes the written data in a write (function_tt must fail), and `tests/faults/layout_missing_via.patch` (LVS must fail).
