@@ -130,4 +130,4 @@ The hold-off is 1.5 ns over its entry. It waits for the drawn slice's preamplifi
 
 ## Not built yet
 
-The real-number model, the March C- controller and its flow, `make mc` and `make datasheet` are not built yet. Their rows, and the two planted faults that come with them, are listed in `signoff/pending`, which `.ci/run` prints together with the project's own open items. The planted faults that exist are `tests/faults/sae_without_read_gate.patch`, which ties the read input of the sae gate to VDD so that Q takes the written data in a write (function_tt must fail), and `tests/faults/layout_missing_via.patch` (LVS must fail).
+The real-number model, the March C- controller and its flow, `make mc` and `make datasheet` are not built yet. Their rows, and the two planted faults that come with them, are listed in `signoff/pending`, which `.ci/run` prints together with the project's own open items. Two of those are not rows of the specification: CI takes 166.6 CPU-minutes against the 150 that the project allows (`doc/cpu_time.rst`), and `make corners` has not finished every deck (`runs/corners.md`). The planted faults that exist are `tests/faults/sae_without_read_gate.patch`, which ties the read input of the sae gate to VDD so that Q takes the written data in a write (function_tt must fail), and `tests/faults/layout_missing_via.patch` (LVS must fail).
