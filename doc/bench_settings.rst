@@ -615,3 +615,43 @@ figures within 0.74 %, 1.5 mV and 0.73 % and its run near 400 s.
 
 mc_rw still takes about 23 s a run. Lumping took about a third off its time, and no setting
 that keeps read_split_mv within 2 mV of the reference is cheaper than the one it had.
+
+mc_rw on the extracted slice
+----------------------------
+
+With the drawn slice, the longer hold-off and the slices' wire lumps in place, the deck of
+sample 1 at ss, 1.08 V, -40 C from the CI run of commit e61691b was run again by hand, four
+runs at once beside other simulations, so its CPU times compare only with each other. Only
+the relative tolerance was changed against the deck as it runs in CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Settings
+     - CPU (s)
+     - write_ns
+     - read_split_mv
+     - read_pre_mv
+   * - Gear, 10 ps ceiling, reltol 1e-4 (reference)
+     - 86.0
+     - 1.6425
+     - 674.65
+     - 396.47
+   * - trapezoidal, trtol 4, 1 ns ceiling, reltol 1e-4 (as in CI)
+     - 38.5
+     - 1.6442 (+0.10 %)
+     - 676.00 (+1.36 mV)
+     - 396.95 (+0.48 mV)
+   * - as in CI, reltol 3e-4
+     - 27.9
+     - 1.6456 (+0.19 %)
+     - 678.93 (+4.28 mV)
+     - 398.13 (+1.66 mV)
+   * - as in CI, reltol 1e-3
+     - 23.2
+     - 1.6626 (+1.22 %)
+     - 683.84 (+9.19 mV)
+     - 391.29 (-5.18 mV)
+
+A looser relative tolerance would take 28 % to 40 % off each run, but moves read_split_mv by
+more than its 2 mV bound, so the deck keeps reltol 1e-4.
