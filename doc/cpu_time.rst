@@ -85,7 +85,8 @@ of user time and 1 min 7 s of system time) and 1870 s of wall time, so it is ove
 CPU-minute budget by 11 %, and would take about 83 minutes on two cores. ``mc_rw`` alone took
 94 CPU-minutes. Its runs cost 23 s alone at tt on a quieter machine (``doc/bench_settings.rst``)
 and a median 28 s with eight runs sharing the cores. The step settings cannot be loosened
-further within the deck's own bounds, and the remaining cuts (a deck-local control without the
+further within the deck's own bounds (a relative tolerance of 3e-4 moved read_split_mv by
+4.3 mV against its 2 mV bound, ``doc/bench_settings.rst``), and the remaining cuts (a deck-local control without the
 three data registers that the critical column does not use, and the replica row's gate loads as
 capacitors) are not made yet. The budget is listed as ``cpu_budget`` in ``signoff/pending``.
 
