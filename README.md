@@ -65,7 +65,7 @@ The drawn slice is clean in the kit's DRC and matches its schematic in LVS. The 
 
 `doc/colslice.png` is written by `layout/colslice.py`. From the array edge at the top: precharge and equalise, the 4:1 mux, the write driver, the stage-one loads and input pair, the bias, the reference strips at both edges, the stage-two pair, the latch, the stage-two loads, and the hold latch and Q driver at the bottom.
 
-The input-referred noise of the biased preamplifier is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so `benches/noise.sp` runs `.noise` on the biased stage, integrates its output noise from 1 MHz to 100 GHz and refers it to the bitlines by the low-frequency gain. The whole macro at typical with the schematic slice, `make tt`, is recorded in `runs/tt.md` for commit 1e5ed13, before the slice was drawn. `runs/corners.md` and `runs/crossings.md` hold the other corners and the crossings of the specification's ranges.
+The input-referred noise of the biased preamplifier is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so `benches/noise.sp` runs `.noise` on the biased stage, integrates its output noise from 1 MHz to 100 GHz and refers it to the bitlines by the low-frequency gain. The whole macro at typical with the schematic slice, `make tt`, is recorded in `runs/tt.md` for commit 1e5ed13, before the slice was drawn. `make corners` wrote and read all four backgrounds over all 64 words at every corner with 0 errors in all 20 decks (`runs/corners.md`). Those decks simulate the schematic slice with the netlists of commit e4a3ab3 at ss and c54b9f9 elsewhere, before the stage-one pair was drawn and the hold-off lengthened, so their access times (worst 3.13 ns at ss) are not the extracted figures above. `runs/crossings.md` holds each bench on the extracted slice at the crossings of the specification's ranges, with no failure.
 
 ## Using it
 
@@ -130,4 +130,4 @@ The hold-off is 1.5 ns over its entry. It waits for the drawn slice's preamplifi
 
 ## Not built yet
 
-The real-number model, the March C- controller and its flow, `make mc` and `make datasheet` are not built yet. Their rows, and the two planted faults that come with them, are listed in `signoff/pending`, which `.ci/run` prints together with the project's own open items. Two of those are not rows of the specification: CI takes 166.6 CPU-minutes against the 150 that the project allows (`doc/cpu_time.rst`), and `make corners` has not finished every deck (`runs/corners.md`). The planted faults that exist are `tests/faults/sae_without_read_gate.patch`, which ties the read input of the sae gate to VDD so that Q takes the written data in a write (function_tt must fail), and `tests/faults/layout_missing_via.patch` (LVS must fail).
+The real-number model, the March C- controller and its flow, `make mc` and `make datasheet` are not built yet. Their rows, and the two planted faults that come with them, are listed in `signoff/pending`, which `.ci/run` prints together with the project's own open items. One of those is not a row of the specification: CI takes 166.6 CPU-minutes against the 150 that the project allows (`doc/cpu_time.rst`). The planted faults that exist are `tests/faults/sae_without_read_gate.patch`, which ties the read input of the sae gate to VDD so that Q takes the written data in a write (function_tt must fail), and `tests/faults/layout_missing_via.patch` (LVS must fail).
