@@ -33,8 +33,8 @@ rd low d 500
 
 * preamplifier and sense enables
 * Each run starts from the operating point with pae high, so sae fires on the settled
-* preamplifier, and pae falls 0.5 ns later as in the macro. The macro's split_mv carries
-* the preamplifier's lag at its own timing.
+* preamplifier. pae falls 0.5 ns later, and the latch must hold its decision with the
+* preamplifier off. The macro's split_mv carries the preamplifier's lag at its own timing.
 vpae pae_source 0 dc {vdd} pwl(0 {vdd} 0.6n {vdd} 0.7n 0)
 vsae sae_source 0 pwl(0 0 0.1n 0 0.2n {vdd})
 rpae pae_source pae 500

@@ -67,9 +67,9 @@ The stage-one pair dominates, so only that change was kept, drawn as four 3 um f
 Preamplifier slower on the drawn slice
 --------------------------------------
 
-With the extracted slice in the macro, ``signoff sim signoff/khaps.toml macro --corner tt`` gave a split at sense enable of 47.2 mV at -40 C and 1.08 V, under the 48 mV limit, with a preamplifier lag of 0.98 ns. On the same extracted slice the offset bench, which then fired sae 1.3 ns after pae, gave an offset sigma of 12.2 mV over 16 samples at ss against 4.9 mV for the schematic slice with the same seeds. A probe deck that stepped the input with the bias already settled showed why. The stage-one outputs of the drawn slice settle with a time constant of about 0.42 ns at ss, against 0.27 ns in the schematic, because the wiring adds about 8 fF to each output and the resistor joints add about 6 fF more. The latch then fired on a preamplifier that had reached about a fifth of its output, so the latch's own offset was divided by far less than the static gain.
+With the extracted slice in the macro, ``signoff sim signoff/khaps.toml macro --corner tt`` gave a split at sense enable of 47.2 mV at -40 C and 1.08 V, under the 48 mV limit, with a preamplifier lag of 0.98 ns. On the same extracted slice the offset bench, which then fired sae 1.3 ns after pae, gave an offset sigma of 12.2 mV over 16 samples at ss against 4.9 mV for the schematic slice with the same seeds. A probe deck that stepped the input with the bias already settled showed why. The stage-one outputs of the drawn slice settle with a time constant of about 0.42 ns at ss, against 0.27 ns in the schematic, and the extracted netlist puts about 8 fF of wiring on each output and about 6 fF on each joint between the two strips of its load resistor, which would account for most of the difference. The latch then fired on a preamplifier that had reached about a fifth of its output, so the latch's own offset was divided by far less than the static gain.
 
-Two inverters at L = 0.75 um now follow the four hold-off stages in ``spice/control.sp``, which moves sae about 0.35 ns later at ss. A first try at L = 1 um gave 66.1 mV of split at ss, -40 C but an access time of 4.80 ns at ss, 85 C. At L = 0.75 um the same runs gave 64.0 mV and 4.35 ns, and at tt, 1.2 V 89.5 mV and 2.81 ns. The macro then fires sae 2.4 ns after pae at ss, -40 C, 2.7 ns at ss, 85 C, and 1.8 ns at tt. The hold-off now takes 1.64 ns from the replica data line at mid-rail to sae at ss, -40 C and 2.00 ns at 85 C, because its long-L inverters slow down when hot while the preamplifier speeds up. A delay that tracks the preamplifier's bias would give back most of the 0.36 ns at 85 C; it is not built. With the offset bench firing sae 2.4 ns after pae, the slow corner's interval, the extracted slice gave 4.48 mV over 8 samples at ss, and 4.38 mV with the same seeds when each run started from the operating point with pae already high, so the preamplifier is settled at that corner's own timing. The offset bench now starts from that operating point, fires sae 0.1 ns in and resolves the offset to 0.5 mV inside a 60 mV window. That took 1.9 s of CPU a run against 3.1 s, and the macro's split_mv still carries the preamplifier's lag at every corner.
+Two inverters at L = 0.75 um now follow the three L = 0.5 um hold-off stages in ``spice/control.sp``. At tt and 1.2 V they move sae from 1.22 ns to 1.78 ns after pae, in the same bench before and after. No run before the change was kept at ss. A first try at L = 1 um gave 66.1 mV of split at ss, -40 C but an access time of 4.80 ns at ss, 85 C. At L = 0.75 um the same runs gave 64.0 mV and 4.35 ns, and at tt, 1.2 V 89.5 mV and 2.81 ns. The macro then fires sae 2.4 ns after pae at ss, -40 C, 2.7 ns at ss, 85 C, and 1.8 ns at tt. The hold-off now takes 1.64 ns from the replica data line at mid-rail to sae at ss, -40 C and 2.00 ns at 85 C, because its long-L inverters slow down when hot while the preamplifier speeds up. A delay that tracks the preamplifier's bias would give back most of the 0.36 ns at 85 C; it is not built. With the offset bench firing sae 2.4 ns after pae, the slow corner's interval, the extracted slice gave 4.48 mV over 8 samples at ss, and 4.38 mV with the same seeds when each run started from the operating point with pae already high, so the preamplifier is settled at that corner's own timing. The offset bench now starts from that operating point, fires sae 0.1 ns in and resolves the offset to 0.5 mV inside a 60 mV window. That took 1.9 s of CPU a run against 3.1 s, and the macro's split_mv still carries the preamplifier's lag at every corner.
 
 Slice nets unreachable in the macro's raw file
 ----------------------------------------------

@@ -88,7 +88,7 @@ xdln1 dw1 dw0 vss vss sg13_lv_nmos w=0.3u l=0.5u $ as xdln0
 xdlp1 dw1 dw0 vdd vdd sg13_lv_pmos w=0.6u l=0.5u $ as xdln0
 xdln2 dw2 dw1 vss vss sg13_lv_nmos w=0.3u l=0.5u $ as xdln0
 xdlp2 dw2 dw1 vdd vdd sg13_lv_pmos w=0.6u l=0.5u $ as xdln0
-xdln3 dw3 dw2 vss vss sg13_lv_nmos w=0.3u l=0.75u $ L 0.75 um, about 0.15 ns a stage at -40 C
+xdln3 dw3 dw2 vss vss sg13_lv_nmos w=0.3u l=0.75u $ L 0.75 um, the pair adds 0.56 ns at tt, keeps the split over 60 mV at ss, -40 C
 xdlp3 dw3 dw2 vdd vdd sg13_lv_pmos w=0.6u l=0.75u $ as xdln3
 xdln4 dw4 dw3 vss vss sg13_lv_nmos w=0.3u l=0.75u $ as xdln3
 xdlp4 dw4 dw3 vdd vdd sg13_lv_pmos w=0.6u l=0.75u $ as xdln3
