@@ -116,6 +116,24 @@ def join(fingers, y, contact=None):
         via(contact, y, "GatPoly", "Metal1")
 
 
+def pair_gates(fets, strips, top, a_y, b_y):
+    """Tie an AABBBBAA row's end dummies off and bring its A gates to a_y, its B gates to b_y."""
+    for fet, strip in ((fets[0], 0), (fets[9], 1)):
+        x, y = fet.gate(0, 1)
+        vwire("m1", fet.strips[strip], top, y, 0.16)
+        hwire("m1", fet.strips[strip], x, y, 0.3)
+    for first, last, contacts in ((1, 2, [strips[2]]), (3, 6, [strips[4], strips[6]]), (7, 8, [strips[8]])):
+        join([(fets[k], 0) for k in range(first, last + 1)], a_y)
+        for x in contacts:
+            via(x, a_y, "GatPoly", "Metal1")
+    for x in (strips[2], strips[8]):
+        via(x, a_y, "Metal1", "Metal3")
+    for x in (strips[4], strips[6]):
+        via(x, a_y, "Metal1", "Metal2")
+        vwire("m2", x, a_y, b_y)
+        via(x, b_y, "Metal2", "Metal3")
+
+
 rails = {"vdd": [], "vss": []}
 
 
@@ -296,21 +314,8 @@ via(column(5), low, "Metal1", "Metal2")
 vwire("m2", column(5), low, O1B)
 via(column(5), O1B, "Metal2", "Metal3")
 hwire("m3", strips[2], strips[9], O1B)
-for fet, strip in ((in1[0], 0), (in1[9], 1)):
-    x, y = fet.gate(0, 1)
-    vwire("m1", fet.strips[strip], IN1_TOP, y, 0.16)
-    hwire("m1", fet.strips[strip], x, y, 0.3)
 GATE1 = IN1 - 0.33
-for first, last, contacts in ((1, 2, [strips[2]]), (3, 6, [strips[4], strips[6]]), (7, 8, [strips[8]])):
-    join([(in1[k], 0) for k in range(first, last + 1)], GATE1)
-    for x in contacts:
-        via(x, GATE1, "GatPoly", "Metal1")
-for x in (strips[2], strips[8]):
-    via(x, GATE1, "Metal1", "Metal3")
-for x in (strips[4], strips[6]):
-    via(x, GATE1, "Metal1", "Metal2")
-    vwire("m2", x, GATE1, GATE1 - 0.53)
-    via(x, GATE1 - 0.53, "Metal2", "Metal3")
+pair_gates(in1, strips, IN1_TOP, GATE1, GATE1 - 0.53)
 hwire("m3", strips[2], strips[8], GATE1)
 hwire("m3", strips[2], strips[8], GATE1 - 0.53)
 vwire("m2", DL_X, STACK - 2.0, GATE1)
@@ -447,20 +452,7 @@ via(5.2, OUT2, "Metal1", "Metal2")
 LATCH = IN2 - 2.3
 pair = [Fet("nmos", 2.05 + 0.63 * k, LATCH, 0.5, 0.25) for k in range(10)]
 A_IN, B_IN = LATCH + 0.83, LATCH + 1.63
-for fet, strip in ((pair[0], 0), (pair[9], 1)):
-    x, y = fet.gate(0, 1)
-    vwire("m1", fet.strips[strip], LATCH + 0.5, y, 0.16)
-    hwire("m1", fet.strips[strip], x, y, 0.3)
-for first, last, contacts in ((1, 2, [strips[2]]), (3, 6, [strips[4], strips[6]]), (7, 8, [strips[8]])):
-    join([(pair[k], 0) for k in range(first, last + 1)], A_IN)
-    for x in contacts:
-        via(x, A_IN, "GatPoly", "Metal1")
-for x in (strips[2], strips[8]):
-    via(x, A_IN, "Metal1", "Metal3")
-for x in (strips[4], strips[6]):
-    via(x, A_IN, "Metal1", "Metal2")
-    vwire("m2", x, A_IN, B_IN)
-    via(x, B_IN, "Metal2", "Metal3")
+pair_gates(pair, strips, LATCH + 0.5, A_IN, B_IN)
 hwire("m3", 2.09, 8.31, A_IN)
 hwire("m3", 2.09, 8.31, B_IN)
 for x in (2.09, 8.31):
