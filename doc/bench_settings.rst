@@ -655,3 +655,79 @@ the relative tolerance was changed against the deck as it runs in CI.
 
 A looser relative tolerance would take 28 % to 40 % off each run, but moves read_split_mv by
 more than its 2 mV bound, so the deck keeps reltol 1e-4.
+
+Data registers and replica row lumped
+-------------------------------------
+
+The critical column is bit 3, so the data registers of bits 0 to 2 in the control and the 32
+access gates on the replica row only load the clock and the replica wordline in ``mc_rw``.
+The deck now carries its own copy of the control without those three registers
+(``control_slice3``, written by ``benches/gen_mc_rw.py`` from ``spice/control.sp``), with
+their clock inputs lumped on ``ck``, and the access gates lumped on the replica row's
+nodes. Both loads were measured as charge over the swing in a small deck at tt, 1.2 V, 27 C
+and at ss, 1.08 V, -40 and 85 C:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Load
+     - Node
+     - tt, 27 C
+     - ss, -40 C
+     - ss, 85 C
+     - Value used
+   * - clock inputs of three data registers
+     - ck
+     - 6.04 fF
+     - 5.73 fF
+     - 5.72 fF
+     - 5.8 fF
+   * - two access gates of one replica row cell
+     - each node of the replica row
+     - 0.53 fF
+     - 0.49 fF
+     - 0.49 fF
+     - 0.5 fF
+
+With nominal models, ``signoff sim signoff/khaps.toml mc_rw --corner ss --samples 0 --at
+temp=-40,85`` gave these figures for the deck before and after the change:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Temperature
+     - Deck
+     - sae after the first read edge
+     - write_ns
+     - read_split_mv
+     - read_pre_mv
+   * - -40 C
+     - simulated
+     - 2.7317 ns
+     - 1.6213 ns
+     - 716.97 mV
+     - 371.15 mV
+   * - -40 C
+     - lumped
+     - 2.7321 ns
+     - 1.6229 ns (+0.10 %)
+     - 718.43 mV (+1.46 mV)
+     - 371.55 mV (+0.40 mV)
+   * - 85 C
+     - simulated
+     - 2.7736 ns
+     - 1.6740 ns
+     - 768.50 mV
+     - 336.43 mV
+   * - 85 C
+     - lumped
+     - 2.7742 ns
+     - 1.6764 ns (+0.14 %)
+     - 768.86 mV (+0.36 mV)
+     - 336.52 mV (+0.10 mV)
+
+sae fires 3 to 5 ps later with the lumps, within the 6 ps that keeps read_split_mv inside
+its bound. The mismatch deck of seed 10001 at ss, -40 C, two runs of each deck at once on an
+otherwise idle machine, took 30.6 and 31.8 s of CPU before and 27.1 and 27.4 s after, about
+12 % less. Removing devices also moves every later device's mismatch draw, so a sample's
+figures are not comparable between the two decks one by one.
