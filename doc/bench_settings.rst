@@ -727,7 +727,8 @@ temp=-40,85`` gave these figures for the deck before and after the change:
      - 336.52 mV (+0.10 mV)
 
 sae fires 3 to 5 ps later with the lumps, within the 6 ps that keeps read_split_mv inside
-its bound. The mismatch deck of seed 10001 at ss, -40 C, two runs of each deck at once on an
-otherwise idle machine, took 30.6 and 31.8 s of CPU before and 27.1 and 27.4 s after, about
-12 % less. Removing devices also moves every later device's mismatch draw, so a sample's
+its bound. The CPU saving was timed on the mismatch deck of seed 10001 at ss, -40 C, with the
+same devices taken out by hand and 0.3 fF in place of each pair of access gates, four runs at
+once (two of each deck) on an otherwise quiet machine. The runs took 30.6 and 31.8 s of CPU
+before and 27.1 and 27.4 s after, about 12 % less. Removing devices also moves every later device's mismatch draw, so a sample's
 figures are not comparable between the two decks one by one.
