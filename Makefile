@@ -12,7 +12,7 @@ CROSSINGS = ss_cold_high ff_hot_low ss_res_low ff_res_high
 CROSSING_BENCHES = offset noise mc_rw macro
 JOBS ?= $(shell nproc)
 
-.PHONY: netlists gds layout pex tt corners crossings test clean
+.PHONY: netlists gds layout pex tt corners crossings record datasheet test clean
 
 # Python packages in a local environment
 $(VENV)/ready:
@@ -85,6 +85,15 @@ crossings: $(VENV)/ready
 			> build/crossings/$$corner.$$bench.txt 2>&1; echo "signoff exit $$?" >> build/crossings/$$corner.$$bench.txt; \
 	done; done
 	tail -n +1 build/crossings/*.txt
+
+# figures of the last whole sign-off run, from the checkout that ran it
+RUN ?= .
+record: $(VENV)/ready
+	$(PYTHON) benches/record_run.py $(RUN)
+
+# datasheet from the records in runs/, with the bias settling simulated at ss and ff
+datasheet: gds $(VENV)/ready
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(PYTHON) doc/datasheet.py
 
 # generated files as committed, unit tests, then every sign-off configuration
 test: netlists gds

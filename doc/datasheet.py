@@ -1,0 +1,312 @@
+#!/usr/bin/env python3
+"""Khaps datasheet writer"""
+
+import argparse
+import csv
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+RUNS = ROOT / "runs"
+DOC = ROOT / "doc"
+LIMITS = ["signoff/khaps.limits.toml", "signoff/khaps.toml", "signoff/colslice.limits.toml"]
+CORNERS = ["tt", "ss", "ff", "sf", "fs"]
+
+# what each bench simulates, for the tag of its figures
+SOURCE = {"macro": "extracted slice", "address": "extracted slice", "standby": "extracted slice",
+          "offset": "extracted slice", "noise": "extracted slice (.noise estimate)", "mc_rw": "extracted slice",
+          "model": "model", "bist": "model", "flow": "routed controller"}
+SOURCE_OF_ROW = {"model_agreement": "model against extracted slice"}
+
+PORTS = [("CLK", "input", "Clock. The rising edge samples every input."),
+         ("CE", "input", "Chip enable, active high. With CE low the cycle is idle and Q holds."),
+         ("WE", "input", "Write enable, active high. Low with CE high is a read."),
+         ("A5 to A0", "input", "Address. A5 to A2 select the row, A1 and A0 the column in each slice."),
+         ("D3 to D0", "input", "Write data."),
+         ("Q3 to Q0", "output", "Read data, held until the next read. Q does not change in write or idle cycles."),
+         ("VDD, VSS", "supply", "One supply, 1.08 to 1.32 V.")]
+
+
+def fail(message):
+    raise SystemExit(f"datasheet: error: {message}")
+
+
+def read_csv(path):
+    if not path.is_file():
+        fail(f"{path} is missing; run make record on a checkout that ran signoff first")
+    with open(path, newline="") as handle:
+        return list(csv.DictReader(handle))
+
+
+def rows_of_spec():
+    """Every row of the locked limits and the project's configuration, in file order"""
+    rows = []
+    for name in LIMITS:
+        data = tomllib.loads((ROOT / name).read_text())
+        config = "colslice" if "colslice" in name else "khaps"
+        for row in data.get("spec", []):
+            rows.append(dict(row, config=config))
+    return rows
+
+
+def worst(row, values):
+    """The figure that sits closest to the row's bound, with where it was taken"""
+    if not values:
+        return None
+    if "max" in row and "min" in row:
+        return max(values, key=lambda v: abs(v[0]))
+    if "max" in row:
+        return max(values, key=lambda v: v[0])
+    return min(values, key=lambda v: v[0])
+
+
+def margin(row, figure):
+    if "max" in row and "min" in row:
+        return min(row["max"] - figure, figure - row["min"])
+    if "max" in row:
+        return row["max"] - figure
+    return figure - row["min"]
+
+
+def limit_text(row):
+    unit = row.get("unit", "")
+    if "max" in row and "min" in row:
+        return f"{row['min']:g} to {row['max']:g} {unit}"
+    if "max" in row:
+        return f"at most {row['max']:g} {unit}"
+    return f"at least {row['min']:g} {unit}"
+
+
+def spec_table(values, verdict_lines):
+    status = {}
+    for line in verdict_lines:
+        match = re.match(r"(\w+) spec (\w+) (\w+):", line)
+        if match:
+            status[(match.group(1), match.group(2))] = match.group(3)
+    out = ["| Row | Limit | Figure | Margin | Where | From | Result |", "|---|---|---|---|---|---|---|"]
+    for row in rows_of_spec():
+        found = [(float(v["value"]), v["where"]) for v in values[row["config"]] if v["row"] == row["name"]]
+        bench = row["figure"].split(".")[0]
+        source = SOURCE_OF_ROW.get(row["name"], SOURCE.get(bench, "?"))
+        name = row["name"] + (" (stretch)" if row.get("stretch") else "")
+        if row["config"] != "khaps":
+            name += ", slice alone"
+        result = status.get((row["config"], row["name"]), "not run")
+        picked = worst(row, found)
+        if picked is None:
+            out.append(f"| {name} | {limit_text(row)} | not measured | | | {source} | {result} |")
+            continue
+        figure, where = picked
+        if row.get("stretch"):
+            result = "stretch, met" if margin(row, figure) >= 0 else "stretch, missed"
+        out.append(f"| {name} | {limit_text(row)} | {figure:.4g} {row.get('unit', '')} | "
+                   f"{margin(row, figure):.3g} | {where} | {source} | {result} |")
+    return out
+
+
+def access_plot(values, path):
+    """Access time at 1.08 V for every corner and both temperatures"""
+    table = {}
+    for v in values["khaps"]:
+        if v["row"] == "access":
+            corner, temp = re.match(r"(\w+) temp=(\S+)", v["where"]).groups()
+            table[(corner, float(temp))] = float(v["value"])
+    if len(table) != 2 * len(CORNERS):
+        fail(f"access holds {len(table)} figures, not {2 * len(CORNERS)}")
+    x = np.arange(len(CORNERS))
+    figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
+    for offset, temp in ((-0.18, -40.0), (0.18, 85.0)):
+        axes.bar(x + offset, [table[(c, temp)] for c in CORNERS], 0.34, label=f"{temp:g} C")
+    axes.axhline(5.0, color="k", linewidth=1)
+    axes.axhline(4.0, color="k", linewidth=1, linestyle="--")
+    axes.text(len(CORNERS) - 0.5, 5.02, "limit", ha="right", va="bottom", fontsize=8)
+    axes.text(len(CORNERS) - 0.5, 4.02, "stretch", ha="right", va="bottom", fontsize=8)
+    axes.set_xticks(x, CORNERS)
+    axes.set_ylabel("clock to Q (ns)")
+    axes.set_ylim(0, 5.5)
+    axes.legend(loc="upper left", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+    return table
+
+
+def offset_plot(path):
+    """Histogram of each corner's offset samples"""
+    samples = {}
+    for row in read_csv(RUNS / "signoff" / "khaps_offset_samples.csv"):
+        samples.setdefault(row["corner"], []).append(float(row["vos_mv"]))
+    if sorted(samples) != sorted(CORNERS) or any(len(s) != 100 for s in samples.values()):
+        fail("the offset record does not hold 100 samples at every corner")
+    figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
+    bins = np.arange(-20, 20.5, 2)
+    axes.hist([samples[c] for c in CORNERS], bins=bins, label=CORNERS, histtype="step", linewidth=1.2)
+    axes.set_xlabel("input-referred offset (mV)")
+    axes.set_ylabel("samples")
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+    return {c: (np.mean(s), np.std(s, ddof=1)) for c, s in samples.items()}
+
+
+def bias_runs(out):
+    """Simulate the bias settling at the slowest and fastest corners"""
+    traces = {}
+    for corner in ("ss", "ff"):
+        folder = out / f"bias_{corner}"
+        print(f"datasheet: bias settling at {corner}")
+        run = subprocess.run(["signoff", "sim", "benches/datasheet.toml", "bias", "--corner", corner,
+                              "--out", str(folder)], cwd=ROOT, capture_output=True, text=True)
+        data = folder / "spec" / "bias" / corner / "bias.txt"
+        if run.returncode or not data.is_file():
+            fail(f"signoff sim of the bias deck at {corner} failed:\n{run.stdout}{run.stderr}")
+        columns = np.loadtxt(data)
+        traces[corner] = {"time": columns[:, 0] * 1e9, "pae": columns[:, 1], "tail1": columns[:, 3],
+                          "tail2": columns[:, 5], "o1a": columns[:, 7], "o2a": columns[:, 9]}
+    return traces
+
+
+def settle_ns(trace, node):
+    """Time from pae at mid-rail until the node stays within 2 % of its final step"""
+    time, values = trace["time"], trace[node]
+    start = time[np.argmax(trace["pae"] > trace["pae"].max() / 2)]
+    final = values[-1]
+    outside = np.abs(values - final) > 0.02 * abs(final - values[0])
+    return time[outside].max() - start
+
+
+def bias_plot(traces, path):
+    figure, axes = plt.subplots(1, 2, figsize=(7, 3.2), dpi=100, sharey=False)
+    for axis, corner in zip(axes, ("ss", "ff")):
+        trace = traces[corner]
+        for node in ("pae", "tail1", "tail2", "o1a", "o2a"):
+            axis.plot(trace["time"], trace[node], label=node, linewidth=1)
+        axis.set_title({"ss": "ss, 1.08 V, -40 C", "ff": "ff, 1.32 V, 85 C"}[corner], fontsize=9)
+        axis.set_xlabel("time (ns)")
+    axes[0].set_ylabel("V")
+    axes[1].legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def record_source(name):
+    """Source commit or commits that a make record names"""
+    path = RUNS / name
+    if not path.is_file():
+        return "not recorded"
+    commits = sorted({word for word in re.findall(r"\b[0-9a-f]{7}\b", path.read_text())
+                      if re.search("[a-f]", word) and re.search("[0-9]", word)})
+    return ", ".join(commits) if commits else "see the record"
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--build", type=Path, default=ROOT / "build" / "datasheet")
+    args = parser.parse_args()
+    args.build.mkdir(parents=True, exist_ok=True)
+
+    verdicts = (RUNS / "signoff" / "verdicts.txt")
+    if not verdicts.is_file():
+        fail(f"{verdicts} is missing; run make record first")
+    verdict_lines = verdicts.read_text().splitlines()
+    commit = verdict_lines[0].split()[1]
+    values = {name: read_csv(RUNS / "signoff" / f"{name}_values.csv") for name in ("khaps", "colslice")}
+
+    print("datasheet: plots")
+    access = access_plot(values, DOC / "datasheet_access.png")
+    offsets = offset_plot(DOC / "datasheet_offset.png")
+    traces = bias_runs(args.build)
+    bias_plot(traces, DOC / "datasheet_bias.png")
+    source = subprocess.run(["git", "describe", "--always", "--dirty", "--abbrev=7"], cwd=ROOT,
+                            capture_output=True, text=True).stdout.strip()
+
+    figures = {row["figure"]: float(row["value"]) for row in read_csv(RUNS / "signoff" / "colslice_figures.csv")}
+    area = figures.get("colslice.area_um2")
+    noise = [(float(v["value"]), v["where"]) for v in values["khaps"] if v["row"] == "noise"]
+    lines = ["# Khaps datasheet", "",
+             "Generated by `doc/datasheet.py` (`make datasheet`) from the records in `runs/`. Edit the script or "
+             "rerun the records, not this file.", "",
+             "Khaps is a 64-word by 4-bit synchronous single-port SRAM macro on IHP SG13G2, the retention RAM "
+             "of a microcontroller. A read returns its data in the same 10 ns cycle. The array is 16 by 16 6T "
+             "cells, and each data bit has its own column slice with a pre-amplified latch sense amplifier, timed by "
+             "a replica bitline.", "",
+             f"The figures come from `signoff run` on commit `{commit}` (`runs/signoff/`), whose verdict lines are "
+             "in `runs/signoff/verdicts.txt`. A figure tagged extracted slice was simulated with the drawn column "
+             "slice from its extracted netlist and the rest of the macro from its schematic with estimated wire "
+             "loads. A figure tagged model comes from the real-number SystemVerilog model.", "",
+             "## Ports", "", "| Port | Direction | Function |", "|---|---|---|"]
+    lines += [f"| {a} | {b} | {c} |" for a, b, c in PORTS]
+    lines += ["", "## Timing", "",
+              "| Parameter | Min | Max | Unit |", "|---|---|---|---|",
+              "| Clock period | 10 | | ns |",
+              "| Setup of CE, WE, A, D before the rising clock edge | 1.0 | | ns |",
+              "| Hold of CE, WE, A, D after the rising clock edge | 0.5 | | ns |",
+              f"| Clock to Q valid at 1.08 V, 20 fF load | | 5.0 (worst figure {max(access.values()):.2f}) | ns |",
+              "", "## Operating range", "",
+              "| Parameter | Min | Max | Unit |", "|---|---|---|---|",
+              "| Supply VDD | 1.08 | 1.32 | V |", "| Temperature | -40 | 85 | C |", "",
+              "The sign-off corners are tt (1.2 V, 27 C), ss and sf (1.08 V, -40 C), ff and fs (1.32 V, 85 C), "
+              "with the rppd resistors at wcs for ss and bcs for ff. Rows taken at 1.08 V are run at both -40 and "
+              "85 C at every process corner.", "",
+              "## Specification rows", "",
+              "Margin is in the row's unit, positive where the row is met. Where gives the corner of the figure "
+              "shown, which is the one closest to the limit.", ""]
+    lines += spec_table(values, verdict_lines)
+
+    lines += ["", "## Access time", "",
+              f"![Access time at 1.08 V over the corners](datasheet_access.png)", "",
+              f"Clock to Q at 1.08 V into 20 fF, `macro` bench, extracted slice, signoff run of `{commit}`. The "
+              "solid line is the 5.0 ns limit and the dashed line the 4.0 ns stretch.", "",
+              "## Sense offset", "",
+              "![Offset samples at every corner](datasheet_offset.png)", "",
+              f"Input-referred offset of the extracted slice, 100 fixed-seed samples at each corner, `offset` "
+              f"bench, signoff run of `{commit}`.", "",
+              "| Corner | Mean (mV) | Sigma (mV) |", "|---|---|---|"]
+    lines += [f"| {c} | {offsets[c][0]:.2f} | {offsets[c][1]:.2f} |" for c in CORNERS]
+    lines += ["", "The input-referred noise of the biased preamplifier is an estimate from `.noise`, because "
+              "ngspice has no periodic noise analysis and its devices are silent in transient.", "",
+              "| Corner | Noise (mV rms) |", "|---|---|"]
+    lines += [f"| {where} | {value:.3f} |" for value, where in noise]
+
+    lines += ["", "## Column slice", ""]
+    if area is None:
+        fail("the colslice record holds no colslice.area_um2")
+    lines += [f"The drawn column slice is {area:.1f} um2 (`colslice.area_um2`, signoff run of `{commit}`). Area is "
+              "reported and is not a pass mark.", ""]
+    lines += ["![The drawn column slice](colslice.png)", "",
+              "Written by `layout/colslice.py`.", "",
+              "## Stability and start-up", "",
+              "No stability or start-up row applies. The preamplifier is open-loop, with no feedback around either "
+              "stage, and its bias is a resistor-referenced mirror that pae switches on and off, so it has no "
+              "self-biased state to start from. In their place the plot shows the bias and both stages settling "
+              "after pae rises, with the bitlines held 50 mV below VDD and no split.", "",
+              "![Bias settling after pae at ss and ff](datasheet_bias.png)", "",
+              f"`signoff sim benches/datasheet.toml bias --corner ss` and `--corner ff`, extracted slice, "
+              f"commit `{source}`. Time from pae at mid-rail until each node stays within 2 % of its final step:",
+              "", "| Node | ss (ns) | ff (ns) |", "|---|---|---|"]
+    lines += [f"| {node} | {settle_ns(traces['ss'], node):.2f} | {settle_ns(traces['ff'], node):.2f} |"
+              for node in ("tail1", "tail2", "o1a", "o2a")]
+    lines += ["", "## Records", "",
+              "| Record | Command | Source commit |", "|---|---|---|",
+              f"| `runs/tt.md` | `make tt` | {record_source('tt.md')} |",
+              f"| `runs/corners.md` | `make corners` | {record_source('corners.md')} |",
+              f"| `runs/crossings.md` | `make crossings` | {record_source('crossings.md')} |",
+              f"| `runs/mc.md` | `make mc` | {record_source('mc.md')} |",
+              f"| `runs/signoff/` | `signoff run` on both configurations, `make record` | {commit} |", ""]
+    (DOC / "datasheet.md").write_text("\n".join(lines))
+    print(f"datasheet: wrote {DOC / 'datasheet.md'} from the run of {commit}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())
