@@ -12,7 +12,7 @@ CROSSINGS = ss_cold_high ff_hot_low ss_res_low ff_res_high
 CROSSING_BENCHES = offset noise mc_rw macro
 JOBS ?= $(shell nproc)
 
-.PHONY: netlists gds layout pex tt corners crossings test clean
+.PHONY: netlists gds layout pex tt corners crossings model test clean
 
 # Python packages in a local environment
 $(VENV)/ready:
@@ -85,6 +85,10 @@ crossings: $(VENV)/ready
 			> build/crossings/$$corner.$$bench.txt 2>&1; echo "signoff exit $$?" >> build/crossings/$$corner.$$bench.txt; \
 	done; done
 	tail -n +1 build/crossings/*.txt
+
+# block figures at typical, the real-number model on them: March C- and the far-word read against the transistors
+model: gds $(VENV)/ready
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim signoff/khaps.toml model --corner tt --out build/sim_model_tt
 
 # generated files as committed, unit tests, then every sign-off configuration
 test: netlists gds
