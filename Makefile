@@ -12,7 +12,7 @@ CROSSINGS = ss_cold_high ff_hot_low ss_res_low ff_res_high
 CROSSING_BENCHES = offset noise mc_rw macro
 JOBS ?= $(shell nproc)
 
-.PHONY: netlists gds layout pex tt corners crossings test clean
+.PHONY: netlists gds layout pex tt corners crossings bist test clean
 
 # Python packages in a local environment
 $(VENV)/ready:
@@ -85,6 +85,11 @@ crossings: $(VENV)/ready
 			> build/crossings/$$corner.$$bench.txt 2>&1; echo "signoff exit $$?" >> build/crossings/$$corner.$$bench.txt; \
 	done; done
 	tail -n +1 build/crossings/*.txt
+
+# March C- controller: its bench around the model and its reset test, then the stock flow
+bist:
+	python3 tests/bist/run.py
+	python3 flow/run.py
 
 # generated files as committed, unit tests, then every sign-off configuration
 test: netlists gds
