@@ -2,10 +2,10 @@
 
 `timescale 1ns / 1ps
 
-// Stuck cells in front of the model
+// Model with planted faults
 // Every write to a faulty word stores the stuck value in its faulty bit, and the March
 // writes every word before its first read, so the cell behaves as stuck from then on.
-module stuck_cell_macro (
+module planted_macro (
     input  logic       CLK,
     input  logic       CE,
     input  logic       WE,
@@ -18,15 +18,28 @@ module stuck_cell_macro (
     logic [5:0] word [0:1] = '{6'd0, 6'd0};
     logic [1:0] bit_index [0:1] = '{2'd0, 2'd0};
     logic       stuck_value [0:1] = '{1'b0, 1'b0};
+    real        input_delay_ns = 0.0;
     logic [3:0] stored;
+    logic       late_ce, late_we;
+    logic [5:0] late_a;
+    logic [3:0] late_d;
 
+    // Stick the faulty bits
     always_comb begin
         stored = D;
         for (int fault = 0; fault < 2; fault++)
             if (enabled[fault] && A == word[fault]) stored[bit_index[fault]] = stuck_value[fault];
     end
 
-    khaps macro (.CLK(CLK), .CE(CE), .WE(WE), .A(A), .D(stored), .Q(Q));
+    // Delay the inputs
+    always @(CE, WE, A, stored) begin
+        late_ce <= #(input_delay_ns) CE;
+        late_we <= #(input_delay_ns) WE;
+        late_a <= #(input_delay_ns) A;
+        late_d <= #(input_delay_ns) stored;
+    end
+
+    khaps macro (.CLK(CLK), .CE(late_ce), .WE(late_we), .A(late_a), .D(late_d), .Q(Q));
 
 endmodule
 
@@ -60,7 +73,7 @@ module march_c_bench;
         .done(done), .fail(fail), .fail_addr(fail_addr)
     );
 
-    stuck_cell_macro memory (.CLK(clk), .CE(ce), .WE(we), .A(a), .D(d), .Q(q));
+    planted_macro memory (.CLK(clk), .CE(ce), .WE(we), .A(a), .D(d), .Q(q));
 
     // Append one access to the expected sequence
     task automatic expect_access(inout integer count, input logic write, input integer address,
@@ -124,8 +137,11 @@ module march_c_bench;
     end
 
     // Run one March and check its result
-    task automatic run_march(input string name, input logic expect_fail, input integer expect_address);
+    task automatic run_march(input string name, input logic expect_fail, input integer expect_address,
+                             input logic expect_violations);
         integer cycles;
+        integer violations;
+        violations = memory.macro.violations;
         accesses = 0;
         @(negedge clk) start = 1'b1;
         @(negedge clk) start = 1'b0;
@@ -134,19 +150,28 @@ module march_c_bench;
             @(negedge clk);
             cycles = cycles + 1;
         end
-        $display("bist: %s, done %b after %0d cycles, %0d accesses, fail %b, fail_addr %0d",
-                 name, done, cycles, accesses, fail, fail_addr);
+        violations = memory.macro.violations - violations;
+        $display("bist: %s, done %b after %0d cycles, %0d accesses, fail %b, fail_addr %0d, %0d violations",
+                 name, done, cycles, accesses, fail, fail_addr, violations);
         if (done !== 1'b1)
             count_error($sformatf("%s, done never rose", name));
         if (accesses != STEPS)
             count_error($sformatf("%s, %0d accesses, expected %0d", name, accesses, STEPS));
-        if (fail !== expect_fail)
-            count_error($sformatf("%s, fail %b, expected %b", name, fail, expect_fail));
-        if (expect_fail && fail_addr !== expect_address[5:0])
-            count_error($sformatf("%s, fail_addr %0d, expected %0d", name, fail_addr, expect_address));
-        if (memory.macro.violations !== 0)
-            count_error($sformatf("%s, the model counted %0d setup or hold violations", name,
-                                  memory.macro.violations));
+        if (expect_violations) begin
+            if (violations == 0)
+                count_error($sformatf("%s, the model counted no setup or hold violation", name));
+            if (fail === 1'b0)
+                count_error($sformatf("%s, fail 0 although the macro inputs broke their timing", name));
+        end else begin
+            if (violations != 0)
+                count_error($sformatf("%s, the model counted %0d setup or hold violations", name,
+                                      violations));
+            if (fail !== expect_fail)
+                count_error($sformatf("%s, fail %b, expected %b", name, fail, expect_fail));
+            if (expect_fail && fail_addr !== expect_address[5:0])
+                count_error($sformatf("%s, fail_addr %0d, expected %0d", name, fail_addr,
+                                      expect_address));
+        end
     endtask
 
     // Make one cell of the model stuck
@@ -171,34 +196,41 @@ module march_c_bench;
         checking = 1'b1;
 
         // Pass on the model as built
-        run_march("model as built", 1'b0, 0);
+        run_march("model as built", 1'b0, 0, 1'b0);
 
         // Find a stuck-at-0 cell in the first up(r1, w0)
         stick_cell(0, 37, 2, 1'b0);
-        run_march("word 37 bit 2 stuck at 0", 1'b1, 37);
+        run_march("word 37 bit 2 stuck at 0", 1'b1, 37, 1'b0);
         free_cells();
 
         // Find a stuck-at-1 cell in the first up(r0, w1)
         stick_cell(0, 63, 0, 1'b1);
-        run_march("word 63 bit 0 stuck at 1", 1'b1, 63);
+        run_march("word 63 bit 0 stuck at 1", 1'b1, 63, 1'b0);
         free_cells();
 
         // Keep the first failure, not the lowest address
         // Word 50 fails in up(r0, w1), word 5 only later in up(r1, w0).
         stick_cell(0, 5, 3, 1'b0);
         stick_cell(1, 50, 1, 1'b1);
-        run_march("word 5 bit 3 stuck at 0 and word 50 bit 1 stuck at 1", 1'b1, 50);
+        run_march("word 5 bit 3 stuck at 0 and word 50 bit 1 stuck at 1", 1'b1, 50, 1'b0);
         free_cells();
 
         // Keep the first failure, not the last or the highest address
         // The final up(r0) fails last on word 63.
         stick_cell(0, 10, 0, 1'b1);
         stick_cell(1, 63, 3, 1'b1);
-        run_march("words 10 bit 0 and 63 bit 3 stuck at 1", 1'b1, 10);
+        run_march("words 10 bit 0 and 63 bit 3 stuck at 1", 1'b1, 10, 1'b0);
         free_cells();
 
-        // Pass again once the cells are free
-        run_march("model as built, second run", 1'b0, 0);
+        // Launch 0.2 ns after the rising edge, as from rising-edge registers
+        // The inputs then change inside the macro's 0.5 ns hold time, which the model must count
+        // and the March must not pass.
+        memory.input_delay_ns = PERIOD / 2 + 0.2;
+        run_march("inputs 0.2 ns after the rising edge", 1'b1, 0, 1'b1);
+        memory.input_delay_ns = 0.0;
+
+        // Pass again with nothing planted
+        run_march("model as built, second run", 1'b0, 0, 1'b0);
 
         $display("errors = %0d", errors);
         $finish;
