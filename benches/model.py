@@ -16,6 +16,9 @@ from gen_macro import FIRST_EDGE, INPUTS, PERIOD, checkerboard, clock, cycle, in
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "model"
+CONTROLLER = ROOT / "rtl/march_c.sv"
+# five read elements of March C- over 64 words
+MARCH_READS = 5 * 64
 FAR, NEIGHBOUR = 63, 62
 ROW, COLUMN, SLICE = gen_mc_rw.ROW, gen_mc_rw.COLUMN, gen_mc_rw.SLICE
 # far word of the transistor read, every bit toggling from the neighbour's complement
@@ -282,13 +285,15 @@ def macro_read(runner, environment):
     return {"macro_access_ns": figures["access_ns"]}
 
 
-def icarus(runner, bench, blocks, extra=()):
+def icarus(runner, bench, blocks, extra=(), sources=()):
     """Compile and run one bench around the model with the corner's block figures"""
     overrides = [f"-P{bench}.{name}={blocks[name]:.6f}" for name in PARAMETERS]
     overrides += [f"-P{bench}.{name}={value}" for name, value in extra]
-    sources = [str(MODEL / "khaps.sv"), str(MODEL / f"{bench}.sv")]
+    sources = [str(MODEL / "khaps.sv")] + [str(path) for path in sources] + [str(MODEL / f"{bench}.sv")]
     log(f"compiling {bench} in Icarus")
-    runner.run(f"{bench}_compile", ["iverilog", "-g2012", "-o", f"{bench}.vvp", "-s", bench] + overrides + sources)
+    # The controller's source carries no timescale, so it follows the model's and takes its unit.
+    runner.run(f"{bench}_compile", ["iverilog", "-g2012", "-Wno-timescale", "-o", f"{bench}.vvp", "-s", bench]
+               + overrides + sources)
     return runner.run(bench, ["vvp", "-n", f"{bench}.vvp"])
 
 
@@ -332,10 +337,14 @@ def main():
             raise BenchError(f"the model reads the far word with {read['read_errors']:g} wrong bits "
                              f"and {read['read_violations']:g} setup or hold violations")
         report("model_access_ns", read["model_access_ns"])
-        march = parse_figures(icarus(runner, "march_bench", blocks),
-                              ["march_fails", "march_reads", "march_violations"])
-        if march["march_reads"] != 320:
-            raise BenchError(f"March C- compared {march['march_reads']:g} reads, not 320")
+        march = parse_figures(icarus(runner, "march_bench", blocks, sources=[CONTROLLER]),
+                              ["march_fails", "march_reads", "march_violations", "march_done", "march_flag"])
+        if march["march_reads"] != MARCH_READS or march["march_done"] != 1:
+            raise BenchError(f"the controller ran {march['march_reads']:g} reads of {MARCH_READS} "
+                             f"and {'raised' if march['march_done'] else 'never raised'} done")
+        if march["march_flag"] != (march["march_fails"] > 0):
+            raise BenchError(f"the controller's fail flag is {march['march_flag']:g} "
+                             f"with {march['march_fails']:g} failing reads")
         report("march_fails", march["march_fails"])
         report("march_violations", march["march_violations"])
 

@@ -1,4 +1,4 @@
-// March C- on the model
+// March C- controller on the model
 `timescale 1ns / 1ps
 
 module march_bench #(
@@ -12,17 +12,23 @@ module march_bench #(
 );
 
     localparam real PERIOD_NS = 10.0;
-    localparam int WORDS = 64;
+    localparam int TIMEOUT_CYCLES = 1400;
+    localparam int SHOWN = 4;
 
-    logic clk = 0, ce = 0, we = 0;
-    logic [5:0] a = 0;
-    logic [3:0] d = 0;
-    logic [3:0] q;
-    logic [3:0] expected = 0;
+    logic clk = 0, rst_n = 0, start = 0;
+    logic ce, we, done, fail;
+    logic [5:0] a, fail_addr;
+    logic [3:0] d, q;
     logic due = 0;
     logic [3:0] due_value = 0;
     logic [5:0] due_address = 0;
-    integer fails = 0, reads = 0;
+    integer fails = 0, reads = 0, cycles = 0;
+
+    march_c controller (
+        .clk(clk), .rst_n(rst_n), .start(start), .q(q),
+        .ce(ce), .we(we), .a(a), .d(d),
+        .done(done), .fail(fail), .fail_addr(fail_addr)
+    );
 
     khaps #(
         .CLOCK_TO_WORDLINE_NS(CLOCK_TO_WORDLINE_NS),
@@ -37,64 +43,38 @@ module march_bench #(
     // 100 MHz clock
     always #(PERIOD_NS / 2) clk = ~clk;
 
-    // compare each read at the rising edge after the one that sampled it
+    // count every read at the rising edge after the one that sampled it, as the controller compares
+    // The controller drives a read's expected value on d.
     always @(posedge clk) begin
         if (due) begin
             reads = reads + 1;
             if (q !== due_value) begin
                 fails = fails + 1;
-                if (fails <= 4)
-                    $display("march_bench: word %0d read %b, expected %b at %.1f ns", due_address, q, due_value, $realtime);
+                if (fails <= SHOWN)
+                    $display("march_bench: word %0d read %b, expected %b at %.1f ns", due_address, q, due_value,
+                             $realtime);
             end
         end
-        due = ce && !we;
-        due_value = expected;
+        due = ce === 1'b1 && we === 1'b0;
+        due_value = d;
         due_address = a;
     end
 
-    // launch one operation on the falling edge, complement data in reads
-    task automatic operate(input logic write, input int address, input logic [3:0] value);
-        @(negedge clk);
-        ce = 1;
-        we = write;
-        a = address;
-        d = write ? value : ~value;
-        expected = value;
-    endtask
-
-    task automatic idle;
-        @(negedge clk);
-        ce = 0;
-        we = 0;
-    endtask
-
-    // March C- elements, all four bits of a word alike
+    // reset, start, and wait for done
     initial begin
-        idle();
-        for (int w = 0; w < WORDS; w++) operate(1, w, 4'h0);
-        for (int w = 0; w < WORDS; w++) begin
-            operate(0, w, 4'h0);
-            operate(1, w, 4'hf);
+        repeat (3) @(negedge clk);
+        rst_n = 1;
+        @(negedge clk) start = 1;
+        @(negedge clk) start = 0;
+        while (done !== 1'b1 && cycles < TIMEOUT_CYCLES) begin
+            @(negedge clk);
+            cycles = cycles + 1;
         end
-        for (int w = 0; w < WORDS; w++) begin
-            operate(0, w, 4'hf);
-            operate(1, w, 4'h0);
-        end
-        for (int w = WORDS - 1; w >= 0; w--) begin
-            operate(0, w, 4'h0);
-            operate(1, w, 4'hf);
-        end
-        for (int w = WORDS - 1; w >= 0; w--) begin
-            operate(0, w, 4'hf);
-            operate(1, w, 4'h0);
-        end
-        for (int w = 0; w < WORDS; w++) operate(0, w, 4'h0);
-        idle();
-        idle();
-        @(negedge clk);
         $display("march_fails = %0d", fails);
         $display("march_reads = %0d", reads);
         $display("march_violations = %0d", dut.violations);
+        $display("march_done = %0d", done === 1'b1);
+        $display("march_flag = %0d", fail !== 1'b0);
         $finish;
     end
 
