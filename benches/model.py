@@ -136,7 +136,7 @@ def checked(name, low, high, what):
 
 def crossing(name, node, direction, after, before, what):
     """Time in ns at which a node crosses half VDD, after a time given in ns or as a vector in s"""
-    start = f"{after:g}n" if isinstance(after, float) else f"$&{after}"
+    start = f"$&{after}" if isinstance(after, str) else f"{after:g}n"
     return ([f"let {name} = -1", f"meas tran {name} when {node}=$&half {direction}=1 td={start}"]
             + checked(name, 0, f"{before:g}e-9", what) + [f"let {name}_ns = {name} * 1e9"])
 
@@ -186,7 +186,7 @@ def timing(runner, environment):
     lines += crossing("t_clock", "v(clk)", "rise", far - 2, far + 1, "the clock does not rise at the far read")
     lines += crossing("t_wordline", f"v(wl{ROW}_{COLUMN})", "rise", far - 2, far + PERIOD,
                       "the far wordline does not rise")
-    lines += [f"let t_split = -1", "meas tran t_split when split=$&level rise=1 td=$&t_wordline"]
+    lines += ["let t_split = -1", "meas tran t_split when split=$&level rise=1 td=$&t_wordline"]
     lines += checked("t_split", 0, f"{far + PERIOD:g}e-9", f"the split does not reach {SPLIT_LEVEL_MV:g} mV")
     lines += ["let t_split_ns = t_split * 1e9"]
     lines += crossing("t_sense", "v(sae)", "rise", far, far + PERIOD, "sae does not rise at the far read")
