@@ -1,0 +1,342 @@
+Real-number model
+=================
+
+``model/khaps.sv`` is a SystemVerilog model of the macro for logic benches. It has the macro's
+ports, samples them on the rising clock edge, and works from seven real-number block figures
+that ``benches/model.py`` measures in ngspice at each corner. Every figure below is from the
+model, from reduced decks with the extracted slice, or from the whole transistor macro with
+the extracted slice, and says which. Icarus (``iverilog -g2012``) compiles it. It uses delays
+and real arithmetic, so it is not synthesised.
+
+Ports and state
+---------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Name
+     - Kind
+     - Function
+   * - CLK, CE, WE
+     - input logic
+     - as on the macro
+   * - A
+     - input logic [5:0]
+     - word address
+   * - D
+     - input logic [3:0]
+     - write data
+   * - Q
+     - output logic [3:0]
+     - read data, unknown until the first read, held through write and idle cycles
+   * - mem
+     - logic [3:0] mem [0:63]
+     - the words, unknown at the start
+   * - violations
+     - integer
+     - setup and hold violations counted since the start
+
+Parameters
+----------
+
+Each parameter's default is the typical figure (tt, 1.2 V, 27 C) of the run listed under
+Figures. A bench that takes the model at another corner overrides all seven.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+     - Where it comes from
+   * - CLOCK_TO_WORDLINE_NS
+     - CLK to the far end of row 15's wordline, at half VDD
+     - timing deck, read of word 63
+   * - CLOCK_TO_SENSE_NS
+     - CLK to sae
+     - timing deck, read of word 63
+   * - SPLIT_RATE_MV_PER_NS
+     - data-line development of the far cell through the mux, 48 mV over the time from the far wordline's rise until dl and dlb are 48 mV apart
+     - timing deck, read of word 63
+   * - OFFSET_MV
+     - systematic input offset of the sense amplifier, Q high when dl minus dlb exceeds it
+     - ``benches/offset.sp`` on the extracted slice, without mismatch
+   * - SENSE_TO_Q_NS
+     - sae to Q into 20 fF, the slower of Q rising and Q falling
+     - timing deck, reads of words 63 and 62
+   * - WRITE_NS
+     - far cell's flip after its wordline's rise, with the write pulse held on
+     - write deck
+   * - WRITE_PULSE_NS
+     - time from the far wordline's rise until wp falls in a write
+     - timing deck, write of word 63
+
+The timing deck and the write deck are the ``mc_rw`` circuit (``benches/gen_mc_rw.py``): the
+control, the decoder path of row 15, the replica, the cells of row 15 and column 15 and the far
+cell's extracted slice, with the other columns lumped. The timing deck runs an idle cycle, an
+unjudged read of word 62, a read of word 63, a write of 1111 to word 63 and a read of word 62.
+The write deck runs an idle cycle and the write of word 63 with the control's replica input
+tied high, so the cycle never ends and the far cell can take as long as it needs. Every deck
+includes the corner's models and cells from signoff, and every crossing is checked after the
+run, because a failed ``meas`` keeps its old value.
+
+Read and write
+--------------
+
+Each rising edge captures CE, WE, A and D. An input that changed less than 1.0 ns before the
+edge, or changes less than 0.5 ns after it, adds one to ``violations`` and is captured unknown.
+An unknown CE or WE makes the cycle a possible read and a possible write, so Q and the word both
+become unknown. An unknown address in a write makes every word unknown.
+
+A read develops the split on the data lines from the far wordline's rise and resolves it at
+sense enable::
+
+    split_mv = SPLIT_RATE_MV_PER_NS * (CLOCK_TO_SENSE_NS - CLOCK_TO_WORDLINE_NS)
+    bit      = split_mv - OFFSET_MV > 0     (+split_mv for a stored 1, -split_mv for a 0)
+    access   = CLOCK_TO_SENSE_NS + SENSE_TO_Q_NS
+
+A bit whose split is no larger than the offset is unknown. Q takes the four bits at the access
+time. A write stores D at CLOCK_TO_WORDLINE_NS plus WRITE_NS after the edge if WRITE_PULSE_NS
+is longer than WRITE_NS, and otherwise leaves the word as it was. The model takes every word's
+figures from the far cell, which is the slowest to read and to write.
+
+The access time is composed from the blocks and not copied from a macro run. The bench then
+runs the same far-word read on the model and on the whole transistor macro and prints the
+difference as ``access_error_pct``.
+
+The model bench
+---------------
+
+``benches/model.py`` is the command bench ``model`` of ``signoff/khaps.toml``. At each corner it
+runs these steps in turn and prints every figure as ``name = value``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Circuit
+     - Prints
+   * - timing deck
+     - reduced macro, extracted slice
+     - clock_to_wordline_ns, clock_to_sense_ns, split_rate_mv_per_ns, sense_to_q_rise_ns, sense_to_q_fall_ns, sense_to_q_ns, write_pulse_ns, write_pulse_width_ns (wp's rise to its fall)
+   * - write deck
+     - reduced macro, extracted slice
+     - write_ns
+   * - offset deck
+     - one extracted slice
+     - offset_mv
+   * - ``model/read_bench.sv``
+     - model
+     - model_access_ns, and split_at_sense_mv, the model's split at sense enable from the equation above
+   * - ``model/march_bench.sv``
+     - model with the controller of ``rtl/march_c.sv``
+     - march_fails, march_violations
+   * - far-word read
+     - whole macro, extracted slices
+     - macro_access_ns, access_error_signed_pct, access_error_pct
+
+The read bench drives the model with the timing of the transistor benches (inputs valid from
+1.0 ns before to 0.5 ns after each edge) through an idle cycle, a read of word 62 holding 1010
+and the judged read of word 63 holding 0101, so all four bits of Q toggle. The transistor read
+is the same sequence on ``spice/khaps.sp``, written by ``gen_macro.deck`` with those two words
+set by initial condition and measured by ``benches/measure_macro.py``, whose access time is the
+slowest of the four outputs. The March bench runs the controller once from reset, counts every
+read whose Q differs from the value that the controller expects at the next rising edge, and
+fails the bench unless the controller reaches done after 320 reads with its fail flag set
+exactly when a read failed. The bench exits non-zero when a simulation, a crossing or a
+measurement fails.
+
+Run it at typical with::
+
+    make model
+
+which calls ``signoff sim signoff/khaps.toml model --corner tt``. For every corner, run::
+
+    signoff sim signoff/khaps.toml model --corner tt,ss,ff,sf,fs -j 3 --out build/sim_model
+
+with the project's ``build/venv/bin`` first on PATH, since ``benches/measure_macro.py`` needs its
+packages. Each run leaves its decks and logs in ``build/sim_model/spec/model/CORNER/``.
+
+Figures
+-------
+
+The figures below come from the command above on commit 9cca314, at every corner of
+``signoff/khaps.toml``. Block figures are from the reduced decks and the offset deck with the
+extracted slice, model_access_ns from the model, and macro_access_ns from the whole macro with
+the extracted slices.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - clock_to_wordline_ns
+     - 0.887
+     - 1.310
+     - 0.676
+     - 1.097
+     - 0.777
+   * - clock_to_sense_ns
+     - 2.440
+     - 3.316
+     - 2.015
+     - 2.809
+     - 2.268
+   * - split_rate_mv_per_ns
+     - 317.8
+     - 192.1
+     - 458.6
+     - 229.8
+     - 394.0
+   * - offset_mv
+     - -0.693
+     - -0.693
+     - -1.162
+     - -0.693
+     - -1.162
+   * - sense_to_q_ns (rise, fall)
+     - 0.356 (0.309, 0.356)
+     - 0.598 (0.514, 0.598)
+     - 0.242 (0.211, 0.242)
+     - 0.475 (0.410, 0.475)
+     - 0.291 (0.255, 0.291)
+   * - write_ns
+     - 0.185
+     - 0.310
+     - 0.134
+     - 0.269
+     - 0.149
+   * - write_pulse_ns
+     - 1.957
+     - 2.688
+     - 1.607
+     - 2.244
+     - 1.826
+   * - split_at_sense_mv, model
+     - 493.5
+     - 385.5
+     - 614.3
+     - 393.6
+     - 587.4
+   * - model_access_ns
+     - 2.796
+     - 3.914
+     - 2.257
+     - 3.284
+     - 2.559
+   * - macro_access_ns
+     - 2.803
+     - 3.922
+     - 2.267
+     - 3.303
+     - 2.565
+   * - access_error_pct
+     - 0.26
+     - 0.21
+     - 0.44
+     - 0.58
+     - 0.24
+   * - march_fails
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - march_violations
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+
+The model is between 0.2 and 0.6 % fast at every corner, against the 10 % limit of the
+model_agreement row.
+
+Each run took 100 to 112 s of CPU time (user plus system of ngspice, the measurement script and
+Icarus, read by the bench from the kernel's child accounting), three corners at a time on eight
+shared cores: 29 to 36 s for the timing deck, 9 to 12 s for the write deck, 2 s for the
+offset deck and 59 to 67 s for the far-word read on the whole macro.
+
+Step settings
+-------------
+
+The timing and write decks use the ``mc_rw`` settings (trapezoidal, trtol=4, 1 ns step
+ceiling). The two decks that the tt run above wrote were run again with Gear integration and
+a 10 ps step ceiling, and every block figure agreed within 0.2 %:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Bench settings
+     - Gear, 10 ps
+   * - clock_to_wordline_ns
+     - 0.8870
+     - 0.8865
+   * - clock_to_sense_ns
+     - 2.4399
+     - 2.4390
+   * - split_rate_mv_per_ns
+     - 317.80
+     - 317.57
+   * - sense_to_q_fall_ns
+     - 0.3563
+     - 0.3567
+   * - sense_to_q_rise_ns
+     - 0.3085
+     - 0.3091
+   * - write_pulse_ns
+     - 1.9573
+     - 1.9535
+   * - write_ns
+     - 0.1853
+     - 0.1857
+
+The reference runs took 58 and 24 s of CPU time. The far-word read on the whole macro uses the
+``macro`` deck's settings from ``benches/gen_macro.py``.
+
+Planted fault
+-------------
+
+``tests/faults/write_pulse_driver_long_l.patch`` draws the PMOS that drives wp high with
+L = 2.5 um in place of 0.25 um. ``signoff/khaps.toml`` holds it as a fault that must fail the
+march_on_model row. With the patch applied to a copy of commit 9cca314 and the same command run
+in that copy, the far cell's write took longer than the pulse and March C- failed at every
+corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - write_ns
+     - 3.192
+     - 3.578
+     - 2.809
+     - 3.159
+     - 3.269
+   * - write_pulse_ns
+     - 2.429
+     - 3.392
+     - 1.926
+     - 2.781
+     - 2.241
+   * - march_fails
+     - 320
+     - 320
+     - 320
+     - 320
+     - 320
+
+No write on the model then takes, so every word stays unknown from the start and all 320 reads
+fail.
+The read figures moved by under 0.1 %, and access_error_pct stayed under 0.6 %.
+
+Without the patch the same command gave 0 failures at every corner, as listed above.
