@@ -74,9 +74,9 @@ def main():
             fail(f"{source.relative_to(ROOT)} is missing")
     args.work.mkdir(parents=True, exist_ok=True)
 
-    errors = simulate("march_c_bench", [CONTROLLER, MODEL, BENCH_DIR / "march_c_bench.sv"],
+    errors = simulate("march_c_bench", [BENCH_DIR / "march_c_bench.sv", CONTROLLER, MODEL],
                       "march_c_bench", "errors", args.work)
-    unknown = simulate("reset_bench", [CONTROLLER, BENCH_DIR / "reset_bench.sv"],
+    unknown = simulate("reset_bench", [BENCH_DIR / "reset_bench.sv", CONTROLLER],
                        "reset_bench", "unknown_outputs", args.work)
 
     print(f"errors = {errors}")
