@@ -15,6 +15,7 @@ FLOW = ROOT / "flow"
 WORK = ROOT / "build" / "flow"
 PLATFORM = "ihp-sg13g2"
 DESIGN = "march_c"
+PERIOD_NS = 10.0
 TIMEOUT_S = 1800
 FIGURE = re.compile(r"^figure (\w+) (-?[\d.]+)$")
 ROUTER_COUNT = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.")
@@ -103,6 +104,11 @@ def main():
         fail(f"report.log lacks {', '.join(missing)}")
     for name in needed:
         print(f"flow: {name} {figures[name]:g}")
+
+    # Refuse a slack of a whole period, which the timer gives when it finds no path
+    idle = [name for name in needed[:4] if figures[name] >= PERIOD_NS]
+    if idle:
+        fail(f"no path was timed for {', '.join(idle)}")
     print(f"flow: {route_violations} detailed-routing violations, {figures['antenna']:g} antenna violations")
     print(f"flow: {cpu_seconds():.0f} CPU-s in all")
 
