@@ -295,7 +295,8 @@ Results
 -------
 
 The figures below come from ``make bist`` on commit b26c7f6, and the two ``signoff sim``
-commands above gave the same figures on the same commit. CPU time is user plus system time of
+commands above gave the same figures on the same commit. ``make bist`` on commit 6cc02f0, which
+only adds a check to the flow script, gave them again. CPU time is user plus system time of
 every process that the command started.
 
 .. list-table::
@@ -321,9 +322,9 @@ every process that the command started.
      - 0.151 ns
      - fast corner (0.345 ns at the slow corner)
 
-The bench and the reset test took 0.5 CPU-seconds. The flow took 109 CPU-seconds in
-``make bist`` (105 s of wall time) and 96 CPU-seconds under ``signoff sim``, on one thread a
-tool. The worst setup path runs from the ``element`` register through the step decode to a
+The bench and the reset test took 0.5 CPU-seconds. On one thread a tool, the flow took 109
+and 97 CPU-seconds in the two runs of ``make bist`` (105 and 94 s of wall time) and 96
+CPU-seconds under ``signoff sim``. The worst setup path runs from the ``element`` register through the step decode to a
 falling-edge register, half a period. The worst hold path is ``rst_n`` from the port, whose
 early input delay of 0 ns the flow repaired with a delay cell.
 
