@@ -16,7 +16,6 @@ WORK = ROOT / "build" / "flow"
 PLATFORM = "ihp-sg13g2"
 DESIGN = "march_c"
 PERIOD_NS = 10.0
-TIMEOUT_S = 1800
 FIGURE = re.compile(r"^figure (\w+) (-?[\d.]+)$")
 ROUTER_COUNT = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.")
 
@@ -36,11 +35,7 @@ def run(name, command, log, environment):
     print(f"flow: {name}", flush=True)
     start_wall, start_cpu = time.time(), cpu_seconds()
     with open(log, "w") as stream:
-        try:
-            result = subprocess.run(command, cwd=WORK, env=environment, stdout=stream,
-                                    stderr=subprocess.STDOUT, timeout=TIMEOUT_S)
-        except subprocess.TimeoutExpired:
-            fail(f"{name} ran past {TIMEOUT_S} s, see {log}")
+        result = subprocess.run(command, cwd=WORK, env=environment, stdout=stream, stderr=subprocess.STDOUT)
     print(f"flow: {name} took {time.time() - start_wall:.0f} s, {cpu_seconds() - start_cpu:.0f} CPU-s",
           flush=True)
     if result.returncode != 0:

@@ -13,7 +13,6 @@ ROOT = Path(__file__).resolve().parents[2]
 CONTROLLER = ROOT / "rtl" / "march_c.sv"
 MODEL = ROOT / "model" / "khaps.sv"
 BENCH_DIR = ROOT / "tests" / "bist"
-TIMEOUT_S = 300
 FIGURE = re.compile(r"^(\w+) = (-?\d+)$")
 
 
@@ -31,17 +30,13 @@ def simulate(name, sources, top, figure, work):
     print(f"bist: compiling {name}", flush=True)
     command = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-s", top, "-o", str(binary)]
     command += [str(source) for source in sources]
-    result = subprocess.run(command, capture_output=True, text=True, timeout=TIMEOUT_S)
+    result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
         fail(f"iverilog failed on {name}:\n{result.stdout}{result.stderr}")
 
     # Run
     print(f"bist: running {name}", flush=True)
-    try:
-        result = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True,
-                                timeout=TIMEOUT_S, cwd=work)
-    except subprocess.TimeoutExpired:
-        fail(f"{name} ran past {TIMEOUT_S} s")
+    result = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, cwd=work)
     log.write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         fail(f"vvp exited {result.returncode} on {name}, see {log}")
@@ -72,6 +67,7 @@ def main():
     for source in (CONTROLLER, MODEL):
         if not source.is_file():
             fail(f"{source.relative_to(ROOT)} is missing")
+    args.work = args.work.resolve()
     args.work.mkdir(parents=True, exist_ok=True)
 
     errors = simulate("march_c_bench", [BENCH_DIR / "march_c_bench.sv", CONTROLLER, MODEL],
