@@ -153,7 +153,7 @@ def stimulus(sequence):
 def reduced_deck(title, sequence, stop, environment, held_replica=False):
     """The mc_rw circuit: control, row 15's decoder path, replica, far cell's slice, the rest lumped"""
     lines = header(title, environment)
-    lines += [f".include {ROOT}/spice/control.sp", f".options {gen_mc_rw.OPTIONS}", ""]
+    lines += gen_mc_rw.control() + [f".options {gen_mc_rw.OPTIONS}", ""]
     lines += gen_mc_rw.predecoder_output3()
     lines += ["vvdd vdd 0 pwl(0 0 1n {vdd})", ""]
     body = gen_mc_rw.netlist()
