@@ -1,7 +1,8 @@
 Benches
 =======
 
-Every bench is a plain ngspice deck in ``benches/``. ``signoff run signoff/khaps.toml`` runs
+Every transient bench is a plain ngspice deck in ``benches/``, and the model, the self-test
+bench and the flow are command benches. ``signoff run signoff/khaps.toml`` runs
 them at the corners of the specification, and ``signoff run signoff/colslice.toml`` runs the
 offset bench on the drawn slice alone. Both configurations simulate the column slice from its
 extracted netlist. The rest of the macro stays schematic, with the wire estimates of
@@ -49,6 +50,18 @@ unmeasured read before anything is judged.
      - row 15 and column 15 cells, slice 3, replica, row 15 decoder path and the control, other columns lumped
      - one idle cycle, then on the far cell (row 15, column 15), which starts at 0, write 1, read it, write 0, read it; then every one of the 31 cells must hold its data
      - fails, write_ns, read_split_mv, read_pre_mv
+   * - model
+     - command ``benches/model.py``: two reduced decks of the ``mc_rw`` circuit, the offset deck without mismatch, the model in Icarus, and the whole macro
+     - block figures at the corner, March C- on the model through ``rtl/march_c.sv``, then a read of word 63 on the model and on the transistor macro (``doc/model.rst``)
+     - access_error_pct, march_fails and the seven block figures
+   * - bist
+     - command ``tests/bist/run.py``, no corners: the controller around the model in Icarus
+     - March C- on the model as built, with stuck cells planted by a wrapper in the bench, and with inputs launched inside the hold window; a reset test (``doc/bist.rst``)
+     - errors, unknown_outputs
+   * - flow
+     - command ``flow/run.py``, no corners: the controller through the stock OpenROAD flow for sg13g2_stdcell
+     - synthesis, placement, clock tree, routing, then timing at the slow and fast corners with a 5 % derate at 100 MHz
+     - route_violations, setup_slack_ns, hold_slack_ns
 
 Figures
 -------
