@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""ngspice CPU time by bench"""
+"""Tool CPU time by bench"""
 
 import os
 import re
@@ -9,7 +9,9 @@ import sys
 import time
 
 TICK = os.sysconf("SC_CLK_TCK")
-RUN = re.compile(r"build/signoff/([^/]+)/spec/([^/]+)/([^/]+)/")
+RUN = re.compile(r"build/signoff/([^/]+)/spec/([^/]+)/([^/ ]+)")
+FAULT = re.compile(r"build/signoff/([^/]+)/faults/([^/ ]+)")
+TOOLS = {"openroad", "yosys", "iverilog", "vvp", "klayout", "magic", "netgen"}
 PERIOD_S = 2.0
 
 
@@ -19,11 +21,13 @@ def sample(seen, root):
             continue
         try:
             # count only runs inside this checkout, not other simulations on the machine
-            if not os.readlink(f"/proc/{pid}/cwd").startswith(root):
+            cwd = os.readlink(f"/proc/{pid}/cwd")
+            if not cwd.startswith(root):
                 continue
             with open(f"/proc/{pid}/cmdline", "rb") as handle:
                 command = handle.read().replace(b"\0", b" ").decode(errors="replace")
-            if not command.startswith("ngspice"):
+            name = os.path.basename(command.split(" ", 1)[0])
+            if name != "ngspice" and name not in TOOLS:
                 continue
             with open(f"/proc/{pid}/stat") as handle:
                 fields = handle.read().rsplit(")", 1)[1].split()
@@ -31,8 +35,16 @@ def sample(seen, root):
             continue
         # utime and stime are the 12th and 13th fields after the command name
         cpu = (int(fields[11]) + int(fields[12])) / TICK
-        match = RUN.search(command)
-        key = (match.group(1), match.group(2), match.group(3)) if match else ("other", command[:60], pid)
+        where = cwd + "/ " + command
+        run, fault = RUN.search(where), FAULT.search(where)
+        if name != "ngspice":
+            key = ("tool", name, pid)
+        elif run:
+            key = run.groups()
+        elif fault:
+            key = (fault.group(1), "planted fault " + fault.group(2)[:40], pid)
+        else:
+            key = ("other", command[:60], pid)
         seen[(pid, key)] = cpu
 
 
@@ -46,7 +58,7 @@ def report(seen, path):
         total += sum(values)
         lines.append(f"| {config} | {bench} | {len(values)} | {statistics.median(values):.1f} | "
                      f"{max(values):.1f} | {sum(values):.0f} |")
-    lines.append(f"\nngspice CPU in all: {total:.0f} s, sampled every {PERIOD_S:g} s")
+    lines.append(f"\nCPU of the sampled processes in all: {total:.0f} s, sampled every {PERIOD_S:g} s")
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
     print("\n".join(lines))
@@ -58,7 +70,7 @@ def main():
     seen = {}
     stop = []
     signal.signal(signal.SIGTERM, lambda *_: stop.append(1))
-    print(f"cpu_sample: sampling ngspice every {PERIOD_S:g} s into {path}", flush=True)
+    print(f"cpu_sample: sampling ngspice and the layout and logic tools every {PERIOD_S:g} s into {path}", flush=True)
     while not stop:
         sample(seen, root)
         time.sleep(PERIOD_S)
