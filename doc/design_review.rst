@@ -34,8 +34,8 @@ the row says so and the item is listed in ``signoff/pending``.
    * - R4
      - The self-test controller launches inputs on the sampling edge and breaks the 0.5 ns hold.
      - serious
-     - Falling-edge launch in the controller and the model's setup and hold check.
-     - not built yet (controller, flow and model are pending)
+     - ``rtl/march_c.sv`` launches CE, WE, A and D from falling-edge registers. The flow's constraints hold the macro's 1.0 ns setup and 0.5 ns hold at its outputs, and ``model/khaps.sv`` counts a setup or hold violation and captures that input as unknown.
+     - row ``bist_hold`` (flow hold_slack_ns, slow and fast corners with a 5 % derate), and the ``bist`` bench's case that launches the inputs 0.2 ns after the rising edge, where the model must count violations and the March must not pass
    * - R5
      - The split is measured on the bitline, but the preamplifier sees the data line through the mux PMOS.
      - serious
