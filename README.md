@@ -107,6 +107,14 @@ While you work on one bench, run it alone at one corner with `signoff sim signof
 | control | spice/control.sp | clk ce we a0..5 d0..3 ra2..5 d_reg0..3 cs0..3 cs0_b..cs3_b rdl rwl_far pch_b wl_en pae sae wp vdd vss | Clock buffer, input registers, self-resetting cycle flip-flop, precharge release, wordline and preamplifier enables, replica detect, sense enable and write pulse, column select. |
 | khaps | spice/khaps.sp | the macro ports | Top level with the control wire estimates outside the slices. |
 
+| Part | File | Content |
+|---|---|---|
+| model | model/khaps.sv | Real-number SystemVerilog model of the macro, with the macro's ports, a setup and hold check, and seven block figures as parameters (`doc/model.rst`). |
+| model bench | benches/model.py | Measures the block figures at a corner, runs March C- and a far-word read on the model, and the same read on the transistor macro. |
+| self-test | rtl/march_c.sv | March C- controller, synthesisable, launching the macro inputs from falling-edge registers (`doc/bist.rst`). |
+| self-test benches | tests/bist/ | The controller around the model with planted stuck cells and a late-launch case, and its reset test. |
+| flow | flow/ | One script and its configuration, constraints and reports for the stock OpenROAD flow on sg13g2_stdcell. |
+
 Every file in `spice/` is hand-written except `array.sp`. The bench decks `benches/macro.sp`, `address.sp`, `standby.sp` and `mc_rw.sp`, and their vector files, are written by `benches/gen_macro.py` and `benches/gen_mc_rw.py`, and `benches/gen_corners.py` writes the decks of `make corners`. `benches/offset.sp` and `benches/noise.sp` are hand-written. `benches/measure_macro.py` measures the macro and address runs. `layout/colslice.py` draws the slice and `layout/rules.py` measures two of the kit's rules on it (`doc/layout_rules.rst`). `tests/` holds the tests of both scripts and the planted faults.
 
 ## Cycle
