@@ -11,8 +11,14 @@ CORNER_NAMES = ss ff sf fs tt
 CROSSINGS = ss_cold_high ff_hot_low ss_res_low ff_res_high
 CROSSING_BENCHES = offset noise mc_rw macro
 JOBS ?= $(shell nproc)
+MC = build/mc
+SEED ?= 1
+MC_PAIRS = 50
+# signoff sim runs at least two samples a call, and --seed X gives them ngspice seeds X0001 and X0002
+MC_FLAGS = $(shell seq $$(( ($(SEED) - 1) * $(MC_PAIRS) + 1 )) $$(( $(SEED) * $(MC_PAIRS) )))
+MC_SAMPLES = $(foreach x,$(MC_FLAGS),$(foreach t,cold hot,$(MC)/$(t)/seed_$(x)0001.txt $(MC)/$(t)/seed_$(x)0002.txt))
 
-.PHONY: netlists gds layout pex tt corners crossings test clean
+.PHONY: netlists gds layout pex tt corners crossings mc test clean
 
 # Python packages in a local environment
 $(VENV)/ready:
@@ -25,6 +31,7 @@ netlists: $(VENV)/ready
 	$(PYTHON) spice/gen_array.py
 	$(PYTHON) benches/gen_macro.py
 	$(PYTHON) benches/gen_mc_rw.py
+	$(PYTHON) benches/gen_mc.py
 
 # column slice drawn from the kit's PCells
 gds:
@@ -85,6 +92,41 @@ crossings: $(VENV)/ready
 			> build/crossings/$$corner.$$bench.txt 2>&1; echo "signoff exit $$?" >> build/crossings/$$corner.$$bench.txt; \
 	done; done
 	tail -n +1 build/crossings/*.txt
+
+# fixed-seed mismatch on the critical row and column at ss, 1.08 V, -40 and 85 C, one ngspice run a job;
+# a sample with a result file is not run again
+mc: $(VENV)/ready
+	@test -f $(SLICE_GDS) || { echo "make: run make gds first, signoff extracts the slice from $(SLICE_GDS)" >&2; exit 1; }
+	-$(MAKE) -k -j$(JOBS) $(MC_SAMPLES)
+	$(PYTHON) benches/summarise_mc.py $(MC) runs/mc.md --seed $(SEED) --pairs $(MC_PAIRS)
+
+# run one pair of samples with their offset runs, then write each sample's result under another name first,
+# so a pair that was cut off, or whose runs are missing, runs again
+define mc_pair
+	rm -rf $(MC)/$(1)/run_$(3) $(MC)/$(1)/run_$(3).*
+	mkdir -p $(MC)/$(1)
+	-PATH="$(CURDIR)/$(VENV)/bin:$$PATH" /usr/bin/time -f "cpu_s = %U %S" -o $(MC)/$(1)/run_$(3).time \
+		signoff sim benches/mc.toml mc offset --corner ss --at vdd=1.08 --at temp=$(2) --samples 2 --seed $(3) -j 1 \
+		--out $(MC)/$(1)/run_$(3) > $(MC)/$(1)/run_$(3).log 2>&1; echo "signoff exit $$?" >> $(MC)/$(1)/run_$(3).log
+	for n in 1 2; do seed=$(3)000$$n; runs=$(MC)/$(1)/run_$(3)/spec; where=ss_temp_$(2).0_vdd_1.08_sample_$$seed; \
+		if [ ! -f $$runs/mc/$$where/run.log ] || [ ! -f $$runs/offset/$$where/run.log ]; then \
+			echo "make: seed $$seed has no run, see $(MC)/$(1)/run_$(3).log" >&2; continue; fi; \
+		{ echo "mc sample"; echo "seed = $$seed"; echo "temp = $(2)"; echo "pair = $(3)"; \
+		echo "source = $$(git describe --always --dirty)"; cat $(MC)/$(1)/run_$(3).time; \
+		echo "--- signoff"; cat $(MC)/$(1)/run_$(3).log; \
+		echo "--- mc"; grep -h "^.option seed\|^.temp" $$runs/mc/$$where/run.sp; cat $$runs/mc/$$where/run.log; \
+		echo "--- offset"; grep -h "^.option seed\|^.temp" $$runs/offset/$$where/run.sp; cat $$runs/offset/$$where/run.log; \
+		echo "--- end"; } > $(MC)/$(1)/seed_$$seed.txt.part && mv $(MC)/$(1)/seed_$$seed.txt.part $(MC)/$(1)/seed_$$seed.txt; \
+	done
+	test -f $(MC)/$(1)/seed_$(3)0001.txt && test -f $(MC)/$(1)/seed_$(3)0002.txt
+	rm -rf $(MC)/$(1)/run_$(3)
+endef
+
+$(MC)/cold/seed_%0001.txt $(MC)/cold/seed_%0002.txt:
+	$(call mc_pair,cold,-40,$*)
+
+$(MC)/hot/seed_%0001.txt $(MC)/hot/seed_%0002.txt:
+	$(call mc_pair,hot,85,$*)
 
 # generated files as committed, unit tests, then every sign-off configuration
 test: netlists gds
