@@ -18,6 +18,8 @@ figures within these bounds:
      - access_ns within 1 %, split_mv within 2 mV, energy_pj within 2 %
    * - mc_rw
      - write_ns within 2 %, read_split_mv and read_pre_mv within 2 mV
+   * - mc
+     - write_far_ns and write_ns within 2 %, split_mv and pre_mv within 2 mV
    * - standby
      - leak_ua within 2 %
 
@@ -655,3 +657,209 @@ the relative tolerance was changed against the deck as it runs in CI.
 
 A looser relative tolerance would take 28 % to 40 % off each run, but moves read_split_mv by
 more than its 2 mV bound, so the deck keeps reltol 1e-4.
+
+The full mismatch deck
+----------------------
+
+``benches/gen_mc.py`` writes the settings of ``benches/mc.sp``, the deck of ``make mc``. It
+simulates the circuit of ``mc_rw`` with all four extracted slices and the whole row decoder,
+and runs 78 cycles, so one sample costs about 25 times an ``mc_rw`` run. With the ``mc_rw``
+setting (trapezoidal, trtol 4, 1 ns ceiling), one sample of seed 10001 at ss, 1.08 V, -40 C
+took 785 s of CPU, with 116,705 Newton iterations over 21,343 accepted and 8,164 rejected
+time points. Loading the devices took 715 s of that, and every time point loads all of them.
+
+The deck already lumps every cell outside row 15 and column 15 (a wordline carries 0.38 fF
+for each cell left out, the charge that its access gates draw over the swing), the replica
+decoder's unused outputs and the replica cells held off, and it keeps a single idle cycle.
+No structural cut is left. The 76 cycles after the reset are the fewest that write and read
+back both values in the 19 words, and every device that remains acts in them.
+
+Candidates were first compared on a short deck with the same netlist and checks, written by
+``gen_mc.deck`` for one idle cycle and an unjudged read of word 63, then words 63, 60, 3 and
+59 written with the complement of their starting data, read, written back and read again
+(18 cycles). Every run used the mismatch draw of seed 10001 at ss, 1.08 V. Most runs at
+-40 C shared the machine with up to five other simulations, so their CPU times compare less
+well than their iteration counts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Settings
+     - CPU s
+     - Iterations
+     - write_far_ns
+     - write_ns
+     - split_mv
+     - pre_mv
+   * - Gear, 10 ps (reference), -40 C
+     - 327
+     - 57351
+     - 0.4549
+     - 0.4712
+     - 609.80
+     - 333.15
+   * - trapezoidal, trtol 2, 1 ns
+     - 188
+     - 31981
+     - 0.4548 (-0.02 %)
+     - 0.4710 (-0.04 %)
+     - 610.23 (+0.43 mV)
+     - 333.33 (+0.18 mV)
+   * - trapezoidal, trtol 3, 1 ns (chosen)
+     - 164
+     - 28695
+     - 0.4546 (-0.06 %)
+     - 0.4708 (-0.08 %)
+     - 610.51 (+0.71 mV)
+     - 333.46 (+0.31 mV)
+   * - trapezoidal, trtol 4, 1 ns, as mc_rw
+     - 156
+     - 26404
+     - 0.4548 (-0.01 %)
+     - 0.4707 (-0.11 %)
+     - 612.34 (+2.54 mV)
+     - 333.57 (+0.42 mV)
+   * - trapezoidal, trtol 7, 1 ns
+     - 121
+     - 21930
+     - 0.4552 (+0.07 %)
+     - 0.4712 (0.00 %)
+     - 610.94 (+1.13 mV)
+     - 333.84 (+0.68 mV)
+   * - trapezoidal, trtol 10, 1 ns
+     - 122
+     - 19572
+     - 0.4562 (+0.29 %)
+     - 0.4706 (-0.13 %)
+     - 613.51 (+3.71 mV)
+     - 335.20 (+2.05 mV)
+   * - trapezoidal, trtol 14, 1 ns
+     - 116
+     - 17917
+     - 0.4539 (-0.21 %)
+     - 0.4737 (+0.53 %)
+     - 614.29 (+4.49 mV)
+     - 335.42 (+2.27 mV)
+   * - trapezoidal, trtol 7, 1 ns, reltol 2e-4
+     - 109
+     - 17670
+     - 0.4539 (-0.21 %)
+     - 0.4737 (+0.53 %)
+     - 614.29 (+4.49 mV)
+     - 335.42 (+2.26 mV)
+   * - trapezoidal, trtol 7, 1 ns, vntol 1e-5, abstol 1e-10
+     - 123
+     - 21226
+     - 0.4552 (+0.07 %)
+     - 0.4712 (0.00 %)
+     - 611.01 (+1.20 mV)
+     - 333.84 (+0.68 mV)
+   * - trapezoidal, trtol 7, 1 ns, chgtol 1e-13
+     - 69
+     - 11779
+     - 0.4817 (+5.91 %)
+     - 0.4939 (+4.82 %)
+     - 647.72 (+37.92 mV)
+     - 329.09 (-4.07 mV)
+   * - trapezoidal, trtol 4, 1 ns, chgtol 2e-14
+     - 138
+     - 21516
+     - 0.4542 (-0.14 %)
+     - 0.4715 (+0.06 %)
+     - 612.41 (+2.61 mV)
+     - 333.84 (+0.69 mV)
+   * - trapezoidal, trtol 2, 1 ns, chgtol 5e-14
+     - 123
+     - 19773
+     - 0.4562 (+0.29 %)
+     - 0.4706 (-0.13 %)
+     - 616.00 (+6.20 mV)
+     - 335.01 (+1.86 mV)
+   * - Gear, 1 ns
+     - 174
+     - 29736
+     - 0.4567 (+0.40 %)
+     - 0.4726 (+0.30 %)
+     - 613.33 (+3.53 mV)
+     - 334.68 (+1.53 mV)
+   * - Gear, 10 ps (reference), 85 C
+     - 382
+     - 58047
+     - 0.4657
+     - 0.4808
+     - 698.90
+     - 311.40
+   * - trapezoidal, trtol 7, 1 ns, 85 C
+     - 148
+     - 20574
+     - 0.4653 (-0.09 %)
+     - 0.4815 (+0.15 %)
+     - 700.01 (+1.11 mV)
+     - 312.06 (+0.66 mV)
+
+A looser truncation, relative or charge tolerance saves up to half the iterations but moves
+split_mv by 3.7 to 38 mV. Trtol 7 looked cheapest within bounds on the short deck, so the
+whole deck was then run against its own reference. A 10 ps Gear run of the whole deck stopped
+at 482.9 ns with 'timestep too small' at the corner of an input ramp, so the references below
+use a 9.9 ps ceiling. The trtol 7 runs are the first samples of ``make mc`` at that setting,
+through ``signoff sim``. The trtol 3 runs are the same decks by hand, alone on the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Settings, whole deck, seed 10001
+     - CPU s
+     - Iterations
+     - write_far_ns
+     - write_ns
+     - split_mv
+     - pre_mv
+   * - Gear, 9.9 ps (reference), -40 C
+     - 1539
+     - 247461
+     - 0.4760
+     - 0.5149
+     - 589.92
+     - 332.95
+   * - trapezoidal, trtol 7, 1 ns, -40 C
+     - about 630
+     - not recorded
+     - 0.4756 (-0.08 %)
+     - 0.5156 (+0.14 %)
+     - 592.16 (+2.24 mV)
+     - 333.66 (+0.71 mV)
+   * - trapezoidal, trtol 3, 1 ns (chosen), -40 C
+     - 773
+     - 125476
+     - 0.4756 (-0.08 %)
+     - 0.5150 (+0.02 %)
+     - 591.38 (+1.46 mV)
+     - 333.28 (+0.32 mV)
+   * - Gear, 9.9 ps (reference), 85 C
+     - 1582
+     - 250747
+     - 0.4867
+     - 0.5243
+     - 688.44
+     - 310.89
+   * - trapezoidal, trtol 7, 1 ns, 85 C
+     - about 593
+     - not recorded
+     - 0.4870 (+0.06 %)
+     - 0.5245 (+0.04 %)
+     - 689.95 (+1.51 mV)
+     - 311.69 (+0.79 mV)
+   * - trapezoidal, trtol 3, 1 ns (chosen), 85 C
+     - 727
+     - 117255
+     - 0.4867 (0.00 %)
+     - 0.5240 (-0.06 %)
+     - 689.35 (+0.91 mV)
+     - 311.19 (+0.30 mV)
+
+On the whole deck trtol 7 put split_mv 2.24 mV high at -40 C, past its bound, while trtol 3
+kept every read's split within 1.62 mV of the reference at -40 C and within 1.02 mV at 85 C.
+The deck therefore uses trapezoidal integration with trtol 3 and a 1 ns ceiling. A write is
+timed here from the rise of wp, so the 2 % bound on write_ns is about 10 ps, and only the
+charge tolerance of 1e-13 went past it. The trtol 7 CPU times are half of each two-sample
+sign-off call, offset runs and extraction included.
