@@ -105,6 +105,7 @@ mc: $(VENV)/ready
 define mc_pair
 	rm -rf $(MC)/$(1)/run_$(3) $(MC)/$(1)/run_$(3).*
 	mkdir -p $(MC)/$(1)
+	git describe --always --dirty > $(MC)/$(1)/run_$(3).source
 	-PATH="$(CURDIR)/$(VENV)/bin:$$PATH" /usr/bin/time -f "cpu_s = %U %S" -o $(MC)/$(1)/run_$(3).time \
 		signoff sim benches/mc.toml mc offset --corner ss --at vdd=1.08 --at temp=$(2) --samples 2 --seed $(3) -j 1 \
 		--out $(MC)/$(1)/run_$(3) > $(MC)/$(1)/run_$(3).log 2>&1; echo "signoff exit $$?" >> $(MC)/$(1)/run_$(3).log
@@ -112,7 +113,7 @@ define mc_pair
 		if [ ! -f $$runs/mc/$$where/run.log ] || [ ! -f $$runs/offset/$$where/run.log ]; then \
 			echo "make: seed $$seed has no run, see $(MC)/$(1)/run_$(3).log" >&2; continue; fi; \
 		{ echo "mc sample"; echo "seed = $$seed"; echo "temp = $(2)"; echo "pair = $(3)"; \
-		echo "source = $$(git describe --always --dirty)"; cat $(MC)/$(1)/run_$(3).time; \
+		echo "source = $$(cat $(MC)/$(1)/run_$(3).source)"; cat $(MC)/$(1)/run_$(3).time; \
 		echo "--- signoff"; cat $(MC)/$(1)/run_$(3).log; \
 		echo "--- mc"; grep -h "^.option seed\|^.temp" $$runs/mc/$$where/run.sp; cat $$runs/mc/$$where/run.log; \
 		echo "--- offset"; grep -h "^.option seed\|^.temp" $$runs/offset/$$where/run.sp; cat $$runs/offset/$$where/run.log; \

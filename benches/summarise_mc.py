@@ -193,7 +193,8 @@ def text(value, digits=3):
 
 def record(expected, found, seed_flag, pairs):
     lines = ["# make mc", "",
-             "Written by `benches/summarise_mc.py` at the end of `make mc`.", "",
+             "Written by `benches/summarise_mc.py` from the result files in `build/mc`, the last step of `make mc`.",
+             "",
              "The run writes and reads back both values in every cell of row 15 and column 15 (31 cells, the 19 "
              "words 3, 7, ..., 59 and 60 to 63) under fixed-seed mismatch, at ss, 1.08 V, -40 and 85 C. The deck "
              "`benches/mc.sp` is written by `benches/gen_mc.py`. All four column slices are present and extracted "
