@@ -69,8 +69,8 @@ the row says so and the item is listed in ``signoff/pending``.
    * - R11
      - ``mc_rw`` writes and reads only the far cell, so a weak cell elsewhere in the critical row or column escapes.
      - moderate
-     - ``mc_rw`` checks that all 31 cells hold; ``make mc`` over all 19 words is to extend it.
-     - ``mc_rw`` in CI; ``make mc`` not built yet (pending)
+     - ``mc_rw`` checks that all 31 cells hold. ``make mc`` writes and reads back both values in all 19 words of row 15 and column 15 with all four slices, 100 samples at each temperature.
+     - ``mc_rw`` in CI; ``make mc`` (``benches/gen_mc.py``), whose run is not complete yet and stays listed as ``mc_all_cells`` in ``signoff/pending`` (``runs/mc.md``)
    * - R12
      - Latches start anywhere, so the first read may give no Q edge.
      - moderate
@@ -89,8 +89,8 @@ the row says so and the item is listed in ``signoff/pending``.
    * - C3
      - ``mc_rw`` reads and writes one of the 31 critical cells, so a failure rate of 0.1 % per cell escapes nine times in ten.
      - moderate
-     - ``make mc`` must write and read both values in all 31 cells with all four slices present. Until then ``mc_rw`` prints the far cell's write time and read splits beside its count.
-     - not built yet, listed as ``mc_all_cells`` in ``signoff/pending``
+     - ``make mc`` writes and reads both values in all 31 cells with all four slices present, and prints the failures, the least write and read margins in sigmas and the offset sigma. ``mc_rw`` prints the far cell's write time and read splits beside its count.
+     - ``make mc``, whose run is not complete yet and stays listed as ``mc_all_cells`` in ``signoff/pending`` (``runs/mc.md``)
    * - C4
      - No bench uses the extracted slice that the access, offset, mismatch and energy rows require, so routing asymmetry never shows.
      - serious
