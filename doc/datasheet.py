@@ -26,6 +26,7 @@ SOURCE = {"macro": "extracted slice", "address": "extracted slice", "standby": "
           "offset": "extracted slice", "noise": "extracted slice (.noise estimate)", "mc_rw": "extracted slice",
           "model": "model", "bist": "model", "flow": "routed controller"}
 SOURCE_OF_ROW = {"model_agreement": "model against extracted slice"}
+WHERE = {"bist": "no corner", "flow": "slow and fast Liberty, 5 % derate"}
 
 PORTS = [("CLK", "input", "Clock. The rising edge samples every input."),
          ("CE", "input", "Chip enable, active high. With CE low the cycle is idle and Q holds."),
@@ -106,6 +107,7 @@ def spec_table(values, verdict_lines):
             out.append(f"| {name} | {limit_text(row)} | not measured | | | {source} | {result} |")
             continue
         figure, where = picked
+        where = WHERE.get(bench, where)
         if row.get("stretch"):
             result = "stretch, met" if margin(row, figure) >= 0 else "stretch, missed"
         out.append(f"| {name} | {limit_text(row)} | {figure:.4g} {row.get('unit', '')} | "
