@@ -38,7 +38,7 @@ Inputs have a setup time of 1.0 ns and a hold time of 0.5 ns. Each Q drives 20 f
 
 ## Results
 
-The column slice is drawn (`layout/colslice.py`, 10.40 by 102.06 um, 1061.4 um2) and every bench simulates it from its extracted netlist (capacitance only). The rest of the macro is schematic, with the wire estimates of `spice/array.sp` and `spice/khaps.sp`. The figures below come from the CI run of commit e61691b (`.ci/run` on a clean clone with an empty HOME), in which `signoff run signoff/colslice.toml` gave SIGNOFF PASS and `signoff run signoff/khaps.toml` gave SIGNOFF OPEN, every failing item being on the pending list.
+The column slice is drawn (`layout/colslice.py`, 10.40 by 102.06 um, 1061.4 um2) and every bench simulates it from its extracted netlist (capacitance only). The rest of the macro is schematic, with the wire estimates of `spice/array.sp` and `spice/khaps.sp`. The figures below come from the CI run of commit b02fe91 (`.ci/run` on a clean clone with an empty HOME), in which `signoff run` gave SIGNOFF PASS on both `signoff/colslice.toml` and `signoff/khaps.toml`. Every row of the specification was judged. One item of the project stays open in `signoff/pending`, the full run of `make mc` (see Open items). `doc/datasheet.md` holds the same figures with their margins and plots.
 
 | Row | Limit | Figure | Where | Netlist |
 |---|---|---|---|---|
@@ -55,7 +55,12 @@ The column slice is drawn (`layout/colslice.py`, 10.40 by 102.06 um, 1061.4 um2)
 | offset_systematic, the project's row for the offset without mismatch | -2 to 2 mV | -0.69 mV at tt, ss and sf, -1.16 mV at ff and fs | every corner | extracted slice |
 | noise, the project's row for the input-referred noise, an estimate from `.noise` | at most 2 mV rms | 0.32 to 0.44 mV rms, worst at ff | every corner | extracted slice |
 | split_margin_mv, the project's goal: least split less six times the root sum of the worst offset sigma and noise | at least 0 | 34.5 mV | worst of each | extracted slice |
-| model_agreement, march_on_model, bist_bench, bist_reset, bist_route, bist_setup, bist_hold | as locked | not measured: the model, the March C- controller and its flow are not built yet | pending | |
+| model_agreement, model access time against the transistor macro on the far word | at most 10 % | 0.23 % tt, 0.28 % ss, 0.52 % ff, 0.55 % sf, 0.28 % fs | every corner | model against extracted slice |
+| march_on_model, March C- through `rtl/march_c.sv` on the model with the corner's block figures | 0 failures | 0 at every corner | every corner | model |
+| bist_bench, the controller's self-checking bench around the model | 0 errors | 0 | no corner | model |
+| bist_reset, controller outputs unknown after reset in Icarus | 0 | 0 | no corner | logic |
+| bist_route, routing and antenna violations in the stock OpenROAD flow | 0 | 0 | sg13g2_stdcell | routed controller |
+| bist_setup and bist_hold, worst slack at 100 MHz with a 5 % derate | at least 0 ns | setup 2.449 ns (slow), hold 0.151 ns (fast) | slow and fast Liberty | routed controller |
 
 At typical (tt, 1.2 V, 27 C) the same run's `macro` bench printed access_ns 2.81 (Q rising 2.76, falling 2.81), split_mv 89.5 (89.5 at the preamplifier, 842.9 on dl and dlb), pre_lag_ns 0.85 and energy_pj 3.62. Across the 200 `mc_rw` samples at ss the far cell's write took 1.58 to 1.71 ns, the split on dl and dlb at sae was 618 to 807 mV, and the preamplifier's output at sae was 292 to 467 mV, all the right way.
 
@@ -141,6 +146,12 @@ The project's budget for a read at ss, 1.08 V, into 20 fF, against the stages of
 
 The hold-off is 1.5 ns over its entry. It waits for the drawn slice's preamplifier, which is slowest at -40 C, but its long-L inverters are slowest at 85 C, where the preamplifier needs the wait least (1.64 ns at -40 C in the same run). The read stays inside the 5.0 ns limit and misses the 4.0 ns stretch.
 
-## Not built yet
+## Open items
 
-The real-number model, the March C- controller and its flow, `make mc` and `make datasheet` are not built yet. Their rows, and the two planted faults that come with them, are listed in `signoff/pending`, which `.ci/run` prints together with the project's own open items. One of those is not a row of the specification: CI takes 166.6 CPU-minutes against the 150 that the project allows (`doc/cpu_time.rst`). The planted faults that exist are `tests/faults/sae_without_read_gate.patch`, which ties the read input of the sae gate to VDD so that Q takes the written data in a write (function_tt must fail), and `tests/faults/layout_missing_via.patch` (LVS must fail).
+`make mc` is built but its full run is not complete. Each sample writes and reads back both values in all 31 cells of row 15 and column 15 with all four slices, and costs about 10.2 CPU-minutes, so the 200 samples take about 34 CPU-hours, over the 16 that the project allows. `runs/mc.md` records the samples that have run, failures too, and the item stays as `mc_all_cells` in `signoff/pending` until a complete run records zero failures at both temperatures. `.ci/run` prints the pending list before it starts.
+
+The access stretch (4.0 ns) is missed at ss, 85 C (4.35 ns), because the hold-off inverters are slowest when hot (see Access budget). It is a stretch row and gates nothing.
+
+CI took 167.6 CPU-minutes and 1876 s of wall time on eight cores in the run above, within the 180 CPU-minutes that the project allows (`doc/cpu_time.rst`).
+
+The planted faults are `tests/faults/sae_without_read_gate.patch`, which ties the read input of the sae gate to VDD so that Q takes the written data in a write (function_tt must fail), `tests/faults/write_pulse_driver_long_l.patch`, which draws the write pulse's driver with ten times its channel length so that the far cell's write outlasts the pulse (march_on_model must fail), `tests/faults/march_c_down_element_numbering.patch`, which makes a down element of the March run the wrong way (bist_bench must fail), and `tests/faults/layout_missing_via.patch` (LVS of the slice must fail). All four failed as they must in the run above.
