@@ -62,7 +62,7 @@ The column slice is drawn (`layout/colslice.py`, 10.40 by 102.06 um, 1061.4 um2)
 | bist_route, routing and antenna violations in the stock OpenROAD flow | 0 | 0 | sg13g2_stdcell | routed controller |
 | bist_setup and bist_hold, worst slack at 100 MHz with a 5 % derate | at least 0 ns | setup 2.449 ns (slow), hold 0.151 ns (fast) | slow and fast Liberty | routed controller |
 
-At typical (tt, 1.2 V, 27 C) the same run's `macro` bench printed access_ns 2.81 (Q rising 2.76, falling 2.81), split_mv 89.5 (89.5 at the preamplifier, 842.9 on dl and dlb), pre_lag_ns 0.85 and energy_pj 3.62. Across the 200 `mc_rw` samples at ss the far cell's write took 1.58 to 1.71 ns, the split on dl and dlb at sae was 618 to 807 mV, and the preamplifier's output at sae was 292 to 467 mV, all the right way.
+At typical (tt, 1.2 V, 27 C) the same run's `macro` bench printed access_ns 2.81 (Q rising 2.76, falling 2.81), split_mv 89.5 (89.5 at the preamplifier, 842.9 on dl and dlb), pre_lag_ns 0.85 and energy_pj 3.62. Across the 200 `mc_rw` samples at ss the far cell's write took 1.58 to 1.73 ns, the split on dl and dlb at sae was 574 to 800 mV, and the preamplifier's output at sae was 284 to 448 mV, all the right way.
 
 The drawn slice is clean in the kit's DRC and matches its schematic in LVS. The project's own rule script (`layout/rules.py`) gave a worst LU.b distance of 9.57 um against 20 um and no wide-metal spacing violation, the closest being a 0.220 um space beside a wide Metal1 rail, exactly the rule. Its planted fault, `tests/faults/layout_missing_via.patch`, leaves out the via that joins the o1a load to its riser, and LVS fails on it.
 
