@@ -292,6 +292,13 @@ def record(expected, found, seed_flag, pairs):
               "each sign-off call and every process it waited for: the extraction of the slice, both mc runs and "
               f"the three offset runs). That is {text(total / done / 60 if done else None, 2)} CPU-minutes "
               "a sample.", ""]
+    for folder, temp in TEMPERATURES.items():
+        spent = [cpu for (where, _), cpu in calls.items() if where == folder]
+        if spent:
+            lines.append(f"- At {temp} C, {len(spent)} {'call' if len(spent) == 1 else 'calls'} took "
+                         f"{sum(spent) / 2 / len(spent) / 60:.2f} "
+                         "CPU-minutes a sample.")
+    lines.append("")
     return "\n".join(lines), summaries, missing_total
 
 

@@ -1,0 +1,55 @@
+# make mc
+
+Written by `benches/summarise_mc.py` from the result files in `build/mc`, the last step of `make mc`.
+
+The run writes and reads back both values in every cell of row 15 and column 15 (31 cells, the 19 words 3, 7, ..., 59 and 60 to 63) under fixed-seed mismatch, at ss, 1.08 V, -40 and 85 C. The deck `benches/mc.sp` is written by `benches/gen_mc.py`. All four column slices are present and extracted from the drawn layout, and the control, the row decoder, the replica and the 31 cells are transistors. The other 225 cells, the replica cells held off and the replica decoder's unused outputs are lumped loads. After one idle cycle and one unjudged read of word 63, every word is written with the complement of its starting data, all 19 are read back, then every word is written back and read again, 78 cycles at 100 MHz. Every input holds its value only from 1.0 ns before to 0.5 ns after the rising edge.
+
+Each sample is one `signoff sim benches/mc.toml mc offset --corner ss --at vdd=1.08 --at temp=T --samples 2 --seed X -j 1` call, which runs two samples, because the command takes no fewer. Sign-off gives them ngspice seeds X0001 and X0002, and SEED=1 runs X from 1 to 50. The same seeds are used at both temperatures. The offset bench (`benches/offset.sp`) runs in the same call with the same seeds, but on a deck of its own with one slice, so its mismatch draws are a separate draw with the same seeds, not those of the mc deck's slices. A pair runs again whole on the next `make mc` when either of its samples has no result file, for example after an interruption. The deck integrates with the trapezoidal rule, trtol 3 and a 1 ns step ceiling, which `doc/bench_settings.rst` compares with a 10 ps Gear reference.
+
+Source commit of the samples: 156caab.
+
+## Failures
+
+A wrong bit is a judged output that is not at its expected level throughout the window from 0.4 to 0.1 ns before the next rising edge. A cell has lost its data when its level at the end of a cycle that does not write it differs from its level at the end of the cycle before. A write fails when its cell does not cross half VDD between the rise and the fall of wp, or does not hold the new value at the end of the cycle.
+
+196 of 200 samples are missing.
+
+| Temperature | Samples done | Missing | Runs that stopped | Failing samples | Wrong bits read back | Cells that lost data | Writes that did not flip in the pulse |
+|---|---|---|---|---|---|---|---|
+| -40 C | 2 of 100 | 98 | 0 | 0 | 0 | 0 | 0 |
+| 85 C | 2 of 100 | 98 | 0 | 0 | 0 | 0 | 0 |
+
+## Margins
+
+Each figure is the worst of one sample, and the table gives its worst, mean and sigma over the samples. A write is timed from the rise of wp to the cell's crossing of half VDD, and fails when that crossing comes no earlier than the fall of wp, so its distance is the mean of the least margin (the pulse's width less the write time, in the same write of the same sample) over its sigma. A read fails when the data-line split at sae is smaller than the sense amplifier's offset, so that distance is the mean split less the mean offset's magnitude, over the root sum of the split's and the offset's sigmas. The preamplifier's output split at sae fails at zero, and the latch's own offset behind it is not measured here. Splits are signed, so a split the wrong way is negative.
+
+| Figure | Temperature | Worst | Mean | Sigma | Sigmas from failure |
+|---|---|---|---|---|---|
+| far cell write (ns) | -40 C | 0.480 | 0.478 | 0.003 |  |
+| far cell write (ns) | 85 C | 0.489 | 0.488 | 0.001 |  |
+| slowest write of any cell (ns) | -40 C | 0.515 | 0.511 | 0.005 |  |
+| slowest write of any cell (ns) | 85 C | 0.524 | 0.522 | 0.002 |  |
+| narrowest write pulse (ns) | -40 C | 2.849 | 2.851 | 0.003 |  |
+| narrowest write pulse (ns) | 85 C | 3.211 | 3.217 | 0.008 |  |
+| far cell write margin (ns) | -40 C | 2.374 | 2.377 | 0.005 | 525.3 |
+| far cell write margin (ns) | 85 C | 2.733 | 2.737 | 0.006 | 477.8 |
+| least write margin of any cell (ns) | -40 C | 2.339 | 2.342 | 0.004 | 551.9 |
+| least write margin of any cell (ns) | 85 C | 2.694 | 2.696 | 0.004 | 747.7 |
+| split on dl and dlb at sae (mV) | -40 C | 564.3 | 577.8 | 19.1 | 30.0 |
+| split on dl and dlb at sae (mV) | 85 C | 679.9 | 684.6 | 6.6 | 100.3 |
+| preamplifier output split at sae (mV) | -40 C | 333.3 | 336.1 | 4.0 | 84.8 |
+| preamplifier output split at sae (mV) | 85 C | 311.2 | 312.3 | 1.6 | 190.4 |
+
+## Sense offset
+
+| Temperature | Offset runs | Mean (mV) | Sigma (mV) |
+|---|---|---|---|
+| -40 C | 2 | -2.80 | 0.99 |
+| 85 C | 2 | -4.44 | 1.33 |
+
+## CPU time
+
+The 2 calls that finished took 0.88 CPU-hours (user plus system time of each sign-off call and every process it waited for: the extraction of the slice, both mc runs and the three offset runs). That is 13.17 CPU-minutes a sample.
+
+- At -40 C, 1 call took 13.55 CPU-minutes a sample.
+- At 85 C, 1 call took 12.79 CPU-minutes a sample.
