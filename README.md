@@ -148,7 +148,7 @@ The hold-off is 1.5 ns over its entry. It waits for the drawn slice's preamplifi
 
 ## Open items
 
-`make mc` is built but its full run is not complete. Each sample writes and reads back both values in all 31 cells of row 15 and column 15 with all four slices, and costs about 13 CPU-minutes (13.55 at -40 C and 12.79 at 85 C, with the deck's step setting checked against a 10 ps Gear run in `doc/bench_settings.rst`), so the 200 samples take about 44 CPU-hours, over the 16 that the project allows. `runs/mc.md` records the samples that have run, failures too, and the item stays as `mc_all_cells` in `signoff/pending` until a complete run records zero failures at both temperatures. `.ci/run` prints the pending list before it starts.
+`make mc` is built but its full run is not complete. Each sample writes and reads back both values in all 31 cells of row 15 and column 15 with all four slices, and costs about 13 CPU-minutes (13.55 at -40 C and 12.79 at 85 C, with the deck's step setting checked against a 10 ps Gear run in `doc/bench_settings.rst`), so the 200 samples take about 44 CPU-hours, over the 16 that the project allows. `runs/mc.md` records the 20 samples that have run so far (12 at -40 C and 8 at 85 C, seeds of `SEED=1`), none with a failure, and the item stays as `mc_all_cells` in `signoff/pending` until a complete run records zero failures at both temperatures. `.ci/run` prints the pending list before it starts.
 
 The access stretch (4.0 ns) is missed at ss, 85 C (4.35 ns), because the hold-off inverters are slowest when hot (see Access budget). It is a stretch row and gates nothing.
 

@@ -109,7 +109,7 @@ No stability or start-up row applies. The preamplifier is open-loop, with no fee
 
 ![Bias settling after pae at ss and ff](datasheet_bias.png)
 
-`signoff sim benches/datasheet.toml bias --corner ss` and `--corner ff`, extracted slice, commit `2d38d31-dirty`. Time from pae at mid-rail until each node stays within 2 % of its final step:
+`signoff sim benches/datasheet.toml bias --corner ss` and `--corner ff`, extracted slice, commit `534b2c2-dirty`. Time from pae at mid-rail until each node stays within 2 % of its final step:
 
 | Node | ss (ns) | ff (ns) |
 |---|---|---|
@@ -125,5 +125,5 @@ No stability or start-up row applies. The preamplifier is open-loop, with no fee
 | `runs/tt.md` | `make tt` | 1e5ed13 |
 | `runs/corners.md` | `make corners` | c54b9f9, e4a3ab3 |
 | `runs/crossings.md` | `make crossings` | 5941a24, 98ce93e |
-| `runs/mc.md` | `make mc` | not recorded |
+| `runs/mc.md` | `make mc` | 156caab, 8ab871e |
 | `runs/signoff/` | `signoff run` on both configurations, `make record` | b02fe91 |

@@ -6,18 +6,18 @@ The run writes and reads back both values in every cell of row 15 and column 15 
 
 Each sample is one `signoff sim benches/mc.toml mc offset --corner ss --at vdd=1.08 --at temp=T --samples 2 --seed X -j 1` call, which runs two samples, because the command takes no fewer. Sign-off gives them ngspice seeds X0001 and X0002, and SEED=1 runs X from 1 to 50. The same seeds are used at both temperatures. The offset bench (`benches/offset.sp`) runs in the same call with the same seeds, but on a deck of its own with one slice, so its mismatch draws are a separate draw with the same seeds, not those of the mc deck's slices. A pair runs again whole on the next `make mc` when either of its samples has no result file, for example after an interruption. The deck integrates with the trapezoidal rule, trtol 3 and a 1 ns step ceiling, which `doc/bench_settings.rst` compares with a 10 ps Gear reference.
 
-Source commit of the samples: 156caab.
+Source commit of the samples: 156caab, 8ab871e.
 
 ## Failures
 
 A wrong bit is a judged output that is not at its expected level throughout the window from 0.4 to 0.1 ns before the next rising edge. A cell has lost its data when its level at the end of a cycle that does not write it differs from its level at the end of the cycle before. A write fails when its cell does not cross half VDD between the rise and the fall of wp, or does not hold the new value at the end of the cycle.
 
-196 of 200 samples are missing.
+180 of 200 samples are missing.
 
 | Temperature | Samples done | Missing | Runs that stopped | Failing samples | Wrong bits read back | Cells that lost data | Writes that did not flip in the pulse |
 |---|---|---|---|---|---|---|---|
-| -40 C | 2 of 100 | 98 | 0 | 0 | 0 | 0 | 0 |
-| 85 C | 2 of 100 | 98 | 0 | 0 | 0 | 0 | 0 |
+| -40 C | 12 of 100 | 88 | 0 | 0 | 0 | 0 | 0 |
+| 85 C | 8 of 100 | 92 | 0 | 0 | 0 | 0 | 0 |
 
 ## Margins
 
@@ -25,31 +25,31 @@ Each figure is the worst of one sample, and the table gives its worst, mean and 
 
 | Figure | Temperature | Worst | Mean | Sigma | Sigmas from failure |
 |---|---|---|---|---|---|
-| far cell write (ns) | -40 C | 0.480 | 0.478 | 0.003 |  |
-| far cell write (ns) | 85 C | 0.489 | 0.488 | 0.001 |  |
-| slowest write of any cell (ns) | -40 C | 0.515 | 0.511 | 0.005 |  |
-| slowest write of any cell (ns) | 85 C | 0.524 | 0.522 | 0.002 |  |
-| narrowest write pulse (ns) | -40 C | 2.849 | 2.851 | 0.003 |  |
-| narrowest write pulse (ns) | 85 C | 3.211 | 3.217 | 0.008 |  |
-| far cell write margin (ns) | -40 C | 2.374 | 2.377 | 0.005 | 525.3 |
-| far cell write margin (ns) | 85 C | 2.733 | 2.737 | 0.006 | 477.8 |
-| least write margin of any cell (ns) | -40 C | 2.339 | 2.342 | 0.004 | 551.9 |
-| least write margin of any cell (ns) | 85 C | 2.694 | 2.696 | 0.004 | 747.7 |
-| split on dl and dlb at sae (mV) | -40 C | 564.3 | 577.8 | 19.1 | 30.0 |
-| split on dl and dlb at sae (mV) | 85 C | 679.9 | 684.6 | 6.6 | 100.3 |
-| preamplifier output split at sae (mV) | -40 C | 333.3 | 336.1 | 4.0 | 84.8 |
-| preamplifier output split at sae (mV) | 85 C | 311.2 | 312.3 | 1.6 | 190.4 |
+| far cell write (ns) | -40 C | 0.513 | 0.475 | 0.016 |  |
+| far cell write (ns) | 85 C | 0.491 | 0.483 | 0.007 |  |
+| slowest write of any cell (ns) | -40 C | 0.521 | 0.503 | 0.012 |  |
+| slowest write of any cell (ns) | 85 C | 0.524 | 0.512 | 0.013 |  |
+| narrowest write pulse (ns) | -40 C | 2.777 | 2.832 | 0.028 |  |
+| narrowest write pulse (ns) | 85 C | 3.147 | 3.201 | 0.032 |  |
+| far cell write margin (ns) | -40 C | 2.317 | 2.362 | 0.032 | 73.5 |
+| far cell write margin (ns) | 85 C | 2.677 | 2.724 | 0.035 | 77.2 |
+| least write margin of any cell (ns) | -40 C | 2.272 | 2.333 | 0.031 | 74.4 |
+| least write margin of any cell (ns) | 85 C | 2.632 | 2.691 | 0.034 | 79.9 |
+| split on dl and dlb at sae (mV) | -40 C | 561.6 | 599.7 | 24.6 | 24.1 |
+| split on dl and dlb at sae (mV) | 85 C | 669.4 | 686.2 | 12.8 | 50.6 |
+| preamplifier output split at sae (mV) | -40 C | 322.7 | 340.1 | 10.6 | 32.1 |
+| preamplifier output split at sae (mV) | 85 C | 305.7 | 315.4 | 5.8 | 54.5 |
 
 ## Sense offset
 
 | Temperature | Offset runs | Mean (mV) | Sigma (mV) |
 |---|---|---|---|
-| -40 C | 2 | -2.80 | 0.99 |
-| 85 C | 2 | -4.44 | 1.33 |
+| -40 C | 12 | -1.67 | 3.53 |
+| 85 C | 8 | -2.92 | 4.17 |
 
 ## CPU time
 
-The 2 calls that finished took 0.88 CPU-hours (user plus system time of each sign-off call and every process it waited for: the extraction of the slice, both mc runs and the three offset runs). That is 13.17 CPU-minutes a sample.
+The 10 calls that finished took 4.51 CPU-hours (user plus system time of each sign-off call and every process it waited for: the extraction of the slice, both mc runs and the three offset runs). That is 13.53 CPU-minutes a sample.
 
-- At -40 C, 1 call took 13.55 CPU-minutes a sample.
-- At 85 C, 1 call took 12.79 CPU-minutes a sample.
+- At -40 C, 6 calls took 13.90 CPU-minutes a sample.
+- At 85 C, 4 calls took 12.98 CPU-minutes a sample.
