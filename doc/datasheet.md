@@ -109,7 +109,7 @@ No stability or start-up row applies. The preamplifier is open-loop, with no fee
 
 ![Bias settling after pae at ss and ff](datasheet_bias.png)
 
-`signoff sim benches/datasheet.toml bias --corner ss` and `--corner ff`, extracted slice, commit `534b2c2-dirty`. Time from pae at mid-rail until each node stays within 2 % of its final step:
+`signoff sim benches/datasheet.toml bias --corner ss` and `--corner ff`, extracted slice, commit `dfc4ef5`. Time from pae at mid-rail until each node stays within 2 % of its final step:
 
 | Node | ss (ns) | ff (ns) |
 |---|---|---|
