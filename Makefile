@@ -106,7 +106,7 @@ define mc_pair
 	rm -rf $(MC)/$(1)/run_$(3) $(MC)/$(1)/run_$(3).*
 	mkdir -p $(MC)/$(1)
 	git describe --always --dirty > $(MC)/$(1)/run_$(3).source
-	-PATH="$(CURDIR)/$(VENV)/bin:$$PATH" /usr/bin/time -f "cpu_s = %U %S" -o $(MC)/$(1)/run_$(3).time \
+	-PATH="$(CURDIR)/$(VENV)/bin:$$PATH" /usr/bin/time -q -f "cpu_s = %U %S" -o $(MC)/$(1)/run_$(3).time \
 		signoff sim benches/mc.toml mc offset --corner ss --at vdd=1.08 --at temp=$(2) --samples 2 --seed $(3) -j 1 \
 		--out $(MC)/$(1)/run_$(3) > $(MC)/$(1)/run_$(3).log 2>&1; echo "signoff exit $$?" >> $(MC)/$(1)/run_$(3).log
 	for n in 1 2; do seed=$(3)000$$n; runs=$(MC)/$(1)/run_$(3)/spec; where=ss_temp_$(2).0_vdd_1.08_sample_$$seed; \

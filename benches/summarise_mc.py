@@ -59,6 +59,11 @@ def parse(path):
 
     head = {}
     for line in lines[1:positions[0]]:
+        # take the exit status that /usr/bin/time wrote before make mc gave it -q
+        exited = re.match(r"^Command exited with non-zero status (\d+)$", line)
+        if exited:
+            head["time_exit"] = exited.group(1)
+            continue
         match = re.match(r"^(seed|temp|pair|source|cpu_s) = (.+)$", line)
         if not match:
             raise Garbled(f"{path}: unread header line {line!r}")
@@ -77,8 +82,11 @@ def parse(path):
     signoff = lines[positions[0] + 1:positions[1]]
     mc = lines[positions[1] + 1:positions[2]]
     offset = lines[positions[2] + 1:positions[3]]
-    if not signoff or not signoff[-1].startswith("signoff exit "):
+    if not signoff or not re.match(r"^signoff exit \d+$", signoff[-1]):
         raise Garbled(f"{path}: the signoff section does not end with its exit status")
+    sample["exit"] = int(signoff[-1].split()[-1])
+    if "time_exit" in head and int(head["time_exit"]) != sample["exit"]:
+        raise Garbled(f"{path}: /usr/bin/time gives exit {head['time_exit']}, signoff {sample['exit']}")
 
     # each run must be the sample's own, at its temperature
     for name, section in (("mc", mc), ("offset", offset)):
@@ -210,7 +218,9 @@ def record(expected, found, seed_flag, pairs):
              f"to {(seed_flag + 1) * pairs}. The same seeds are used at both temperatures. The offset bench "
              "(`benches/offset.sp`) runs in the same call with the same seeds, but on a deck of its own with one "
              "slice, so its mismatch draws are a separate draw with the same seeds, not those of the mc deck's "
-             "slices. A pair runs again whole on the next `make mc` when either of its samples has no result file, "
+             "slices. The call judges the configuration's offset rows on its two offset samples alone, so it exits 1 "
+             "when those two lie far apart. The record takes no verdict from that exit and gives the offset sigma "
+             "over all samples below. A pair runs again whole on the next `make mc` when either of its samples has no result file, "
              "for example after an interruption. The deck integrates with the trapezoidal rule, trtol 3 and a 1 ns "
              "step ceiling, which `doc/bench_settings.rst` compares with a 10 ps Gear reference.", ""]
 

@@ -136,3 +136,12 @@ def test_complete_run_passes(tmp_path):
     done = run(tmp_path)
     assert done.returncode == 0, done.stderr
     assert "All 4 samples ran." in (tmp_path / "mc.md").read_text()
+
+
+def test_exit_of_older_time_file(tmp_path):
+    print("summarise_mc: a signoff call that exited 1, its status also written by /usr/bin/time")
+    text = sample_text(10001).replace("cpu_s = 20.0 1.0\n", "Command exited with non-zero status 1\ncpu_s = 20.0 1.0\n")
+    sample = summarise_mc.parse(write(tmp_path, "a.txt", text.replace("signoff exit 0", "signoff exit 1")))
+    assert sample["exit"] == 1 and sample["mc"]["fails"] == 0
+    with pytest.raises(summarise_mc.Garbled):
+        summarise_mc.parse(write(tmp_path, "b.txt", text))
