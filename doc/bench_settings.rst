@@ -938,3 +938,33 @@ The deck therefore uses trapezoidal integration with trtol 3 and a 1 ns ceiling.
 timed here from the rise of wp, so the 2 % bound on write_ns is about 10 ps, and only the
 charge tolerance of 1e-13 went past it. The trtol 7 CPU times are half of each two-sample
 sign-off call, offset runs and extraction included.
+
+Where the time points go
+------------------------
+
+One sample of the whole deck costs about 13.5 CPU-minutes through ``signoff sim`` (runs/mc.md),
+so the 200 samples of ``make mc`` take about 45 CPU-hours, against the 16 that the project
+allows (4.8 CPU-minutes a sample). Lumped loads and the step settings above are the first two
+attempts at that figure. The third was to find out whether the input and clock ramps, rather
+than the circuit, set the number of time points.
+
+The short deck above (18 cycles, seed 10001, ss, 1.08 V, -40 C, trtol 3, 1 ns ceiling) was run
+again with its time vector written out (``set filetype=ascii`` and ``write`` of one node after
+the transient), while seven other simulations shared the machine. It took 161 s of CPU:
+5,405 accepted and 1,991 rejected time points, 28,695 Newton iterations, and 144.7 s of the
+159 s of analysis loading the devices.
+
+- Every cycle after the idle one holds 285 to 318 accepted points.
+- 86 % of them lie between a rising edge and 6.75 ns after it. The steps stay between 2 and
+  65 ps there, while the cells, the data lines, the sense amplifier and, after the clock
+  falls at 5 ns, the precharge move. Only the last 2.2 ns before the next input change run
+  up to the 1 ns ceiling.
+- A cycle has ten ramp corners (the clock's rise and fall, and the inputs' changes at 1.0 ns
+  before, 0.5 ns after and 5.25 ns after the edge). 15.4 % of the points lie within 50 ps after
+  one of them, and some of those would be needed for the circuit's own edges.
+
+Removing every ramp corner would therefore save at most about 15 %, and a sample would still
+cost about 11.5 CPU-minutes. The cost is set by the devices that act in each cycle (the four
+slices, the control with its eleven registers, the row decoder and the 31 cells) and by the
+6.75 active nanoseconds of each of the 76 cycles, none of which can go. The 16 CPU-hour figure
+is missed by a factor of about 2.8 on this deck.
