@@ -38,7 +38,7 @@ Inputs have a setup time of 1.0 ns and a hold time of 0.5 ns. Each Q drives 20 f
 
 ## Results
 
-The column slice is drawn (`layout/colslice.py`, 10.40 by 102.06 um, 1061.4 um2) and every bench simulates it from its extracted netlist (capacitance only). The rest of the macro is schematic, with the wire estimates of `spice/array.sp` and `spice/khaps.sp`. The figures below come from the CI run of commit b02fe91 (`.ci/run` on a clean clone with an empty HOME), in which `signoff run` gave SIGNOFF PASS on both `signoff/colslice.toml` and `signoff/khaps.toml`. Every row of the specification was judged. One item of the project stays open in `signoff/pending`, the full run of `make mc` (see Open items). `doc/datasheet.md` holds the same figures with their margins and plots.
+The column slice is drawn (`layout/colslice.py`, 10.40 by 102.06 um, 1061.4 um2) and every bench simulates it from its extracted netlist (capacitance only). The rest of the macro is schematic, with the wire estimates of `spice/array.sp` and `spice/khaps.sp`. The figures below come from the CI run of commit c09f6c1 (`.ci/run` on a clean clone with an empty HOME), in which `signoff run` gave SIGNOFF PASS on both `signoff/colslice.toml` and `signoff/khaps.toml`. Every row of the specification was judged. Two items of the project stay open in `signoff/pending`, the full run of `make mc` and its cost (see Open items). `doc/datasheet.md` holds the same figures with their margins and plots.
 
 | Row | Limit | Figure | Where | Netlist |
 |---|---|---|---|---|
@@ -152,6 +152,6 @@ The hold-off is 1.5 ns over its entry. It waits for the drawn slice's preamplifi
 
 The access stretch (4.0 ns) is missed at ss, 85 C (4.35 ns), because the hold-off inverters are slowest when hot (see Access budget). It is a stretch row and gates nothing.
 
-CI took 167.6 CPU-minutes and 1876 s of wall time on eight cores in the run above, within the 180 CPU-minutes that the project allows (`doc/cpu_time.rst`).
+CI took 156.3 CPU-minutes and 1718 s of wall time on eight cores in the run above, within the 180 CPU-minutes that the project allows. Without the model bench, its planted fault and the flow, whose own printed CPU times are exact, the rest took 140.7 CPU-minutes, within its 150 (`doc/cpu_time.rst`).
 
 The planted faults are `tests/faults/sae_without_read_gate.patch`, which ties the read input of the sae gate to VDD so that Q takes the written data in a write (function_tt must fail), `tests/faults/write_pulse_driver_long_l.patch`, which draws the write pulse's driver with ten times its channel length so that the far cell's write outlasts the pulse (march_on_model must fail), `tests/faults/march_c_down_element_numbering.patch`, which makes a down element of the March run the wrong way (bist_bench must fail), and `tests/faults/layout_missing_via.patch` (LVS of the slice must fail). All four failed as they must in the run above.
