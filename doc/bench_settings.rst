@@ -942,8 +942,8 @@ sign-off call, offset runs and extraction included.
 Where the time points go
 ------------------------
 
-One sample of the whole deck costs about 13.5 CPU-minutes through ``signoff sim`` (runs/mc.md),
-so the 200 samples of ``make mc`` take about 45 CPU-hours, against the 16 that the project
+One sample of the whole deck costs about 12.5 CPU-minutes through ``signoff sim`` (runs/mc.md,
+89 calls), so the 200 samples of ``make mc`` take about 42 CPU-hours, against the 16 that the project
 allows (4.8 CPU-minutes a sample). Lumped loads and the step settings above are the first two
 attempts at that figure. The third was to find out whether the input and clock ramps, rather
 than the circuit, set the number of time points.
@@ -964,7 +964,7 @@ the transient), while seven other simulations shared the machine. It took 161 s 
   one of them, and some of those would be needed for the circuit's own edges.
 
 Removing every ramp corner would therefore save at most about 15 %, and a sample would still
-cost about 11.5 CPU-minutes. The cost is set by the devices that act in each cycle (the four
+cost about 10.6 CPU-minutes. The cost is set by the devices that act in each cycle (the four
 slices, the control with its eleven registers, the row decoder and the 31 cells) and by the
 6.75 active nanoseconds of each of the 76 cycles, none of which can go. The 16 CPU-hour figure
-is missed by a factor of about 2.8 on this deck.
+is missed by a factor of about 2.6 on this deck.

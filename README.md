@@ -148,7 +148,7 @@ The hold-off is 1.5 ns over its entry. It waits for the drawn slice's preamplifi
 
 ## Open items
 
-`make mc` is built but its full run is not complete. Each sample writes and reads back both values in all 31 cells of row 15 and column 15 with all four slices, and costs about 13 CPU-minutes (13.55 at -40 C and 12.79 at 85 C, with the deck's step setting checked against a 10 ps Gear run in `doc/bench_settings.rst`), so the 200 samples take about 44 CPU-hours, over the 16 that the project allows. `runs/mc.md` records the 20 samples that have run so far (12 at -40 C and 8 at 85 C, seeds of `SEED=1`), none with a failure, and the item stays as `mc_all_cells` in `signoff/pending` until a complete run records zero failures at both temperatures. `.ci/run` prints the pending list before it starts.
+`make mc` is built but its full run is not complete. Each sample writes and reads back both values in all 31 cells of row 15 and column 15 with all four slices, and costs about 12.5 CPU-minutes (13.0 at -40 C and 12.1 at 85 C, over the 89 sign-off calls recorded in `runs/mc.md`). The 200 samples therefore take about 42 CPU-hours, over the 16 that the project allows. The step settings, the lumped loads and a count of the deck's time points (`doc/bench_settings.rst`) leave no cut that closes that gap, so the cost stays as `mc_cost` in `signoff/pending`. `runs/mc.md` records the 178 samples that have run so far (90 at -40 C and 88 at 85 C, seeds of `SEED=1`), none with a failure. The item stays as `mc_all_cells` in `signoff/pending` until a complete run records zero failures at both temperatures. `.ci/run` prints the pending list before it starts.
 
 The access stretch (4.0 ns) is missed at ss, 85 C (4.35 ns), because the hold-off inverters are slowest when hot (see Access budget). It is a stretch row and gates nothing.
 
