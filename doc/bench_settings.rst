@@ -949,8 +949,9 @@ attempts at that figure. The third was to find out whether the input and clock r
 than the circuit, set the number of time points.
 
 The short deck above (18 cycles, seed 10001, ss, 1.08 V, -40 C, trtol 3, 1 ns ceiling) was run
-again with its time vector written out (``set filetype=ascii`` and ``write`` of one node after
-the transient), while seven other simulations shared the machine. It took 161 s of CPU:
+again by hand with its time vector written out (``set filetype=ascii`` and ``write`` of one node after
+the transient), written by ``gen_mc.deck`` at commit c1067d1 behind the models and cells of a ``make mc`` call
+of commit 8ab871e, while seven other simulations shared the machine. It took 161 s of CPU:
 5,405 accepted and 1,991 rejected time points, 28,695 Newton iterations, and 144.7 s of the
 159 s of analysis loading the devices.
 

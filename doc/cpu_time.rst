@@ -11,7 +11,7 @@ empty HOME on a machine with eight cores. Other simulations on the machine were 
 the length of the run. ``.ci/cpu_sample.py`` read the CPU time (user plus system) of every
 ngspice process inside the clone from ``/proc`` every 2 s, so each figure is up to 2 s short,
 and a run that ended between two reads was not seen at all. Short runs such as ``offset``
-(about 1.4 s each when timed alone) are therefore counted well short, and the table is a
+(1.4 s of CPU for one run at tt, timed alone with ngspice on its deck from ``signoff sim`` at commit 80e6970) are therefore counted well short, and the table is a
 ranking of the benches rather than their exact cost. It did not see the OpenROAD flow's
 tools or KLayout in this run, so the flow's time below is the figure that ``flow/run.py``
 printed itself. The whole run's CPU time is the shell's ``times`` over all its children, which
