@@ -5,22 +5,22 @@
 xm_pae_p pae_b pae vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ drives only the switch and clamp gates
 xm_pae_n pae_b pae vss vss sg13_lv_nmos w=0.3u l=0.13u $ as xm_pae_p
 xm_switch reference pae_b vdd vdd sg13_lv_pmos w=1u l=0.13u $ under 50 mV drop, small for standby leakage
-xr_reference reference bias vss rppd w=1u l=95u $ 24 uA at tt, the loads' material so the drop tracks (VDD - Vgs)
-xm_diode bias bias foot vss sg13_lv_nmos w=1u l=0.4u $ mirror unit, L 0.4 um matches the tails, small gates settle 0.75 ns after pae at ss
+xr_reference reference bias vss rppd w=1u l=75u $ 24 uA at tt with the short mirror, the loads' material so the drop tracks (VDD - Vgs)
+xm_diode bias bias foot vss sg13_lv_nmos w=0.5u l=0.2u $ mirror unit, a fifth of the old gate area, so the tails are within 5 % 0.67 ns after pae at ss
 xm_clamp bias pae_b vss vss sg13_lv_nmos w=0.3u l=0.13u $ holds the tails off while pae is low
 xm_foot foot pae vss vss sg13_lv_nmos w=4u l=0.13u $ under 30 mV drop, stacked under the tails to halve their standby leakage
 
 * first stage
-xm_tail1a tail1 bias foot vss sg13_lv_nmos w=1u l=0.4u $ mirror unit, two give 24 uA a side at tt
-xm_tail1b tail1 bias foot vss sg13_lv_nmos w=1u l=0.4u $ as xm_tail1a
+xm_tail1a tail1 bias foot vss sg13_lv_nmos w=0.5u l=0.2u $ mirror unit, two give 24 uA a side at tt
+xm_tail1b tail1 bias foot vss sg13_lv_nmos w=0.5u l=0.2u $ as xm_tail1a
 xm_in1a o1a dl tail1 vss sg13_lv_nmos w=12u l=0.25u ng=4 $ W L 3 um2 for 3.2 mV pair offset, keeps the 5 mV stretch at ff, fs and ss
 xm_in1b o1b dlb tail1 vss sg13_lv_nmos w=12u l=0.25u ng=4 $ as xm_in1a
 xr_load1a vdd o1a vss rppd w=1u l=35u $ drop 0.16 V at ss, 0.28 V at ff, gain near 2.9
 xr_load1b vdd o1b vss rppd w=1u l=35u $ as xr_load1a
 
 * second stage
-xm_tail2a tail2 bias foot vss sg13_lv_nmos w=1u l=0.4u $ as xm_tail1a
-xm_tail2b tail2 bias foot vss sg13_lv_nmos w=1u l=0.4u $ as xm_tail1a
+xm_tail2a tail2 bias foot vss sg13_lv_nmos w=0.5u l=0.2u $ as xm_tail1a
+xm_tail2b tail2 bias foot vss sg13_lv_nmos w=0.5u l=0.2u $ as xm_tail1a
 xm_in2a o2a o1a tail2 vss sg13_lv_nmos w=1.5u l=1u $ W L 1.5 um2 for offset, W/L 1.5 keeps the full swing over 48 mV times the gain
 xm_in2b o2b o1b tail2 vss sg13_lv_nmos w=1.5u l=1u $ as xm_in2a
 xr_load2a vdd o2a vss rppd w=1u l=50u $ drop 0.21 V at ss, 0.37 V at ff, the pair keeps 0.15 V of margin
