@@ -66,44 +66,46 @@ xwep2 we2 we1 vdd vdd sg13_lv_pmos w=1u l=0.13u $ as xwen2
 xwen3 wl_en we2 vss vss sg13_lv_nmos w=1u l=0.13u $ eight predecoder enables and wire, about 23 fF
 xwep3 wl_en we2 vdd vdd sg13_lv_pmos w=3u l=0.25u $ off in standby, long L for leakage
 
-* preamplifier enable, from act until wl_en falls
-xaen1 pae_n act vss vss sg13_lv_nmos w=0.3u l=0.13u $ NOR2 of act and wl_en
-xaen2 pae_n wl_en vss vss sg13_lv_nmos w=0.3u l=0.13u $ as xaen1
-xaep1 pae_n act ax vdd sg13_lv_pmos w=1.2u l=0.13u $ NOR2 stack doubled
-xaep2 ax wl_en vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ as xaep1
-xabn pae pae_n vss vss sg13_lv_nmos w=1u l=0.13u $ five bias switches and wire
+* preamplifier enable
+* pae rises straight from the clock edge when the master holds CE high, two stages ahead of act,
+* so the bias is up when the replica trips. act keeps it high after CLK falls. dd0 ends it one
+* stage after done in reads and writes alike, which leaves the latch about 0.3 ns at ss.
+xaen1 pae_n ck ax1 vss sg13_lv_nmos w=1.2u l=0.13u $ AOI of (ck, m) and act with dd0, stack of three
+xaen2 ax1 m ax2 vss sg13_lv_nmos w=1.2u l=0.13u $ as xaen1
+xaen3 ax2 dd0 vss vss sg13_lv_nmos w=1.2u l=0.13u $ as xaen1
+xaen4 pae_n act ax3 vss sg13_lv_nmos w=0.6u l=0.13u $ holds pae after CLK falls, not timing
+xaen5 ax3 dd0 vss vss sg13_lv_nmos w=0.6u l=0.13u $ as xaen4
+xaep1 pae_n act ay vdd sg13_lv_pmos w=1.2u l=0.13u $ pull-up ends pae, stack of two
+xaep2 ay ck vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ as xaep1
+xaep3 ay m vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ as xaep1
+xaep4 pae_n dd0 vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ ends pae one stage after done
+xabn pae pae_n vss vss sg13_lv_nmos w=2u l=0.13u $ four bias switches and wire, falls within 0.1 ns so the bias ends soon after sae
 xabp pae pae_n vdd vdd sg13_lv_pmos w=3u l=0.25u $ off in standby, long L for leakage
 
 * detect the replica data line
-xdtn det rdl vss vss sg13_lv_nmos w=0.3u l=0.13u $ trips near mid-rail
-xdtp det rdl vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ as xdtn
+xdtn det rdl vss vss sg13_lv_nmos w=0.5u l=0.13u $ trips near mid-rail
+xdtp det rdl vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ as xdtn
 
 * wait for the preamplifier
-* Its bias starts with pae and its two stages trail the data lines, so at -40 C the
-* stage-two output is still rising when the replica trips. Six long-L stages hold done back,
-* two of them added for the wiring of the drawn slice, which slows both stages.
-xdln0 dw0 det vss vss sg13_lv_nmos w=0.3u l=0.5u $ L 0.5 um, about 80 ps a stage at -40 C
-xdlp0 dw0 det vdd vdd sg13_lv_pmos w=0.6u l=0.5u $ as xdln0
-xdln1 dw1 dw0 vss vss sg13_lv_nmos w=0.3u l=0.5u $ as xdln0
-xdlp1 dw1 dw0 vdd vdd sg13_lv_pmos w=0.6u l=0.5u $ as xdln0
-xdln2 dw2 dw1 vss vss sg13_lv_nmos w=0.3u l=0.5u $ as xdln0
-xdlp2 dw2 dw1 vdd vdd sg13_lv_pmos w=0.6u l=0.5u $ as xdln0
-xdln3 dw3 dw2 vss vss sg13_lv_nmos w=0.3u l=0.75u $ L 0.75 um, the pair adds 0.56 ns at tt, keeps the split over 60 mV at ss, -40 C
-xdlp3 dw3 dw2 vdd vdd sg13_lv_pmos w=0.6u l=0.75u $ as xdln3
-xdln4 dw4 dw3 vss vss sg13_lv_nmos w=0.3u l=0.75u $ as xdln3
-xdlp4 dw4 dw3 vdd vdd sg13_lv_pmos w=0.6u l=0.75u $ as xdln3
-xdln5 done dw4 vss vss sg13_lv_nmos w=0.6u l=0.13u $ drives the sae NAND and the reset chain
-xdlp5 done dw4 vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ as xdln5
+* The preamplifier's outputs settle with the time constant of its rppd loads and the gates they drive,
+* so done waits for a copy of that RC rather than for gate delays. The copy's delay is flat over
+* temperature, so the wait is sized at -40 C, where the preamplifier is slowest.
+xr_wait det track vss rppd w=1u l=70u $ two stage-one loads in series, so the wait follows the rppd corner
+xm_wait_c vdd track vdd vdd sg13_lv_pmos w=1u l=0.8u $ PMOS gate capacitance, inverted over the whole swing, sized for 55 mV at ss and sf, -40 C
+xdln0 dw0 track vss vss sg13_lv_nmos w=0.6u l=0.13u $ trips at half VDD
+xdlp0 dw0 track vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ as xdln0
+xdln5 done dw0 vss vss sg13_lv_nmos w=1u l=0.13u $ drives the sae NAND and the reset chain
+xdlp5 done dw0 vdd vdd sg13_lv_pmos w=2u l=0.13u $ as xdln5
 
 * sense enable, reads only
 xrdn rd we_r vss vss sg13_lv_nmos w=0.3u l=0.13u $ read command
 xrdp rd we_r vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ as xrdn
-xsen1 sae_n done sx1 vss sg13_lv_nmos w=0.6u l=0.13u $ NAND2 of done and rd, stack doubled
-xsen2 sx1 rd vss vss sg13_lv_nmos w=0.6u l=0.13u $ as xsen1
-xsep1 sae_n done vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ as xsen1
-xsep2 sae_n rd vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ as xsen1
-xsbn sae sae_n vss vss sg13_lv_nmos w=1u l=0.13u $ four latch enables and wire
-xsbp sae sae_n vdd vdd sg13_lv_pmos w=3u l=0.25u $ off in standby, long L for leakage
+xsen1 sae_n done sx1 vss sg13_lv_nmos w=1.2u l=0.13u $ NAND2 of done and rd, stack doubled
+xsen2 sx1 rd vss vss sg13_lv_nmos w=1.2u l=0.13u $ as xsen1
+xsep1 sae_n done vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ as xsen1
+xsep2 sae_n rd vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ as xsen1
+xsbn sae sae_n vss vss sg13_lv_nmos w=2u l=0.13u $ four latch enables and wire
+xsbp sae sae_n vdd vdd sg13_lv_pmos w=6u l=0.25u $ off in standby, long L for leakage
 
 * end the cycle after done, late enough for a write to flip the far cell
 xrsn0 dd0 done vss vss sg13_lv_nmos w=0.3u l=0.13u $ delay stage

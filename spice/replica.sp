@@ -1,5 +1,5 @@
 * Replica column
-.subckt replica rwl pch_b pae rdl vdd vss
+.subckt replica rwl pch_b rdl vdd vss
 
 * four cells pull the replica bitline, so it crosses mid-rail when a real data line has fallen about a quarter as far
 xpg0 rbl rwl q0 vss sg13_lv_nmos w=0.15u l=0.13u as=0.03p ad=0.03p ps=0.7u pd=0.7u $ as the bitcell access device
@@ -47,5 +47,5 @@ xpc rbl rblb pch_b vdd precharge
 * copy of the data-line path: one pass gate on, the rest of the mux, write driver and sense amplifier as load
 xmux rbl vdd vdd vdd rblb vdd vdd vdd vdd vss vss vss vss vdd vdd vdd rdl rdlb vdd vss colmux
 xwd rdl rdlb vss vss vdd vss writedrv
-xsa rdl rdlb pae vss rq vdd vss senseamp
+xsa rdl rdlb vss vss rq vdd vss senseamp
 .ends
