@@ -337,13 +337,13 @@ for x, y, down in ((strips[1], O1A, O1_DOWN[0]), (strips[9], O1B, O1_DOWN[1])):
 
 # tails about the diode
 TAILS = -44.8
-tails = [Fet("nmos", x, TAILS, 1.0, 0.4) for x in (2.65, 3.43, 4.81, 6.19, 6.97)]
-BIAS_BAR = TAILS + 1.33
-join([(fet, 0) for fet in tails], BIAS_BAR, 4.81)
-vwire("m1", 4.81, TAILS + 1.0, BIAS_BAR, 0.16)
-via(4.81, BIAS_BAR, "Metal1", "Metal2")
-for x in (2.65, 7.75):
-    rect("m1", x - 0.08, TAILS + 0.5, x + 0.08, TAIL1)
+tails = [Fet("nmos", x, TAILS, 0.5, 0.2) for x in (3.05, 3.63, 4.91, 6.19, 6.77)]
+BIAS_BAR = TAILS + 0.83
+join([(fet, 0) for fet in tails], BIAS_BAR, 4.91)
+vwire("m1", 4.91, TAILS + 0.5, BIAS_BAR, 0.16)
+via(4.91, BIAS_BAR, "Metal1", "Metal2")
+for x in (3.05, 7.35):
+    rect("m1", x - 0.08, TAILS + 0.25, x + 0.08, TAIL1)
 TAIL2_X = (4.21, 6.19)
 for x in TAIL2_X:
     via(x, TAILS + 0.3, "Metal1", "Metal3")
@@ -353,8 +353,9 @@ hwire("m3", *TAIL2_X, TAILS + 0.3)
 # Turned on its side, so that its drain strip collects the tails' sources.
 FOOT = -45.86
 place(pcell("nmos", w="4u", l="0.13u", ng="1"), 7.2, FOOT, 1)
-for x in (3.43, 5.59, 6.97):
-    rect("m1", x - 0.08, TAILS + 0.5, x + 0.08, FOOT + 0.66)
+FOOT_X = (3.63, 5.49, 6.77)
+for x in FOOT_X:
+    rect("m1", x - 0.08, TAILS + 0.25, x + 0.08, FOOT + 0.66)
 rect("poly", 2.72, FOOT + 0.305, 3.02, FOOT + 0.605)
 via(2.87, FOOT + 0.455, "GatPoly", "Metal1")
 via(2.87, FOOT + 0.455, "Metal1", "Metal2")
@@ -386,8 +387,8 @@ pae_p.strap(1, BVDD)
 vwire("m1", 8.39, SWITCH + 0.7, CLAMP + 0.15, 0.16)
 hwire("m1", 1.0, 8.39, CROSS, 0.3)
 via(2.01, BIAS, "Metal1", "Metal3")
-vwire("m2", 4.81, BIAS_BAR, BIAS)
-via(4.81, BIAS, "Metal2", "Metal3")
+vwire("m2", 4.91, BIAS_BAR, BIAS)
+via(4.91, BIAS, "Metal2", "Metal3")
 hwire("m3", 2.01, 9.95, BIAS)
 vwire("m2", 2.87, FOOT + 0.455, CROSS)
 via(2.87, CROSS, "Metal2", "Metal3")
@@ -396,9 +397,9 @@ line("pae", CROSS)
 rail(BVDD, "vdd", [5.2])
 
 # reference resistor
-# Two 47.5 um strips at the slice's sides, joined at the bottom, leave the middle to the latch.
+# Two 37.5 um strips at the slice's sides, joined at the bottom, leave the middle to the latch.
 R_TOP = BVDD - 1.6
-R_LENGTH = 47.5
+R_LENGTH = 37.5
 r_left = resistor(column(0), R_TOP - R_LENGTH, R_LENGTH)
 r_right = resistor(column(7), R_TOP - R_LENGTH, R_LENGTH)
 via(2.01, SWITCH + 0.5, "Metal1", "Metal2")
@@ -586,10 +587,13 @@ VB = PADS - 1.4
 LOAD2 = VB - 0.98 - 25.0
 
 high2, low2 = [resistor(column2(k), LOAD2, 25.0) for k in range(1, 7)][0][::-1]
+# Fill the gaps to the reference only where both bodies run, since a salicide block beside
+# the reference's bottom head breaks Sal.d and Sal.e.
+SIDE = max(LOAD2, R_TOP - R_LENGTH)
 for x1, x2 in ((column(0) + 0.5, column2(1) - 0.5), (column2(6) + 0.5, column(7) - 0.5)):
     for layer in ("psd", "extblock"):
-        rect(layer, x1, LOAD2 - 0.61, x2, LOAD2 + 25.61)
-    rect("salblock", x1, LOAD2, x2, LOAD2 + 25.0)
+        rect(layer, x1, SIDE - 0.61, x2, LOAD2 + 25.61)
+    rect("salblock", x1, SIDE, x2, LOAD2 + 25.0)
 rail(VB, "vdd", [])
 for k in (1, 3, 4, 6):
     rect("m1", column2(k) - 0.48, VB, column2(k) + 0.48, high2)
@@ -682,11 +686,13 @@ via(WIDTH - 4.31, HOLD, "Metal2", "Metal3")
 rail(YS, "vss", [3.3, 7.1])
 
 # reference joint
-for x in (column(0), column(7)):
+# The drops run 0.28 um inside the strips' centres, clear of the supply straps' via stacks.
+JOINT_X = (column(0) + 0.28, column(7) - 0.28)
+for x in JOINT_X:
     via(x, r_left[0], "Metal1", "Metal2")
     vwire("m2", x, r_left[0], YS + 0.6)
     via(x, YS + 0.6, "Metal2", "Metal3")
-hwire("m3", column(0), column(7), YS + 0.6)
+hwire("m3", *JOINT_X, YS + 0.6)
 
 # salicide block and implants out to the edges, where the next slice's reference strips continue them
 for x1, x2 in ((0, column(0) - 0.5), (column(7) + 0.5, WIDTH)):
@@ -710,7 +716,8 @@ for net, x in (("vdd", 0.35), ("vss", WIDTH - 0.35)):
 # probed nets
 for name, layer, x, y in (("dl", "m3", 4.0, DL), ("dlb", "m3", 6.4, DLB), ("xsa_o1a", "m3", 5.0, O1A), ("xsa_o1b", "m3", 5.0, O1B),
                           ("xsa_o2a", "m3", 5.0, A_IN), ("xsa_o2b", "m3", 6.0, B_IN), ("xsa_tail1", "m1", 5.2, TAIL1),
-                          ("xsa_tail2", "m2", 3.47, IN2 + 0.375), ("xsa_set_b", "m3", 6.0, SET_B), ("xsa_reset_b", "m3", 4.5, RESET_B)):
+                          ("xsa_tail2", "m2", 3.47, IN2 + 0.375), ("xsa_set_b", "m3", 6.0, SET_B), ("xsa_reset_b", "m3", 4.5, RESET_B),
+                          ("xsa_bias", "m3", 7.0, BIAS), ("xsa_foot", "m1", FOOT_X[1], TAILS - 0.1)):
     label(name, layer, x, y)
 
 # layout file and size
