@@ -12,11 +12,10 @@ CROSSINGS = ss_cold_high ff_hot_low ss_res_low ff_res_high
 CROSSING_BENCHES = offset noise mc_rw macro
 JOBS ?= $(shell nproc)
 MC = build/mc
+MC_RECORD = runs/mc_samples.tsv
 SEED ?= 1
-MC_PAIRS = 50
 # signoff sim runs at least two samples a call, and --seed X gives them ngspice seeds X0001 and X0002
-MC_FLAGS = $(shell seq $$(( ($(SEED) - 1) * $(MC_PAIRS) + 1 )) $$(( $(SEED) * $(MC_PAIRS) )))
-MC_SAMPLES = $(foreach x,$(MC_FLAGS),$(foreach t,cold hot,$(MC)/$(t)/seed_$(x)0001.txt $(MC)/$(t)/seed_$(x)0002.txt))
+MC_PAIRS = 50
 
 .PHONY: netlists gds layout pex tt corners crossings mc model bist record datasheet test clean
 
@@ -94,18 +93,24 @@ crossings: $(VENV)/ready
 	tail -n +1 build/crossings/*.txt
 
 # fixed-seed mismatch on the critical row and column at ss, 1.08 V, -40 and 85 C, one ngspice run a job;
-# a sample with a result file is not run again
+# only the pairs whose samples runs/mc_samples.tsv lacks for the current netlists run
 mc: $(VENV)/ready
 	@test -f $(SLICE_GDS) || { echo "make: run make gds first, signoff extracts the slice from $(SLICE_GDS)" >&2; exit 1; }
-	-$(MAKE) -k -j$(JOBS) $(MC_SAMPLES)
-	$(PYTHON) benches/summarise_mc.py $(MC) runs/mc.md --seed $(SEED) --pairs $(MC_PAIRS)
+	@test $(SLICE_GDS) -nt layout/colslice.py || { echo "make: $(SLICE_GDS) is older than layout/colslice.py, run make gds" >&2; exit 1; }
+	mkdir -p $(MC)
+	$(PYTHON) benches/summarise_mc.py todo $(MC) $(MC_RECORD) --seed $(SEED) --pairs $(MC_PAIRS) > $(MC)/todo
+	-test ! -s $(MC)/todo || $(MAKE) -k -j$(JOBS) $$(cat $(MC)/todo)
+	$(PYTHON) benches/summarise_mc.py page $(MC_RECORD) runs/mc.md --seed $(SEED) --pairs $(MC_PAIRS)
 
-# run one pair of samples with their offset runs, then write each sample's result under another name first,
-# so a pair that was cut off, or whose runs are missing, runs again
+# Run one pair of samples with their offset runs, write each sample's result under another name first, then
+# append the finished samples to the record. Take the netlist hash before the call, since the record refuses a
+# sample whose netlists changed while it ran, and leave the record out of -dirty, since it grows during the run.
 define mc_pair
 	rm -rf $(MC)/$(1)/run_$(3) $(MC)/$(1)/run_$(3).*
 	mkdir -p $(MC)/$(1)
-	git describe --always --dirty > $(MC)/$(1)/run_$(3).source
+	source=$$(git describe --always); git diff --quiet HEAD -- . ':!$(MC_RECORD)' ':!runs/mc.md' || source=$$source-dirty; \
+		echo $$source > $(MC)/$(1)/run_$(3).source
+	$(PYTHON) benches/summarise_mc.py hash > $(MC)/$(1)/run_$(3).hash
 	-PATH="$(CURDIR)/$(VENV)/bin:$$PATH" /usr/bin/time -q -f "cpu_s = %U %S" -o $(MC)/$(1)/run_$(3).time \
 		signoff sim benches/mc.toml mc offset --corner ss --at vdd=1.08 --at temp=$(2) --samples 2 --seed $(3) -j 1 \
 		--out $(MC)/$(1)/run_$(3) > $(MC)/$(1)/run_$(3).log 2>&1; echo "signoff exit $$?" >> $(MC)/$(1)/run_$(3).log
@@ -113,12 +118,15 @@ define mc_pair
 		if [ ! -f $$runs/mc/$$where/run.log ] || [ ! -f $$runs/offset/$$where/run.log ]; then \
 			echo "make: seed $$seed has no run, see $(MC)/$(1)/run_$(3).log" >&2; continue; fi; \
 		{ echo "mc sample"; echo "seed = $$seed"; echo "temp = $(2)"; echo "pair = $(3)"; \
-		echo "source = $$(cat $(MC)/$(1)/run_$(3).source)"; cat $(MC)/$(1)/run_$(3).time; \
+		echo "source = $$(cat $(MC)/$(1)/run_$(3).source)"; echo "hash = $$(cat $(MC)/$(1)/run_$(3).hash)"; \
+		cat $(MC)/$(1)/run_$(3).time; \
 		echo "--- signoff"; cat $(MC)/$(1)/run_$(3).log; \
 		echo "--- mc"; grep -h "^.option seed\|^.temp" $$runs/mc/$$where/run.sp; cat $$runs/mc/$$where/run.log; \
 		echo "--- offset"; grep -h "^.option seed\|^.temp" $$runs/offset/$$where/run.sp; cat $$runs/offset/$$where/run.log; \
 		echo "--- end"; } > $(MC)/$(1)/seed_$$seed.txt.part && mv $(MC)/$(1)/seed_$$seed.txt.part $(MC)/$(1)/seed_$$seed.txt; \
 	done
+	results=$$(ls $(MC)/$(1)/seed_$(3)0001.txt $(MC)/$(1)/seed_$(3)0002.txt 2>/dev/null); \
+		test -z "$$results" || $(PYTHON) benches/summarise_mc.py record $(MC_RECORD) $$results
 	test -f $(MC)/$(1)/seed_$(3)0001.txt && test -f $(MC)/$(1)/seed_$(3)0002.txt
 	rm -rf $(MC)/$(1)/run_$(3)
 endef

@@ -2,16 +2,50 @@
 """Full mismatch run record"""
 
 import argparse
+import contextlib
+import fcntl
+import hashlib
 import math
+import os
 import re
 import sys
+import zlib
 from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+RECORD = Path("runs/mc_samples.tsv")
+EARLIER = Path("runs/mc_first_178.md")
+DECKS = ["benches/mc.sp", "benches/offset.sp"]
+SLICE_SOURCE = "layout/colslice.py"
+CELLS = "spice"
 
 TEMPERATURES = {"cold": -40, "hot": 85}
 COUNTS = ["fails", "read_fails", "lost_cells", "write_fails"]
 ANALOG = ["write_far_ns", "write_ns", "pulse_ns", "write_far_margin_ns", "write_margin_ns", "split_mv", "pre_mv"]
 SECTIONS = ["--- signoff", "--- mc", "--- offset", "--- end"]
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
+HASH = re.compile(r"^[0-9a-f]{12}$")
+
+COLUMNS = ["seed", "temp", "pair", "hash", "source", "status", *COUNTS, *ANALOG, "vos_mv", "pair_cpu_s", "exit",
+           "note", "check"]
+RECORD_HEAD = [
+    "# Full mismatch samples of make mc, one line a sample",
+    "# Written by benches/summarise_mc.py, which make mc calls to append each sample once its result file has been",
+    "# read without error. A line is never rewritten. Delete a sample's line to run its pair again.",
+    "#",
+    "# seed: the ngspice seed, X0001 or X0002 of the call signoff sim --seed X, whose X is the pair",
+    "# temp: temperature in C, at ss and 1.08 V",
+    "# hash: the first 12 hex digits of the SHA-256 over the path, length and bytes of each file that the run's",
+    "#   netlists come from, in path order: the decks benches/mc.sp and benches/offset.sp, the files of spice/ that",
+    "#   they include or whose subcircuits they instantiate, directly or through one another, and layout/colslice.py,",
+    "#   the source of the extracted slice",
+    "# source: git describe of the tree that ran, -dirty for changes outside this record and runs/mc.md",
+    "# status: ok, or stopped when the mc run printed no complete set of figures; note then says why",
+    "# fails to pre_mv: the figures of the mc run, none when it stopped; vos_mv: the offset run's figure",
+    "# pair_cpu_s: user plus system seconds of the signoff call, which ran both samples of the pair",
+    "# exit: the signoff call's exit status",
+    "# check: CRC-32 of the line before its last tab, in hex",
+]
 
 
 class Garbled(Exception):
@@ -27,6 +61,101 @@ def number(text, what):
         raise Garbled(f"{what} is not finite: {text!r}")
     return value
 
+
+def whole(text, what):
+    if not re.fullmatch(r"-?\d+", text):
+        raise Garbled(f"{what} is not a whole number: {text!r}")
+    return int(text)
+
+
+# netlist hash
+
+def netlist_lines(text):
+    """A netlist's lines outside .control blocks, continuations joined and comments removed"""
+    lines = []
+    control = False
+    for raw in text.splitlines():
+        line = raw.strip()
+        lowered = line.lower()
+        if lowered.startswith(".control"):
+            control = True
+        elif lowered.startswith(".endc"):
+            control = False
+        elif control or not line or line.startswith("*"):
+            continue
+        elif line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    # end-of-line comments start with "$ ", ";" or "//", while $ROOT in an include is no comment
+    return [re.split(r"\s(?:\$(?:\s|$)|;|//)", line)[0] for line in lines]
+
+
+def uses(text, root):
+    """Files that a netlist includes, and the subcircuits that its instances name"""
+    included, names = [], set()
+    for line in netlist_lines(text):
+        words = line.split()
+        if words[0].lower() in (".include", ".inc") and len(words) > 1:
+            included.append(words[1].strip("'\"").replace("$ROOT", str(root)))
+        elif words[0][0].lower() == "x":
+            nodes = [word for word in words[1:] if "=" not in word and not word.lower().startswith("params:")]
+            if nodes:
+                names.add(nodes[-1].lower())
+    return included, names
+
+
+def netlist_files(root=ROOT):
+    """Project files behind one sample: both decks, the spice/ files they draw on, the slice's source"""
+    root = Path(root).resolve()
+    defined = {}
+    for path in sorted((root / CELLS).glob("*.sp")):
+        for line in netlist_lines(path.read_text()):
+            words = line.split()
+            if words[0].lower() == ".subckt" and len(words) > 1:
+                defined.setdefault(words[1].lower(), []).append(path)
+
+    found = set()
+    decks = [root / deck for deck in DECKS]
+    queue = list(decks)
+    while queue:
+        path = queue.pop()
+        if path in found:
+            continue
+        if not path.is_file():
+            raise Garbled(f"{path} is missing, so the netlists cannot be hashed")
+        found.add(path)
+
+        # skip a deck's title line, which may begin with any letter
+        text = path.read_text()
+        if path in decks:
+            text = text.partition("\n")[2]
+        included, names = uses(text, root)
+        for name in included:
+            target = (path.parent / name).resolve()
+            if not target.is_relative_to(root):
+                raise Garbled(f"{path} includes {name}, outside the project")
+            queue.append(root / target.relative_to(root))
+        for name in sorted(names):
+            queue.extend(defined.get(name, []))
+    slice_source = root / SLICE_SOURCE
+    if not slice_source.is_file():
+        raise Garbled(f"{slice_source} is missing, so the netlists cannot be hashed")
+    found.add(slice_source)
+    return sorted(path.relative_to(root).as_posix() for path in found)
+
+
+def netlist_hash(root=ROOT):
+    root = Path(root).resolve()
+    digest = hashlib.sha256()
+    for name in netlist_files(root):
+        data = (root / name).read_bytes()
+        digest.update(f"{name}\0{len(data)}\0".encode())
+        digest.update(data)
+    return digest.hexdigest()[:12]
+
+
+# result files of build/mc
 
 def figures(lines):
     """Every 'name = number' line of a log, each name with all its values in order"""
@@ -64,20 +193,27 @@ def parse(path):
         if exited:
             head["time_exit"] = exited.group(1)
             continue
-        match = re.match(r"^(seed|temp|pair|source|cpu_s) = (.+)$", line)
+        match = re.match(r"^(seed|temp|pair|source|hash|cpu_s) = (.+)$", line)
         if not match:
             raise Garbled(f"{path}: unread header line {line!r}")
         head[match.group(1)] = match.group(2)
-    for key in ("seed", "temp", "pair", "source", "cpu_s"):
+    for key in ("seed", "temp", "pair", "source", "hash", "cpu_s"):
         if key not in head:
             raise Garbled(f"{path}: the header lacks {key}")
-    seed = int(number(head["seed"], f"{path}: seed"))
+    seed = whole(head["seed"], f"{path}: seed")
     temp = number(head["temp"], f"{path}: temp")
+    pair = whole(head["pair"], f"{path}: pair")
+    if seed // 10000 != pair or seed % 10000 not in (1, 2):
+        raise Garbled(f"{path}: seed {seed} is not a sample of pair {pair}")
+    if not HASH.match(head["hash"]):
+        raise Garbled(f"{path}: the netlist hash {head['hash']!r} is not 12 hex digits")
+    if not re.fullmatch(r"\S+", head["source"]):
+        raise Garbled(f"{path}: the source {head['source']!r} is not one word")
     cpu = head["cpu_s"].split()
     if len(cpu) != 2:
         raise Garbled(f"{path}: cpu_s needs user and system time, not {head['cpu_s']!r}")
 
-    sample = {"path": path, "seed": seed, "temp": temp, "pair": head["pair"], "source": head["source"],
+    sample = {"path": path, "seed": seed, "temp": temp, "pair": pair, "source": head["source"], "hash": head["hash"],
               "cpu_s": number(cpu[0], f"{path}: user time") + number(cpu[1], f"{path}: system time")}
     signoff = lines[positions[0] + 1:positions[1]]
     mc = lines[positions[1] + 1:positions[2]]
@@ -98,6 +234,9 @@ def parse(path):
     found = figures(mc)
     if all(name in found for name in COUNTS + ANALOG):
         sample["mc"] = {name: once(found, name, f"{path} mc") for name in COUNTS + ANALOG}
+        for name in COUNTS:
+            if not sample["mc"][name].is_integer() or sample["mc"][name] < 0:
+                raise Garbled(f"{path} mc: {name} is no count: {sample['mc'][name]!r}")
     elif any(name in found for name in COUNTS + ANALOG):
         missing = [name for name in COUNTS + ANALOG if name not in found]
         sample["mc"] = None
@@ -114,6 +253,190 @@ def parse(path):
     sample["vos_mv"] = once(found, "vos_mv", f"{path} offset") if "vos_mv" in found else None
     return sample
 
+
+# lines of runs/mc_samples.tsv
+
+def checksum(text):
+    return f"{zlib.crc32(text.encode()) & 0xffffffff:08x}"
+
+
+def figure_text(value):
+    """Shortest text that reads back as the same float"""
+    return "none" if value is None else repr(float(value))
+
+
+def line(sample):
+    """One record line, with its newline, for a parsed sample"""
+    fields = {"seed": str(sample["seed"]), "temp": f"{sample['temp']:g}", "pair": str(sample["pair"]),
+              "hash": sample["hash"], "source": sample["source"], "status": "ok" if sample["mc"] else "stopped"}
+    for name in COUNTS:
+        fields[name] = "none" if sample["mc"] is None else str(int(sample["mc"][name]))
+    for name in ANALOG:
+        fields[name] = "none" if sample["mc"] is None else figure_text(sample["mc"][name])
+    fields["vos_mv"] = figure_text(sample["vos_mv"])
+    fields["pair_cpu_s"] = figure_text(sample["cpu_s"])
+    fields["exit"] = str(sample["exit"])
+    fields["note"] = "none" if sample["mc"] else " ".join(sample["error"].split())
+    text = "\t".join(fields[name] for name in COLUMNS[:-1])
+    return f"{text}\t{checksum(text)}\n"
+
+
+def read_line(text, where):
+    """One record line back into a sample; anything short of a whole line is an error"""
+    fields = text.split("\t")
+    if len(fields) != len(COLUMNS):
+        raise Garbled(f"{where}: {len(fields)} fields, not {len(COLUMNS)}")
+    if checksum("\t".join(fields[:-1])) != fields[-1]:
+        raise Garbled(f"{where}: the check {fields[-1]!r} does not match the line")
+    row = dict(zip(COLUMNS, fields))
+
+    sample = {"seed": whole(row["seed"], f"{where}: seed"), "temp": number(row["temp"], f"{where}: temp"),
+              "pair": whole(row["pair"], f"{where}: pair"), "hash": row["hash"], "source": row["source"],
+              "cpu_s": number(row["pair_cpu_s"], f"{where}: pair_cpu_s"), "exit": whole(row["exit"], f"{where}: exit")}
+    if sample["seed"] // 10000 != sample["pair"] or sample["seed"] % 10000 not in (1, 2):
+        raise Garbled(f"{where}: seed {sample['seed']} is not a sample of pair {sample['pair']}")
+    if sample["temp"] not in TEMPERATURES.values():
+        raise Garbled(f"{where}: temperature {row['temp']} is not one of make mc's")
+    if not HASH.match(row["hash"]):
+        raise Garbled(f"{where}: the netlist hash {row['hash']!r} is not 12 hex digits")
+    if not row["source"] or row["source"] == "none":
+        raise Garbled(f"{where}: the source is empty")
+    sample["vos_mv"] = None if row["vos_mv"] == "none" else number(row["vos_mv"], f"{where}: vos_mv")
+
+    if row["status"] == "ok":
+        if row["note"] != "none":
+            raise Garbled(f"{where}: a sample that ran has the note {row['note']!r}")
+        sample["mc"] = {name: float(whole(row[name], f"{where}: {name}")) for name in COUNTS}
+        sample["mc"].update({name: number(row[name], f"{where}: {name}") for name in ANALOG})
+    elif row["status"] == "stopped":
+        if any(row[name] != "none" for name in COUNTS + ANALOG) or row["note"] == "none":
+            raise Garbled(f"{where}: a stopped sample must have no mc figures and a note")
+        sample["mc"] = None
+        sample["error"] = row["note"]
+    else:
+        raise Garbled(f"{where}: unknown status {row['status']!r}")
+    return sample
+
+
+def read_record_text(text, where):
+    """Every sample of a record, in order; a record cut off or garbled anywhere is an error"""
+    if not text:
+        return []
+    if not text.endswith("\n"):
+        raise Garbled(f"{where}: the last line has no end, so the record was cut off while being written")
+    lines = text.split("\n")[:-1]
+    number_of_head = 0
+    while number_of_head < len(lines) and lines[number_of_head].startswith("#"):
+        number_of_head += 1
+    if number_of_head == len(lines) or lines[number_of_head] != "\t".join(COLUMNS):
+        raise Garbled(f"{where}: the column line after the comments is missing or differs")
+    samples, held = [], set()
+    for index, text_line in enumerate(lines[number_of_head + 1:], number_of_head + 2):
+        sample = read_line(text_line, f"{where} line {index}")
+        key = (sample["hash"], sample["temp"], sample["seed"])
+        if key in held:
+            raise Garbled(f"{where} line {index}: seed {sample['seed']} at {sample['temp']:g} C is in the record "
+                          f"twice for hash {sample['hash']}")
+        held.add(key)
+        samples.append(sample)
+    return samples
+
+
+def read_record(path):
+    if not path.is_file():
+        raise Garbled(f"{path} is missing; without it every pair would run again")
+    return read_record_text(path.read_text(), str(path))
+
+
+def append(path, samples, current):
+    """Add each sample that the record lacks, under a lock, so parallel pairs never split a line"""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    added = 0
+    with open(path, "a+") as handle:
+        fcntl.flock(handle, fcntl.LOCK_EX)
+        handle.seek(0)
+        text = handle.read()
+        held = {(s["hash"], s["temp"], s["seed"]): s for s in read_record_text(text, str(path))}
+        # Refuse a sample whose hash, taken before its call, is no longer the tree's: its netlists are unknown.
+        for sample in samples:
+            if sample["hash"] != current:
+                raise Garbled(f"{sample['path']}: ran under netlist hash {sample['hash']}, but the tree's is now "
+                              f"{current}, so the netlists changed while it ran")
+
+        if not text:
+            handle.write("\n".join(RECORD_HEAD + ["\t".join(COLUMNS)]) + "\n")
+        for sample in samples:
+            key = (sample["hash"], sample["temp"], sample["seed"])
+            if key in held:
+                print(f"summarise_mc: the record already holds seed {sample['seed']} at {sample['temp']:g} C")
+                if line(held[key]).split("\t")[5:-4] != line(sample).split("\t")[5:-4]:
+                    print(f"summarise_mc: {sample['path']} gives other figures than the record", file=sys.stderr)
+                continue
+            text_line = line(sample)
+            read_line(text_line[:-1], f"{sample['path']} as a record line")
+            handle.write(text_line)
+            handle.flush()
+            held[key] = sample
+            added += 1
+            print(f"summarise_mc: recorded seed {sample['seed']} at {sample['temp']:g} C")
+        os.fsync(handle.fileno())
+    return added
+
+
+# what make mc runs
+
+def expected_seeds(seed_base, pairs):
+    return [x * 10000 + n for x in range(seed_base * pairs + 1, (seed_base + 1) * pairs + 1) for n in (1, 2)]
+
+
+def due_pairs(samples, current, seed_base, pairs):
+    """Pairs of each temperature that lack a sample in the record for the current netlists"""
+    held = {(s["temp"], s["seed"]) for s in samples if s["hash"] == current}
+    due = {}
+    for folder, temp in TEMPERATURES.items():
+        due[folder] = [x for x in range(seed_base * pairs + 1, (seed_base + 1) * pairs + 1)
+                       if not all((temp, x * 10000 + n) in held for n in (1, 2))]
+    return due
+
+
+def result_files(build, folder, pair):
+    return [build / folder / f"seed_{pair * 10000 + n}.txt" for n in (1, 2)]
+
+
+def todo(build, record, current, seed_base, pairs):
+    """Result files that make mc must build: those of every pair that the record lacks
+
+    A result file left in build/mc for the current netlists is recorded first, so a pair whose append was cut
+    off does not run again. Other result files of a due pair are removed, so make runs it."""
+    samples = read_record(record)
+    due = due_pairs(samples, current, seed_base, pairs)
+    leftover = []
+    for folder, numbers in due.items():
+        for pair in numbers:
+            for path in result_files(build, folder, pair):
+                if path.exists():
+                    sample = parse(path)
+                    if sample["seed"] != int(path.stem.split("_")[1]) or sample["temp"] != TEMPERATURES[folder]:
+                        raise Garbled(f"{path}: holds seed {sample['seed']} at {sample['temp']:g} C")
+                    if sample["hash"] == current:
+                        leftover.append(sample)
+    if leftover:
+        append(record, leftover, current)
+        samples = read_record(record)
+        due = due_pairs(samples, current, seed_base, pairs)
+
+    targets = []
+    for folder, numbers in due.items():
+        for pair in numbers:
+            for path in result_files(build, folder, pair):
+                if path.exists():
+                    path.unlink()
+            targets.append(result_files(build, folder, pair)[0])
+        print(f"summarise_mc: {TEMPERATURES[folder]} C: {len(numbers)} of {pairs} pairs to run", file=sys.stderr)
+    return targets
+
+
+# runs/mc.md
 
 def mean(values):
     return sum(values) / len(values)
@@ -177,19 +500,14 @@ def summary(samples):
     return result
 
 
-def load(build, seed_base, pairs):
-    """Every expected sample of each temperature: its parsed file, or None when it has not run"""
-    expected = [x * 10000 + n for x in range(seed_base * pairs + 1, (seed_base + 1) * pairs + 1) for n in (1, 2)]
-    found = {}
-    for folder in TEMPERATURES:
-        found[folder] = {}
-        for seed in expected:
-            path = build / folder / f"seed_{seed}.txt"
-            sample = parse(path) if path.exists() else None
-            if sample is not None:
-                if sample["seed"] != seed or sample["temp"] != TEMPERATURES[folder]:
-                    raise Garbled(f"{path}: holds seed {sample['seed']} at {sample['temp']:g} C")
-            found[folder][seed] = sample
+def select(samples, current, seed_base, pairs):
+    """The record's samples of the current netlists and this SEED, by temperature and seed"""
+    expected = expected_seeds(seed_base, pairs)
+    found = {folder: {seed: None for seed in expected} for folder in TEMPERATURES}
+    folders = {temp: folder for folder, temp in TEMPERATURES.items()}
+    for sample in samples:
+        if sample["hash"] == current and sample["seed"] in found[folders[sample["temp"]]]:
+            found[folders[sample["temp"]]][sample["seed"]] = sample
     return expected, found
 
 
@@ -199,10 +517,12 @@ def text(value, digits=3):
     return f"{value:.{digits}f}"
 
 
-def record(expected, found, seed_flag, pairs):
+def page(samples, current, files, earlier, seed_flag, pairs, record_name):
+    """runs/mc.md: the record's samples of the current netlists, then the fixed section on the first run"""
+    expected, found = select(samples, current, seed_flag, pairs)
     lines = ["# make mc", "",
-             "Written by `benches/summarise_mc.py` from the result files in `build/mc`, the last step of `make mc`.",
-             "",
+             f"Written by `benches/summarise_mc.py` from `{record_name}`, the last step of `make mc`. The section on "
+             f"the first 178 samples is copied from `{EARLIER}`.", "",
              "The run writes and reads back both values in every cell of row 15 and column 15 (31 cells, the 19 "
              "words 3, 7, ..., 59 and 60 to 63) under fixed-seed mismatch, at ss, 1.08 V, -40 and 85 C. The deck "
              "`benches/mc.sp` is written by `benches/gen_mc.py`. All four column slices are present and extracted "
@@ -212,19 +532,35 @@ def record(expected, found, seed_flag, pairs):
              "complement of its starting data, all 19 are read back, then every word is written back and read "
              "again, 78 cycles at 100 MHz. Every input holds its value only from 1.0 ns before to 0.5 ns after "
              "the rising edge.", "",
-             "Each sample is one `signoff sim benches/mc.toml mc offset --corner ss --at vdd=1.08 --at temp=T "
-             "--samples 2 --seed X -j 1` call, which runs two samples, because the command takes no fewer. Sign-off "
+             "Each pair of samples is one `signoff sim benches/mc.toml mc offset --corner ss --at vdd=1.08 --at temp=T "
+             "--samples 2 --seed X -j 1` call, because the command takes no fewer than two samples. Sign-off "
              f"gives them ngspice seeds X0001 and X0002, and SEED={seed_flag + 1} runs X from {seed_flag * pairs + 1} "
              f"to {(seed_flag + 1) * pairs}. The same seeds are used at both temperatures. The offset bench "
              "(`benches/offset.sp`) runs in the same call with the same seeds, but on a deck of its own with one "
              "slice, so its mismatch draws are a separate draw with the same seeds, not those of the mc deck's "
              "slices. The call judges the configuration's offset rows on its two offset samples alone, so it exits 1 "
              "when those two lie far apart. The record takes no verdict from that exit and gives the offset sigma "
-             "over all samples below. A pair runs again whole on the next `make mc` when either of its samples has no result file, "
-             "for example after an interruption. The deck integrates with the trapezoidal rule, trtol 3 and a 1 ns "
+             "over all samples below. The deck integrates with the trapezoidal rule, trtol 3 and a 1 ns "
              "step ceiling, which `doc/bench_settings.rst` compares with a 10 ps Gear reference.", ""]
 
-    sources = sorted({s["source"] for samples in found.values() for s in samples.values() if s})
+    # the record
+    others = [s for s in samples if s["hash"] != current]
+    other_hashes = sorted({s["hash"] for s in others})
+    outside = sum(1 for s in samples if s["hash"] == current) - sum(
+        1 for folder in TEMPERATURES for s in found[folder].values() if s)
+    lines += ["## Record", "",
+              f"Each sample that finishes adds one line to `{record_name}`, with its seed, temperature, source "
+              "commit, netlist hash and figures. `make mc` runs a pair again only when the record lacks one of its "
+              "two samples for the netlists as they are, so a run on another machine resumes from the committed "
+              "record. The hash covers " + ", ".join(f"`{name}`" for name in files[:-1])
+              + f" and `{files[-1]}`.", "",
+              f"The netlists of this page have the hash `{current}`. The record holds "
+              f"{len(samples) - len(others)} {'line' if len(samples) - len(others) == 1 else 'lines'} for them"
+              + (f", {outside} of them with seeds outside SEED={seed_flag + 1}" if outside else "")
+              + f", and {len(others)} {'line' if len(others) == 1 else 'lines'} of other netlists"
+              + (f" ({'hash' if len(other_hashes) == 1 else 'hashes'} {', '.join(f'`{h}`' for h in other_hashes)})"
+                 if other_hashes else "") + ".", ""]
+    sources = sorted({s["source"] for folder in found.values() for s in folder.values() if s})
     lines += [f"Source commit of the samples: {', '.join(sources) if sources else 'none yet'}.", ""]
 
     # failures
@@ -289,50 +625,86 @@ def record(expected, found, seed_flag, pairs):
         lines.append(f"| {temp} C | {result['offsets']} | {text(result['vos_mean'], 2)} "
                      f"| {text(result['vos_sigma'], 2)} |")
 
-    # CPU time of each call, counted once for its two samples
-    calls = {}
-    for folder in TEMPERATURES:
-        for sample in found[folder].values():
-            if sample:
-                calls[(folder, sample["pair"])] = sample["cpu_s"]
-    done = sum(1 for folder in TEMPERATURES for sample in found[folder].values() if sample)
-    total = sum(calls.values())
-    lines += ["", "## CPU time", "",
-              f"The {len(calls)} calls that finished took {total / 3600:.2f} CPU-hours (user plus system time of "
-              "each sign-off call and every process it waited for: the extraction of the slice, both mc runs and "
-              f"the three offset runs). That is {text(total / done / 60 if done else None, 2)} CPU-minutes "
-              "a sample.", ""]
-    for folder, temp in TEMPERATURES.items():
-        spent = [cpu for (where, _), cpu in calls.items() if where == folder]
-        if spent:
-            lines.append(f"- At {temp} C, {len(spent)} {'call' if len(spent) == 1 else 'calls'} took "
-                         f"{sum(spent) / 2 / len(spent) / 60:.2f} "
-                         "CPU-minutes a sample.")
-    lines.append("")
+    # CPU time, half of each call to each of its two samples
+    done = [s for folder in TEMPERATURES for s in found[folder].values() if s]
+    lines += ["", "## CPU time", ""]
+    if done:
+        total = sum(s["cpu_s"] for s in done) / 2
+        lines += [f"The {len(done)} samples took {total / 3600:.2f} CPU-hours, counting half of each sign-off "
+                  "call's user plus system time to each of its two samples. A call's time covers every process "
+                  "that it waited for: the extraction of the slice, both mc runs and the three offset runs. That "
+                  f"is {total / len(done) / 60:.2f} CPU-minutes a sample.", ""]
+        for folder, temp in TEMPERATURES.items():
+            spent = [s["cpu_s"] / 2 for s in found[folder].values() if s]
+            if spent:
+                lines.append(f"- At {temp} C, {len(spent)} {'sample' if len(spent) == 1 else 'samples'} took "
+                             f"{mean(spent) / 60:.2f} CPU-minutes each on average.")
+    else:
+        lines.append("No sample of these netlists is recorded yet.")
+    lines += ["", earlier.rstrip("\n"), ""]
     return "\n".join(lines), summaries, missing_total
 
 
+# command line
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("build", type=Path)
-    parser.add_argument("record", type=Path)
-    parser.add_argument("--seed", type=int, default=1)
-    parser.add_argument("--pairs", type=int, default=50)
+    parser.add_argument("--root", type=Path, default=ROOT, help="project whose netlists are hashed")
+    commands = parser.add_subparsers(dest="command", required=True)
+    commands.add_parser("hash", help="print the hash of the current netlists")
+    adding = commands.add_parser("record", help="append finished samples to the record")
+    adding.add_argument("record", type=Path)
+    adding.add_argument("results", type=Path, nargs="+")
+    due = commands.add_parser("todo", help="print the result files of the pairs that the record lacks")
+    due.add_argument("build", type=Path)
+    due.add_argument("record", type=Path)
+    writing = commands.add_parser("page", help="write runs/mc.md from the record")
+    writing.add_argument("record", type=Path)
+    writing.add_argument("page", type=Path)
+    writing.add_argument("--earlier", type=Path, default=ROOT / EARLIER)
+    for command in (due, writing):
+        command.add_argument("--seed", type=int, default=1)
+        command.add_argument("--pairs", type=int, default=50)
     args = parser.parse_args()
-    if args.seed < 1 or args.pairs < 1:
+    if args.command in ("todo", "page") and (args.seed < 1 or args.pairs < 1):
         parser.error("--seed and --pairs start at 1")
 
     try:
-        expected, found = load(args.build, args.seed - 1, args.pairs)
+        current = netlist_hash(args.root)
+        if args.command == "hash":
+            print(current)
+            return 0
+
+        if args.command == "record":
+            samples = [parse(path) for path in args.results]
+            append(args.record, samples, current)
+            return 0
+
+        # Keep progress off stdout, since make takes every word that todo prints as a target.
+        if args.command == "todo":
+            with contextlib.redirect_stdout(sys.stderr):
+                targets = todo(args.build, args.record, current, args.seed - 1, args.pairs)
+            for target in targets:
+                print(target)
+            return 0
+
+        samples = read_record(args.record)
+        if not args.earlier.is_file():
+            raise Garbled(f"{args.earlier} is missing, so the page would lose its section on the first run")
+        earlier = args.earlier.read_text()
+        files = netlist_files(args.root)
     except Garbled as problem:
         print(f"summarise_mc: error: {problem}", file=sys.stderr)
         return 2
+
+    text_out, summaries, missing = page(samples, current, files, earlier, args.seed - 1, args.pairs,
+                                        args.record.as_posix())
     for folder, temp in TEMPERATURES.items():
-        print(f"summarise_mc: {temp} C: {sum(1 for s in found[folder].values() if s)} of {len(expected)} samples")
-    text_out, summaries, missing = record(expected, found, args.seed - 1, args.pairs)
-    args.record.parent.mkdir(parents=True, exist_ok=True)
-    args.record.write_text(text_out)
-    print(f"summarise_mc: wrote {args.record}")
+        print(f"summarise_mc: {temp} C: {summaries[folder]['samples']} of {args.pairs * 2} samples recorded "
+              f"for hash {current}")
+    args.page.parent.mkdir(parents=True, exist_ok=True)
+    args.page.write_text(text_out)
+    print(f"summarise_mc: wrote {args.page}")
 
     failed = any(s["fails"] or s["errors"] for s in summaries.values())
     if missing:

@@ -9,6 +9,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "summarise_mc.py"
+TREE = ROOT / "tests" / "cases" / "mc" / "tree"
+TREE_HASH = "c314525fdb50"
 sys.path.insert(0, str(SCRIPT.parent))
 import summarise_mc  # noqa: E402
 
@@ -16,12 +18,12 @@ GOOD = {"fails": 0, "read_fails": 0, "lost_cells": 0, "write_fails": 0, "write_f
         "pulse_ns": 3.0, "write_far_margin_ns": 1.8, "write_margin_ns": 1.7, "split_mv": 600.0, "pre_mv": 300.0}
 
 
-def sample_text(seed, temp=-40, pair=1, figures=None, vos=1.5, cpu="20.0 1.0", mc_tail=None):
+def sample_text(seed, temp=-40, pair=1, figures=None, vos=1.5, cpu="20.0 1.0", mc_tail=None, netlists=TREE_HASH):
     """A result file as the Makefile writes it, with ngspice's print format"""
     figures = dict(GOOD, **(figures or {}))
     mc = [f"{name} = {value:.10e}" for name, value in figures.items()] if mc_tail is None else mc_tail
     lines = ["mc sample", f"seed = {seed}", f"temp = {temp}", f"pair = {pair}", "source = abc1234",
-             f"cpu_s = {cpu}", "--- signoff", "mc ss temp=-40.0 vdd=1.08 mismatch: fails=0", "signoff exit 0",
+             f"hash = {netlists}", f"cpu_s = {cpu}", "--- signoff", "mc ss temp=-40.0 vdd=1.08 mismatch: fails=0", "signoff exit 0",
              "--- mc", f".option seed={seed} reltol=1e-4 klu", f".temp {temp}.0",
              "tc                  =  1.234e-08", *mc,
              "--- offset", f".option seed={seed} reltol=1e-4 klu", f".temp {temp}.0", f"vos_mv = {vos}",
@@ -104,8 +106,14 @@ def test_garbled_file_fails(tmp_path, damage):
 
 
 def run(tmp_path, *extra):
-    return subprocess.run([sys.executable, str(SCRIPT), str(tmp_path / "mc"), str(tmp_path / "mc.md"),
-                           "--pairs", "1", *extra], capture_output=True, text=True)
+    """Record every result file under tmp_path/mc, then write the page from the record"""
+    results = sorted((tmp_path / "mc").glob("*/seed_*.txt"))
+    done = subprocess.run([sys.executable, str(SCRIPT), "--root", str(TREE), "record", str(tmp_path / "mc.tsv"),
+                           *map(str, results)], capture_output=True, text=True)
+    if done.returncode:
+        return done
+    return subprocess.run([sys.executable, str(SCRIPT), "--root", str(TREE), "page", str(tmp_path / "mc.tsv"),
+                           str(tmp_path / "mc.md"), "--pairs", "1", *extra], capture_output=True, text=True)
 
 
 def test_missing_samples_are_reported(tmp_path):
@@ -121,10 +129,11 @@ def test_missing_samples_are_reported(tmp_path):
 
 
 def test_garbled_file_stops_the_record(tmp_path):
-    print("summarise_mc: no record from a garbled file")
+    print("summarise_mc: no record line and no page from a garbled file")
     write(tmp_path / "mc" / "cold", "seed_10001.txt", sample_text(10001)[:200])
     done = run(tmp_path)
     assert done.returncode == 2 and "error" in done.stderr
+    assert not (tmp_path / "mc.tsv").exists()
     assert not (tmp_path / "mc.md").exists()
 
 
@@ -135,7 +144,9 @@ def test_complete_run_passes(tmp_path):
             write(tmp_path / "mc" / folder, f"seed_1000{n}.txt", sample_text(10000 + n, temp))
     done = run(tmp_path)
     assert done.returncode == 0, done.stderr
-    assert "All 4 samples ran." in (tmp_path / "mc.md").read_text()
+    page = (tmp_path / "mc.md").read_text()
+    assert "All 4 samples ran." in page
+    assert page.rstrip().endswith((ROOT / "runs" / "mc_first_178.md").read_text().rstrip())
 
 
 def test_exit_of_older_time_file(tmp_path):

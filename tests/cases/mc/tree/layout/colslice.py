@@ -1,0 +1,1 @@
+# Hash stand-in for the slice's drawing script

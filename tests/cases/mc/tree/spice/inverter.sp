@@ -1,0 +1,3 @@
+* Hash stand-in for an inverter that the deck's own subcircuit uses
+.subckt inverter a y
+.ends

@@ -1,0 +1,3 @@
+* Hash stand-in for a cell that neither deck uses
+.subckt unused a y
+.ends

@@ -92,7 +92,7 @@ make test    # regenerated netlists, the drawn slice and its rule check, the uni
 | `make pex` | `make layout`, then `signoff extract` of the slice into `build/extracted/colslice.spice` | printed |
 | `make model` | the model bench at typical: block figures, March C- on the model, and the far-word read on the model and on the transistor macro (`doc/model.rst`) | printed |
 | `make bist` | the controller's bench around the model, its reset test, then the stock OpenROAD flow (`doc/bist.rst`) | printed |
-| `make mc SEED=1` | fixed-seed mismatch on row 15 and column 15 with all four slices, at ss, 1.08 V, -40 and 85 C, 100 samples each, `JOBS=N` at once; a sample with a result file is not run again | `runs/mc.md` |
+| `make mc SEED=1` | fixed-seed mismatch on row 15 and column 15 with all four slices, at ss, 1.08 V, -40 and 85 C, 100 samples each, `JOBS=N` at once; each finished sample adds a line to `runs/mc_samples.tsv`, and a pair whose two samples that record holds for the current netlists is not run again | `runs/mc.md` |
 | `make record RUN=DIR` | copies the figures, verdicts and offset samples of the last `signoff run` in the checkout `DIR` into `runs/signoff/` | `runs/signoff/` |
 | `make datasheet` | `doc/datasheet.md` and its plots from the records in `runs/`, with the bias settling simulated at ss and ff | `doc/datasheet.md` |
 
@@ -148,7 +148,7 @@ The hold-off is 1.5 ns over its entry. It waits for the drawn slice's preamplifi
 
 ## Open items
 
-`make mc` is built but its full run is not complete. Each sample writes and reads back both values in all 31 cells of row 15 and column 15 with all four slices, and costs about 12.5 CPU-minutes (13.0 at -40 C and 12.1 at 85 C, over the 89 sign-off calls recorded in `runs/mc.md`). The 200 samples therefore take about 42 CPU-hours, over the 16 that the project allows. The step settings, the lumped loads and a count of the deck's time points (`doc/bench_settings.rst`) leave no cut that closes that gap, so the cost stays as `mc_cost` in `signoff/pending`. `runs/mc.md` records the 178 samples that have run so far (90 at -40 C and 88 at 85 C, seeds of `SEED=1`), none with a failure. The item stays as `mc_all_cells` in `signoff/pending` until a complete run records zero failures at both temperatures. `.ci/run` prints the pending list before it starts.
+`make mc` is built but its full run is not complete. Each sample writes and reads back both values in all 31 cells of row 15 and column 15 with all four slices, and costs about 12.5 CPU-minutes (13.0 at -40 C and 12.1 at 85 C, over the 89 sign-off calls recorded in `runs/mc.md`). The 200 samples therefore take about 42 CPU-hours, over the 16 that the project allows. The step settings, the lumped loads and a count of the deck's time points (`doc/bench_settings.rst`) leave no cut that closes that gap, so the cost stays as `mc_cost` in `signoff/pending`. `runs/mc.md` keeps the figures of the first 178 samples (90 at -40 C and 88 at 85 C, seeds of `SEED=1`), none with a failure. Their result files were lost, so they have no lines in `runs/mc_samples.tsv`. Commit `runs/mc_samples.tsv` as it grows, since `make mc` on any machine resumes from it and runs only the pairs that it lacks for the netlists in the tree. To run a pair again, delete its lines. The item stays as `mc_all_cells` in `signoff/pending` until a complete run records zero failures at both temperatures. `.ci/run` prints the pending list before it starts.
 
 The access stretch (4.0 ns) is missed at ss, 85 C (4.35 ns), because the hold-off inverters are slowest when hot (see Access budget). It is a stretch row and gates nothing.
 
