@@ -397,9 +397,9 @@ line("pae", CROSS)
 rail(BVDD, "vdd", [5.2])
 
 # reference resistor
-# Two 37.5 um strips at the slice's sides, joined at the bottom, leave the middle to the latch.
+# Two 36 um strips at the slice's sides, joined at the bottom, leave the middle to the latch.
 R_TOP = BVDD - 1.6
-R_LENGTH = 37.5
+R_LENGTH = 36.0
 r_left = resistor(column(0), R_TOP - R_LENGTH, R_LENGTH)
 r_right = resistor(column(7), R_TOP - R_LENGTH, R_LENGTH)
 via(2.01, SWITCH + 0.5, "Metal1", "Metal2")
