@@ -34,8 +34,6 @@ DRIVER_INPUT_FF = 1.5
 # gates of the three slices left out, on each control line
 MISSING_SLICES_FF = {"cs0": 7.2, "cs1": 7.2, "cs2": 7.2, "cs3": 7.2, "cs0_b": 13, "cs1_b": 13, "cs2_b": 13,
                      "cs3_b": 13, "wp": 18, "pae": 34, "sae": 21}
-# the replica's sense amplifier copy on pae
-REPLICA_PAE_FF = 11.3
 # three predecoder outputs left out, on the enable
 ENABLE_GATES_FF = 7.2
 # complement inverter and one output gate left out, on each address input
@@ -46,7 +44,7 @@ HELD_CELLS_FF = 1.5
 DATA_REGISTER_CLOCKS_FF = 5.8
 # two access gates of a replica row cell, on each node of the row
 ACCESS_GATES_FF = 0.5
-# off mux devices, write driver and sense amplifier copy on the replica data line, with pae on
+# off mux devices, write driver, sense amplifier copy and its gate-load device on the replica data line
 # Their charge over the fall to half VDD gives 18 fF, but 15 fF puts sae within 1 ps of the full
 # replica column at ss, 1.08 V, -40 and 85 C, so the timing value is used.
 DATA_LINE_COPY_FF = 15
@@ -116,7 +114,7 @@ def replica():
               "xpc_replica rbl rblb pch_b vdd precharge"]
     lines += copy_devices("colmux", ["xn0", "xp0"], {"bl0": "rbl", "cs0": "vdd", "cs0_b": "0", "dl": "rdl", "vss": "0"},
                           "replica_")
-    lines += [f"cline_rdl rdl 0 {DATA_LINE_COPY_FF:g}f", f"cline_replica_pae pae 0 {REPLICA_PAE_FF:g}f"]
+    lines += [f"cline_rdl rdl 0 {DATA_LINE_COPY_FF:g}f"]
     return lines
 
 
