@@ -45,9 +45,9 @@ DATA_REGISTER_CLOCKS_FF = 5.8
 # two access gates of a replica row cell, on each node of the row
 ACCESS_GATES_FF = 0.5
 # off mux devices, write driver, sense amplifier copy and its gate-load device on the replica data line
-# Their charge over the fall to half VDD gives 18 fF, but 15 fF puts sae within 1 ps of the full
-# replica column at ss, 1.08 V, -40 and 85 C, so the timing value is used.
-DATA_LINE_COPY_FF = 15
+# 22 fF puts sae within 4 ps of the full replica column at ss, 1.08 V, -40 and 85 C, so this timing
+# value is used rather than the charge over the fall.
+DATA_LINE_COPY_FF = 22
 
 
 def cycles():
