@@ -53,5 +53,20 @@ let noise_mv = out_total/gain_low*1e3
 let gain_pre = gain_low
 echo noise_mv = $&noise_mv
 echo gain_pre = $&gain_pre
+
+* steer both stages fully with a 300 mV split and refer the output swing to the input by the gain
+op
+let high = v(vdd) - 0.05 + 0.15
+let low = v(vdd) - 0.05 - 0.15
+alter vbl dc = $&high
+alter vblb dc = $&low
+op
+let swing = abs(v(xslice.xsa.o2a) - v(xslice.xsa.o2b))
+if swing le 0.05
+  echo error: preamplifier not steered by the 300 mV split
+  quit 1
+end
+let ceiling_mv = swing/noise2.gain_low*1e3
+echo ceiling_mv = $&ceiling_mv
 .endc
 .end
