@@ -36,8 +36,12 @@ unmeasured read before anything is judged.
      - errors and the same figures
    * - standby
      - whole macro
-     - an idle cycle and one read, then the clock stopped low for 40 ns
-     - leak_ua, the supply current averaged over the last 20 ns
+     - an idle cycle and one read of word 0, the clock stopped low for 40 ns, then a write of 1111 to word 0 and the clock stopped low for 40 ns again
+     - leak_ua and leak_write_ua, the supply current averaged over the last 20 ns of each stop
+   * - standby_settled
+     - whole macro, under mismatch
+     - the standby sequence with each stop 400 ns long, cut into four 100 ns windows
+     - leak_ua, the higher of leak_read_ua and leak_write_ua (each the last window's mean), and drift_read_pct and drift_write_pct
    * - offset
      - one column slice
      - static differential on bitline pair 0, from the operating point with pae high, sae 0.1 ns in; bisection to 0.5 mV inside a 60 mV window
@@ -86,6 +90,25 @@ silent in transient, so the deck runs ``.noise`` on the biased preamplifier, int
 stage-two output noise from 1 MHz to 100 GHz and refers it to the bitline pair by the
 low-frequency gain. The configuration holds the worst split at sense enable to six times the
 root sum of the worst offset sigma and that noise (goal ``split_margin_mv``).
+
+Standby current
+---------------
+
+The standby deck ends its first stop on a read and its second on a write, so a sense enable
+that stays high after a write shows up as well. Four preamplifiers left biased draw about
+0.48 mA, hundreds of times the 1 uA limit. No input moves inside either window, because
+each input keeps the level that it takes after the last edge until 1 ns before the next one.
+The read window is the same 20 ns that the specification's leakage row has always judged.
+
+When the clock stops, the supply current keeps falling for a few hundred nanoseconds while
+leakage settles the internal nodes, so the 20 ns window 45 ns after the clock stops reads
+high (``doc/bench_settings.rst``). ``standby_settled`` therefore lets each stop run 400 ns and averages
+the supply over four equal 100 ns windows. Its figures are the last window's means. The
+deck compares the last two windows of each stop and stops with an error when they differ by
+more than 1 %, since a tail that is still falling does not give a settled figure. An unsettled
+sample therefore fails its row and is never counted as a pass. The row runs 10 mismatch
+samples at ff, 1.32 V, 85 C. Mismatch raises the settled current, because subthreshold
+leakage grows faster than linearly with a threshold shift.
 
 ``mc_rw`` stops with an error when a write time, a sense-enable time or a split cannot be
 measured, because a failed ``meas`` keeps its old value.

@@ -23,6 +23,7 @@ CORNERS = ["tt", "ss", "ff", "sf", "fs"]
 
 # what each bench simulates, for the tag of its figures
 SOURCE = {"macro": "extracted slice", "address": "extracted slice", "standby": "extracted slice",
+          "standby_settled": "extracted slice",
           "offset": "extracted slice", "noise": "extracted slice (.noise estimate)", "mc_rw": "extracted slice",
           "model": "model", "bist": "model", "flow": "routed controller"}
 SOURCE_OF_ROW = {"model_agreement": "model against extracted slice"}
