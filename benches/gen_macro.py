@@ -254,15 +254,24 @@ def standby_segments(tail):
     return [(reset(NEAR), tail), ([cycle("write", NEAR, 0xF ^ word("checker", NEAR))], tail)]
 
 
+def reached(end, bench):
+    """Lines that stop the run when the transient ended early, since meas averages a truncated window
+    and gives 0 for a window past the end"""
+    return ["let reached = time[length(time) - 1]", f"if (reached lt {end - 0.001:g}e-9)",
+            f"  echo \"{bench}: error: the transient stopped before {end:g} ns\"", "  quit 1", "end"]
+
+
 def standby_control(ends):
     """Supply averaged over the last STANDBY_WINDOW of each stop, after the read and after the write"""
     def control(ceiling):
         read_end, write_end = ends
-        return [".control", "save i(vvdd)", f"tran 50p {write_end:g}n 0 {ceiling}p uic",
-                f"meas tran supply avg i(vvdd) from={read_end - STANDBY_WINDOW:g}n to={read_end:g}n",
-                "let leak_ua = -supply * 1e6", "print leak_ua",
-                f"meas tran supply_write avg i(vvdd) from={write_end - STANDBY_WINDOW:g}n to={write_end:g}n",
-                "let leak_write_ua = -supply_write * 1e6", "print leak_write_ua"]
+        lines = [".control", "save i(vvdd)", f"tran 50p {write_end:g}n 0 {ceiling}p uic"]
+        lines += reached(write_end, "standby")
+        lines += [f"meas tran supply avg i(vvdd) from={read_end - STANDBY_WINDOW:g}n to={read_end:g}n",
+                  "let leak_ua = -supply * 1e6", "print leak_ua",
+                  f"meas tran supply_write avg i(vvdd) from={write_end - STANDBY_WINDOW:g}n to={write_end:g}n",
+                  "let leak_write_ua = -supply_write * 1e6", "print leak_write_ua"]
+        return lines
     return control
 
 
@@ -276,12 +285,7 @@ def settled_control(cycles, ends):
 
     def control(ceiling):
         lines = [".control", f"save i(vvdd) v(vdd) {' '.join(node for node, _, _ in held.values())}",
-                 f"tran 50p {ends[-1]:g}n 0 {ceiling}p uic", "",
-                 "* stop on a transient cut short, since meas would average a truncated window",
-                 "let reached = time[length(time) - 1]",
-                 f"if (reached lt {ends[-1] - 0.001:g}e-9)",
-                 f"  echo \"standby_settled: error: the transient stopped before {ends[-1]:g} ns\"",
-                 "  quit 1", "end"]
+                 f"tran 50p {ends[-1]:g}n 0 {ceiling}p uic", ""] + reached(ends[-1], "standby_settled")
 
         # check that the read set Q and the write flipped the word, each held to the end of its stop
         lines += ["", "let half = vecmax(v(vdd)) / 2"]

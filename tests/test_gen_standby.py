@@ -43,6 +43,16 @@ def supply_deck(read_ua, write_ua, stop=None, q=0.0, cell=1.32):
             *control, ".endc", ".end"]
 
 
+def window_deck(read_ua, write_ua, stop=None):
+    """A current sink on the supply at one level through each stop, under the standby deck's control"""
+    _, _, ends = gen_macro.stopped(gen_macro.standby_segments(gen_macro.STANDBY_TAIL))
+    points = f"0n 0 30n {read_ua}u 64n {read_ua}u 70n {write_ua}u 118n {write_ua}u"
+    control = gen_macro.standby_control(ends)(500)
+    if stop:
+        control = [re.sub(r"^tran 50p \S+", f"tran 50p {stop:g}n", line) for line in control]
+    return ["Known supply currents", "vvdd vdd 0 1.32", f"iload vdd 0 pwl({points})", *control, ".endc", ".end"]
+
+
 def ngspice(folder, lines):
     """Run a deck and return its exit status, its output and the figures that it printed"""
     deck = folder / "supply.sp"
@@ -131,3 +141,19 @@ def test_missing_write_or_read_fails(tmp_path, q, cell, node):
     assert status != 0
     assert f"{node} is not" in output
     assert "leak_ua" not in figures
+
+
+def test_standby_windows_known_answer(tmp_path):
+    print("standby windows: 0.9 uA after the read and 0.7 uA after the write")
+    status, output, figures = ngspice(tmp_path, window_deck(0.9, 0.7))
+    assert status == 0, output
+    assert figures["leak_ua"] == pytest.approx(0.9, rel=2e-3)
+    assert figures["leak_write_ua"] == pytest.approx(0.7, rel=2e-3)
+
+
+def test_standby_cut_short_fails(tmp_path):
+    print("a standby run that ends inside the write window must stop without the write figure")
+    status, output, figures = ngspice(tmp_path, window_deck(0.9, 0.7, stop=100))
+    assert status != 0
+    assert "the transient stopped before 118 ns" in output
+    assert "leak_write_ua" not in figures
