@@ -3,9 +3,10 @@ Bench settings
 
 Each transient bench deck sets its own integration method, step ceiling and truncation
 tolerance in its ``.options`` and ``tran`` lines. ``benches/gen_macro.py`` keeps them for the
-``macro``, ``address`` and ``standby`` decks in ``SETTINGS``, and ``benches/gen_mc_rw.py``
-writes those of ``mc_rw``. The sign-off configuration adds ``reltol=1e-4 klu`` to every
-bench. A setting is taken only after a reference run of the same deck, with Gear
+``macro``, ``address``, ``standby`` and ``standby_settled`` decks in ``SETTINGS``, and
+``benches/gen_mc_rw.py`` writes those of ``mc_rw``. The sign-off configuration adds
+``reltol=1e-4 klu`` to every bench, and a deck's own ``.options`` line, read after it, can
+loosen that. A setting is taken only after a reference run of the same deck, with Gear
 integration, a 10 ps maximum step and reltol=1e-4, has shown that it keeps the deck's own
 figures within these bounds:
 
@@ -19,7 +20,9 @@ figures within these bounds:
    * - mc_rw
      - write_ns within 2 %, read_split_mv and read_pre_mv within 2 mV
    * - standby
-     - leak_ua within 2 %
+     - leak_ua and leak_write_ua within 2 %
+   * - standby_settled
+     - leak_read_ua and leak_write_ua within 1 %
 
 Running a reference
 -------------------
@@ -58,7 +61,10 @@ Deck structure
      - reset, then 13 words written and read back (28 cycles, 284 ns)
    * - standby
      - reset of three cycles, then 40 ns with the clock stopped (74 ns)
-     - reset of two cycles, then 40 ns with the clock stopped (64 ns)
+     - reset of two cycles, 40 ns with the clock stopped, a write and another 40 ns with the clock stopped (118 ns)
+   * - standby_settled
+     - no such deck
+     - the standby sequence with 400 ns in place of each 40 ns stop (838 ns)
    * - mc_rw
      - full replica column, its data-line copy and four full predecoders
      - replica cells held off, the data-line copy and the unused predecoder outputs lumped as capacitors
@@ -165,55 +171,225 @@ as they do in the macro.
 Standby settling
 ----------------
 
-The standby figure is the supply current averaged over the last 20 ns of the run. After the
-clock stops, the current keeps falling for a few hundred nanoseconds while leakage settles
-the internal nodes, so a shorter tail gives a higher figure. The table gives the average over
-the 20 ns that end a given time after the clock stops, at ff, 1.32 V, 85 C, from one run
-with a 300 ns tail (Gear, 500 ps ceiling).
+After the clock stops, the supply current keeps falling for a few hundred nanoseconds while
+leakage settles the internal nodes. The table gives the current averaged over 25 ns windows
+at ff, 1.32 V, 85 C without mismatch, from one run of the settled deck of commit f39619b
+written with 24 windows of 25 ns in place of four of 100 ns (Gear, 500 ps ceiling). The
+clock falls 5 ns before each stop begins.
 
 .. list-table::
    :header-rows: 1
 
-   * - Window ends after the clock stops
-     - Supply current
-     - Above the 300 ns value
-   * - 25 ns
-     - 0.960 uA
-     - 13.1 %
-   * - 35 ns
-     - 0.914 uA
-     - 7.7 %
-   * - 45 ns (the deck's window)
-     - 0.893 uA
-     - 5.2 %
-   * - 60 ns
-     - 0.876 uA
-     - 3.2 %
-   * - 100 ns
-     - 0.859 uA
-     - 1.2 %
-   * - 200 ns
-     - 0.850 uA
-     - 0.2 %
-   * - 300 ns
-     - 0.849 uA
-     - 0
+   * - Window ends after the clock falls
+     - After the read
+     - After the write
+   * - 30 ns
+     - 1.096 uA (+28.2 %)
+     - 1.026 uA (+20.2 %)
+   * - 55 ns
+     - 0.943 uA (+10.3 %)
+     - 0.915 uA (+7.2 %)
+   * - 105 ns
+     - 0.888 uA (+3.8 %)
+     - 0.876 uA (+2.7 %)
+   * - 205 ns
+     - 0.865 uA (+1.1 %)
+     - 0.861 uA (+0.9 %)
+   * - 305 ns
+     - 0.859 uA (+0.5 %)
+     - 0.857 uA (+0.4 %)
+   * - 405 ns
+     - 0.857 uA (+0.2 %)
+     - 0.855 uA (+0.2 %)
+   * - 605 ns
+     - 0.855 uA
+     - 0.854 uA
 
-The deck keeps its 40 ns tail after the last cycle, so its window still ends 45 ns after the
-clock stops and the figure stays about 5 % above the settled current. A shorter tail would
-raise the figure further, and a settled one would need about 200 ns. With Gear and a 500 ps
-ceiling the tail costs about 0.1 s of CPU for each nanosecond, so its length is not what
-sets the deck's time.
+The percentages are above the window that ends 605 ns after the clock falls. The standby
+deck's 20 ns windows end 45 ns after the clock falls, where leak_ua is still 13 % above
+the settled current after the read and leak_write_ua 10 % above it after the write
+(``doc/benches.rst``). That window stays, because the specification's leakage row judges it.
+
+The settled deck's four 100 ns windows cover the 400 ns of each stop. In the run above they
+give 0.958, 0.871, 0.861 and 0.858 uA after the read, so the last two differ by 0.38 % and
+the last lies 0.3 % above the 605 ns value. After the write the last two differ by 0.28 %.
+Three 100 ns windows would leave the last two 1.1 % apart after the read and fail the check.
+Four windows of 50 ns would agree within 1 % while the last still lay 1.3 % above the
+605 ns value, which is why the windows are 100 ns long.
 
 With trapezoidal integration the supply current rings from one time point to the next by
 about 28 uA at ff once the clock stops, and the 20 ns average of 0.9 uA rests on the
-cancellation of that ringing over 400 points. Gear does not ring, which is why the standby
-deck uses it.
+cancellation of that ringing over 400 points. Gear does not ring, which is why both standby
+decks use it.
+
+Settled standby settings
+------------------------
+
+The settled deck was compared with its own reference (Gear, 10 ps ceiling, reltol 1e-4) on
+the mismatch draw of seed 1 at ff, 1.32 V, 85 C. Every run below is the ``run.sp`` of sample 1
+from ``signoff sim signoff/khaps.toml standby_settled --corner ff --samples 10`` at commit
+f39619b, run by hand as described above with only its ``.options`` and ``tran`` lines changed,
+while other simulations shared the machine. The reference ran on the same deck before its
+read and write checks were added. Those checks only read saved vectors after the transient,
+and the 5 ns Gear run gave the same figures to every printed digit with and without them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Settings
+     - CPU s
+     - Iterations
+     - leak_read_ua
+     - leak_write_ua
+     - drift_read_pct, drift_write_pct
+     - Against the reference
+   * - Gear, 10 ps (reference)
+     - 2376
+     - 170282
+     - 0.92754
+     - 0.92317
+     - 0.351, 0.265
+     - reference
+   * - Gear, 500 ps
+     - 121
+     - 7700
+     - 0.92753
+     - 0.92316
+     - 0.350, 0.264
+     - -0.001 %; -0.001 %
+   * - Gear, 2 ns
+     - 88
+     - 5236
+     - 0.92750
+     - 0.92314
+     - 0.345, 0.263
+     - -0.004 %; -0.003 %
+   * - Gear, 5 ns
+     - 73
+     - 4741
+     - 0.92743
+     - 0.92308
+     - 0.334, 0.258
+     - -0.012 %; -0.009 %
+   * - Gear, 10 ns
+     - 70
+     - 4575
+     - 0.92728
+     - 0.92299
+     - 0.310, 0.249
+     - -0.029 %; -0.020 %
+   * - Gear, 5 ns, reltol 3e-4 (chosen)
+     - 58
+     - 3563
+     - 0.92747
+     - 0.92307
+     - 0.341, 0.260
+     - -0.008 %; -0.010 %
+   * - Gear, 10 ns, reltol 3e-4
+     - 54
+     - 3404
+     - 0.92727
+     - 0.92293
+     - 0.308, 0.243
+     - -0.030 %; -0.026 %
+   * - Gear, 5 ns, reltol 5e-4
+     - 52
+     - 3187
+     - 0.92745
+     - 0.92306
+     - 0.339, 0.257
+     - -0.010 %; -0.012 %
+   * - Gear, 5 ns, reltol 5e-4, trtol 14
+     - 43
+     - 2626
+     - 0.92734
+     - 0.92301
+     - 0.326, 0.246
+     - -0.021 %; -0.017 %
+   * - trapezoidal, 5 ns
+     - 63
+     - 3825
+     - 0.92671
+     - 0.92317
+     - 0.348, 0.172
+     - -0.089 %; 0.000 %
+
+Every candidate keeps both figures within 0.1 % of the reference, so the choice rests on
+cost and on whether every sample runs to the end. The three cycles cost most of a run, and
+the two 400 ns stops about 8 s at a 5 ns ceiling. A 10 ns ceiling saves 4 s of that but
+lowers drift_read_pct to 0.31 % against the reference's 0.351 %, because ngspice closes each
+window at the first time point after its end (the ``to`` value that ``meas`` prints), up to
+one step late. At 5 ns the chosen setting gives 0.341 %. Trapezoidal integration puts
+drift_write_pct at 0.17 % through its ringing.
+
+A looser tolerance makes the cycles cheaper, but the supply ramp at the start of the run
+then stops some samples with 'timestep too small' about 0.4 ns in, at xdut.xctl.clk_b. The
+row's ten samples (seeds 1 to 10) were run through ``signoff sim`` with the settings line
+changed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Settings, 5 ns ceiling
+     - Samples that ran to the end
+   * - Gear, reltol 3e-4 (chosen)
+     - 10 of 10
+   * - Gear, reltol 5e-4
+     - 10 of 10
+   * - Gear, reltol 7e-4
+     - 7 of 10
+   * - Gear, reltol 5e-4, trtol 14
+     - 6 of 10
+   * - Gear, reltol 1e-3
+     - 1 of the 2 tried
+
+With reltol 5e-4 and trtol 100, seed 2 ran to the end but Q0 read 1 after the read of word
+0, and the deck's read check stopped it. The deck takes reltol 3e-4, under half of the
+reltol that stopped three samples, for about 5 s a sample more than 5e-4. If a
+later change to the circuit stops a sample during the supply ramp, return the deck to
+reltol 1e-4 (the 5 ns Gear row above).
+
+The ten samples at the chosen setting took 538 s of CPU in one ``signoff sim -j 2`` call
+at commit f39619b and 600 s in another at commit a940c99, with the same figures, so a sample
+costs 54 to 60 s and the row 9 to 10 CPU-minutes.
+
+The standby deck keeps Gear with a 500 ps ceiling. Its 10 ps Gear reference stopped with
+'timestep too small' at 66.9 ns, on the corner of the first input ramp of the write, so its
+reference uses a 9.9 ps ceiling, as the full mismatch deck's does. Both runs use the
+``run.sp`` of ``signoff sim signoff/khaps.toml standby --corner ff`` at commit f39619b.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Settings
+     - CPU s
+     - Iterations
+     - leak_ua
+     - leak_write_ua
+     - Against the reference
+   * - Gear, 9.9 ps (reference)
+     - 442
+     - 26560
+     - 0.96502
+     - 0.93901
+     - reference
+   * - Gear, 500 ps (chosen)
+     - 77
+     - 4881
+     - 0.96354
+     - 0.93790
+     - -0.15 %; -0.12 %
+
+Run by hand at the same time, the deck of commit 638f5aa, which ended after the read window,
+took 50 s of CPU and 3113 iterations, and the deck with the write 77 s and 4881 iterations.
+leak_ua moved by 0.003 % between the two decks, from 0.96351 to 0.96354 uA.
 
 Reference and candidate runs
 ----------------------------
 
-Every run below was made on the deck as it stands now, apart from its settings line, with
+The standby rows below come from the deck before its write was added, and the checks of the
+deck with the write are under Settled standby settings above. Every other run below was made
+on the deck as it stands now, apart from its settings line, with
 nominal models for macro, address and standby and one mismatch draw (seed 1) for mc_rw. A
 candidate is within bounds when every figure is, and the chosen one is the cheapest of those.
 The two mc_rw runs with a 5 ps Gear step and a 10 ps trapezoidal step check the reference

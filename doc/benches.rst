@@ -102,13 +102,40 @@ The read window is the same 20 ns that the specification's leakage row has alway
 
 When the clock stops, the supply current keeps falling for a few hundred nanoseconds while
 leakage settles the internal nodes, so the 20 ns window 45 ns after the clock stops reads
-high (``doc/bench_settings.rst``). ``standby_settled`` therefore lets each stop run 400 ns and averages
-the supply over four equal 100 ns windows. Its figures are the last window's means. The
-deck compares the last two windows of each stop and stops with an error when they differ by
-more than 1 %, since a tail that is still falling does not give a settled figure. An unsettled
-sample therefore fails its row and is never counted as a pass. The row runs 10 mismatch
-samples at ff, 1.32 V, 85 C. Mismatch raises the settled current, because subthreshold
-leakage grows faster than linearly with a threshold shift.
+high (``doc/bench_settings.rst``). ``standby_settled`` therefore lets each stop run 400 ns
+and averages the supply over four equal 100 ns windows. Its figures are the last window's
+means. The deck compares the last two windows of each stop and stops with an error when they
+differ by more than 1 %, since a tail that is still falling does not give a settled figure.
+It also stops when Q does not hold word 0's data at the end of the first stop, or when word
+0 does not hold 1111 at the end of the second. Both standby decks stop when the transient
+ends before their last window. An unsettled or broken sample therefore fails its row and is
+never counted as a pass.
+
+The settled row runs 10 mismatch samples at ff, 1.32 V, 85 C, which ``signoff sim`` seeds
+1 to 10. Mismatch raises the settled current, because subthreshold leakage grows faster than
+linearly with a threshold shift. These are the figures of ``signoff sim signoff/khaps.toml standby --corner
+ff`` and of the same command for ``standby_settled`` with ``--samples 0`` and
+``--samples 10``, at commit a940c99:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - After the read
+     - After the write
+     - Last two windows apart
+   * - standby, no mismatch
+     - 0.9635 uA
+     - 0.9379 uA
+     - one window each
+   * - standby_settled, no mismatch
+     - 0.8575 uA
+     - 0.8555 uA
+     - 0.37 % and 0.28 %
+   * - standby_settled, 10 samples
+     - 0.9046 to 0.9456 uA
+     - 0.9015 to 0.9418 uA
+     - 0.33 to 0.36 % and 0.25 to 0.26 %
 
 ``mc_rw`` stops with an error when a write time, a sense-enable time or a split cannot be
 measured, because a failed ``meas`` keeps its old value.
