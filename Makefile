@@ -31,6 +31,7 @@ netlists: $(VENV)/ready
 	$(PYTHON) benches/gen_macro.py
 	$(PYTHON) benches/gen_mc_rw.py
 	$(PYTHON) benches/gen_mc.py
+	$(PYTHON) benches/gen_bias.py
 
 # column slice drawn from the kit's PCells
 gds:
