@@ -163,40 +163,40 @@ def offset_plot(path):
 
 
 def bias_runs(out):
-    """Simulate the bias settling at the slowest and fastest corners"""
+    """Simulate the far word's read at the slowest and fastest corners, with the tail currents probed"""
     traces = {}
     for corner in ("ss", "ff"):
         folder = out / f"bias_{corner}"
-        print(f"datasheet: bias settling at {corner}")
+        print(f"datasheet: bias at the replica crossing, {corner}")
         run = subprocess.run(["signoff", "sim", "benches/datasheet.toml", "bias", "--corner", corner,
                               "--out", str(folder)], cwd=ROOT, capture_output=True, text=True)
         data = folder / "spec" / "bias" / corner / "bias.txt"
-        if run.returncode or not data.is_file():
+        figures = dict(re.findall(r"\b(lead_ns|tail1_pct|tail2_pct)=([-0-9.e+]+)", run.stdout))
+        if run.returncode or not data.is_file() or len(figures) != 3:
             fail(f"signoff sim of the bias deck at {corner} failed:\n{run.stdout}{run.stderr}")
         columns = np.loadtxt(data)
-        traces[corner] = {"time": columns[:, 0] * 1e9, "pae": columns[:, 1], "tail1": columns[:, 3],
-                          "tail2": columns[:, 5], "o1a": columns[:, 7], "o2a": columns[:, 9]}
+        time = columns[:, 0] * 1e9
+        pae = columns[:, 1]
+        # time the plot from pae at mid-rail in the last read
+        start = time[(time > time[-1] - 11) & (pae > pae.max() / 2)][0]
+        traces[corner] = {"time": time - start, "tail1": columns[:, 3], "tail2": columns[:, 5],
+                          "lead_ns": float(figures["lead_ns"]), "tail1_pct": float(figures["tail1_pct"]),
+                          "tail2_pct": float(figures["tail2_pct"])}
     return traces
 
 
-def settle_ns(trace, node):
-    """Time from pae at mid-rail until the node stays within 2 % of its final step"""
-    time, values = trace["time"], trace[node]
-    start = time[np.argmax(trace["pae"] > trace["pae"].max() / 2)]
-    final = values[-1]
-    outside = np.abs(values - final) > 0.02 * abs(final - values[0])
-    return time[outside].max() - start
-
-
 def bias_plot(traces, path):
-    figure, axes = plt.subplots(1, 2, figsize=(7, 3.2), dpi=100, sharey=False)
+    figure, axes = plt.subplots(1, 2, figsize=(7, 3.2), dpi=100, sharey=True)
     for axis, corner in zip(axes, ("ss", "ff")):
         trace = traces[corner]
-        for node in ("pae", "tail1", "tail2", "o1a", "o2a"):
-            axis.plot(trace["time"], trace[node], label=node, linewidth=1)
+        inside = (trace["time"] > -0.2) & (trace["time"] < 2.0)
+        for node in ("tail1", "tail2"):
+            axis.plot(trace["time"][inside], trace[node][inside], label=f"{node} current", linewidth=1)
+        axis.axvline(trace["lead_ns"], color="grey", linestyle=":", label="replica crossing")
+        axis.axhspan(0.95, 1.05, color="grey", alpha=0.15)
         axis.set_title({"ss": "ss, 1.08 V, -40 C", "ff": "ff, 1.32 V, 85 C"}[corner], fontsize=9)
-        axis.set_xlabel("time (ns)")
-    axes[0].set_ylabel("V")
+        axis.set_xlabel("time from pae (ns)")
+    axes[0].set_ylabel("of the final current")
     axes[1].legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(path)
@@ -292,14 +292,19 @@ def main():
               "## Stability and start-up", "",
               "No stability or start-up row applies. The preamplifier is open-loop, with no feedback around either "
               "stage, and its bias is a resistor-referenced mirror that pae switches on and off, so it has no "
-              "self-biased state to start from. In their place the plot shows the bias and both stages settling "
-              "after pae rises, with the bitlines held 50 mV below VDD and no split.", "",
-              "![Bias settling after pae at ss and ff](datasheet_bias.png)", "",
+              "self-biased state to start from. In their place the plot shows the tail currents of the far word's "
+              "slice in a read, each against the same unit in a slice biased throughout whose selected pair follows "
+              "the read's bitlines. The shaded band is 5 % either side of the final current.", "",
+              "![Tail currents after pae at ss and ff](datasheet_bias.png)", "",
               f"`signoff sim benches/datasheet.toml bias --corner ss` and `--corner ff`, extracted slice, "
-              f"commit `{source}`. Time from pae at mid-rail until each node stays within 2 % of its final step:",
-              "", "| Node | ss (ns) | ff (ns) |", "|---|---|---|"]
-    lines += [f"| {node} | {settle_ns(traces['ss'], node):.2f} | {settle_ns(traces['ff'], node):.2f} |"
-              for node in ("tail1", "tail2", "o1a", "o2a")]
+              f"commit `{source}`:", "",
+              "| Figure | ss | ff |", "|---|---|---|",
+              f"| pae at mid-rail to the replica crossing (ns) | {traces['ss']['lead_ns']:.2f} | "
+              f"{traces['ff']['lead_ns']:.2f} |",
+              f"| stage-one tail current at the crossing (% of final) | {traces['ss']['tail1_pct']:.1f} | "
+              f"{traces['ff']['tail1_pct']:.1f} |",
+              f"| stage-two tail current at the crossing (% of final) | {traces['ss']['tail2_pct']:.1f} | "
+              f"{traces['ff']['tail2_pct']:.1f} |"]
     lines += ["", "## Records", "",
               "| Record | Command | Source commit |", "|---|---|---|",
               f"| `runs/tt.md` | `make tt` | {record_source('tt.md')} |",
