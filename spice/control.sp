@@ -91,7 +91,7 @@ xdtp det rdl vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ as xdtn
 * so done waits for a copy of that RC rather than for gate delays. The copy's delay is flat over
 * temperature, so the wait is sized at -40 C, where the preamplifier is slowest.
 xr_wait det track vss rppd w=1u l=70u $ two stage-one loads in series, so the wait follows the rppd corner
-xm_wait_c vdd track vdd vdd sg13_lv_pmos w=1u l=0.8u $ PMOS gate capacitance, inverted over the whole swing, sized for 55 mV at ss and sf, -40 C
+xm_wait_c vdd track vdd vdd sg13_lv_pmos w=1u l=0.6u $ PMOS gate capacitance, inverted over the whole swing, sized for 55 mV at ss and sf, -40 C and 48 mV at ff, 1.32 V, -40 C with high-resistance rppd
 xdln0 dw0 track vss vss sg13_lv_nmos w=0.6u l=0.13u $ trips at half VDD
 xdlp0 dw0 track vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ as xdln0
 xdln5 done dw0 vss vss sg13_lv_nmos w=1u l=0.13u $ drives the sae NAND and the reset chain
@@ -104,8 +104,8 @@ xsen1 sae_n done sx1 vss sg13_lv_nmos w=1.2u l=0.13u $ NAND2 of done and rd, sta
 xsen2 sx1 rd vss vss sg13_lv_nmos w=1.2u l=0.13u $ as xsen1
 xsep1 sae_n done vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ as xsen1
 xsep2 sae_n rd vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ as xsen1
-xsbn sae sae_n vss vss sg13_lv_nmos w=2u l=0.13u $ four latch enables and wire
-xsbp sae sae_n vdd vdd sg13_lv_pmos w=6u l=0.25u $ off in standby, long L for leakage
+xsbn sae sae_n vss vss sg13_lv_nmos w=2.5u l=0.13u $ four latch enables and wire
+xsbp sae sae_n vdd vdd sg13_lv_pmos w=8u l=0.25u $ sae within 0.1 ns at ss, off in standby, long L for leakage
 
 * end the cycle after done, late enough for a write to flip the far cell
 xrsn0 dd0 done vss vss sg13_lv_nmos w=0.3u l=0.13u $ delay stage
