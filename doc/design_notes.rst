@@ -75,3 +75,64 @@ Slice nets unreachable in the macro's raw file
 ----------------------------------------------
 
 The first macro run with the extracted slice stopped with "no writable vector found". The deck saved ``v(xdut.xslice0.xsa.o2a)``, which the flat extracted slice calls ``xsa_o2a``, and ``signoff`` renames such probes only on an instance at the top of the deck. ``benches/gen_macro.py`` now saves the nets under the name that each netlist uses and copies them into fixed vectors (``pre_a0`` and so on) before the raw file is written.
+
+Sense wait set by gate delays
+-----------------------------
+
+The first copy of stage one's RC (commit e51b23b) was 35 um of rppd charging a 2 by 0.95 um NMOS
+gate from the 0.3/0.6 um replica detector. Runs by hand of the macro deck, on the extracted
+netlist of the previous drawing with the new mirror's sizes edited in, gave 61.6 mV and 3.40 ns
+at ss, 1.08 V, -40 C but only 48.8 mV at ff, 1.32 V, -40 C with high-resistance rppd, where
+the preamplifier's gain is 10.5 and it needs as long as at ss to reach 48 mV. The wait was
+mostly gate delay: the weak detector driving the resistor, the inverter on the slow ramp and the
+sae driver took 0.82 ns of it at ss against 0.42 ns at ff, so it shrank to 0.49 of its ss
+length at ff while the preamplifier needed 0.92. The wait is now 70 um of rppd (two stage-one
+loads) charging a PMOS gate, which stays inverted over the whole swing, from a 0.5/1.2 um
+detector, with a wider detector inverter, done driver, sae gate and sae driver. Its ff length
+is then 0.66 of its ss length. The split limit at that ff crossing sets the capacitor
+(1 by 0.6 um), which leaves the access at ss, 1.08 V, 85 C at 3.31 ns (see the README).
+
+Bias behind the replica at ff
+-----------------------------
+
+Earlier pae alone did not bring the tail currents within 5 % of their final value by the
+replica crossing. The mirror gate charges through the reference resistor into about 30 fF of
+gates, resistor and wiring, and settles with a time constant of about 0.11 ns at ff on the
+drawn slice. The mirror units were cut from 1 by 0.4 um to 0.5 by 0.2 um and the reference
+from 95 to 72 um of rppd, which keeps the stage currents. The bias bench (commit of the
+datasheet) then gives both tail currents within 5 % at ss, 1.08 V, -40 C, but at ff the
+stage-one tail reaches about 89 % and stage two about 95 % in the 0.49 ns from pae to the
+crossing. A pulse that kicks the mirror gate from the control would need a line and a device
+in every slice, and a larger reference current would cost about 0.1 pJ a read against the
+3.0 pJ target, so neither is built and the ff figure is listed as missed in the README.
+
+Stage-one drop spread with the short mirror
+-------------------------------------------
+
+The smaller mirror units match worse. Over 100 offset samples at ff on the drawn slice the
+least stage-one pair margin fell from 73 mV to 31 mV and the largest stage-one drop rose to
+345 mV, against 50 mV and 350 mV in the plan, which the plan sets for the circuit without
+mismatch. Without mismatch the margin is 78 mV at ff and the drop 0.15 V at ss and 0.30 V at
+ff (``signoff sim signoff/khaps.toml offset --corner ff,ss --samples 0`` with the 72 um
+reference). The offset rows are unaffected.
+
+Replica copy without bias
+-------------------------
+
+With its pae tied low, the replica's copy of the sense amplifier loads the replica data line
+with about 11.3 fF over a 0.6 V fall at ss against 14.3 fF when biased, because the input
+pair's channel no longer follows the gate. A 0.6 by 0.45 um NMOS gate on ``rdl`` makes up the
+difference within 5 % at ss and ff in a standalone deck of the two copies. In ``mc_rw`` the
+replica data-line load is now lumped at 22 fF, which puts sae within 4 ps of the full replica
+column at ss, 1.08 V, -40 and 85 C.
+
+Split at the high-gain crossing
+-------------------------------
+
+At ff, 1.32 V, -40 C with high-resistance rppd the previous timing gave a split at sense
+enable of 52.5 mV, which looked like a cap set by stage two's swing over the gain (10.4). The
+fully steered stage two over the same gain is 68 mV on the drawn slice at that corner in a
+static deck, and the preamplifier's output had reached 30 mV only 0.62 ns after the replica
+crossing, because its bias had had about 0.45 ns from pae. The split there is therefore set by
+the bias and the wait, not by a ceiling. The noise bench now prints the steered ceiling at
+every corner and both supplies (project row ``split_ceiling``).

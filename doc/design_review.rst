@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it, and a second
 review of the plan added cases C1 to C5. A review of the layout and simulation-cost plan added
-L1 to L6, and a review of the schematic macro added D1 to D4. Each finding below gives the failing case, its
+L1 to L6, and a review of the schematic macro added D1 to D4. A review of the second sense timing
+added S1 to S8, and two findings from runs on the extracted slice added F1 and F2 (in the second
+table). Each finding below gives the failing case, its
 severity, the fix, and the run that covers it. Where the covering run does not exist yet,
 the row says so and the item is listed in ``signoff/pending``.
 
@@ -151,3 +153,66 @@ the row says so and the item is listed in ``signoff/pending``.
      - moderate
      - ``benches/noise.sp`` estimates the input-referred noise of the biased preamplifier from ``.noise``, and the goal ``split_margin_mv`` holds the worst split to six times the root sum of the worst offset sigma and that noise.
      - project row ``noise`` and goal ``split_margin_mv`` in ``signoff/khaps.toml``
+
+Second sense timing
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 10 26 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - pae reaches the replica crossing only about 0.7 ns after it rises at ss, while the bias and stage one take 1.2 to 1.9 ns to settle, so the latch fires on a preamplifier still rising.
+     - serious
+     - pae rises straight from the clock edge through an AOI of the buffered clock and the cycle flip-flop's master (``spice/control.sp``), 0.3 ns sooner at ss. The mirror units are a fifth of their former gate area and the reference is 72 um of rppd (``spice/senseamp.sp``, redrawn in ``layout/colslice.py``). No tail node is preset. Stage one's RC is left to the sense wait (S2).
+     - ``benches/bias.sp`` (``signoff sim benches/datasheet.toml bias --corner ss`` and ``ff``), which prints both tail currents at the replica crossing against a slice biased throughout. The 5 % target is met at ss and missed at ff (``doc/design_notes.rst``, "Bias behind the replica at ff")
+   * - S2
+     - A wait that follows the preamplifier's RC over process but not temperature, set right at 85 C, gives about 32 mV at ss, -40 C.
+     - serious
+     - Sense enable waits for two stage-one loads of rppd charging a PMOS gate capacitor, sized at -40 C for at least 55 mV at ss and sf and for the split limit at ff, 1.32 V, -40 C with high-resistance rppd. The hot corners keep the excess.
+     - ``macro`` split_mv at every corner and both temperatures at 1.08 V in ``signoff run``, and ``make crossings`` (``runs/crossings.md``)
+   * - S3
+     - Presetting the tail nodes with the pairs' gates at VDD draws each stage's working current in standby.
+     - serious
+     - Only the mirror's own devices change. The clamp still holds the mirror gate at VSS while pae is low, and the foot switch stays stacked under the tails.
+     - rows ``leakage`` and ``leakage_after_write``, and the project row ``leakage_settled`` with 10 mismatch samples, all at ff
+   * - S4
+     - Four preamplifiers on for at least 1.3 ns and a biased replica copy make a read about 2.9 to 3.6 pJ.
+     - serious
+     - pae ends one stage after done, and the replica's copy of the sense amplifier has pae tied low.
+     - ``macro`` energy_pj at tt, 1.2 V, 27 C
+   * - S5
+     - The access budget left out the detect inverter, the sae gate and driver, and Q falling.
+     - moderate
+     - The README's access budget is measured stage by stage at ss, 1.08 V, both temperatures.
+     - ``macro`` access_ns at ss in ``signoff run``, and the README's access budget table
+   * - S6
+     - A copied preamplifier stage swings about two load drops below VDD and never crosses a logic threshold.
+     - moderate
+     - The wait uses an rppd and MOS-gate RC whose node swings rail to rail into an inverter, not a copied stage.
+     - none needed
+   * - S7
+     - A pae ended by sae, which only reads fire, leaves four preamplifiers biased after a write and a stopped clock.
+     - moderate
+     - pae is cleared by done in every cycle. The standby deck ends one stop on a write.
+     - row ``leakage_after_write`` and the after-write half of ``leakage_settled``
+   * - S8
+     - Half the load at twice the current raises the offset of stage two and the latch and doubles the bias energy.
+     - moderate
+     - The trade is not used. The loads and both input pairs are unchanged, and the reference is resized only to keep the stage-one drop at 0.15 V at ss with the new mirror.
+     - ``offset`` and ``offset_stretch`` at every corner
+   * - F1
+     - The standby bench averaged 40 to 60 ns after the clock stops, while the current still falls, and a real die with mismatch leaks more than the mismatch-free circuit.
+     - moderate
+     - The locked row keeps its window. ``standby_settled`` runs each stop 400 ns in four 100 ns windows, requires the last two within 1 %, and judges 10 mismatch samples after a read and after a write.
+     - project row ``leakage_settled`` at ff
+   * - F2
+     - The split figure's preamplifier part was taken for capped at 51.3 mV at ff, 1.32 V, -40 C with high-resistance rppd, inside the operating range and run by no bench.
+     - moderate
+     - On the extracted slice the fully steered stage two over the gain is 66 mV or more at every corner and supply. The 51.3 mV was the bias not yet up. The crossings gain that corner and the other MOS corners with the opposite rppd corner at -40 C and 1.32 V.
+     - project row ``split_ceiling`` (``noise.ceiling_mv`` at both supplies and temperatures, every corner), and ``make crossings``

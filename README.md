@@ -2,7 +2,7 @@
 
 Khaps is the array and read/write periphery of a 64-word by 4-bit synchronous SRAM macro on IHP SG13G2, the retention RAM of a microcontroller. It runs from 1.08 to 1.32 V with a 100 MHz clock over -40 to 85 C. Every block is a hand-written transistor netlist on the kit's `sg13_lv_nmos` and `sg13_lv_pmos` devices and its rppd resistors, simulated in ngspice. The column slice is drawn in KLayout from the kit's PCells, and every bench simulates it from its extracted netlist.
 
-A read is sensed by a pre-amplified latch: two resistor-loaded common-source stages with NMOS input pairs, biased only while `pae` is high, ahead of a cross-coupled latch fired by `sae`. A replica bitline at the far end of a replica wordline times `sae`, so the data-line split at sense enable tracks the far cell at every corner.
+A read is sensed by a pre-amplified latch: two resistor-loaded common-source stages with NMOS input pairs, biased only while `pae` is high, ahead of a cross-coupled latch fired by `sae`. A replica bitline at the far end of a replica wordline starts the sense, so the data-line split tracks the far cell at every corner, and `sae` then waits for an rppd and MOS-gate copy of the preamplifier's stage time constant, so the preamplifier's output tracks its loads over process and the rppd corners. `pae` rises straight from the clock edge and falls one stage after the sense in reads and writes alike.
 
 ```
  CLK CE WE A[5:0] D[3:0]
@@ -94,7 +94,7 @@ make test    # regenerated netlists, the drawn slice and its rule check, the uni
 | `make bist` | the controller's bench around the model, its reset test, then the stock OpenROAD flow (`doc/bist.rst`) | printed |
 | `make mc SEED=1` | fixed-seed mismatch on row 15 and column 15 with all four slices, at ss, 1.08 V, -40 and 85 C, 100 samples each, `JOBS=N` at once; each finished sample adds a line to `runs/mc_samples.tsv`, and a pair whose two samples that record holds for the current netlists is not run again | `runs/mc.md` |
 | `make record RUN=DIR` | copies the figures, verdicts and offset samples of the last `signoff run` in the checkout `DIR` into `runs/signoff/` | `runs/signoff/` |
-| `make datasheet` | `doc/datasheet.md` and its plots from the records in `runs/`, with the bias settling simulated at ss and ff | `doc/datasheet.md` |
+| `make datasheet` | `doc/datasheet.md` and its plots from the records in `runs/`, with the tail currents at the replica crossing simulated at ss and ff | `doc/datasheet.md` |
 
 While you work on one bench, run it alone at one corner with `signoff sim signoff/khaps.toml macro --corner tt -j 2`. The benches, their sequences and figures are described in `doc/benches.rst`, their step settings in `doc/bench_settings.rst`, and their CPU time in CI in `doc/cpu_time.rst`.
 
@@ -104,17 +104,17 @@ While you work on one bench, run it alone at one corner with `signoff sim signof
 |---|---|---|---|
 | bitcell | spice/bitcell.sp | bl blb wl vdd vss | 6T cell, cell ratio 2, pull-up ratio 0.5 by W/L. |
 | array | spice/array.sp | bl0..15 blb0..15 wl0..15 rwl rwl_far vdd vss | 256 cells, wordline and bitline wire estimates, and the replica row from rwl to rwl_far. Typed out by spice/gen_array.py. |
-| replica | spice/replica.sp | rwl pch_b pae rdl vdd vss | 16-cell replica column (four pull down), its precharge, and a copy of the mux, write driver and sense amplifier as the data-line load. |
+| replica | spice/replica.sp | rwl pch_b rdl vdd vss | 16-cell replica column (four pull down), its precharge, and a copy of the mux, write driver and sense amplifier as the data-line load, the copy unbiased with a gate load in place of its pair's. |
 | predecode | spice/predecode.sp | a0 a1 en p0..p3 vdd vss | Static 2-to-4 predecoder, NAND3 with en next to the output. |
 | wldriver | spice/wldriver.sp | pa pb wl vdd vss | NAND2 and wordline inverter. |
 | rowdec | spice/rowdec.sp | ra2..5 wl_en wl0..15 rwl vdd vss | Predecoders, 16 drivers, and the seventeenth replica driver. |
 | precharge | spice/precharge.sp | bl blb pch_b vdd | Two PMOS to VDD and an equaliser. |
 | colmux | spice/colmux.sp | bl0..3 blb0..3 cs0..3 cs0_b..cs3_b dl dlb vdd vss | 4:1 transmission gates. |
 | writedrv | spice/writedrv.sp | dl dlb d wp vdd vss | NMOS pull-down stacks gated by the data and wp. |
-| senseamp | spice/senseamp.sp | dl dlb pae sae q vdd vss | Two-stage preamplifier, latch, hold latch and Q driver. |
+| senseamp | spice/senseamp.sp | dl dlb pae sae q vdd vss | Resistor-referenced mirror, two-stage preamplifier, latch, hold latch and Q driver. |
 | colslice | spice/colslice.sp | bl0..3 blb0..3 pch_b cs0..3 cs0_b..cs3_b wp d pae sae q vdd vss | Four precharge units, mux, write driver and sense amplifier. Drawn by layout/colslice.py. |
 | dff | spice/dff.sp | d clk q vdd vss | Static transmission-gate master-slave flip-flop. |
-| control | spice/control.sp | clk ce we a0..5 d0..3 ra2..5 d_reg0..3 cs0..3 cs0_b..cs3_b rdl rwl_far pch_b wl_en pae sae wp vdd vss | Clock buffer, input registers, self-resetting cycle flip-flop, precharge release, wordline and preamplifier enables, replica detect, sense enable and write pulse, column select. |
+| control | spice/control.sp | clk ce we a0..5 d0..3 ra2..5 d_reg0..3 cs0..3 cs0_b..cs3_b rdl rwl_far pch_b wl_en pae sae wp vdd vss | Clock buffer, input registers, self-resetting cycle flip-flop, precharge release, wordline enable, preamplifier enable from the clock edge, replica detect, the RC sense wait, sense enable and write pulse, column select. |
 | khaps | spice/khaps.sp | the macro ports | Top level with the control wire estimates outside the slices. |
 
 | Part | File | Content |
@@ -125,11 +125,13 @@ While you work on one bench, run it alone at one corner with `signoff sim signof
 | self-test benches | tests/bist/ | The controller around the model with planted stuck cells and a late-launch case, and its reset test. |
 | flow | flow/ | One script and its configuration, constraints and reports for the stock OpenROAD flow on sg13g2_stdcell. |
 
-Every file in `spice/` is hand-written except `array.sp`. The bench decks `benches/macro.sp`, `address.sp`, `standby.sp`, `standby_settled.sp` and `mc_rw.sp`, and their vector files, are written by `benches/gen_macro.py` and `benches/gen_mc_rw.py`, and `benches/gen_corners.py` writes the decks of `make corners`. `benches/offset.sp` and `benches/noise.sp` are hand-written. `benches/measure_macro.py` measures the macro and address runs. `layout/colslice.py` draws the slice and `layout/rules.py` measures two of the kit's rules on it (`doc/layout_rules.rst`). `tests/` holds the tests of both scripts and the planted faults.
+Every file in `spice/` is hand-written except `array.sp`. The bench decks `benches/macro.sp`, `address.sp`, `standby.sp`, `standby_settled.sp` and `mc_rw.sp`, and their vector files, are written by `benches/gen_macro.py` and `benches/gen_mc_rw.py`, `benches/gen_bias.py` writes the bias deck `benches/bias.sp` from the macro deck, and `benches/gen_corners.py` writes the decks of `make corners`. `benches/offset.sp` and `benches/noise.sp` are hand-written. `benches/measure_macro.py` measures the macro and address runs. `layout/colslice.py` draws the slice and `layout/rules.py` measures two of the kit's rules on it (`doc/layout_rules.rst`). `tests/` holds the tests of both scripts and the planted faults.
 
 ## Cycle
 
-At the rising clock edge the registers capture the inputs, and with CE high the cycle flip-flop sets `act`. That releases precharge (`pch_b` high) and raises `pae`, then `wl_en` four stages later, after the row address has settled in the predecoders. The selected wordline and the replica wordline rise through identical gates. When the replica data line `rdl` falls through mid-rail, the detect starts six more inverter stages, three at L = 0.5 um and two at L = 0.75 um, and then `done` rises. That wait lets the preamplifier's bias and both of its stages settle, so the latch starts from the amplified split and not from one still rising. In a read, `done` and the registered read command fire `sae`, and the latch sets the hold latch and Q. Three stages after `done`, the cycle flip-flop is cleared, which ends `wl_en` and the write pulse `wp` and then `pae`. Precharge returns once `rwl_far` has fallen.
+At the rising clock edge the registers capture the inputs. When the cycle flip-flop's master holds CE high, `pae` rises straight from the buffered clock, and the cycle flip-flop sets `act`, which releases precharge (`pch_b` high) and keeps `pae` up after CLK falls. `wl_en` follows four stages after `act`, once the row address has settled in the predecoders. The selected wordline and the replica wordline rise through identical gates. When the replica data line `rdl` falls through mid-rail, the detector drives 70 um of rppd into a PMOS gate capacitor, a copy of the time constant of the preamplifier's rppd loads and the gates that they drive, and the inverter on that node raises `done`. In a read, `done` and the registered read command fire `sae`, and the latch sets the hold latch and Q. One stage after `done`, `pae` falls in reads and writes alike, so the preamplifiers draw current only around the sense. Three stages after `done` the cycle flip-flop is cleared, which ends `wl_en` and the write pulse `wp`. Precharge returns once `rwl_far` has fallen.
+
+The copy's delay is flat over temperature while the preamplifier is slowest cold, so the wait is sized at -40 C and the hot corners keep a larger split.
 
 ## Access budget
 

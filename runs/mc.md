@@ -10,7 +10,7 @@ Each pair of samples is one `signoff sim benches/mc.toml mc offset --corner ss -
 
 Each sample that finishes adds one line to `runs/mc_samples.tsv`, with its seed, temperature, source commit, netlist hash and figures. `make mc` runs a pair again only when the record lacks one of its two samples for the netlists as they are, so a run on another machine resumes from the committed record. The hash covers `benches/mc.sp`, `benches/offset.sp`, `layout/colslice.py`, `spice/bitcell.sp`, `spice/colmux.sp`, `spice/colslice.sp`, `spice/control.sp`, `spice/dff.sp`, `spice/precharge.sp`, `spice/predecode.sp`, `spice/senseamp.sp`, `spice/wldriver.sp` and `spice/writedrv.sp`.
 
-The netlists of this page have the hash `90cfaa1a0251`. The record holds 0 lines for them, and 0 lines of other netlists.
+The netlists of this page have the hash `aed074279bba`. The record holds 0 lines for them, and 0 lines of other netlists.
 
 Source commit of the samples: none yet.
 
@@ -59,7 +59,7 @@ No sample of these netlists is recorded yet.
 
 ## The first 178 samples
 
-The first run of `make mc SEED=1` finished 178 of its 200 samples, 90 at -40 C and 88 at 85 C, on commits 156caab and 8ab871e, before the record existed. Their result files were lost with the machine that ran them, so `runs/mc_samples.tsv` has no line for them and only the figures below remain. The netlists of both commits have the hash `90cfaa1a0251` under the record's rule. The run stopped at 178 because the sense timing is about to change, and all 200 samples will run once on the final design.
+The first run of `make mc SEED=1` finished 178 of its 200 samples, 90 at -40 C and 88 at 85 C, on commits 156caab and 8ab871e, before the record existed. Their result files were lost with the machine that ran them, so `runs/mc_samples.tsv` has no line for them and only the figures below remain. The netlists of both commits have the hash `90cfaa1a0251` under the record's rule. The run stopped at 178 because the sense timing then changed (pae from the clock edge and sense enable after the RC copy), and all 200 samples are to run once on the final design.
 
 None of the 178 samples failed.
 

@@ -1,6 +1,6 @@
 ## The first 178 samples
 
-The first run of `make mc SEED=1` finished 178 of its 200 samples, 90 at -40 C and 88 at 85 C, on commits 156caab and 8ab871e, before the record existed. Their result files were lost with the machine that ran them, so `runs/mc_samples.tsv` has no line for them and only the figures below remain. The netlists of both commits have the hash `90cfaa1a0251` under the record's rule. The run stopped at 178 because the sense timing is about to change, and all 200 samples will run once on the final design.
+The first run of `make mc SEED=1` finished 178 of its 200 samples, 90 at -40 C and 88 at 85 C, on commits 156caab and 8ab871e, before the record existed. Their result files were lost with the machine that ran them, so `runs/mc_samples.tsv` has no line for them and only the figures below remain. The netlists of both commits have the hash `90cfaa1a0251` under the record's rule. The run stopped at 178 because the sense timing then changed (pae from the clock edge and sense enable after the RC copy), and all 200 samples are to run once on the final design.
 
 None of the 178 samples failed.
 
