@@ -48,8 +48,12 @@ unmeasured read before anything is judged.
      - vos_mv, gain1, drop1_mv, margin1_mv, margin2_mv
    * - noise
      - one column slice, preamplifier biased
-     - ``.noise`` from bitline 0 to the stage-two outputs, 1 MHz to 100 GHz
-     - noise_mv, gain_pre
+     - ``.noise`` from bitline 0 to the stage-two outputs, 1 MHz to 100 GHz, then an operating point with a 300 mV split on the pair
+     - noise_mv, gain_pre, ceiling_mv
+   * - bias
+     - whole macro and a second drawn slice biased throughout, whose selected pair follows bitlines 15; outside CI (``benches/datasheet.toml``)
+     - an idle cycle and two reads of word 63
+     - lead_ns, tail1_pct, tail2_pct
    * - mc_rw
      - row 15 and column 15 cells, slice 3, replica, row 15 decoder path and the control, other columns lumped
      - one idle cycle, then on the far cell (row 15, column 15), which starts at 0, write 1, read it, write 0, read it; then every one of the 31 cells must hold its data
@@ -77,13 +81,24 @@ line. ``pre_lag_ns`` is the worst time by which that input-referred output reach
 the data lines do.
 
 The offset bench starts each run from the operating point with pae high, so sae fires on a
-settled preamplifier at every corner. In the macro, sae comes 2.4 ns after pae at ss and -40 C,
-where the drawn slice's preamplifier is slowest, and there the offset over 8 samples was
-4.48 mV with that timing against 4.38 mV settled (``doc/design_notes.rst``). The macro's
-``split_mv`` carries the preamplifier's lag at every corner. The pair margins are read from
+settled preamplifier at every corner. The macro's ``split_mv`` carries the preamplifier's lag
+at every corner, and the split row holds it to 48 mV, so the latch never fires on a
+preamplifier that has not amplified the split. The pair margins are read from
 node voltages only, since the extracted slice renumbers its devices. Four copies of the pair
 devices in the deck are set to the slice's gate, drain and source voltages in a second
 operating point, and give the overdrive that each margin subtracts.
+
+``ceiling_mv`` is the stage-two output with both stages fully steered by a 300 mV split,
+divided by the same low-frequency gain. It is the most that ``split_pre_mv`` can reach however
+long sae waits, and the project row ``split_ceiling`` holds it to 55 mV at every corner, at
+both supplies and both temperatures.
+
+The bias bench probes the tail currents of the far word's slice with copies of one mirror unit
+whose gate, source and drain follow the slice's bias, foot and tail nodes through unity
+buffers, so the probes draw nothing from the slice. Each is compared with the same probe on a
+slice biased throughout, whose selected bitlines follow bitlines 15, so both see the same input
+common mode. It prints each tail current at the replica crossing as a percentage of that final
+current, and the time from pae at mid-rail to the crossing.
 
 ``noise_mv`` is an estimate. ngspice has no periodic noise analysis and its devices are
 silent in transient, so the deck runs ``.noise`` on the biased preamplifier, integrates the
