@@ -1,6 +1,6 @@
 # make crossings
 
-Each bench was run once without mismatch, outside CI, at the crossings of the specification's ranges in `benches/crossings.toml`, with `make crossings JOBS=3` on commit 5941a24 (macro, mc_rw and noise) and with `signoff sim benches/crossings.toml offset --corner NAME --samples 0` on commit 98ce93e (offset, after its deck changed). The column slice is the extracted one. The macro bench also runs at 1.08 V and both ends of the temperature range at each crossing, because its access and split rows ask for them. Nothing failed and no row was missed, except the access stretch, which is a stretch row.
+Each bench was run once without mismatch, outside CI, at the crossings of the specification's ranges in `benches/crossings.toml`, with `make crossings JOBS=3` on commit dc7eb93. The column slice is the extracted one. The macro bench also runs at 1.08 V and both ends of the temperature range at each crossing, because its access and split rows ask for them, and the noise bench runs at both supplies and both temperatures for the project's `split_ceiling` row. Every call exited 0, no wrong bit was read, no mc_rw run failed and no row was missed.
 
 | Crossing | Devices, rppd | Supply, temperature |
 |---|---|---|
@@ -8,42 +8,64 @@ Each bench was run once without mismatch, outside CI, at the crossings of the sp
 | ff_hot_low | ff, bcs | 1.08 V, 85 C |
 | ss_res_low | ss, bcs | 1.08 V, -40 C |
 | ff_res_high | ff, wcs | 1.32 V, 85 C |
+| ss_res_low_cold_high | ss, bcs | 1.32 V, -40 C |
+| ff_res_high_cold_high | ff, wcs | 1.32 V, -40 C |
+| sf_res_low_cold_high | sf, bcs | 1.32 V, -40 C |
+| fs_res_high_cold_high | fs, wcs | 1.32 V, -40 C |
 
 ## Column slice (offset and noise)
 
-| Crossing | Offset without mismatch (mV) | Stage-one gain | Stage-one drop (mV) | Stage-one margin (mV) | Stage-two margin (mV) | Noise (mV rms) |
-|---|---|---|---|---|---|---|
-| ss_cold_high | -0.69 | 4.06 | 244.7 | 291.4 | 283.3 | 0.27 |
-| ff_hot_low | -1.63 | 2.53 | 203.4 | 162.1 | 135.6 | 0.51 |
-| ss_res_low | -0.69 | 3.08 | 150.9 | 369.2 | 310.8 | 0.36 |
-| ff_res_high | -1.16 | 2.85 | 300.5 | 83.0 | 115.9 | 0.41 |
+The ceiling is the fully steered stage-two output over the preamplifier's gain at the crossing's own supply and temperature.
 
-The smallest pair margin is 83 mV, at ff devices with high-resistance rppd, where the stage-one drop is largest (300.5 mV).
+| Crossing | Offset without mismatch (mV) | Stage-one gain | Stage-one drop (mV) | Stage-one margin (mV) | Stage-two margin (mV) | Noise (mV rms) | Ceiling (mV) |
+|---|---|---|---|---|---|---|---|
+| ss_cold_high | -0.69 | 4.07 | 245.3 | 290.8 | 287.1 | 0.27 | 72.3 |
+| ff_hot_low | -1.63 | 2.56 | 208.8 | 156.4 | 146.7 | 0.51 | 119.8 |
+| ss_res_low | -0.69 | 2.94 | 138.9 | 381.8 | 318.6 | 0.37 | 76.9 |
+| ff_res_high | -1.16 | 2.69 | 326.9 | 56.5 | 131.5 | 0.42 | 107.7 |
+| ss_res_low_cold_high | -0.69 | 3.78 | 229.6 | 306.9 | 295.4 | 0.29 | 81.5 |
+| ff_res_high_cold_high | -0.69 | 4.33 | 313.1 | 129.0 | 179.2 | 0.24 | 67.2 |
+| sf_res_low_cold_high | -0.69 | 3.86 | 247.3 | 266.3 | 267.6 | 0.28 | 81.7 |
+| fs_res_high_cold_high | -0.69 | 4.24 | 292.1 | 174.3 | 206.7 | 0.25 | 70.6 |
+
+The smallest pair margin is 56.5 mV, at ff devices with high-resistance rppd and 85 C, where the stage-one drop is largest (326.9 mV). The smallest stage-one drop is 138.9 mV, at ss devices with low-resistance rppd and 1.08 V, under the 150 mV that the plan aims at, so the stage-one gain there is 2.94. The smallest ceiling is 67.2 mV, at ff devices with high-resistance rppd, -40 C and 1.32 V, where the preamplifier's gain is highest.
 
 ## Whole macro (macro)
 
 | Crossing | Supply, temperature | Errors | Access (ns) | Split (mV) | Preamplifier lag (ns) | Energy per read (pJ) |
 |---|---|---|---|---|---|---|
-| ss_cold_high | 1.32 V, -40 C | 0 | 2.49 | 59.7 | 1.02 | 4.00 |
-| ss_cold_high | 1.08 V, -40 C | 0 | 3.93 | 64.0 | 1.21 | 2.92 |
-| ss_cold_high | 1.08 V, 85 C | 0 | 4.35 | 105.1 | 1.02 | 3.14 |
-| ff_hot_low | 1.08 V, 85 C | 0 | 3.05 | 114.1 | 0.74 | 3.23 |
-| ff_hot_low | 1.08 V, -40 C | 0 | 2.70 | 71.7 | 0.83 | 3.00 |
-| ss_res_low | 1.08 V, -40 C | 0 | 3.93 | 71.1 | 0.97 | 3.10 |
-| ss_res_low | 1.08 V, 85 C | 0 | 4.36 | 111.9 | 0.86 | 3.33 |
-| ff_res_high | 1.32 V, 85 C | 0 | 2.27 | 102.6 | 0.77 | 4.36 |
-| ff_res_high | 1.08 V, -40 C | 0 | 2.70 | 60.9 | 1.02 | 2.83 |
-| ff_res_high | 1.08 V, 85 C | 0 | 3.05 | 102.2 | 0.88 | 3.05 |
+| ss_cold_high | 1.32 V, -40 C | 0 | 2.04 | 56.6 | 0.65 | 3.46 |
+| ss_cold_high | 1.08 V, -40 C | 0 | 3.25 | 60.5 | 0.72 | 2.39 |
+| ss_cold_high | 1.08 V, 85 C | 0 | 3.31 | 91.4 | 0.57 | 2.43 |
+| ff_hot_low | 1.08 V, 85 C | 0 | 2.22 | 95.7 | 0.43 | 2.52 |
+| ff_hot_low | 1.08 V, -40 C | 0 | 2.17 | 66.3 | 0.50 | 2.46 |
+| ss_res_low | 1.08 V, -40 C | 0 | 3.19 | 66.6 | 0.55 | 2.45 |
+| ss_res_low | 1.08 V, 85 C | 0 | 3.25 | 98.8 | 0.47 | 2.49 |
+| ff_res_high | 1.32 V, 85 C | 0 | 1.69 | 91.5 | 0.45 | 3.68 |
+| ff_res_high | 1.08 V, -40 C | 0 | 2.22 | 57.6 | 0.66 | 2.41 |
+| ff_res_high | 1.08 V, 85 C | 0 | 2.28 | 85.0 | 0.53 | 2.46 |
+| ss_res_low_cold_high | 1.32 V, -40 C | 0 | 1.99 | 66.7 | 0.49 | 3.53 |
+| ff_res_high_cold_high | 1.32 V, -40 C | 0 | 1.56 | 50.3 | 0.61 | 3.57 |
+| sf_res_low_cold_high | 1.32 V, -40 C | 0 | 1.77 | 64.8 | 0.49 | 3.55 |
+| sf_res_low_cold_high | 1.08 V, -40 C | 0 | 2.69 | 67.2 | 0.54 | 2.43 |
+| sf_res_low_cold_high | 1.08 V, 85 C | 0 | 2.73 | 97.4 | 0.46 | 2.47 |
+| fs_res_high_cold_high | 1.32 V, -40 C | 0 | 1.76 | 53.9 | 0.61 | 3.50 |
+| fs_res_high_cold_high | 1.08 V, -40 C | 0 | 2.62 | 61.0 | 0.65 | 2.41 |
+| fs_res_high_cold_high | 1.08 V, 85 C | 0 | 2.68 | 90.2 | 0.52 | 2.46 |
 
-The lowest split, 59.7 mV, is at ss devices, -40 C and the high supply, above the 48 mV limit.
+The 1.08 V runs of ss_res_low_cold_high and ff_res_high_cold_high are the same circuits as those of ss_res_low and ff_res_high, and gave the same figures, so they are not repeated. The smallest split is 50.3 mV, at ff devices with high-resistance rppd, -40 C and 1.32 V, against the 48 mV limit. There the preamplifier's gain is 10.8 and the wait, which shortens with the fast devices, sets the figure (`doc/design_notes.rst`, "Sense wait set by gate delays"). The worst access time is 3.31 ns, at ss, 1.08 V, 85 C.
 
-## Critical row and column (mc_rw, no mismatch)
+## Critical row and column (mc_rw)
 
-| Crossing | Failures | Far-cell write (ns) | Split on dl (mV) | Split at the preamplifier (mV) |
+| Crossing | Failures | Far-cell write from the clock edge (ns) | Split on dl and dlb at sae (mV) | Preamplifier output at sae (mV) |
 |---|---|---|---|---|
-| ss_cold_high | 0 | 0.99 | 931.2 | 517.7 |
-| ff_hot_low | 0 | 1.13 | 777.2 | 380.5 |
-| ss_res_low | 0 | 1.62 | 717.9 | 342.7 |
-| ff_res_high | 0 | 0.81 | 946.1 | 510.1 |
+| ss_cold_high | 0 | 1.00 | 671.6 | 493.7 |
+| ff_hot_low | 0 | 1.14 | 501.4 | 317.1 |
+| ss_res_low | 0 | 1.64 | 434.4 | 294.2 |
+| ff_res_high | 0 | 0.82 | 676.0 | 431.6 |
+| ss_res_low_cold_high | 0 | 1.00 | 623.9 | 482.0 |
+| ff_res_high_cold_high | 0 | 0.74 | 748.8 | 535.5 |
+| sf_res_low_cold_high | 0 | 0.88 | 630.4 | 494.3 |
+| fs_res_high_cold_high | 0 | 0.85 | 747.3 | 543.7 |
 
-The standby bench was not run at the crossings. Its row is judged at ff, 1.32 V, 85 C, where leakage is highest, and the crossings lower the supply, the temperature or the device speed.
+The far-cell write time is the later of the two writes, from the clock edge to the cell node crossing half VDD.
