@@ -26,7 +26,7 @@ SOURCE = {"macro": "extracted slice", "address": "extracted slice", "standby": "
           "standby_settled": "extracted slice",
           "offset": "extracted slice", "noise": "extracted slice (.noise estimate)", "mc_rw": "extracted slice",
           "model": "model", "bist": "model", "flow": "routed controller"}
-SOURCE_OF_ROW = {"model_agreement": "model against extracted slice"}
+SOURCE_OF_ROW = {"model_agreement": "model against extracted slice", "split_ceiling": "extracted slice"}
 WHERE = {"bist": "no corner", "flow": "slow and fast Liberty, 5 % derate"}
 
 PORTS = [("CLK", "input", "Clock. The rising edge samples every input."),
