@@ -63,7 +63,7 @@ Margin is in the row's unit, positive where the row is met. Where gives the corn
 | leakage_after_write | at most 1 uA | 0.8894 uA | 0.111 | ff | extracted slice | pass |
 | leakage_settled | at most 1 uA | 0.9027 uA | 0.0973 | ff sample 10 | extracted slice | pass |
 | noise | at most 2 mV | 0.4374 mV | 1.56 | ff | extracted slice (.noise estimate) | pass |
-| split_ceiling | at least 55 mV | 70.47 mV | 15.5 | ss temp=-40 vdd=1.08 | extracted slice (.noise estimate) | pass |
+| split_ceiling | at least 55 mV | 70.47 mV | 15.5 | ss temp=-40 vdd=1.08 | extracted slice | pass |
 | offset_systematic | -2 to 2 mV | -1.162 mV | 0.838 | ff | extracted slice | pass |
 | offset, slice alone | at most 8 mV | 4.425 mV | 3.57 | tt, sigma of 100 samples | extracted slice | pass |
 | offset_stretch (stretch), slice alone | at most 5 mV | 4.425 mV | 0.575 | tt, sigma of 100 samples | extracted slice | stretch, met |
@@ -112,7 +112,7 @@ No stability or start-up row applies. The preamplifier is open-loop, with no fee
 
 ![Tail currents after pae at ss and ff](datasheet_bias.png)
 
-`signoff sim benches/datasheet.toml bias --corner ss` and `--corner ff`, extracted slice, commit `5c5214e-dirty`:
+`signoff sim benches/datasheet.toml bias --corner ss` and `--corner ff`, extracted slice, commit `1a465e8`:
 
 | Figure | ss | ff |
 |---|---|---|
