@@ -96,15 +96,19 @@ Bias behind the replica at ff
 -----------------------------
 
 Earlier pae alone did not bring the tail currents within 5 % of their final value by the
-replica crossing. The mirror gate charges through the reference resistor into about 30 fF of
-gates, resistor and wiring, and settles with a time constant of about 0.11 ns at ff on the
-drawn slice. The mirror units were cut from 1 by 0.4 um to 0.5 by 0.2 um and the reference
-from 95 to 72 um of rppd, which keeps the stage currents. The bias bench (commit of the
-datasheet) then gives both tail currents within 5 % at ss, 1.08 V, -40 C, but at ff the
-stage-one tail reaches about 89 % and stage two about 95 % in the 0.49 ns from pae to the
-crossing. A pulse that kicks the mirror gate from the control would need a line and a device
-in every slice, and a larger reference current would cost about 0.1 pJ a read against the
-3.0 pJ target, so neither is built and the ff figure is listed as missed in the README.
+replica crossing. In a standalone deck of the schematic sense amplifier, with pae stepped
+through 500 ohm, the old mirror's tail currents needed 1.05 ns at ss and 0.70 ns at ff to come
+within 5 %, against 1.08 ns and 0.45 ns from pae to the replica crossing once pae rose from the
+clock edge, and the drawn slice adds wiring to the mirror gate. The mirror units were cut from
+1 by 0.4 um to 0.5 by 0.2 um and the reference from 95 to 72 um of rppd, which keeps the stage
+currents. The bias bench on commit 1a465e8 (``doc/datasheet.md``) then gives both tail
+currents within 5 % at ss, 1.08 V, -40 C, but at ff, 1.32 V, 85 C stage one reaches 89.6 % and
+stage two 96.1 % in the 0.49 ns from pae to the crossing. The mirror gate charges through the
+reference resistor into about 30 fF of gates, resistor and wiring, and settles with a time
+constant of about 0.11 ns there, judged from its waveform in that bench. A pulse that kicks the
+mirror gate from the control would need a line and a device in every slice, and a larger
+reference current would add to a read energy already at 2.97 pJ against the 3.0 pJ target, so
+neither is built and the ff figure is listed as missed in the README.
 
 Stage-one drop spread with the short mirror
 -------------------------------------------
