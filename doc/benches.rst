@@ -152,6 +152,10 @@ ff`` and of the same command for ``standby_settled`` with ``--samples 0`` and
      - 0.9015 to 0.9418 uA
      - 0.33 to 0.36 % and 0.25 to 0.26 %
 
+Those runs came before pae started from the clock edge and ended one stage after done. In the
+CI run of commit dc7eb93 the same rows gave 0.915 uA after the read and 0.889 uA after the
+write on the standby deck, and 0.876 to 0.903 uA over the 10 settled samples.
+
 ``mc_rw`` stops with an error when a write time, a sense-enable time or a split cannot be
 measured, because a failed ``meas`` keeps its old value.
 
