@@ -69,7 +69,7 @@ xwep3 wl_en we2 vdd vdd sg13_lv_pmos w=3u l=0.25u $ off in standby, long L for l
 * preamplifier enable
 * pae rises straight from the clock edge when the master holds CE high, two stages ahead of act,
 * so the bias is up when the replica trips. act keeps it high after CLK falls. dd0 ends it one
-* stage after done in reads and writes alike, which leaves the latch about 0.3 ns at ss.
+* stage after done in reads and writes alike, 0.16 ns after sae at ss, once the latch has decided.
 xaen1 pae_n ck ax1 vss sg13_lv_nmos w=1.2u l=0.13u $ AOI of (ck, m) and act with dd0, stack of three
 xaen2 ax1 m ax2 vss sg13_lv_nmos w=1.2u l=0.13u $ as xaen1
 xaen3 ax2 dd0 vss vss sg13_lv_nmos w=1.2u l=0.13u $ as xaen1

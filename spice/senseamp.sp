@@ -6,7 +6,7 @@ xm_pae_p pae_b pae vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ drives only the switch 
 xm_pae_n pae_b pae vss vss sg13_lv_nmos w=0.3u l=0.13u $ as xm_pae_p
 xm_switch reference pae_b vdd vdd sg13_lv_pmos w=1u l=0.13u $ under 50 mV drop, small for standby leakage
 xr_reference reference bias vss rppd w=1u l=72u $ stage-one drop 0.15 V at ss and 0.31 V at ff with the short mirror, the loads' material so the drop tracks (VDD - Vgs)
-xm_diode bias bias foot vss sg13_lv_nmos w=0.5u l=0.2u $ mirror unit, a fifth of the old gate area, so the tails are within 5 % 0.67 ns after pae at ss
+xm_diode bias bias foot vss sg13_lv_nmos w=0.5u l=0.2u $ mirror unit, short and small, so the mirror gate settles before the replica trips at ss
 xm_clamp bias pae_b vss vss sg13_lv_nmos w=0.3u l=0.13u $ holds the tails off while pae is low
 xm_foot foot pae vss vss sg13_lv_nmos w=4u l=0.13u $ under 30 mV drop, stacked under the tails to halve their standby leakage
 
