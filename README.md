@@ -181,6 +181,6 @@ The access target of the sense timing, 3.3 ns at ss, 1.08 V, is missed at 85 C b
 
 The least stage-one drop, 138.9 mV at ss with low-resistance rppd (`runs/crossings.md`), is under the 150 mV that the plan aims at, and the smaller mirror spreads the stage-one drop under mismatch, so the least stage-one pair margin over 100 samples at ff is about 31 mV (`doc/design_notes.rst`). Neither is a row, and the offset rows hold.
 
-CI took 168.7 CPU-minutes (167 min 26 s of user time and 1 min 17 s of system time) and 2071 s of wall time on eight cores in the run above, within the 180 CPU-minutes that the project allows. The model bench printed 460.6 s of CPU, the same bench on its planted fault's copy 444.3 s and the flow 87 s, which leaves about 152 CPU-minutes for the rest of CI (`doc/cpu_time.rst`).
+CI took 168.7 CPU-minutes (167 min 26 s of user time and 1 min 17 s of system time) and 2071 s of wall time on eight cores in the run above, within the 180 CPU-minutes that the project allows. The model bench printed 460.6 s of CPU, the same bench on its planted fault's copy 444.3 s and the flow 87 s, which leaves about 152 CPU-minutes for the rest of CI (`doc/cpu_time.rst`). CI on commit f3dc337, which changes only comments in the netlists after dc7eb93, passed again with the same figures in 168.1 CPU-minutes and 2298 s of wall time.
 
 The planted faults are `tests/faults/sae_without_read_gate.patch`, which ties the read input of the sae gate to VDD so that Q takes the written data in a write (function_tt must fail), `tests/faults/write_pulse_driver_long_l.patch`, which draws the write pulse's driver with ten times its channel length so that the far cell's write outlasts the pulse (march_on_model must fail), `tests/faults/march_c_down_element_numbering.patch`, which makes a down element of the March run the wrong way (bist_bench must fail), and `tests/faults/layout_missing_via.patch` (LVS of the slice must fail). All four failed as they must in the run above.
