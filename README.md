@@ -92,7 +92,7 @@ The drawn slice is clean in the kit's DRC and matches its schematic in LVS. The 
 
 `doc/colslice.png` is written by `layout/colslice.py`. From the array edge at the top: precharge and equalise, the 4:1 mux, the write driver, the stage-one loads and input pair, the bias, the reference strips at both edges, the stage-two pair, the latch, the stage-two loads, and the hold latch and Q driver at the bottom.
 
-The input-referred noise of the biased preamplifier is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so `benches/noise.sp` runs `.noise` on the biased stage, integrates its output noise from 1 MHz to 100 GHz and refers it to the bitlines by the low-frequency gain. The whole macro at typical with the schematic slice, `make tt`, is recorded in `runs/tt.md` for commit 1e5ed13, before the slice was drawn. `make corners` wrote and read all four backgrounds over all 64 words at every corner with 0 errors in all 20 decks (`runs/corners.md`). Those decks simulate the schematic slice, at ss with the 8 um stage-one pair of commit e4a3ab3 and elsewhere with the 12 um pair of commit c54b9f9 (six fingers), all with the earlier sense timing, so their access times (worst 3.13 ns at ss) are not the extracted figures above, and neither record has been run on the present timing. `runs/crossings.md` holds each bench on the extracted slice at the crossings of the specification's ranges, on commit dc7eb93, with no failure.
+The input-referred noise of the biased preamplifier is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so `benches/noise.sp` runs `.noise` on the biased stage, integrates its output noise from 1 MHz to 100 GHz and refers it to the bitlines by the low-frequency gain. The whole macro at typical with the schematic slice, `make tt`, is recorded in `runs/tt.md` for commit 57367fd, whose tree held uncommitted documentation edits only: 0 errors in all four backgrounds over all 64 words, access at most 2.09 ns. `make corners` wrote and read all four backgrounds over all 64 words at every corner with 0 errors in all 20 decks (`runs/corners.md`). Those decks simulate the schematic slice, at ss with the 8 um stage-one pair of commit e4a3ab3 and elsewhere with the 12 um pair of commit c54b9f9 (six fingers), all with the earlier sense timing, so their access times (worst 3.13 ns at ss) are not the extracted figures above, and `make corners` has not been run on the present timing. `runs/crossings.md` holds each bench on the extracted slice at the crossings of the specification's ranges, on commit dc7eb93, with no failure.
 
 ## Using it
 
