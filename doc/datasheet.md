@@ -112,7 +112,7 @@ No stability or start-up row applies. The preamplifier is open-loop, with no fee
 
 ![Tail currents after pae at ss and ff](datasheet_bias.png)
 
-`signoff sim benches/datasheet.toml bias --corner ss` and `--corner ff`, extracted slice, commit `1a465e8`:
+`signoff sim benches/datasheet.toml bias --corner ss` and `--corner ff`, extracted slice, commit `1d8ff54`:
 
 | Figure | ss | ff |
 |---|---|---|
@@ -124,7 +124,7 @@ No stability or start-up row applies. The preamplifier is open-loop, with no fee
 
 | Record | Command | Source commit |
 |---|---|---|
-| `runs/tt.md` | `make tt` | 1e5ed13 |
+| `runs/tt.md` | `make tt` | 57367fd |
 | `runs/corners.md` | `make corners` | c54b9f9, e4a3ab3 |
 | `runs/crossings.md` | `make crossings` | dc7eb93 |
 | `runs/mc.md` | `make mc` | 156caab, 8ab871e |
