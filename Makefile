@@ -32,6 +32,7 @@ netlists: $(VENV)/ready
 	$(PYTHON) benches/gen_mc_rw.py
 	$(PYTHON) benches/gen_mc.py
 	$(PYTHON) benches/gen_bias.py
+	$(PYTHON) benches/gen_array_read.py
 
 # column slice drawn from the kit's PCells
 gds:

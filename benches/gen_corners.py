@@ -48,6 +48,8 @@ def main():
     netlists.mkdir(parents=True, exist_ok=True)
     for source in sorted((ROOT / "spice").glob("*.sp")):
         shutil.copy(source, netlists / source.name)
+    for name in gen_macro.DRAWN:
+        shutil.copy(gen_macro.EXTRACTED / f"{name}.spice", netlists / f"{name}.spice")
     commit = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True,
                             text=True, check=True).stdout.strip()
 
@@ -60,7 +62,7 @@ def main():
             title = f"Khaps whole array, {background} background, corner {corner['name']}"
             text = at_corner(gen_macro.deck(title, cycles, start, standalone=True,
                                              settings=gen_macro.SETTINGS["macro"]), corner)
-            text = text.replace(f"{ROOT}/spice/", f"{netlists}/")
+            text = text.replace(f"{ROOT}/spice/", f"{netlists}/").replace(f"{gen_macro.EXTRACTED}/", f"{netlists}/")
             table = gen_macro.vectors(cycles, background in ("checker", "inverse"))
             gen_macro.write(folder, background, text, table)
         (folder / "source").write_text(commit + "\n")

@@ -31,7 +31,10 @@ SETTINGS = {"macro": ("method=trap trtol=10", 200), "address": ("method=trap trt
 
 # parents of the leaf cells, in the order they are defined
 PARENTS = ["array", "replica", "rowdec", "colslice", "control", "khaps"]
-LEAVES = ["bitcell", "precharge", "colmux", "writedrv", "senseamp", "dff", "predecode", "wldriver"]
+LEAVES = ["bitcell", "refcell", "precharge", "colmux", "writedrv", "senseamp", "dff", "predecode", "wldriver"]
+# drawn blocks, which the standalone decks take from make pex's extraction
+DRAWN = ["array", "colslice"]
+EXTRACTED = ROOT / "build/extracted"
 INPUTS = ["ce", "we", "a0", "a1", "a2", "a3", "a4", "a5", "d0", "d1", "d2", "d3"]
 
 
@@ -164,10 +167,10 @@ def signals():
     }
 
 
-def slice_nodes(standalone):
+def slice_nodes():
     """Nodes inside each slice behind the fixed names"""
     # The extracted slice is flat, so the amplifier's nets are xsa_o2a and not xsa.o2a.
-    inner = "." if standalone else "_"
+    inner = "_"
     nodes = {}
     for j in range(4):
         nodes[f"dl{j}"] = f"v(xdut.xslice{j}.dl)"
@@ -175,6 +178,11 @@ def slice_nodes(standalone):
         nodes[f"pre_a{j}"] = f"v(xdut.xslice{j}.xsa{inner}o2a)"
         nodes[f"pre_b{j}"] = f"v(xdut.xslice{j}.xsa{inner}o2b)"
     return nodes
+
+
+def cell_node(row, column, node):
+    """A storage node of the extracted array, which is flat"""
+    return f"xdut.xarray.xr{row}c{column}_{node}"
 
 
 def deck(title, cycles, background_ic, standalone, settings, edges=None, control=None):
@@ -189,8 +197,12 @@ def deck(title, cycles, background_ic, standalone, settings, edges=None, control
         kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/models"
         lines += [f".lib {kit}/cornerMOSlv.lib mos_tt", f".lib {kit}/cornerRES.lib res_typ",
                   ".temp 27", ".param vdd=1.2", ".options reltol=1e-4"]
+        missing = [name for name in DRAWN if not (EXTRACTED / f"{name}.spice").is_file()]
+        if missing:
+            raise SystemExit(f"gen_macro: no extracted netlist of {', '.join(missing)} in {EXTRACTED}; run make pex")
         lines += [f".include {ROOT}/spice/{name}.sp" for name in LEAVES]
-        lines += [f".include {ROOT}/spice/{name}.sp" for name in PARENTS]
+        lines += [f".include {EXTRACTED}/{name}.spice" if name in DRAWN else f".include {ROOT}/spice/{name}.sp"
+                  for name in PARENTS]
     else:
         lines += [f".include $ROOT/spice/{name}.sp" for name in PARENTS]
     lines += [f".options {options}", ""]
@@ -218,19 +230,19 @@ def deck(title, cycles, background_ic, standalone, settings, edges=None, control
     for row in range(16):
         for column in range(16):
             value = background_ic(row, column)
-            lines.append(f".ic v(xdut.xarray.xr{row}c{column}.q)={{vdd*{value}}} "
-                         f"v(xdut.xarray.xr{row}c{column}.qb)={{vdd*{1 - value}}}")
+            lines.append(f".ic v({cell_node(row, column, 'q')})={{vdd*{value}}} "
+                         f"v({cell_node(row, column, 'qb')})={{vdd*{1 - value}}}")
 
     if control:
         lines += [""] + control(ceiling) + [".endc", ".end"]
         return "\n".join(lines) + "\n"
 
     saved = signals()
-    nodes = slice_nodes(standalone)
+    nodes = slice_nodes()
     vectors = [saved["clk"], saved["vdd"], saved["supply_current"], saved["sae"], saved["gain_a"], saved["gain_b"]]
     vectors += saved["q"]
     vectors += ["v(xdut.pch_b)", "v(xdut.pae)", "v(xdut.wl_en)", "v(xdut.wp)", "v(xdut.rdl)",
-                "v(xdut.rwl_far)", "v(xdut.wl15)", "v(xdut.wl0)", "v(xdut.bl15)", "v(xdut.blb15)"]
+                "v(xdut.rwl)", "v(xdut.wl15)", "v(xdut.wl0)", "v(xdut.bl15)", "v(xdut.blb15)"]
     lines += ["", ".control", f"save {' '.join(vectors + list(nodes.values()))}",
               f"tran 50p {stop:g}n 0 {ceiling}p uic"]
     lines += [f"let {name} = {node}" for name, node in nodes.items()]
@@ -280,7 +292,7 @@ def settled_control(cycles, ends):
     read, write = cycles[-2], cycles[-1]
     row, column = write["addr"] >> 2, write["addr"] & 3
     held = {f"q{bit}_read": (f"v(q{bit})", (word("checker", read["addr"]) >> bit) & 1, ends[0]) for bit in range(4)}
-    held.update({f"cell{bit}_write": (f"v(xdut.xarray.xr{row}c{4 * bit + column}.q)", (write["data"] >> bit) & 1,
+    held.update({f"cell{bit}_write": (f"v({cell_node(row, 4 * bit + column, 'q')})", (write["data"] >> bit) & 1,
                                       ends[1]) for bit in range(4)})
 
     def control(ceiling):

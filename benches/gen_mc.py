@@ -84,7 +84,7 @@ def array():
             node = f"wl{r}_{c}"
             lines.append(f"rw{r}_{c} {near} {node} {WORDLINE_OHMS}")
             if r == ROW or c == COLUMN:
-                lines += [f"cw{r}_{c} {node} 0 {WORDLINE_FF}f", f"xr{r}c{c} bl{c} blb{c} {node} vdd 0 bitcell"]
+                lines += [f"cw{r}_{c} {node} 0 {WORDLINE_FF}f", f"xr{r}c{c} bl{c} blb{c} {node} vdd 0 0 bitcell"]
             else:
                 lines.append(f"cw{r}_{c} {node} 0 {WORDLINE_FF + ABSENT_CELL_FF:g}f")
 

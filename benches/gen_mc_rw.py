@@ -1,11 +1,14 @@
 #!/usr/bin/env python3
 """Mismatch bench writer"""
 
+import sys
 from pathlib import Path
 
-from gen_macro import FIRST_EDGE, INPUTS, PERIOD, checkerboard, clock, cycle, intended, pwl
-
 SPICE = Path(__file__).resolve().parent.parent / "spice"
+sys.path.insert(0, str(SPICE))
+from gen_array import PULLING_ROWS  # noqa: E402
+from gen_macro import FIRST_EDGE, INPUTS, PERIOD, checkerboard, clock, cycle, intended, pwl  # noqa: E402
+
 FAR = 63
 SLICE = 3
 ROW = 15
@@ -103,13 +106,13 @@ def control():
 
 def replica():
     """Replica column at the far end of the replica row, its pulling cells and the pass gate onto rdl simulated"""
-    pulling = [line.split()[0][len("xpg"):] for line in (SPICE / "replica.sp").read_text().splitlines()
-               if line.startswith("xpg") and line.split()[2] == "rwl"]
-    if len(pulling) != 4:
-        raise SystemExit(f"gen_mc_rw: spice/replica.sp has {len(pulling)} pulling cells, the lumped loads assume 4")
-    nodes = {"rwl": "rwl_far", "vss": "0"} | {f"q{k}": f"replica_q{k}" for k in pulling}
+    pulling = len(PULLING_ROWS)
+    if pulling != 4:
+        raise SystemExit(f"gen_mc_rw: spice/gen_array.py has {pulling} pulling replica cells, the lumped loads assume 4")
     lines = ["* replica column, the cells held off and the data-line copy lumped"]
-    lines += copy_devices("replica", [f"{kind}{k}" for k in pulling for kind in ("xpg", "xpd")], nodes, "replica_")
+    for k in range(pulling):
+        nodes = {"bl": "rbl", "wl": "rwl_far", "q": f"replica_q{k}", "vssa": "0", "vss": "0"}
+        lines += copy_devices("refcell", ["xpg0", "xpd0"], nodes, f"replica{k}_")
     lines += [f"cb_replica rbl 0 {BITLINE_FF + HELD_CELLS_FF:g}f", f"cbb_replica rblb 0 {BITLINE_FF:g}f",
               "xpc_replica rbl rblb pch_b vdd precharge"]
     lines += copy_devices("colmux", ["xn0", "xp0"], {"bl0": "rbl", "cs0": "vdd", "cs0_b": "0", "dl": "rdl", "vss": "0"},
@@ -147,12 +150,12 @@ def netlist():
     for c in range(16):
         near = f"wl{ROW}" if c == 0 else f"wl{ROW}_{c - 1}"
         lines += [f"rw{c} {near} wl{ROW}_{c} {WORDLINE_OHMS}", f"cw{c} wl{ROW}_{c} 0 {WORDLINE_FF}f",
-                  f"xr{ROW}c{c} bl{c} blb{c} wl{ROW}_{c} vdd 0 bitcell"]
+                  f"xr{ROW}c{c} bl{c} blb{c} wl{ROW}_{c} vdd 0 0 bitcell"]
 
     # critical column, other wordlines held low
     lines += ["", f"* column {COLUMN}"]
     for r in range(15):
-        lines += [f"xr{r}c{COLUMN} bl{COLUMN} blb{COLUMN} 0 vdd 0 bitcell"]
+        lines += [f"xr{r}c{COLUMN} bl{COLUMN} blb{COLUMN} 0 vdd 0 0 bitcell"]
 
     # bitline wire and lumped cells
     lines += ["", "* bitline loads"]

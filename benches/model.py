@@ -265,10 +265,11 @@ def macro_read(runner, environment):
                 cycle("read", FAR, FAR_DATA)]
     text = gen_macro.deck("Khaps model bench, far-word read on the whole macro", sequence, far_word_cell,
                           standalone=False, settings=gen_macro.SETTINGS["macro"]).splitlines()
-    slice_include = ".include $ROOT/spice/colslice.sp"
-    if text.count(slice_include) != 1:
-        raise BenchError("the macro deck does not include the slice exactly once")
-    body = [line.replace("$ROOT", str(ROOT)) for line in text[1:] if line != slice_include]
+    # take the drawn blocks from the corner's netlist
+    drawn = [f".include $ROOT/spice/{name}.sp" for name in gen_macro.DRAWN]
+    if any(text.count(include) != 1 for include in drawn):
+        raise BenchError("the macro deck does not include the array and the slice exactly once each")
+    body = [line.replace("$ROOT", str(ROOT)) for line in text[1:] if line not in drawn]
     lines = header(text[0], environment) + body
     (runner.folder / "macro_read.sp").write_text("\n".join(lines) + "\n")
     (runner.folder / "macro_read.json").write_text(json.dumps(gen_macro.vectors(sequence), indent=1) + "\n")

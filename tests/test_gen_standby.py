@@ -35,8 +35,9 @@ def supply_deck(read_ua, write_ua, stop=None, q=0.0, cell=1.32):
     control = gen_macro.settled_control(cycles, ends)(1000)
     if stop:
         control = [re.sub(r"^tran 50p \S+", f"tran 50p {stop:g}n", line) for line in control]
-    held = [".subckt held vss", f"vq q vss {cell}", ".ends", ".subckt columns vss"]
-    held += [f"xr0c{4 * bit} vss held" for bit in range(4)]
+    # the extracted array is flat, so its cells' nodes are xr0c0_q and not xr0c0.q
+    held = [".subckt columns vss"]
+    held += [f"vq{4 * bit} xr0c{4 * bit}_q vss {cell}" for bit in range(4)]
     held += [".ends", ".subckt macro vss", "xarray vss columns", ".ends", "xdut 0 macro"]
     held += [f"vq{bit} q{bit} 0 {q}" for bit in range(4)]
     return ["Known supply currents", "vvdd vdd 0 1.32", f"iload vdd 0 pwl({' '.join(points)})", *held,
@@ -134,7 +135,7 @@ def test_missing_window_fails(tmp_path):
     assert "leak_ua" not in figures
 
 
-@pytest.mark.parametrize("q, cell, node", [(0.0, 0.0, "v(xdut.xarray.xr0c0.q)"), (1.32, 1.32, "v(q0)")])
+@pytest.mark.parametrize("q, cell, node", [(0.0, 0.0, "v(xdut.xarray.xr0c0_q)"), (1.32, 1.32, "v(q0)")])
 def test_missing_write_or_read_fails(tmp_path, q, cell, node):
     print(f"a word that the write did not flip, or Q that the read did not set, must stop the deck ({node})")
     status, output, figures = ngspice(tmp_path, supply_deck([1.0, 0.9, 0.9, 0.9], [1.0, 0.9, 0.9, 0.9], q=q, cell=cell))
