@@ -53,7 +53,8 @@ tt: $(VENV)/ready
 	$(MAKE) -j4 $(addprefix $(TT)/,$(addsuffix .log,$(BACKGROUNDS)))
 	$(PYTHON) benches/summarise_tt.py $(TT) runs/tt.md
 
-$(TT)/decks: $(VENV)/ready
+# the decks take the drawn blocks from make pex
+$(TT)/decks: $(VENV)/ready pex
 	$(PYTHON) benches/gen_macro.py --backgrounds $(TT)
 	git describe --always --dirty > $(TT)/source
 	printf "osdi '%s/%s'\n" $(KIT_OSDI) psp103.osdi $(KIT_OSDI) psp103_nqs.osdi $(KIT_OSDI) r3_cmc.osdi > $(TT)/.spiceinit
@@ -70,7 +71,7 @@ corners: $(VENV)/ready
 	$(MAKE) -j$(JOBS) $(foreach c,$(CORNER_NAMES),$(addprefix $(CORNERS)/$(c)/,$(addsuffix .log,$(BACKGROUNDS))))
 	$(PYTHON) benches/summarise_corners.py $(CORNERS) runs/corners.md
 
-$(CORNERS)/decks: | $(VENV)/ready
+$(CORNERS)/decks: | $(VENV)/ready pex
 	$(PYTHON) benches/gen_corners.py $(CORNERS)
 	printf "osdi '%s/%s'\n" $(KIT_OSDI) psp103.osdi $(KIT_OSDI) psp103_nqs.osdi $(KIT_OSDI) r3_cmc.osdi > $(CORNERS)/.spiceinit
 	echo "set num_threads=1" >> $(CORNERS)/.spiceinit
