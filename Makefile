@@ -4,6 +4,7 @@ VENV = build/venv
 PYTHON = $(CURDIR)/$(VENV)/bin/python3
 KIT_OSDI = $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi
 SLICE_GDS = build/layout/colslice.gds
+ARRAY_GDS = build/layout/array.gds
 BACKGROUNDS = zeros ones checker inverse
 TT = build/tt
 CORNERS = build/corners
@@ -33,19 +34,23 @@ netlists: $(VENV)/ready
 	$(PYTHON) benches/gen_mc.py
 	$(PYTHON) benches/gen_bias.py
 
-# column slice drawn from the kit's PCells
+# column slice drawn from the kit's PCells, and the bitcell array drawn from shapes
 gds:
 	@test -x "$(PYTHON_EXE)" || { echo "make: PYTHON_EXE must name the Python that has KLayout's module" >&2; exit 1; }
 	$(PYTHON_EXE) layout/colslice.py
+	$(PYTHON_EXE) layout/array.py
 
-# drawn slice through the kit's DRC and LVS, then the project's own two rules
+# drawn slice and array through the kit's DRC and LVS, then the project's own two rules
 layout: gds $(VENV)/ready
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run signoff/colslice.toml --only drc,lvs
 	$(PYTHON) layout/rules.py $(SLICE_GDS) --top colslice
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run signoff/array.toml --only drc,lvs
+	$(PYTHON) layout/rules.py $(ARRAY_GDS) --top array
 
-# capacitance of the drawn slice, the netlist that the benches simulate through its layout key
+# capacitance of the drawn slice and array, the netlists that benches simulate through layout keys
 pex: layout
 	signoff extract signoff/colslice.toml colslice
+	signoff extract signoff/array.toml array
 
 # four backgrounds over all 64 words at typical, one deck each, run in parallel
 tt: $(VENV)/ready

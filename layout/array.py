@@ -13,18 +13,18 @@ LAYERS = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "via1":
 
 ROWS = 16
 COLUMNS = 16
-PITCH = 2.6
-HEIGHT = 2.18
-BL_X, BLB_X = 0.97, 1.63
+PITCH = 2.6  # column pitch, the slice's
+HEIGHT = 2.18  # row pitch
+BL_X, BLB_X = 0.97, 1.63  # bitline centres, the slice's
 WIRE = 0.29  # Metal2 width, also every Metal2 and Metal3 via pad
 # Bitlines run at the minimum Metal2 width inside the array, which takes a fifth off the coupling
 # within each pair. The edge row widens them to the slice's width.
 BITLINE = 0.2
-WL_Y = 0.42
+WL_Y = 0.42  # wordline centre above the bitline contacts
 GAP = (0.94, 1.69)  # between the nmos and the pmos diffusions
-WELL = 1.315
-EDGE = 1.2
-TIE = 1.02
+WELL = 1.315  # lower edge of the well and the pmos implant
+EDGE = 1.2  # edge row height
+TIE = 1.02  # tie row height
 RAIL = 0.51  # substrate rail above the lower edge of a tie row
 REPLICA_RAIL = 1.33  # vss rail of the replica row, held off its wordline like a real row's neighbours
 STRAP = (1.63, 2.03)  # source-line strap above the replica row
@@ -34,7 +34,7 @@ SHIELD_X = PITCH * COLUMNS + 0.5
 REPLICA_X = PITCH * COLUMNS + 1.0
 RWL_X = REPLICA_X + PITCH + 0.5
 VDD_X = RWL_X + 0.8
-LEFT = -0.46
+LEFT = -0.46  # well margin left of column 0
 RIGHT = VDD_X + WIRE / 2
 
 layout = pya.Layout()
@@ -103,7 +103,7 @@ def bitcell(name, strapped=False):
         box("activ", BL_X - 0.075, 0.15, BL_X + 0.075, 0.64)
         box("activ", BL_X - 0.15, -0.15, BL_X + 0.15, 0.15)
 
-        # pull-up diffusion, its source shared with the three neighbours
+        # pull-up diffusion, source shared by four cells
         box("activ", -0.15, GAP[1], 0.15, 2 * HEIGHT - GAP[1])
         box("activ", 0.15, GAP[1], 0.55, GAP[1] + 0.15)
         box("activ", 0.55, GAP[1], 0.85, GAP[1] + 0.3)
@@ -131,7 +131,7 @@ def bitcell(name, strapped=False):
         box("m1", 0.57, 0.71, 0.83, 0.87)
         box("m1", 0.57, 1.76, 0.83, 1.92)
 
-    # cross-coupling, each half the other turned through 180 degrees about the gap's centre
+    # The two halves of the cross-coupling are images of each other turned through 180 degrees about the gap's centre.
     for side in (0, 1):
         def box(layer, x1, y1, x2, y2):
             if side:
@@ -145,12 +145,12 @@ def bitcell(name, strapped=False):
 
     wordline(cell)
 
-    # supply rail and well tie, shared with the row above
+    # supply rail and well tie
     rect(cell, "m1", -0.13, HEIGHT - 0.08, PITCH + 0.13, HEIGHT + 0.08)
     rect(cell, "activ", 1.1, HEIGHT - 0.16, 1.5, HEIGHT + 0.16)
     cont(cell, PITCH / 2, HEIGHT)
 
-    # well and pmos implant, open over the well tie
+    # well and pmos implant, open over the tie
     rect(cell, "nwell", 0, WELL, PITCH, HEIGHT)
     rect(cell, "psd", 0, WELL, 1.03, HEIGHT)
     rect(cell, "psd", 1.57, WELL, PITCH, HEIGHT)
@@ -238,8 +238,12 @@ def wordline_y(row):
     return row_y(row) + (HEIGHT - WL_Y if row % 2 else WL_Y)
 
 
-def via_pad(cell, x, y, toward):
-    """Land a Metal1 line of the wordline's width on Metal2 at x, with the via pushed toward -1 or +1 in y."""
+def via_pad(cell, x, y, toward=0):
+    """Land a wordline-wide Metal1 line at height y on Metal2 at x.
+
+    Beside a column the via moves 0.05 um toward the bitline contacts (toward = -1 or 1 in y), so that its
+    pad clears the source-line pads by the Metal1 space.
+    """
     centre = y + 0.05 * toward
     rect(cell, "m1", x - WIRE / 2, min(y - 0.08, centre - 0.105), x + WIRE / 2, max(y + 0.08, centre + 0.105))
     via(cell, "via1", x, centre)
@@ -252,26 +256,26 @@ def rail_via(cell, x, y):
 
 def build():
     top = layout.create_cell("array")
-    cell = bitcell("bitcell")
+    normal = bitcell("bitcell")
     reference = bitcell("refcell", strapped=True)
-    edges = [edge("edge", False), edge("edge_crossed", True)]
+    straight, crossed = edge("edge", False), edge("edge_crossed", True)
     ties = tie("tie", True)
     top_ties = tie("tie_top", False)
     replica = replica_row()
     columns = [PITCH * i for i in range(COLUMNS)]
-    print(f"array: cells {PITCH} x {HEIGHT} um, {ROWS} rows of {COLUMNS}, replica row and column")
+    print(f"array: placing {ROWS} rows of {COLUMNS} cells of {PITCH} x {HEIGHT} um, the replica row and column")
 
     # bitcells and the replica column
     for row in range(ROWS):
         for i, x in enumerate(columns):
-            place(top, cell, x, row_y(row), i % 2 == 1, row % 2 == 1)
+            place(top, normal, x, row_y(row), i % 2 == 1, row % 2 == 1)
         place(top, reference, REPLICA_X, row_y(row), False, row % 2 == 1)
 
     # edge and tie rows
     middle = row_y(ROWS // 2) - TIE
     upper = row_y(ROWS - 1) + HEIGHT
     for i, x in enumerate(columns + [REPLICA_X]):
-        place(top, edges[i % 2 == 1 and i < COLUMNS], x, 0)
+        place(top, crossed if i % 2 == 1 and i < COLUMNS else straight, x, 0)
         place(top, ties, x, middle)
         place(top, top_ties, x, upper)
     rails = [EDGE - RAIL, middle + RAIL, upper + RAIL]
@@ -284,7 +288,7 @@ def build():
         place(top, replica, x, replica_y)
     rwl_y = replica_y + WL_Y
     rect(top, "m1", LEFT, rwl_y - 0.08, RWL_X + WIRE / 2, rwl_y + 0.08)
-    via_pad(top, RWL_X, rwl_y, -1)
+    via_pad(top, RWL_X, rwl_y)
     rails.append(replica_y + REPLICA_RAIL)
     rect(top, "m1", PITCH * COLUMNS, rails[-1] - 0.08, SHIELD_X + WIRE / 2, rails[-1] + 0.08)
 
@@ -307,9 +311,10 @@ def build():
         else:
             rect(top, "m1", REPLICA_X + PITCH, y - 0.08, RWL_X, y + 0.08)
             via_pad(top, RWL_X, y, toward)
-    vwire(top, "m2", RWL_X, wordline_y(ROWS - 4) - 0.195, rwl_y + 0.095)
+    vwire(top, "m2", RWL_X, wordline_y(ROWS - 4) - 0.195, rwl_y + 0.145)
 
     # supply strap on the right
+    print("array: drawing the shield, the straps and the ports")
     supplies = [row_y(row) + HEIGHT for row in range(0, ROWS, 2)]
     for y in supplies:
         rect(top, "m1", PITCH * COLUMNS, y - 0.08, REPLICA_X, y + 0.08)
@@ -374,6 +379,7 @@ def main():
     top = build()
     os.makedirs("build/layout", exist_ok=True)
     layout.write("build/layout/array.gds")
+    print("array: drawing doc/array.png")
     picture("doc/array.png", top)
     box = top.dbbox()
     print("wrote build/layout/array.gds and doc/array.png")
