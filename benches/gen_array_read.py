@@ -75,7 +75,6 @@ def main():
         for c in range(COLUMNS):
             value = checkerboard(r, c)
             lines.append(f".ic v(xarr.xr{r}c{c}_q)={{vdd*{value}}} v(xarr.xr{r}c{c}_qb)={{vdd*{1 - value}}}")
-    lines += [f".ic v(xarr.xq{r}_q)=0" for r in range(ROWS)]
     far, near = checkerboard(FAR_ROW, COLUMN), checkerboard(NEAR_ROW, COLUMN)
     if far == near:
         raise SystemExit("gen_array_read: the two read cells hold the same value")

@@ -4,8 +4,9 @@
 from pathlib import Path
 
 from gen_macro import FIRST_EDGE, INPUTS, PERIOD, checkerboard, clock, cycle, intended, pwl, reset, word
-from gen_mc_rw import (BITLINE_FF, COLUMN, CONTROL_LINES, CONTROL_WIRE_FF, DRIVER_INPUT_FF, ENABLE_GATES_FF, FAR,
-                       LUMPED_CELLS_FF, ROW, WORDLINE_FF, WORDLINE_OHMS, critical_cells,
+from gen_mc_rw import (BITLINE_FF, BITLINE_PAIR_FF, COLUMN, CONTROL_LINES, CONTROL_WIRE_FF, DRIVER_INPUT_FF,
+                       ENABLE_GATES_FF, FAR, LUMPED_CELLS_FF, REPLICA_ROW_FF, ROW, WORDLINE_FF, WORDLINE_OHMS,
+                       critical_cells,
                        predecoder_output3, replica)
 
 SLICES = 4
@@ -72,7 +73,7 @@ def array():
     for c in range(16):
         near = "rwl" if c == 0 else f"rwl_{c - 1}"
         far = "rwl_far" if c == 15 else f"rwl_{c}"
-        lines += [f"rr{c} {near} {far} {WORDLINE_OHMS}", f"cr{c} {far} 0 {WORDLINE_FF}f",
+        lines += [f"rr{c} {near} {far} {WORDLINE_OHMS}", f"cr{c} {far} 0 {REPLICA_ROW_FF}f",
                   f"xga{c} 0 {far} 0 0 sg13_lv_nmos w=0.15u l=0.13u",
                   f"xgb{c} 0 {far} 0 0 sg13_lv_nmos w=0.15u l=0.13u"]
 
@@ -92,7 +93,7 @@ def array():
     lines += ["", "* bitline loads"]
     for c in range(16):
         load = BITLINE_FF if c == COLUMN else BITLINE_FF + LUMPED_CELLS_FF
-        lines += [f"cb{c} bl{c} 0 {load:g}f", f"cbb{c} blb{c} 0 {load:g}f"]
+        lines += [f"cb{c} bl{c} 0 {load:g}f", f"cbb{c} blb{c} 0 {load:g}f", f"cpair{c} bl{c} blb{c} {BITLINE_PAIR_FF:g}f"]
     return lines
 
 

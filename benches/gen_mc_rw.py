@@ -18,17 +18,25 @@ COLUMN = 15
 OPTIONS = "method=trap trtol=4"
 CEILING_PS = 1000
 
-# wire estimates, as in the array and the top level
+# Array wiring from the drawn array's extraction (capacitance only), column 15, row 15 and the replica
+# row and column. Each bitline couples to its partner, which a read leaves floating, so that part
+# stays a coupling capacitor. The wordline resistance is an estimate, since the extraction has none.
 WORDLINE_OHMS = 10
-WORDLINE_FF = 0.5
-BITLINE_FF = 11.2
+WORDLINE_FF = 0.74
+REPLICA_ROW_FF = 1.05
+BITLINE_FF = 4.96
+BITLINE_PAIR_FF = 4.0
+REPLICA_BITLINE_FF = 4.87
+REPLICA_PAIR_FF = 3.89
+# control wire estimate outside the slices, as in the top level
 CONTROL_WIRE_FF = 2
 # wiring of each control line inside one drawn slice, from its extracted netlist, for the three slices left out
 DRAWN_SLICE_WIRE_FF = {"pch_b": 4.4, "pae": 8.5, "sae": 7.1, "wp": 1.8, "cs0": 3.2, "cs1": 5.1, "cs2": 5.2,
                        "cs3": 4.9, "cs0_b": 4.7, "cs1_b": 5.4, "cs2_b": 5.3, "cs3_b": 3.3}
 CONTROL_LINES = ["pch_b", "pae", "sae", "wp", "cs0", "cs1", "cs2", "cs3", "cs0_b", "cs1_b", "cs2_b", "cs3_b"]
-# junctions of the fifteen cells left out of a lumped column
-LUMPED_CELLS_FF = 1.5
+# junctions of the fifteen cells left out of a lumped column, their charge over a 0.6 V fall of the
+# bitline with the drawn cell's junctions, 2.12 fF at tt, 1.2 V, 27 C and 2.20 fF at ss, 1.08 V, -40 C
+LUMPED_CELLS_FF = 2.2
 # one wordline driver input left out
 DRIVER_INPUT_FF = 1.5
 
@@ -41,16 +49,16 @@ MISSING_SLICES_FF = {"cs0": 7.2, "cs1": 7.2, "cs2": 7.2, "cs3": 7.2, "cs0_b": 13
 ENABLE_GATES_FF = 7.2
 # complement inverter and one output gate left out, on each address input
 ADDRESS_GATES_FF = 3.2
-# twelve replica cells held off
-HELD_CELLS_FF = 1.5
+# twelve replica cells held off (1.70 fF at tt and 1.76 fF at ss over the same fall)
+HELD_CELLS_FF = 1.8
 # clock inputs of the three data registers left out
 DATA_REGISTER_CLOCKS_FF = 5.8
 # two access gates of a replica row cell, on each node of the row
 ACCESS_GATES_FF = 0.5
 # off mux devices, write driver, sense amplifier copy and its gate-load device on the replica data line
-# 22 fF puts sae within 4 ps of the full replica column at ss, 1.08 V, -40 and 85 C, so this timing
-# value is used rather than the charge over the fall.
-DATA_LINE_COPY_FF = 22
+# 19 fF puts sae within 5 ps of the macro's, which has the drawn array's replica column, at ss, 1.08 V,
+# -40 and 85 C, so this timing value is used rather than the charge over the fall.
+DATA_LINE_COPY_FF = 19
 
 
 def cycles():
@@ -113,7 +121,8 @@ def replica():
     for k in range(pulling):
         nodes = {"bl": "rbl", "wl": "rwl_far", "q": f"replica_q{k}", "vssa": "0", "vss": "0"}
         lines += copy_devices("refcell", ["xpg0", "xpd0"], nodes, f"replica{k}_")
-    lines += [f"cb_replica rbl 0 {BITLINE_FF + HELD_CELLS_FF:g}f", f"cbb_replica rblb 0 {BITLINE_FF:g}f",
+    lines += [f"cb_replica rbl 0 {REPLICA_BITLINE_FF + HELD_CELLS_FF:g}f", f"cbb_replica rblb 0 {REPLICA_BITLINE_FF:g}f",
+              f"cpair_replica rbl rblb {REPLICA_PAIR_FF:g}f",
               "xpc_replica rbl rblb pch_b vdd precharge"]
     lines += copy_devices("colmux", ["xn0", "xp0"], {"bl0": "rbl", "cs0": "vdd", "cs0_b": "0", "dl": "rdl", "vss": "0"},
                           "replica_")
@@ -143,7 +152,7 @@ def netlist():
     for c in range(16):
         near = "rwl" if c == 0 else f"rwl_{c - 1}"
         far = "rwl_far" if c == 15 else f"rwl_{c}"
-        lines += [f"rr{c} {near} {far} {WORDLINE_OHMS}", f"cr{c} {far} 0 {WORDLINE_FF + ACCESS_GATES_FF:g}f"]
+        lines += [f"rr{c} {near} {far} {WORDLINE_OHMS}", f"cr{c} {far} 0 {REPLICA_ROW_FF + ACCESS_GATES_FF:g}f"]
 
     # critical row with its wordline wire
     lines += ["", f"* row {ROW}"]
@@ -161,7 +170,7 @@ def netlist():
     lines += ["", "* bitline loads"]
     for c in range(16):
         load = BITLINE_FF if c == COLUMN else BITLINE_FF + LUMPED_CELLS_FF
-        lines += [f"cb{c} bl{c} 0 {load:g}f", f"cbb{c} blb{c} 0 {load:g}f"]
+        lines += [f"cb{c} bl{c} 0 {load:g}f", f"cbb{c} blb{c} 0 {load:g}f", f"cpair{c} bl{c} blb{c} {BITLINE_PAIR_FF:g}f"]
 
     # far cell's slice, and precharge alone on the other columns
     bl = " ".join(f"bl{4 * SLICE + k}" for k in range(4)) + " " + " ".join(f"blb{4 * SLICE + k}" for k in range(4))
