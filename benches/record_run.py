@@ -11,7 +11,9 @@ import subprocess
 import sys
 from pathlib import Path
 
-CONFIGS = ("khaps", "colslice")
+CONFIGS = ("khaps", "colslice", "array", "testslice")
+# configurations with an offset bench, whose samples are kept
+WITH_OFFSET = ("khaps", "colslice")
 FIGURE = re.compile(r"^vos_mv\s*=\s*(\S+)\s*$", re.MULTILINE)
 
 
@@ -77,6 +79,9 @@ def main():
                 lines.append(f"{name} {check} {item['name']} {status}: {item.get('text', '')}")
 
         # keep each offset sample for the distribution
+        if name not in WITH_OFFSET:
+            print(f"record_run: {name} {report['verdict']}, figures written")
+            continue
         with open(args.out / f"{name}_offset_samples.csv", "w", newline="") as handle:
             writer = csv.writer(handle)
             writer.writerow(["corner", "sample", "vos_mv"])

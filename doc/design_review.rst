@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it, and a second
 review of the plan added cases C1 to C5. A review of the layout and simulation-cost plan added
 L1 to L6, and a review of the schematic macro added D1 to D4. A review of the second sense timing
-added S1 to S8, and two findings from runs on the extracted slice added F1 and F2 (in the second
-table). Each finding below gives the failing case, its
+added S1 to S8, two findings from runs on the extracted slice added F1 and F2, and a review of the
+array layout plan added A1 to A5 (all in the second table). Each finding below gives the failing case, its
 severity, the fix, and the run that covers it. Where the covering run does not exist yet,
 the row says so and the item is listed in ``signoff/pending``.
 
@@ -21,12 +21,12 @@ the row says so and the item is listed in ``signoff/pending``.
    * - R1
      - A replica wordline from the control starts early, so at ss the far cell is sensed with almost no split.
      - serious
-     - A seventeenth driver in ``rowdec.sp`` passes the same predecode and driver gates as a row, drives a full-width replica row in ``array.sp``, and the replica column hangs on its far end (``rwl_far``).
+     - A seventeenth driver in ``rowdec.sp`` passes the same predecode and driver gates as a row, drives a full-width replica row in ``array.sp``, and the replica column's four pulling cells hang on its far end, reached in the drawn array by a Metal2 strap.
      - ``macro`` split_mv and access_ns on the far word (row 15, column 3), every corner in ``signoff run``
    * - R2
      - Precharge returns while the far wordline is still high, and a write of 0 at sf, -40 C is undone by the equaliser.
      - serious
-     - ``control.sp`` holds ``pch_b`` high until both the cycle flip-flop and ``rwl_far`` have fallen.
+     - ``control.sp`` holds ``pch_b`` high until both the cycle flip-flop and the replica wordline (its port ``rwl_far``) have fallen.
      - ``macro`` errors after the far-word write and read at every corner; ``mc_rw`` writes at ss
    * - R3
      - A write fires the latch through sae, so Q changes in a write cycle.
@@ -216,3 +216,28 @@ Second sense timing
      - moderate
      - On the extracted slice the fully steered stage two over the gain is 66 mV or more at every corner and supply. The 51.3 mV was the bias not yet up. The crossings gain that corner and the other MOS corners with the opposite rppd corner at -40 C and 1.32 V.
      - project row ``split_ceiling`` (``noise.ceiling_mv`` at both supplies and temperatures, every corner), and ``make crossings``
+   * - A1
+     - An extracted, flat array cannot be lumped, so ``mc_rw`` would cost about 60 s a run against 20 s, about 200 CPU-minutes for its 200 runs, on a CI budget of 180.
+     - serious
+     - ``mc_rw`` and ``make mc`` keep schematic cells for row 15 and column 15 and lump the rest, with the wire capacitance of each bitline, its coupling to its partner, the wordlines and the replica row and column taken from the drawn array's extraction. ``macro``, ``address``, ``standby``, ``standby_settled`` and the model's far-word read simulate the extracted array. The macro group's CPU time is measured before and after (``doc/cpu_time.rst``).
+     - CPU per bench in CI against 180 CPU-minutes, and ``model_agreement``, which holds the reduced deck's timing to the whole macro with the extracted array
+   * - A2
+     - A mirrored cell swaps bl and blb in every other column and puts shared contacts on the row boundary, while the slice draws bl and blb in the same order in every column and its NWell starts at its top edge.
+     - moderate
+     - The cell draws its shared edge shapes whole, so no contact is left half drawn. The edge row carries substrate ties, keeps its N+ clear of the slice's NWell and crosses the odd columns' bitlines on Metal3, so that bl leaves at 2.6i + 0.97 um and blb at 2.6i + 1.63 um in every column.
+     - DRC and LVS of the test layout of one slice under its four columns in ``signoff/testslice.toml``, and its write and read of the far cell
+   * - A3
+     - A test layout that holds both the slice and the array, listed in ``khaps.toml`` or ``colslice.toml``, is their parent and hides their layouts, so every extracted figure would fall back to the schematic without a failure.
+     - moderate
+     - The test layout has a configuration of its own, never included elsewhere, with the slice's three corners in its own limits file.
+     - the notes of each ``signoff run`` of ``signoff/khaps.toml``, which name the cells simulated from their SPICE netlists, and the run folders' ``cells.spice``, which hold the extracted array and slice
+   * - A4
+     - A replica row drawn from the bitcell with its contacts kept is a seventeenth cell on every bitline pair and fights a read whenever it holds the opposite value.
+     - moderate
+     - The replica row is its own cell with the access gates only, their sources and drains on VSS.
+     - LVS of the array against ``spice/array.sp`` in ``signoff/array.toml``
+   * - A5
+     - The replica column beside column 15 couples its fast fall into bitline 15, about 12 mV of the far cell's split for each fF, and about 5 fF for minimum-space Metal2 over the column.
+     - moderate
+     - A VSS shield line on Metal2 runs between column 15 and the replica column, which leaves 0.036 fF between bl15 and rbl in the extraction.
+     - ``macro`` split_mv on the far word with the extracted array, and the array's row ``far_split`` with the replica row rising alongside

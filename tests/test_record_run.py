@@ -11,20 +11,22 @@ SCRIPT = Path(__file__).resolve().parent.parent / "benches" / "record_run.py"
 
 
 def fake_run(root, vos_lines):
-    """Write a checkout with both configurations' reports and one offset sample each"""
+    """Write a checkout with every configuration's report, and one offset sample for each with an offset bench"""
     subprocess.run(["git", "init", "-q", str(root)], check=True)
     subprocess.run(["git", "-C", str(root), "-c", "user.name=test", "-c", "user.email=test@example.com",
                     "commit", "-q", "--allow-empty", "-m", "empty"], check=True)
-    for name in ("khaps", "colslice"):
+    for name in ("khaps", "colslice", "array", "testslice"):
         folder = root / "build" / "signoff" / name
-        (folder / "spec" / "offset" / "tt_sample_1").mkdir(parents=True)
+        (folder / "spec").mkdir(parents=True)
         (folder / "spec" / "values.csv").write_text("row,where,value,unit,netlist\noffset,tt,4.5,mV,layout\n")
         report = {"verdict": "OPEN", "figures": {"spec.offset": 4.5},
                   "checks": {"spec": {"items": [{"name": "offset", "status": "pass", "text": "4.5 mV"},
                                                 {"name": "model_agreement", "status": "fail", "text": "none",
                                                  "pending": "not built"}]}}}
         (folder / "report.json").write_text(json.dumps(report))
-        (folder / "spec" / "offset" / "tt_sample_1" / "run.log").write_text(vos_lines)
+        if name in ("khaps", "colslice"):
+            (folder / "spec" / "offset" / "tt_sample_1").mkdir(parents=True)
+            (folder / "spec" / "offset" / "tt_sample_1" / "run.log").write_text(vos_lines)
 
 
 def record(root, out):
@@ -41,6 +43,8 @@ def test_known_sample(tmp_path):
     verdicts = (tmp_path / "out" / "verdicts.txt").read_text()
     assert "khaps spec offset pass: 4.5 mV" in verdicts
     assert "khaps spec model_agreement open: none" in verdicts
+    assert (tmp_path / "out" / "array_figures.csv").is_file()
+    assert not (tmp_path / "out" / "array_offset_samples.csv").exists()
 
 
 @pytest.mark.parametrize("log", ["vos_mv = nan-ish\n", "vos_mv = nan\n", "no figure here\n", "vos_mv = 1\nvos_mv = 2\n"])

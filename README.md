@@ -124,9 +124,10 @@ While you work on one bench, run it alone at one corner with `signoff sim signof
 
 | Block | File | Ports | Content |
 |---|---|---|---|
-| bitcell | spice/bitcell.sp | bl blb wl vdd vss | 6T cell, cell ratio 2, pull-up ratio 0.5 by W/L. |
-| array | spice/array.sp | bl0..15 blb0..15 wl0..15 rwl rwl_far vdd vss | 256 cells, wordline and bitline wire estimates, and the replica row from rwl to rwl_far. Typed out by spice/gen_array.py. |
-| replica | spice/replica.sp | rwl pch_b rdl vdd vss | 16-cell replica column (four pull down), its precharge, and a copy of the mux, write driver and sense amplifier as the data-line load, the copy unbiased with a gate load in place of its pair's. |
+| bitcell | spice/bitcell.sp | bl blb wl vdd vssa vss | 6T cell, cell ratio 2, pull-up ratio 0.5 by W/L, pull-downs on the source line vssa, junctions of the drawn cell. |
+| refcell | spice/refcell.sp | bl blb wl vdd vssa vss | Replica bitcell, the bitcell with qb strapped to VDD, so that an open access device pulls bl. |
+| array | spice/array.sp | bl0..15 blb0..15 wl0..15 rwl rbl rblb vdd vssa vss | 256 cells, the replica row (access gates only, on rwl) and the 16-cell replica column (the four next to the replica row on rwl). Typed out by spice/gen_array.py, drawn by layout/array.py. |
+| replica | spice/replica.sp | rbl rblb pch_b rdl vdd vss | The replica column's periphery: its precharge, and a copy of the mux, write driver and sense amplifier as the data-line load, the copy unbiased with a gate load in place of its pair's. |
 | predecode | spice/predecode.sp | a0 a1 en p0..p3 vdd vss | Static 2-to-4 predecoder, NAND3 with en next to the output. |
 | wldriver | spice/wldriver.sp | pa pb wl vdd vss | NAND2 and wordline inverter. |
 | rowdec | spice/rowdec.sp | ra2..5 wl_en wl0..15 rwl vdd vss | Predecoders, 16 drivers, and the seventeenth replica driver. |
@@ -137,7 +138,7 @@ While you work on one bench, run it alone at one corner with `signoff sim signof
 | colslice | spice/colslice.sp | bl0..3 blb0..3 pch_b cs0..3 cs0_b..cs3_b wp d pae sae q vdd vss | Four precharge units, mux, write driver and sense amplifier. Drawn by layout/colslice.py. |
 | dff | spice/dff.sp | d clk q vdd vss | Static transmission-gate master-slave flip-flop. |
 | control | spice/control.sp | clk ce we a0..5 d0..3 ra2..5 d_reg0..3 cs0..3 cs0_b..cs3_b rdl rwl_far pch_b wl_en pae sae wp vdd vss | Clock buffer, input registers, self-resetting cycle flip-flop, precharge release, wordline enable, preamplifier enable from the clock edge, replica detect, the RC sense wait, sense enable and write pulse, column select. |
-| khaps | spice/khaps.sp | the macro ports | Top level with the control wire estimates outside the slices. |
+| khaps | spice/khaps.sp | the macro ports | Top level with the control wire estimates outside the slices. It ties the array's vssa to VSS. |
 
 | Part | File | Content |
 |---|---|---|
