@@ -5,6 +5,7 @@ PYTHON = $(CURDIR)/$(VENV)/bin/python3
 KIT_OSDI = $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi
 SLICE_GDS = build/layout/colslice.gds
 ARRAY_GDS = build/layout/array.gds
+TESTSLICE_GDS = build/layout/testslice.gds
 BACKGROUNDS = zeros ones checker inverse
 TT = build/tt
 CORNERS = build/corners
@@ -34,19 +35,23 @@ netlists: $(VENV)/ready
 	$(PYTHON) benches/gen_mc.py
 	$(PYTHON) benches/gen_bias.py
 	$(PYTHON) benches/gen_array_read.py
+	$(PYTHON) benches/gen_testslice_rw.py
 
-# column slice drawn from the kit's PCells, and the bitcell array drawn from shapes
+# column slice drawn from the kit's PCells, the bitcell array drawn from shapes, and the slice under four array columns
 gds:
 	@test -x "$(PYTHON_EXE)" || { echo "make: PYTHON_EXE must name the Python that has KLayout's module" >&2; exit 1; }
 	$(PYTHON_EXE) layout/colslice.py
 	$(PYTHON_EXE) layout/array.py
+	$(PYTHON_EXE) layout/testslice.py
 
-# drawn slice and array through the kit's DRC and LVS, then the project's own two rules
+# drawn slice, array and test layout through the kit's DRC and LVS, then the project's own two rules
 layout: gds $(VENV)/ready
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run signoff/colslice.toml --only drc,lvs
 	$(PYTHON) layout/rules.py $(SLICE_GDS) --top colslice
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run signoff/array.toml --only drc,lvs
 	$(PYTHON) layout/rules.py $(ARRAY_GDS) --top array
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run signoff/testslice.toml --only drc,lvs
+	$(PYTHON) layout/rules.py $(TESTSLICE_GDS) --top testslice
 
 # capacitance of the drawn slice and array, the netlists that benches simulate through layout keys
 pex: layout
@@ -167,6 +172,7 @@ datasheet: gds $(VENV)/ready
 test: netlists gds
 	git diff --exit-code -- spice benches
 	$(PYTHON) layout/rules.py $(SLICE_GDS) --top colslice
+	$(PYTHON) layout/rules.py $(TESTSLICE_GDS) --top testslice
 	$(PYTHON) -m pytest tests -q
 	for config in signoff/*.toml; do case $$config in *.limits.toml) continue;; esac; \
 		echo "signoff run $$config"; PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run $$config || exit 1; done

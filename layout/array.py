@@ -29,13 +29,8 @@ RAIL = 0.51  # substrate rail above the lower edge of a tie row
 REPLICA_RAIL = 1.33  # vss rail of the replica row, held off its wordline like a real row's neighbours
 STRAP = (1.63, 2.03)  # source-line strap above the replica row
 
-# columns beside the array
-SHIELD_X = PITCH * COLUMNS + 0.5
-REPLICA_X = PITCH * COLUMNS + 1.0
-RWL_X = REPLICA_X + PITCH + 0.5
-VDD_X = RWL_X + 0.8
 LEFT = -0.46  # well margin left of column 0
-RIGHT = VDD_X + WIRE / 2
+SLICE_COLUMNS = 4  # the columns under one slice, drawn alone for the slice's test layout
 
 layout = pya.Layout()
 layout.dbu = 0.001
@@ -254,101 +249,133 @@ def rail_via(cell, x, y):
     via(cell, "via1", x, y)
 
 
-def build():
-    top = layout.create_cell("array")
-    normal = bitcell("bitcell")
-    reference = bitcell("refcell", strapped=True)
-    straight, crossed = edge("edge", False), edge("edge_crossed", True)
-    ties = tie("tie", True)
-    top_ties = tie("tie_top", False)
-    replica = replica_row()
-    columns = [PITCH * i for i in range(COLUMNS)]
-    print(f"array: placing {ROWS} rows of {COLUMNS} cells of {PITCH} x {HEIGHT} um, the replica row and column")
+def leaf_cells():
+    """Draw every cell that the array and its four-column part place."""
+    return {"normal": bitcell("bitcell"), "reference": bitcell("refcell", strapped=True),
+            "straight": edge("edge", False), "crossed": edge("edge_crossed", True),
+            "ties": tie("tie", True), "top_ties": tie("tie_top", False), "replica": replica_row()}
+
+
+def build(name, columns, replica, cells):
+    """Draw ROWS rows of columns cells with their edge and tie rows, and with replica the replica row and column."""
+    top = layout.create_cell(name)
+    width = PITCH * columns
+    shield_x = width + 0.5
+    replica_x = width + 1.0
+    rwl_x = replica_x + PITCH + 0.5
+    vdd_x = (rwl_x if replica else shield_x) + 0.8
+    right = vdd_x + WIRE / 2
+    xs = [PITCH * i for i in range(columns)]
+    extra = "the replica row and column" if replica else "no replica row or column"
+    print(f"{name}: placing {ROWS} rows of {columns} cells of {PITCH} x {HEIGHT} um, {extra}")
 
     # bitcells and the replica column
     for row in range(ROWS):
-        for i, x in enumerate(columns):
-            place(top, normal, x, row_y(row), i % 2 == 1, row % 2 == 1)
-        place(top, reference, REPLICA_X, row_y(row), False, row % 2 == 1)
+        for i, x in enumerate(xs):
+            place(top, cells["normal"], x, row_y(row), i % 2 == 1, row % 2 == 1)
+        if replica:
+            place(top, cells["reference"], replica_x, row_y(row), False, row % 2 == 1)
 
     # edge and tie rows
     middle = row_y(ROWS // 2) - TIE
     upper = row_y(ROWS - 1) + HEIGHT
-    for i, x in enumerate(columns + [REPLICA_X]):
-        place(top, crossed if i % 2 == 1 and i < COLUMNS else straight, x, 0)
-        place(top, ties, x, middle)
-        place(top, top_ties, x, upper)
+    for i, x in enumerate(xs + [replica_x] * replica):
+        place(top, cells["crossed"] if i % 2 == 1 and i < columns else cells["straight"], x, 0)
+        place(top, cells["ties"], x, middle)
+        place(top, cells["top_ties"], x, upper)
     rails = [EDGE - RAIL, middle + RAIL, upper + RAIL]
     for y in rails:
-        rect(top, "m1", PITCH * COLUMNS, y - 0.08, REPLICA_X, y + 0.08)
+        rect(top, "m1", width, y - 0.08, replica_x if replica else shield_x, y + 0.08)
 
     # replica row
     replica_y = upper + TIE
-    for x in columns:
-        place(top, replica, x, replica_y)
-    rwl_y = replica_y + WL_Y
-    rect(top, "m1", LEFT, rwl_y - 0.08, RWL_X + WIRE / 2, rwl_y + 0.08)
-    via_pad(top, RWL_X, rwl_y)
-    rails.append(replica_y + REPLICA_RAIL)
-    rect(top, "m1", PITCH * COLUMNS, rails[-1] - 0.08, SHIELD_X + WIRE / 2, rails[-1] + 0.08)
+    if replica:
+        for x in xs:
+            place(top, cells["replica"], x, replica_y)
+        rwl_y = replica_y + WL_Y
+        rect(top, "m1", LEFT, rwl_y - 0.08, rwl_x + WIRE / 2, rwl_y + 0.08)
+        via_pad(top, rwl_x, rwl_y)
+        rails.append(replica_y + REPLICA_RAIL)
+        rect(top, "m1", width, rails[-1] - 0.08, shield_x + WIRE / 2, rails[-1] + 0.08)
 
     # well and implant past the ends of the rows and across the shield gap
+    end = replica_x + PITCH if replica else width
     for row in range(0, ROWS, 2):
         bottom, high = row_y(row) + WELL, row_y(row) + 2 * HEIGHT - WELL
-        rect(top, "nwell", LEFT, bottom, REPLICA_X + PITCH - LEFT, high)
-        for x1, x2 in ((-0.33, 0), (PITCH * COLUMNS, REPLICA_X), (REPLICA_X + PITCH, REPLICA_X + PITCH + 0.33)):
+        rect(top, "nwell", LEFT, bottom, end - LEFT, high)
+        for x1, x2 in [(-0.33, 0), (end, end + 0.33)] + [(width, replica_x)] * replica:
             rect(top, "psd", x1, bottom, x2, high)
 
-    # vss shield between column 15 and the replica column, holding the idle replica cells' gates
-    vwire(top, "m2", SHIELD_X, rails[0] - 0.145, rails[-1] + 0.145)
+    # vss shield right of the last column, holding the idle replica cells' gates where there is a replica column
+    vwire(top, "m2", shield_x, rails[0] - 0.145, rails[-1] + 0.145)
     for y in rails:
-        rail_via(top, SHIELD_X, y)
-    for row in range(ROWS):
-        y, toward = wordline_y(row), (1 if row % 2 else -1)
-        if row < ROWS - 4:
-            rect(top, "m1", SHIELD_X, y - 0.08, REPLICA_X, y + 0.08)
-            via_pad(top, SHIELD_X, y, toward)
-        else:
-            rect(top, "m1", REPLICA_X + PITCH, y - 0.08, RWL_X, y + 0.08)
-            via_pad(top, RWL_X, y, toward)
-    vwire(top, "m2", RWL_X, wordline_y(ROWS - 4) - 0.195, rwl_y + 0.145)
+        rail_via(top, shield_x, y)
+    if replica:
+        for row in range(ROWS):
+            y, toward = wordline_y(row), (1 if row % 2 else -1)
+            if row < ROWS - 4:
+                rect(top, "m1", shield_x, y - 0.08, replica_x, y + 0.08)
+                via_pad(top, shield_x, y, toward)
+            else:
+                rect(top, "m1", replica_x + PITCH, y - 0.08, rwl_x, y + 0.08)
+                via_pad(top, rwl_x, y, toward)
+        vwire(top, "m2", rwl_x, wordline_y(ROWS - 4) - 0.195, rwl_y + 0.145)
 
     # supply strap on the right
-    print("array: drawing the shield, the straps and the ports")
+    print(f"{name}: drawing the shield, the straps and the ports")
     supplies = [row_y(row) + HEIGHT for row in range(0, ROWS, 2)]
     for y in supplies:
-        rect(top, "m1", PITCH * COLUMNS, y - 0.08, REPLICA_X, y + 0.08)
-        rect(top, "m1", REPLICA_X + PITCH, y - 0.08, RIGHT, y + 0.08)
-        rail_via(top, VDD_X, y)
-    vwire(top, "m2", VDD_X, supplies[0] - 0.145, supplies[-1] + 0.145)
+        if replica:
+            rect(top, "m1", width, y - 0.08, replica_x, y + 0.08)
+            rect(top, "m1", replica_x + PITCH, y - 0.08, right, y + 0.08)
+        else:
+            rect(top, "m1", width, y - 0.08, right, y + 0.08)
+        rail_via(top, vdd_x, y)
+    vwire(top, "m2", vdd_x, supplies[0] - 0.145, supplies[-1] + 0.145)
 
-    # source-line strap along the top
-    lines = [PITCH * k for k in range(COLUMNS + 1)] + [REPLICA_X, REPLICA_X + PITCH]
-    rect(top, "m1", -WIRE / 2, replica_y + STRAP[0], RIGHT, replica_y + STRAP[1])
+    # source-line strap along the top, above the replica row or straight above the top tie row
+    lines = [PITCH * k for k in range(columns + 1)]
+    if replica:
+        lines += [replica_x, replica_x + PITCH]
+        strap = (replica_y + STRAP[0], replica_y + STRAP[1])
+        risers = lines[-2:]
+    else:
+        strap = (upper + TIE, upper + TIE + STRAP[1] - STRAP[0])
+        risers = lines
+    rect(top, "m1", -WIRE / 2, strap[0], right, strap[1])
     for x in lines:
-        via(top, "via1", x, replica_y + sum(STRAP) / 2)
-    for x in lines[-2:]:
-        vwire(top, "m2", x, upper + TIE, replica_y + STRAP[1])
+        via(top, "via1", x, sum(strap) / 2)
+    for x in risers:
+        vwire(top, "m2", x, upper + TIE, strap[1])
 
     # wordlines in from the left edge
     for row in range(ROWS):
         y = wordline_y(row)
         rect(top, "m1", LEFT, y - 0.08, 0, y + 0.08)
         label(top, f"wl{row}", "m1", LEFT + 0.1, y)
-    label(top, "rwl", "m1", LEFT + 0.1, rwl_y)
+    if replica:
+        label(top, "rwl", "m1", LEFT + 0.1, rwl_y)
 
     # bitlines out at the bottom edge, in the slice's order
-    outlets = [(f"bl{i}", x + BL_X) for i, x in enumerate(columns)] + [(f"blb{i}", x + BLB_X) for i, x in enumerate(columns)]
-    outlets += [("rbl", REPLICA_X + BL_X), ("rblb", REPLICA_X + BLB_X)]
-    for name, x in outlets:
+    outlets = [(f"bl{i}", x + BL_X) for i, x in enumerate(xs)] + [(f"blb{i}", x + BLB_X) for i, x in enumerate(xs)]
+    if replica:
+        outlets += [("rbl", replica_x + BL_X), ("rblb", replica_x + BLB_X)]
+    for net, x in outlets:
         vwire(top, "m2", x, 0, 0.3)
-        label(top, name, "m2", x, 0.1)
+        label(top, net, "m2", x, 0.1)
 
     # supply labels on their straps
-    label(top, "vdd", "m2", VDD_X, supplies[0])
-    label(top, "vss", "m2", SHIELD_X, rails[0])
-    label(top, "vssa", "m1", RIGHT - 0.3, replica_y + sum(STRAP) / 2)
+    label(top, "vdd", "m2", vdd_x, supplies[0])
+    label(top, "vss", "m2", shield_x, rails[0])
+    label(top, "vssa", "m1", right - 0.3, sum(strap) / 2)
     return top
+
+
+def write(top, path):
+    """Write one top cell and the cells under it."""
+    options = pya.SaveLayoutOptions()
+    options.select_cell(top.cell_index())
+    layout.write(path, options)
 
 
 def picture(path, top, height=420):
@@ -376,15 +403,20 @@ def picture(path, top, height=420):
 
 
 def main():
-    top = build()
+    cells = leaf_cells()
+    top = build("array", COLUMNS, True, cells)
+    part = build("array4", SLICE_COLUMNS, False, cells)
     os.makedirs("build/layout", exist_ok=True)
-    layout.write("build/layout/array.gds")
+    write(top, "build/layout/array.gds")
+    write(part, "build/layout/array4.gds")
     print("array: drawing doc/array.png")
     picture("doc/array.png", top)
     box = top.dbbox()
-    print("wrote build/layout/array.gds and doc/array.png")
+    print("wrote build/layout/array.gds, build/layout/array4.gds and doc/array.png")
     print(f"bitcell: width {PITCH:.2f} um, height {HEIGHT:.2f} um, area {PITCH * HEIGHT:.3f} um2")
     print(f"array: width {box.width():.2f} um, height {box.height():.2f} um, area {box.width() * box.height():.1f} um2")
+    box = part.dbbox()
+    print(f"array4: width {box.width():.2f} um, height {box.height():.2f} um, area {box.width() * box.height():.1f} um2")
 
 
 if __name__ == "__main__":
