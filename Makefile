@@ -172,6 +172,7 @@ datasheet: gds $(VENV)/ready
 test: netlists gds
 	git diff --exit-code -- spice benches
 	$(PYTHON) layout/rules.py $(SLICE_GDS) --top colslice
+	$(PYTHON) layout/rules.py $(ARRAY_GDS) --top array
 	$(PYTHON) layout/rules.py $(TESTSLICE_GDS) --top testslice
 	$(PYTHON) -m pytest tests -q
 	for config in signoff/*.toml; do case $$config in *.limits.toml) continue;; esac; \
