@@ -3,10 +3,14 @@ Benches
 
 Every transient bench is a plain ngspice deck in ``benches/``, and the model, the self-test
 bench and the flow are command benches. ``signoff run signoff/khaps.toml`` runs
-them at the corners of the specification, and ``signoff run signoff/colslice.toml`` runs the
-offset bench on the drawn slice alone. Both configurations simulate the column slice from its
-extracted netlist. The rest of the macro stays schematic, with the wire estimates of
-``spice/array.sp`` and ``spice/khaps.sp``.
+them at the corners of the specification. ``signoff run signoff/colslice.toml`` runs the
+offset bench on the drawn slice alone, ``signoff/array.toml`` the far-cell read on the drawn
+array, and ``signoff/testslice.toml`` a write and read through the test layout of one slice
+under its four array columns. The whole-macro benches simulate the column slice and the array
+from their extracted netlists (capacitance only). The rest of the macro stays schematic, with
+the control wire estimates of ``spice/khaps.sp``. ``mc_rw`` and the model's reduced decks keep
+schematic cells for row 15 and column 15 and lump the rest of the array, with the wire
+capacitance taken from the array's extraction (``benches/gen_mc_rw.py``).
 
 Stimulus
 --------
@@ -62,6 +66,14 @@ unmeasured read before anything is judged.
      - command ``benches/model.py``: two reduced decks of the ``mc_rw`` circuit, the offset deck without mismatch, the model in Icarus, and the whole macro
      - block figures at the corner, March C- on the model through ``rtl/march_c.sv``, then a read of word 63 on the model and on the transistor macro (``doc/model.rst``)
      - access_error_pct, march_fails and the seven block figures
+   * - array_read (``signoff/array.toml``)
+     - the extracted array with schematic precharge on every column, the four slices' mux, write driver and sense amplifier (pae high) as load, the replica periphery, and wordline drivers for rows 15, 14 and the replica row
+     - from a checkerboard, precharge released, then row 15 and later row 14 read with the replica row rising alongside; column 15's cells hold opposite values
+     - split_far_mv, split_near_mv and split_mv, the smaller, each the data-line split 0.4 ns after the wordline's mid-rise at its driver
+   * - testslice_rw (``signoff/testslice.toml``)
+     - the extracted test layout, one slice under its four array columns
+     - from a checkerboard, a read of the far cell (row 15, column 3), a write of its complement and a read back, with sources at the control's typical timing
+     - errors and the read's data-line split at sae
    * - bist
      - command ``tests/bist/run.py``, no corners: the controller around the model in Icarus
      - March C- on the model as built, with stuck cells planted by a wrapper in the bench, and with inputs launched inside the hold window; a reset test (``doc/bist.rst``)
