@@ -3,16 +3,16 @@ CPU time in CI
 
 CI's budget is counted in CPU time, because a later machine may have only two cores and a CI
 run stops after 120 minutes. The project allows 180 CPU-minutes for the whole of ``.ci/run``
-with every part built, the drawn slice, the model, the self-test logic and its flow, and
-150 CPU-minutes for the rest of CI without the model, the self-test logic and the flow.
+with every part built, the drawn slice and array, the model, the self-test logic and its flow.
+Before the model and the flow were built it allowed 150 CPU-minutes for the rest.
 
-The figures below come from the CI run of commit dc7eb93, ``.ci/run`` in a clean clone with an
-empty HOME on a machine with eight cores, while other simulations ran beside it on the same
+The figures below come from the CI run of commit 89a8087, ``.ci/run`` in a clean clone with an
+empty HOME on a machine with eight cores, while four ``make mc`` samples ran beside it on the same
 machine, which lengthens the wall time but not the CPU time of each process.
 ``.ci/cpu_sample.py`` read the CPU time (user plus system) of every
 ngspice process inside the clone from ``/proc`` every 2 s, so each figure is up to 2 s short,
 and a run that ended between two reads was not seen at all. Short runs such as ``offset``
-are therefore counted well short, and the table is a ranking of the benches rather than their
+are therefore counted short, and the table is a ranking of the benches rather than their
 exact cost. The flow's time below is the figure that ``flow/run.py`` printed itself. The whole
 run's CPU time is the shell's ``times`` over all its children, which counts every process that
 ``.ci/run`` waited for, ngspice, KLayout, Magic, Netgen, Yosys, OpenROAD, Icarus, pip and
@@ -27,94 +27,153 @@ Python alike.
      - Median CPU a process (s)
      - Most (s)
      - Sum (s)
+     - Sum in the run of dc7eb93 (s)
    * - khaps
      - mc_rw
      - 200 of 200
-     - 21.4
-     - 29.6
+     - 18.9
+     - 29.1
+     - 4243
      - 4314
    * - khaps
      - macro
      - 15 of 15
-     - 137.1
-     - 149.8
+     - 160.3
+     - 164.3
+     - 2378
      - 2067
+   * - khaps
+     - offset
+     - 503 of 505
+     - 1.3
+     - 2.2
+     - 609
+     - 533
    * - khaps
      - standby_settled, 10 samples at ff
      - 10 of 10
-     - 57.9
-     - 66.1
-     - 580
-   * - khaps
-     - offset
-     - 499 of 505
-     - 1.1
-     - 2.9
-     - 533
-   * - khaps
-     - model, four decks at each of five corners
-     - 20 of 20
-     - 14.8
+     - 54.6
      - 60.5
-     - 445
+     - 549
+     - 580
    * - khaps
      - address
      - 1 of 1
-     - 434.7
-     - 434.7
+     - 414.0
+     - 414.0
+     - 414
      - 435
    * - khaps
+     - model, four decks at each of five corners
+     - 20 of 20
+     - 12.0
+     - 48.6
+     - 357
+     - 445
+   * - khaps
      - planted fault ``write_pulse_driver_long_l``, the model bench at five corners on the patched copy
-     - 20
-     - 12.7
-     - 64.6
+     - 18
+     - 15.4
+     - 50.9
+     - 349
      - 418
+   * - colslice
+     - offset
+     - 100 of 100
+     - 1.4
+     - 2.4
+     - 141
+     - 96
    * - khaps
      - planted fault ``sae_without_read_gate``, macro at tt on the patched copy
      - 1 of 1
-     - 141.1
-     - 141.1
+     - 127.7
+     - 127.7
+     - 128
      - 141
-   * - colslice
-     - offset
-     - 87 of 100
-     - 1.0
-     - 3.8
-     - 96
-   * - khaps
-     - flow (printed by ``flow/run.py``)
-     - 1
-     - 87
-     - 87
-     - 87
    * - khaps
      - standby, after a read and after a write
      - 1 of 1
-     - 82.8
-     - 82.8
+     - 91.6
+     - 91.6
+     - 92
      - 83
+   * - array
+     - array_read, three corners
+     - 3 of 3
+     - 25.8
+     - 27.5
+     - 79
+     - not built
+   * - testslice
+     - testslice_rw, three corners
+     - 3 of 3
+     - 7.9
+     - 8.1
+     - 23
+     - not built
+   * - khaps
+     - flow (printed by ``flow/run.py``)
+     - 1
+     - 64
+     - 64
+     - 64
+     - 87
    * - khaps
      - noise, 20 supply and temperature points over the five corners
-     - 7 of 20
+     - 6 of 20
      - 0.2
-     - 0.6
+     - 0.3
+     - 1
      - 2
 
-The ngspice processes that were seen took 9113 s. The whole run took 168.7 CPU-minutes
-(167 min 26 s of user time and 1 min 17 s of system time) and 2071 s of wall time, within the
+The ngspice processes that were seen took 9362 s. The whole run took 169.9 CPU-minutes
+(168 min 33 s of user time and 1 min 25 s of system time) and 2417 s of wall time, within the
 180 CPU-minute budget, and would take about 85 minutes on two cores. The spec check of
-``signoff/khaps.toml`` took 1733 s of wall time and its three planted faults 267 s. Against
-the run of c09f6c1 (156.3 CPU-minutes), the settled standby row added about 580 s and the
-standby deck's write case about 30 s.
+``signoff/khaps.toml`` took 2048 s of wall time and its three planted faults 226 s. The array's
+and the test layout's configurations, with their DRC, LVS and extraction, took 32 s and 11 s
+of wall time for their spec checks and under a minute each in all.
 
 The model bench, its planted fault and the flow print their own CPU time, read from the
 kernel's accounting of the processes that they waited for, so their share is exact rather
-than sampled. In this run the model bench printed 460.6 s over its five corners (96.8 s at
-tt), the same bench on the copy with the planted fault 444.3 s, and the flow 87 s. The
-``bist`` bench and its planted fault take about a second each in Icarus. Taking those out
-leaves about 152.2 CPU-minutes (168.7 less 7.7, 7.4, 1.5 and well under 0.1) for the rest of
-CI, 2.2 over the 150 that the project allowed before the model and flow were built. ``mc_rw``
-is the largest part of that, about half.
+than sampled. In this run the model bench printed 371.0 s over its five corners (74.1 s at
+tt), the same bench on the copy with the planted fault 369.3 s, and the flow 64 s, against
+460.6 s, 444.3 s and 87 s in the run of dc7eb93. The model's far-word read on the whole macro
+took 46.5 to 49.0 s a corner. The ``bist`` bench and its planted fault take about a second each
+in Icarus. Taking those out leaves about 156.5 CPU-minutes (169.9 less 6.2, 6.2, 1.1 and well
+under 0.1) for the rest of CI, 6.5 over the earlier 150. ``mc_rw`` is the largest part of that,
+about 45 %.
+
+Macro group before and after the drawn array
+--------------------------------------------
+
+The macro group is ``macro``, ``address``, ``standby`` and the planted fault on ``macro`` at tt.
+In the two CI runs its sampled sums were 2726 s with the schematic array (dc7eb93) and 3012 s
+with the extracted array (89a8087), 10.5 % more, from runs under different loads beside them.
+Run side by side on the same machine, one process each with ``signoff sim signoff/khaps.toml
+BENCH --corner C --samples 0 -j 1`` on commit aa4c58c and on the tree of commit 177b4d1, the
+group took 1043.7 s of CPU before and 1103.2 s after (5.7 % more):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, corner
+     - Schematic array (s)
+     - Extracted array (s)
+   * - macro, tt with its two 1.08 V points
+     - 456.4
+     - 480.7
+   * - standby, ff
+     - 89.7
+     - 92.9
+   * - address, tt
+     - 497.6
+     - 529.6
+
+The flat extracted array holds 1664 devices, the replica column's cells among them, and 5636
+capacitors, where the schematic array held 1568 devices with 576 wire resistors and capacitors
+and the replica netlist the replica column's 32 devices, so each run does somewhat more work per
+time point. No cut was needed to stay within 180 CPU-minutes.
 
 ``signoff run`` starts the runs in the order of the ``[[bench]]`` entries, which list the
 longest single runs first.

@@ -140,3 +140,32 @@ static deck, and the preamplifier's output had reached 30 mV only 0.62 ns after 
 crossing, because its bias had had about 0.45 ns from pae. The split there is therefore set by
 the bias and the wait, not by a ceiling. The noise bench now prints the steered ceiling at
 every corner and both supplies (project row ``split_ceiling``).
+
+Lumped replica load behind the drawn array
+------------------------------------------
+
+With the array's extraction in the macro and its figures in the lumped decks, the model bench
+at ss (``signoff sim signoff/khaps.toml model --corner ss``) gave a model agreement of
+0.83 %, against 0.31 % before. The reduced deck fired sae 2.744 ns after the clock edge at
+ss, 1.08 V, -40 C, while the macro's raw file of the same corner gave 2.710 to 2.720 ns over
+its four reads, and at 85 C 2.799 ns against 2.774 to 2.779 ns. The 22 fF data-line load of
+the replica copy had been set against the schematic replica column, and the drawn column's
+extraction changes what the rest of the lumped path must make up. Tying the replica bitline's
+coupling to VDD instead of the floating rblb moved sae by only 11 ps, so the coupling was not
+the cause. ``DATA_LINE_COPY_FF`` in ``benches/gen_mc_rw.py`` is now 19 fF, which gives 2.715 ns
+at -40 C and 2.772 ns at 85 C in the same reduced deck, within 5 ps of the macro.
+
+Bitline coupling in the drawn array
+-----------------------------------
+
+Each bitline of the drawn array carries 8.9 fF of wiring, of which 4.0 fF couples it to its
+partner, because both run on Metal2 0.66 um apart over the whole column. In a read the falling
+line pulls its floating partner down through that coupling, so the split grows more slowly
+than the wire to ground alone would give. The bitlines inside the array are therefore drawn at
+the Metal2 minimum of 0.2 um and widen to 0.29 um only in the edge row. With the extracted
+array the macro's split at ss, 1.08 V, -40 C fell from 60.5 mV (CI run of dc7eb93) to
+57.9 mV (CI run of 89a8087), and the split at the ff, 1.32 V, -40 C crossing with
+high-resistance rppd from 50.3 mV to 49.1 mV (``signoff sim benches/crossings.toml macro
+--corner ff_res_high_cold_high --samples 0`` on commit 245632f, whose uncommitted changes
+touched only the array's own bench). The lumped decks keep the
+coupling as a capacitor between the pair.

@@ -16,11 +16,12 @@ measure::
 
 It prints its progress on standard error, with the place of each worst case, and then three
 figures and a verdict on standard output. ``make test`` and ``make layout`` run it on the drawn
-column slice, where the CI run of commit e61691b gave ``lu_b_worst_um = 9.568``,
+column slice, the drawn array and the test layout of one slice under four array columns. In
+the CI run of commit 89a8087 the slice gave ``lu_b_worst_um = 9.568`` and
 ``wide_space_margin_um = 0.000`` (a 0.220 um space beside a wide Metal1 rail, exactly the
-rule) and no violation. ``make layout`` also runs it on the drawn array, which gives
-``lu_b_worst_um = 9.080``, ``wide_space_margin_um = 0.000`` (a 0.220 um space beside the wide
-source-line strap above the replica row, exactly the rule) and no violation. The test case
+rule), the array and the test layout each ``lu_b_worst_um = 9.080`` and
+``wide_space_margin_um = 0.000`` (a 0.220 um space beside the wide source-line strap, exactly
+the rule), all with no violation. The test case
 ``m1_e_pass`` gives:
 
 .. code-block:: text

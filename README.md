@@ -1,6 +1,6 @@
 # Khaps
 
-Khaps is the array and read/write periphery of a 64-word by 4-bit synchronous SRAM macro on IHP SG13G2, the retention RAM of a microcontroller. It runs from 1.08 to 1.32 V with a 100 MHz clock over -40 to 85 C. Every block is a hand-written transistor netlist on the kit's `sg13_lv_nmos` and `sg13_lv_pmos` devices and its rppd resistors, simulated in ngspice. The column slice is drawn in KLayout from the kit's PCells, and every bench simulates it from its extracted netlist.
+Khaps is the array and read/write periphery of a 64-word by 4-bit synchronous SRAM macro on IHP SG13G2, the retention RAM of a microcontroller. It runs from 1.08 to 1.32 V with a 100 MHz clock over -40 to 85 C. Every block is a hand-written transistor netlist on the kit's `sg13_lv_nmos` and `sg13_lv_pmos` devices and its rppd resistors, simulated in ngspice. The column slice is drawn in KLayout from the kit's PCells and the 6T bitcell and array from plain shapes, and every bench simulates the slice from its extracted netlist and every whole-macro bench the array from its own.
 
 A read is sensed by a pre-amplified latch: two resistor-loaded common-source stages with NMOS input pairs, biased only while `pae` is high, ahead of a cross-coupled latch fired by `sae`. A replica bitline at the far end of a replica wordline starts the sense, so the data-line split tracks the far cell at every corner, and `sae` then waits for an rppd and MOS-gate copy of the preamplifier's stage time constant, so the preamplifier's output tracks its loads over process and the rppd corners. `pae` rises straight from the clock edge and falls one stage after the sense in reads and writes alike.
 
@@ -11,13 +11,13 @@ A read is sensed by a pre-amplified latch: two resistor-loaded common-source sta
  +---------------------+  pch_b wl_en pae sae wp   +---------------------------+
  | control.sp          |--------------------------->| colslice.sp x4            |
  | registers, cycle    |<-- rdl (replica.sp) -------| precharge x4, 4:1 mux,    |--> Q[3:0]
- | flip-flop, timing   |<-- rwl_far ---+            | write driver, sense amp   |
+ | flip-flop, timing   |<-- rwl -------+            | write driver, sense amp   |
  +---------------------+               |            +---------------------------+
     | ra[5:2], wl_en                   |                 ^ bl/blb[15:0]
     v                                  |                 |
  +------------------+  wl[15:0]  +-----+-------------------+
  | rowdec.sp        |----------->| array.sp 16 x 16 6T,    |
- | predecode,       |  rwl       | replica row to rwl_far  |
+ | predecode,       |  rwl       | replica row and column  |
  | 17 drivers       |----------->|                         |
  +------------------+            +-------------------------+
 ```
@@ -38,61 +38,67 @@ Inputs have a setup time of 1.0 ns and a hold time of 0.5 ns. Each Q drives 20 f
 
 ## Results
 
-The column slice is drawn (`layout/colslice.py`, 10.40 by 102.06 um, 1061.4 um2) and every bench simulates it from its extracted netlist (capacitance only). The rest of the macro is schematic, with the wire estimates of `spice/array.sp` and `spice/khaps.sp`. The figures below come from the CI run of commit dc7eb93 (`.ci/run` on a clean clone with an empty HOME), in which `signoff run` gave SIGNOFF PASS on both `signoff/colslice.toml` and `signoff/khaps.toml`. Every row of the specification was judged. Two items of the project stay open in `signoff/pending`, the full run of `make mc` and its cost (see Open items). `doc/datasheet.md` holds the same figures with their margins and plots.
+The column slice is drawn (`layout/colslice.py`, 10.40 by 102.06 um, 1061.4 um2), and so are the 6T bitcell (2.60 by 2.18 um, 5.668 um2) and the array of 16 by 16 cells with its replica row and column (`layout/array.py`, 47.11 by 40.15 um, 1891.3 um2). The whole-macro benches (`macro`, `address`, `standby`, `standby_settled` and the model's far-word read) simulate both from their extracted netlists (capacitance only), and the rest of the macro is schematic, with the control wire estimates of `spice/khaps.sp`. `mc_rw` keeps schematic cells for row 15 and column 15 with the extracted slice and lumps the rest of the array with the wire capacitance of its extraction. The figures below come from the CI run of commit 89a8087 (`.ci/run` on a clean clone with an empty HOME), in which `signoff run` gave SIGNOFF PASS on `signoff/array.toml`, `signoff/colslice.toml`, `signoff/khaps.toml` and `signoff/testslice.toml`. Every row of the specification was judged. The run folders' `cells.spice` hold the extracted array and slice for every whole-macro bench, and the sign-off notes list only schematic leaf cells as simulated from their SPICE netlists. Two items of the project stay open in `signoff/pending`, the full run of `make mc` and its cost (see Open items). `doc/datasheet.md` holds the same figures with their margins and plots.
 
 | Row | Limit | Figure | Where | Netlist |
 |---|---|---|---|---|
-| function_tt, wrong bits, whole macro | 0 | 0 bits | tt, 1.2 V, 27 C | extracted slice |
-| function, wrong bits, whole macro | 0 | 0 bits at every corner | tt, ss, ff, sf, fs | extracted slice |
-| access, clock to Q | at most 5 ns (stretch 4 ns) | worst 3.31 ns, least 2.17 ns; the stretch is met at every corner | worst at ss, 1.08 V, 85 C | extracted slice |
-| split at sae, the smaller of dl and dlb and the preamplifier's output over its gain | at least 48 mV | least 60.5 mV, greatest 95.7 mV | least at ss, 1.08 V, -40 C | extracted slice |
-| energy per read | at most 5 pJ | 2.97 pJ | tt, 1.2 V | extracted slice |
-| standby current after a read | at most 1 uA | 0.915 uA | ff, 1.32 V, 85 C | extracted slice |
+| function_tt, wrong bits, whole macro | 0 | 0 bits | tt, 1.2 V, 27 C | extracted array and slice |
+| function, wrong bits, whole macro | 0 | 0 bits at every corner | tt, ss, ff, sf, fs | extracted array and slice |
+| access, clock to Q | at most 5 ns (stretch 4 ns) | worst 3.34 ns, least 2.19 ns; the stretch is met at every corner | worst at ss, 1.08 V, 85 C | extracted array and slice |
+| split at sae, the smaller of dl and dlb and the preamplifier's output over its gain, on the far word with the replica column beside column 15 | at least 48 mV | least 57.9 mV, greatest 92.6 mV | least at ss, 1.08 V, -40 C | extracted array and slice |
+| energy per read | at most 5 pJ | 2.91 pJ | tt, 1.2 V | extracted array and slice |
+| standby current after a read | at most 1 uA | 0.931 uA | ff, 1.32 V, 85 C | extracted array and slice |
 | offset sigma, 100 samples | at most 8 mV (stretch 5 mV) | worst 4.95 mV at ff, then 4.74 fs, 4.43 tt, 4.34 sf, 4.32 ss; the stretch is met | every process corner | extracted slice |
 | offset sigma of the slice alone (`signoff/colslice.toml`), 100 samples | at most 8 mV (stretch 5 mV) | 4.43 mV | tt | extracted slice |
-| mismatch_fails, 100 samples each | 0 | 0 of 200 | ss, 1.08 V, -40 and 85 C | extracted slice |
-| address_tt, the project's row for wrong bits after walking the row and column address bits | 0 | 0 bits | tt | extracted slice |
-| leakage_after_write, the project's row for standby after a write, the locked row's window | at most 1 uA | 0.889 uA | ff, 1.32 V, 85 C | extracted slice |
-| leakage_settled, the project's row for settled standby with mismatch, after a read and after a write, last two 100 ns windows within 1 % | at most 1 uA in every sample | 0.876 to 0.903 uA over 10 samples | ff, 1.32 V, 85 C | extracted slice |
+| mismatch_fails, 100 samples each | 0 | 0 of 200 | ss, 1.08 V, -40 and 85 C | extracted slice, array lumped from its extraction |
+| address_tt, the project's row for wrong bits after walking the row and column address bits | 0 | 0 bits | tt | extracted array and slice |
+| leakage_after_write, the project's row for standby after a write, the locked row's window | at most 1 uA | 0.902 uA | ff, 1.32 V, 85 C | extracted array and slice |
+| leakage_settled, the project's row for settled standby with mismatch, after a read and after a write, last two 100 ns windows within 1 % | at most 1 uA in every sample | 0.889 to 0.923 uA over 10 samples | ff, 1.32 V, 85 C | extracted array and slice |
 | offset_systematic, the project's row for the offset without mismatch | -2 to 2 mV | -0.69 mV at tt, ss and sf, -1.16 mV at ff and fs | every corner | extracted slice |
 | noise, the project's row for the input-referred noise, an estimate from `.noise` | at most 2 mV rms | 0.33 to 0.44 mV rms, worst at ff | every corner | extracted slice |
 | split_ceiling, the project's row for the fully steered stage-two output over the gain | at least 55 mV | least 70.5 mV | every corner at 1.08 and 1.32 V, -40 and 85 C, least at ss, 1.08 V, -40 C | extracted slice |
-| split_margin_mv, the project's goal: least split less six times the root sum of the worst offset sigma and noise | at least 0 | 30.7 mV | worst of each | extracted slice |
-| model_agreement, model access time against the transistor macro on the far word | at most 10 % | 0.01 % tt, 0.31 % ss, 0.50 % ff, 0.23 % sf, 0.11 % fs | every corner | model against extracted slice |
+| split_margin_mv, the project's goal: least split less six times the root sum of the worst offset sigma and noise | at least 0 | 28.1 mV | worst of each | extracted array and slice |
+| model_agreement, model access time against the transistor macro on the far word | at most 10 % | 0.48 % tt, 0.08 % ss, 0.78 % ff, 0.58 % sf, 0.51 % fs | every corner | model against extracted array and slice |
 | march_on_model, March C- through `rtl/march_c.sv` on the model with the corner's block figures | 0 failures | 0 at every corner | every corner | model |
 | bist_bench, the controller's self-checking bench around the model | 0 errors | 0 | no corner | model |
 | bist_reset, controller outputs unknown after reset in Icarus | 0 | 0 | no corner | logic |
 | bist_route, routing and antenna violations in the stock OpenROAD flow | 0 | 0 | sg13g2_stdcell | routed controller |
 | bist_setup and bist_hold, worst slack at 100 MHz with a 5 % derate | at least 0 ns | setup 2.449 ns (slow), hold 0.151 ns (fast) | slow and fast Liberty | routed controller |
+| far_split (`signoff/array.toml`), the project's row for the data-line split of the far cell and the cell below it 0.4 ns after the wordline's mid-rise | at least 135 mV | 163.1 mV at ss, 314.1 mV at tt, 473.2 mV at ff | tt, ss (1.08 V, -40 C), ff (1.32 V, 85 C) | extracted array, schematic periphery |
+| testslice_rw (`signoff/testslice.toml`), the project's row for wrong bits of the far cell read, written to its complement and read back through the slice | 0 | 0 at every corner | tt, ss, ff | extracted test layout |
 
-At typical (tt, 1.2 V, 27 C) the same run's `macro` bench printed access_ns 2.17 (Q rising 2.11, falling 2.17), split_mv 78.1 (78.1 at the preamplifier, 575.3 on dl and dlb), pre_lag_ns 0.50 and energy_pj 2.97. Across the 200 `mc_rw` samples at ss the far cell's write crossed half VDD 1.59 to 1.73 ns after the clock edge, the split on dl and dlb at sae was 345 to 546 mV, and the preamplifier's output at sae was 225 to 429 mV, all the right way.
+At typical (tt, 1.2 V, 27 C) the same run's `macro` bench printed access_ns 2.19 (Q rising 2.14, falling 2.19), split_mv 75.6 (75.6 at the preamplifier, 552.5 on dl and dlb), pre_lag_ns 0.51 and energy_pj 2.91. Across the 200 `mc_rw` samples at ss the far cell's write crossed half VDD 1.58 to 1.74 ns after the clock edge, the split on dl and dlb at sae was 330 to 515 mV, and the preamplifier's output at sae was 211 to 410 mV, all the right way. Against the run of dc7eb93, with the schematic array and its wire estimates, the extracted array takes 2.6 mV from the least split (60.5 to 57.9 mV), adds 0.03 ns to the worst access time (3.31 to 3.34 ns), and raises the standby current after a read from 0.915 to 0.931 uA. The array now carries the drawn cell's junctions, larger than the schematic's estimate, and sixteen full replica cells in place of access and pull-down devices alone. Their shares of the 0.016 uA were not separated.
 
 ### Sense timing
 
-The figures that the present sense timing aims at, each from the CI run of dc7eb93 unless the row names another run:
+The figures that the present sense timing aims at, each from the CI run of 89a8087 with the extracted array unless the row names another run:
 
 | Figure | Target | Result |
 |---|---|---|
-| access at ss, 1.08 V, -40 and 85 C | at most 3.3 ns | 3.25 ns at -40 C, 3.31 ns at 85 C; missed by 0.01 ns after the attempts in Open items |
-| split at ss and sf, 1.08 V, -40 C | at least 55 mV | 60.5 mV at ss, 63.5 mV at sf |
-| split at every corner | at least 48 mV | least 60.5 mV |
-| split at the crossings of `make crossings` | at least 48 mV | least 50.3 mV, at ff with high-resistance rppd, 1.32 V, -40 C (`runs/crossings.md`, commit dc7eb93) |
-| ceiling, the steered stage-two output over the gain | at least 55 mV | least 70.5 mV at the corners, 67.2 mV at the crossings |
-| energy per read at tt, 1.2 V | at most 3.0 pJ | 2.97 pJ |
-| standby at ff, 1.32 V, 85 C on the locked row's bench | at most 0.964 uA after a read and after a write | 0.915 uA after a read, 0.889 uA after a write |
-| settled standby with mismatch at ff, 1.32 V, 85 C | at most 1 uA in every sample | 0.876 to 0.903 uA |
+| access at ss, 1.08 V, -40 and 85 C | at most 3.3 ns | 3.27 ns at -40 C, 3.34 ns at 85 C; missed by 0.04 ns (Open items) |
+| split at ss and sf, 1.08 V, -40 C | at least 55 mV | 57.9 mV at ss, 60.9 mV at sf |
+| split at every corner | at least 48 mV | least 57.9 mV |
+| split at the crossings of `make crossings` | at least 48 mV | 49.1 mV at ff with high-resistance rppd, 1.32 V, -40 C with the extracted array (one `signoff sim` of that crossing on commit 245632f); the other crossings were last run with the schematic array (least 50.3 mV at the same crossing, `runs/crossings.md`, commit dc7eb93) |
+| ceiling, the steered stage-two output over the gain | at least 55 mV | least 70.5 mV at the corners, 67.2 mV at the crossings (dc7eb93) |
+| energy per read at tt, 1.2 V | at most 3.0 pJ | 2.91 pJ |
+| standby at ff, 1.32 V, 85 C on the locked row's bench | at most 0.964 uA after a read and after a write | 0.931 uA after a read, 0.902 uA after a write |
+| settled standby with mismatch at ff, 1.32 V, 85 C | at most 1 uA in every sample | 0.889 to 0.923 uA |
 | offset sigma at every corner | at most 5 mV | worst 4.95 mV at ff |
-| split_margin goal, mc_rw failures, wrong bits at every corner and crossing | at least 0, 0 of 200, 0 | 30.7 mV, 0, 0 |
-| tail currents at the replica crossing (bias bench, commit 1a465e8) | within 5 % of final at ss, -40 C and ff | ss 96.6 % and 98.2 %; ff 89.6 % (stage one) and 96.1 %, missed (Open items) |
-| write pulse after the replica detect, ss and sf, 1.08 V, -40 C | at least 1.5 times the slowest write | wp falls 1.79 ns after the replica data line crosses mid-rail at ss and 1.48 ns at sf, in the macro bench's write cycles, against 0.81 ns, 1.5 times the slowest write of any cell at -40 C in `runs/mc.md` (0.54 ns from the rise of wp, whose timing is unchanged) |
+| split_margin goal, mc_rw failures, wrong bits at every corner | at least 0, 0 of 200, 0 | 28.1 mV, 0, 0 |
+| tail currents at the replica crossing (bias bench, BIAS_RUN) | within 5 % of final at ss, -40 C and ff | BIAS_RESULT |
+| write pulse after the replica detect, ss and sf, 1.08 V, -40 C (CI run of dc7eb93, schematic array) | at least 1.5 times the slowest write | wp falls 1.79 ns after the replica data line crosses mid-rail at ss and 1.48 ns at sf, in the macro bench's write cycles, against 0.81 ns, 1.5 times the slowest write of any cell at -40 C in the samples that `runs/mc_first_178.md` summarises (0.54 ns from the rise of wp, whose timing is unchanged); not measured again on the extracted array |
 
-The drawn slice is clean in the kit's DRC and matches its schematic in LVS. The project's own rule script (`layout/rules.py`) gave a worst LU.b distance of 9.57 um against 20 um and no wide-metal spacing violation, the closest being a 0.220 um space beside a wide Metal1 rail, exactly the rule. Its planted fault, `tests/faults/layout_missing_via.patch`, leaves out the via that joins the o1a load to its riser, and LVS fails on it.
+The drawn slice, the drawn array and the test layout are clean in the kit's DRC and match their schematics in LVS (1664 devices and 54 ports in the array, 462 devices and 33 ports in the test layout). The project's own rule script (`layout/rules.py`) gave a worst LU.b distance of 9.57 um on the slice and 9.08 um on the array and on the test layout, against 20 um, and no wide-metal spacing violation. The closest space is exactly its rule on each, 0.220 um beside a wide Metal1 rail in the slice and beside the wide source-line strap in the array. Its planted fault, `tests/faults/layout_missing_via.patch`, leaves out the via that joins the o1a load to its riser in the slice, and LVS fails on it.
 
 ![The drawn column slice, whole and in three close-ups](doc/colslice.png)
 
 `doc/colslice.png` is written by `layout/colslice.py`. From the array edge at the top: precharge and equalise, the 4:1 mux, the write driver, the stage-one loads and input pair, the bias, the reference strips at both edges, the stage-two pair, the latch, the stage-two loads, and the hold latch and Q driver at the bottom.
 
-The input-referred noise of the biased preamplifier is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so `benches/noise.sp` runs `.noise` on the biased stage, integrates its output noise from 1 MHz to 100 GHz and refers it to the bitlines by the low-frequency gain. The whole macro at typical with the schematic slice, `make tt`, is recorded in `runs/tt.md` for commit 57367fd, whose tree held uncommitted documentation edits only: 0 errors in all four backgrounds over all 64 words, access at most 2.09 ns. `make corners` wrote and read all four backgrounds over all 64 words at every corner with 0 errors in all 20 decks (`runs/corners.md`). Those decks simulate the schematic slice, at ss with the 8 um stage-one pair of commit e4a3ab3 and elsewhere with the 12 um pair of commit c54b9f9 (six fingers), all with the earlier sense timing, so their access times (worst 3.13 ns at ss) are not the extracted figures above, and `make corners` has not been run on the present timing. `runs/crossings.md` holds each bench on the extracted slice at the crossings of the specification's ranges, on commit dc7eb93, with no failure.
+![The drawn array, whole and a close-up of its cells](doc/array.png)
+
+`doc/array.png` is written by `layout/array.py`. The bitcell is drawn from plain shapes under the kit's logic rules, with its diffusions in horizontal strips and the wells in stripes shared by pairs of rows. Mirrored neighbours share the bitline contacts, the vssa and vdd contacts on the column edges and the well ties, and the cell draws its edge shapes whole, so the edge row has no half contacts to complete. The bitlines run on Metal2 at 0.2 um inside the array and leave the edge row at 0.29 um in the slice's order, crossing over on Metal3 in the odd columns. The wordlines run on Metal1 from the left edge. Substrate tie rows lie about 18.5 um apart. The replica row sits above row 15 with the access gates only, a VSS shield on Metal2 separates column 15 from the replica column, whose bitlines rbl and rblb lie at 43.57 and 44.23 um, and rwl reaches the four pulling replica cells down a Metal2 strap on the right. The cells' source line vssa runs on Metal2 at every column edge to its own strap, and `spice/khaps.sp` ties it to VSS. The test layout (`layout/testslice.py`, `signoff/testslice.toml`) places the slice under four columns drawn by the same code, and its own row writes and reads the far cell through the join.
+
+The input-referred noise of the biased preamplifier is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so `benches/noise.sp` runs `.noise` on the biased stage, integrates its output noise from 1 MHz to 100 GHz and refers it to the bitlines by the low-frequency gain. The whole macro at typical, `make tt`, is recorded in `runs/tt.md` for commit 57367fd, with the schematic slice and array of that commit: 0 errors in all four backgrounds over all 64 words, access at most 2.09 ns. `make tt` and `make corners` now take the slice and the array from `make pex`'s extraction, and neither has been run on it. `make corners` wrote and read all four backgrounds over all 64 words at every corner with 0 errors in all 20 decks (`runs/corners.md`). Those decks simulate the schematic slice and array, at ss with the 8 um stage-one pair of commit e4a3ab3 and elsewhere with the 12 um pair of commit c54b9f9 (six fingers), all with the earlier sense timing, so their access times (worst 3.13 ns at ss) are not the extracted figures above. `runs/crossings.md` holds each bench on the extracted slice and the schematic array at the crossings of the specification's ranges, on commit dc7eb93, with no failure.
 
 ## Using it
 
@@ -100,18 +106,18 @@ You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, KLayout's Python modu
 
 ```
 make tt      # the whole macro at typical: four backgrounds over all 64 words, recorded in runs/tt.md
-make test    # regenerated netlists, the drawn slice and its rule check, the unit tests, then signoff run on every configuration
+make test    # regenerated netlists, the drawn blocks and their rule check, the unit tests, then signoff run on every configuration
 ```
 
-`make test` is what `.ci/run` calls. It regenerates the typed-out netlists and decks and fails if they differ from the committed ones, draws the slice into `build/layout/colslice.gds`, runs the project's rule script on it and pytest, then `signoff run` on `signoff/colslice.toml` and `signoff/khaps.toml`. The other targets:
+`make test` is what `.ci/run` calls. It regenerates the typed-out netlists and decks and fails if they differ from the committed ones, draws the slice, the array and the test layout into `build/layout/`, runs the project's rule script on each and pytest, then `signoff run` on `signoff/array.toml`, `signoff/colslice.toml`, `signoff/khaps.toml` and `signoff/testslice.toml`. The other targets:
 
 | Target | What it does | Record |
 |---|---|---|
 | `make tt` | four decks in parallel, one for each background (all 0, all 1, checkerboard, inverse checkerboard), schematic slice | `runs/tt.md` |
 | `make corners` | the same four decks at every corner of `signoff/khaps.toml`, one deck a core (`JOBS=N`), from a copy of the netlists; a deck with a result is not run again | `runs/corners.md` |
 | `make crossings` | each bench once, without mismatch, at the crossings in `benches/crossings.toml` | `runs/crossings.md` |
-| `make layout` | draws the slice and `doc/colslice.png`, runs the kit's DRC and LVS through `signoff`, then `layout/rules.py` | printed |
-| `make pex` | `make layout`, then `signoff extract` of the slice into `build/extracted/colslice.spice` | printed |
+| `make layout` | draws the slice, the array and the test layout of one slice under four array columns, with `doc/colslice.png` and `doc/array.png`, runs the kit's DRC and LVS on each through `signoff`, then `layout/rules.py` | printed |
+| `make pex` | `make layout`, then `signoff extract` of the slice and the array into `build/extracted/` | printed |
 | `make model` | the model bench at typical: block figures, March C- on the model, and the far-word read on the model and on the transistor macro (`doc/model.rst`) | printed |
 | `make bist` | the controller's bench around the model, its reset test, then the stock OpenROAD flow (`doc/bist.rst`) | printed |
 | `make mc SEED=1` | fixed-seed mismatch on row 15 and column 15 with all four slices, at ss, 1.08 V, -40 and 85 C, 100 samples each, `JOBS=N` at once; each finished sample adds a line to `runs/mc_samples.tsv`, and a pair whose two samples that record holds for the current netlists is not run again | `runs/mc.md` |
@@ -136,6 +142,7 @@ While you work on one bench, run it alone at one corner with `signoff sim signof
 | writedrv | spice/writedrv.sp | dl dlb d wp vdd vss | NMOS pull-down stacks gated by the data and wp. |
 | senseamp | spice/senseamp.sp | dl dlb pae sae q vdd vss | Resistor-referenced mirror, two-stage preamplifier, latch, hold latch and Q driver. |
 | colslice | spice/colslice.sp | bl0..3 blb0..3 pch_b cs0..3 cs0_b..cs3_b wp d pae sae q vdd vss | Four precharge units, mux, write driver and sense amplifier. Drawn by layout/colslice.py. |
+| testslice | spice/testslice.sp | pch_b cs0..3 cs0_b..cs3_b wp d pae sae q wl0..15 vdd vssa vss | Test layout of one slice under its four array columns (spice/array4.sp), checked in `signoff/testslice.toml` alone. Placed by layout/testslice.py. |
 | dff | spice/dff.sp | d clk q vdd vss | Static transmission-gate master-slave flip-flop. |
 | control | spice/control.sp | clk ce we a0..5 d0..3 ra2..5 d_reg0..3 cs0..3 cs0_b..cs3_b rdl rwl_far pch_b wl_en pae sae wp vdd vss | Clock buffer, input registers, self-resetting cycle flip-flop, precharge release, wordline enable, preamplifier enable from the clock edge, replica detect, the RC sense wait, sense enable and write pulse, column select. |
 | khaps | spice/khaps.sp | the macro ports | Top level with the control wire estimates outside the slices. It ties the array's vssa to VSS. |
@@ -148,11 +155,11 @@ While you work on one bench, run it alone at one corner with `signoff sim signof
 | self-test benches | tests/bist/ | The controller around the model with planted stuck cells and a late-launch case, and its reset test. |
 | flow | flow/ | One script and its configuration, constraints and reports for the stock OpenROAD flow on sg13g2_stdcell. |
 
-Every file in `spice/` is hand-written except `array.sp`. The bench decks `benches/macro.sp`, `address.sp`, `standby.sp`, `standby_settled.sp` and `mc_rw.sp`, and their vector files, are written by `benches/gen_macro.py` and `benches/gen_mc_rw.py`, `benches/gen_bias.py` writes the bias deck `benches/bias.sp` from the macro deck, and `benches/gen_corners.py` writes the decks of `make corners`. `benches/offset.sp` and `benches/noise.sp` are hand-written. `benches/measure_macro.py` measures the macro and address runs. `layout/colslice.py` draws the slice and `layout/rules.py` measures two of the kit's rules on it (`doc/layout_rules.rst`). `tests/` holds the tests of both scripts and the planted faults.
+Every file in `spice/` is hand-written except `array.sp` and `array4.sp` (the four columns of the test layout), which `spice/gen_array.py` types out. The bench decks `benches/macro.sp`, `address.sp`, `standby.sp`, `standby_settled.sp` and `mc_rw.sp`, and their vector files, are written by `benches/gen_macro.py` and `benches/gen_mc_rw.py`, `benches/gen_mc.py` writes `mc.sp` for `make mc`, `benches/gen_bias.py` writes the bias deck `benches/bias.sp` from the macro deck, `benches/gen_array_read.py` writes the array's deck `array_read.sp`, `benches/gen_testslice_rw.py` the test layout's deck `testslice_rw.sp`, and `benches/gen_corners.py` writes the decks of `make corners`. `benches/offset.sp` and `benches/noise.sp` are hand-written. `benches/measure_macro.py` measures the macro and address runs. `layout/colslice.py` draws the slice, `layout/array.py` the bitcell, the array and the four columns of the test layout, `layout/testslice.py` places the slice under those four columns, and `layout/rules.py` measures two of the kit's rules on each (`doc/layout_rules.rst`). `tests/` holds the tests of the scripts and the planted faults.
 
 ## Cycle
 
-At the rising clock edge the registers capture the inputs. When the cycle flip-flop's master holds CE high, `pae` rises straight from the buffered clock, and the cycle flip-flop sets `act`, which releases precharge (`pch_b` high) and keeps `pae` up after CLK falls. `wl_en` follows four stages after `act`, once the row address has settled in the predecoders. The selected wordline and the replica wordline rise through identical gates. When the replica data line `rdl` falls through mid-rail, the detector drives 70 um of rppd into a PMOS gate capacitor, a copy of the time constant of the preamplifier's rppd loads and the gates that they drive, and the inverter on that node raises `done`. In a read, `done` and the registered read command fire `sae`, and the latch sets the hold latch and Q. One stage after `done`, `pae` falls in reads and writes alike, so the preamplifiers draw current only around the sense. Three stages after `done` the cycle flip-flop is cleared, which ends `wl_en` and the write pulse `wp`. Precharge returns once `rwl_far` has fallen.
+At the rising clock edge the registers capture the inputs. When the cycle flip-flop's master holds CE high, `pae` rises straight from the buffered clock, and the cycle flip-flop sets `act`, which releases precharge (`pch_b` high) and keeps `pae` up after CLK falls. `wl_en` follows four stages after `act`, once the row address has settled in the predecoders. The selected wordline and the replica wordline rise through identical gates. When the replica data line `rdl` falls through mid-rail, the detector drives 70 um of rppd into a PMOS gate capacitor, a copy of the time constant of the preamplifier's rppd loads and the gates that they drive, and the inverter on that node raises `done`. In a read, `done` and the registered read command fire `sae`, and the latch sets the hold latch and Q. One stage after `done`, `pae` falls in reads and writes alike, so the preamplifiers draw current only around the sense. Three stages after `done` the cycle flip-flop is cleared, which ends `wl_en` and the write pulse `wp`. Precharge returns once the replica wordline has fallen.
 
 The copy's delay is flat over temperature while the preamplifier is slowest cold, so the wait is sized at -40 C and the hot corners keep a larger split.
 
@@ -163,7 +170,7 @@ The project's budget for a read at ss, 1.08 V, into 20 fF, against the stages of
 | Stage | Budget | -40 C | 85 C |
 |---|---|---|---|
 | CLK buffer, register clock to output, predecode, wl_en | 0.85 ns | 0.86 ns | 0.88 ns |
-| wordline driver and wordline, to the far end of the replica row (rwl_far) | 0.50 ns | 0.50 ns | 0.53 ns |
+| wordline driver and wordline, to the far end of the replica row | 0.50 ns | 0.50 ns | 0.53 ns |
 | replica data line to mid-rail and the detect | 0.42 ns | 0.55 ns | 0.56 ns |
 | preamplifier wait, the RC copy, to done | 0.80 ns | 0.52 ns | 0.50 ns |
 | sae gate and driver | 0.12 ns | 0.26 ns | 0.28 ns |
@@ -174,14 +181,16 @@ The wait is shorter than its entry and the detect and the sae driver longer. The
 
 ## Open items
 
-`make mc` is built but its full run is not complete. Each sample writes and reads back both values in all 31 cells of row 15 and column 15 with all four slices, and costs about 12.5 CPU-minutes (13.0 at -40 C and 12.1 at 85 C, over the 89 sign-off calls recorded in `runs/mc.md`). The 200 samples therefore take about 42 CPU-hours, over the 16 that the project allows. The step settings, the lumped loads and a count of the deck's time points (`doc/bench_settings.rst`) leave no cut that closes that gap, so the cost stays as `mc_cost` in `signoff/pending`. `runs/mc.md` keeps the figures of the first 178 samples (90 at -40 C and 88 at 85 C, seeds of `SEED=1`), none with a failure. Their result files were lost, so they have no lines in `runs/mc_samples.tsv`. Commit `runs/mc_samples.tsv` as it grows, since `make mc` on any machine resumes from it and runs only the pairs that it lacks for the netlists in the tree. To run a pair again, delete its lines. The item stays as `mc_all_cells` in `signoff/pending` until a complete run records zero failures at both temperatures. `.ci/run` prints the pending list before it starts.
+MC_PARAGRAPH
 
 The tail currents are not within 5 % of their final value at the replica crossing at ff. The bias bench gives 89.6 % for stage one and 96.1 % for stage two at ff, 1.32 V, 85 C, where pae rises only 0.49 ns before the crossing, and 96.6 % and 98.2 % at ss, 1.08 V, -40 C (`doc/datasheet.md`). The mirror gate settles with a time constant of about 0.11 ns at ff on the drawn slice. The changes made are pae from the clock edge and mirror units of a fifth the gate area with a shorter reference, and the figures above are for both together. The wait copies stage one's RC, so the split row, not the bias, decides when sae fires. A kick on the mirror gate from the control is not built (`doc/design_notes.rst`, "Bias behind the replica at ff"). At ff the split is 95.7 mV at 85 C and 66.3 mV at -40 C, so the shortfall does not reach the split row.
 
-The access target of the sense timing, 3.3 ns at ss, 1.08 V, is missed at 85 C by 0.01 ns (3.31 ns). The attempts, each run by hand with the macro deck on a copy of the project at ss and at ff, 1.32 V, -40 C with high-resistance rppd (the first on the previous drawing's extracted netlist with the new mirror sizes edited in), were a wait of gate delays after a small RC (3.40 ns at -40 C and 48.8 mV at the ff crossing), a wait dominated by 70 um of rppd and a PMOS gate with a stronger detector and sae path (3.26 ns at -40 C and 3.33 ns at 85 C with a 0.7 um2 capacitor), and a smaller capacitor, which reached 3.28 ns at 85 C but left 48.6 mV at the ff crossing. The kept capacitor (0.6 um2) leaves 50.3 mV there (`doc/design_notes.rst`, "Sense wait set by gate delays"). The specification's access row (5.0 ns) and its stretch (4.0 ns) are met at every corner.
+The access target of the sense timing, 3.3 ns at ss, 1.08 V, is missed at 85 C by 0.04 ns (3.34 ns with the extracted array, 3.31 ns with the schematic array in the run of dc7eb93). The attempts, all before the array was drawn, each run by hand with the macro deck on a copy of the project at ss and at ff, 1.32 V, -40 C with high-resistance rppd (the first on the previous drawing's extracted netlist with the new mirror sizes edited in), were a wait of gate delays after a small RC (3.40 ns at -40 C and 48.8 mV at the ff crossing), a wait dominated by 70 um of rppd and a PMOS gate with a stronger detector and sae path (3.26 ns at -40 C and 3.33 ns at 85 C with a 0.7 um2 capacitor), and a smaller capacitor, which reached 3.28 ns at 85 C but left 48.6 mV at the ff crossing. The kept capacitor (0.6 um2) left 50.3 mV there, and 49.1 mV with the extracted array (`doc/design_notes.rst`, "Sense wait set by gate delays"). The specification's access row (5.0 ns) and its stretch (4.0 ns) are met at every corner.
 
 The least stage-one drop, 138.9 mV at ss with low-resistance rppd (`runs/crossings.md`), is under the 150 mV that the plan aims at, and the smaller mirror spreads the stage-one drop under mismatch, so the least stage-one pair margin over 100 samples at ff is about 31 mV (`doc/design_notes.rst`). Neither is a row, and the offset rows hold.
 
-CI took 168.7 CPU-minutes (167 min 26 s of user time and 1 min 17 s of system time) and 2071 s of wall time on eight cores in the run above, within the 180 CPU-minutes that the project allows. The model bench printed 460.6 s of CPU, the same bench on its planted fault's copy 444.3 s and the flow 87 s, which leaves about 152 CPU-minutes for the rest of CI (`doc/cpu_time.rst`). CI on commit f3dc337, which changes only comments in the netlists after dc7eb93, passed again with the same figures in 168.1 CPU-minutes and 2298 s of wall time.
+CI took 169.9 CPU-minutes (168 min 33 s of user time and 1 min 25 s of system time) and 2417 s of wall time on eight cores in the run of 89a8087, within the 180 CPU-minutes that the project allows, against 168.7 in the run of dc7eb93 before the array was drawn. The model bench printed 371.0 s of CPU, the same bench on its planted fault's copy 369.3 s and the flow 64 s, which leaves about 156.5 CPU-minutes for the rest of CI. The macro group (macro, address, standby and the planted fault on macro) took 5.7 % more CPU with the extracted array when the same benches ran side by side on both netlists (`doc/cpu_time.rst`).
 
-The planted faults are `tests/faults/sae_without_read_gate.patch`, which ties the read input of the sae gate to VDD so that Q takes the written data in a write (function_tt must fail), `tests/faults/write_pulse_driver_long_l.patch`, which draws the write pulse's driver with ten times its channel length so that the far cell's write outlasts the pulse (march_on_model must fail), `tests/faults/march_c_down_element_numbering.patch`, which makes a down element of the March run the wrong way (bist_bench must fail), and `tests/faults/layout_missing_via.patch` (LVS of the slice must fail). All four failed as they must in the run above.
+The planted faults are `tests/faults/sae_without_read_gate.patch`, which ties the read input of the sae gate to VDD so that Q takes the written data in a write (function_tt must fail), `tests/faults/write_pulse_driver_long_l.patch`, which draws the write pulse's driver with ten times its channel length so that the far cell's write outlasts the pulse (march_on_model must fail), `tests/faults/march_c_down_element_numbering.patch`, which makes a down element of the March run the wrong way (bist_bench must fail), and `tests/faults/layout_missing_via.patch` (LVS of the slice must fail). All four failed as they must in the run of 89a8087.
+
+The limits files of the array and the test layout, `signoff/array.limits.toml` and `signoff/testslice.limits.toml`, hold the slice's three corners and are not in the lock yet, so `signoff` notes that their limits are the configurations' own. Their rows, `far_split` and `testslice_rw`, are the project's.
