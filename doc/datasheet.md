@@ -118,7 +118,7 @@ No stability or start-up row applies. The preamplifier is open-loop, with no fee
 
 ![Tail currents after pae at ss and ff](datasheet_bias.png)
 
-`signoff sim benches/datasheet.toml bias --corner ss` and `--corner ff`, extracted array and slice, commit `89a8087-dirty`:
+`signoff sim benches/datasheet.toml bias --corner ss` and `--corner ff`, extracted array and slice, commit `0d58a2a`:
 
 | Figure | ss | ff |
 |---|---|---|
