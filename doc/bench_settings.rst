@@ -832,6 +832,59 @@ the relative tolerance was changed against the deck as it runs in CI.
 A looser relative tolerance would take 28 % to 40 % off each run, but moves read_split_mv by
 more than its 2 mV bound, so the deck keeps reltol 1e-4.
 
+Array loads from the drawn array
+--------------------------------
+
+``mc_rw``, the model's reduced decks and ``make mc`` keep schematic cells for row 15 and
+column 15 and lump the rest of the array. Since the array is drawn, their wire loads come from
+its extraction (``build/extracted/array.spice``, capacitance only), where before they were
+estimates, and the junctions of the cells left out were measured again as charge over a 0.6 V
+fall of the bitline with the drawn cell's junctions. ``benches/gen_mc_rw.py`` holds the values:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Load
+     - Extraction or measurement
+     - Value used
+     - Before
+   * - bitline wire to the supplies, each line
+     - bl15 8.96 fF in all, 4.00 fF of it to blb15
+     - 4.96 fF
+     - 11.2 fF to ground
+   * - bitline to its partner
+     - 4.00 fF between bl15 and blb15
+     - 4.0 fF between the pair
+     - none
+   * - wordline wire, each cell
+     - wl15 11.89 fF over 16 cells
+     - 0.74 fF
+     - 0.5 fF
+   * - replica row wire, each cell
+     - rwl 16.85 fF over 16 cells, with the strap to the replica column
+     - 1.05 fF
+     - 0.5 fF
+   * - replica bitline to the supplies, and to rblb
+     - rbl 8.76 fF in all, 3.89 fF of it to rblb
+     - 4.87 fF and 3.89 fF
+     - 11.2 fF to ground
+   * - junctions of the fifteen cells left out of a column
+     - 2.12 fF at tt, 1.2 V, 27 C and 2.20 fF at ss, 1.08 V, -40 C
+     - 2.2 fF
+     - 1.5 fF
+   * - twelve replica cells held off
+     - 1.70 fF at tt and 1.76 fF at ss
+     - 1.8 fF
+     - 1.5 fF
+   * - data-line copy of the replica, on rdl
+     - sae within 5 ps of the macro's at ss, 1.08 V, -40 and 85 C
+     - 19 fF
+     - 22 fF
+
+The wordline resistance stays the 10 ohm a cell estimate, because the extraction has no
+resistance. ``doc/design_notes.rst`` ("Lumped replica load behind the drawn array") gives the
+runs behind the 19 fF.
+
 Data registers and replica row lumped
 -------------------------------------
 
