@@ -38,7 +38,7 @@ def main():
         "",
         "Written by `benches/summarise_corners.py` at the end of `make corners`.",
         "",
-        f"Whole macro, schematic, at every corner of `signoff/khaps.toml`: {conditions}. The source column names",
+        f"Whole macro with the array and slices extracted by make pex, the rest schematic, at every corner of `signoff/khaps.toml`: {conditions}. The source column names",
         "the commit whose netlists each corner's decks read.",
         "Each background is written into all 64 words and read back, one ngspice deck each, from an array that",
         "starts at the complement. Access time is timed only where Q toggles, so the solid backgrounds time only",

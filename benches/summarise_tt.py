@@ -45,7 +45,7 @@ def main():
         "",
         "Written by `benches/summarise_tt.py` at the end of `make tt`.",
         "",
-        f"Whole macro, schematic, typical corner (tt, 1.2 V, 27 C), source `{commit}`. Each background is written",
+        f"Whole macro with the array and slices extracted by make pex, the rest schematic, typical corner (tt, 1.2 V, 27 C), source `{commit}`. Each background is written",
         "into all 64 words and read back, one ngspice deck each. The array starts at the complement, which the reset",
         "read of word 0 puts on Q. Access time is timed only where Q toggles, so the solid backgrounds time only",
         "their first read.",
