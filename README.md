@@ -98,7 +98,7 @@ The drawn slice, the drawn array and the test layout are clean in the kit's DRC 
 
 `doc/array.png` is written by `layout/array.py`. The bitcell is drawn from plain shapes under the kit's logic rules, with its diffusions in horizontal strips and the wells in stripes shared by pairs of rows. Mirrored neighbours share the bitline contacts, the vssa and vdd contacts on the column edges and the well ties, and the cell draws its edge shapes whole, so the edge row has no half contacts to complete. The bitlines run on Metal2 at 0.2 um inside the array and leave the edge row at 0.29 um in the slice's order, crossing over on Metal3 in the odd columns. The wordlines run on Metal1 from the left edge. Substrate tie rows lie about 18.5 um apart. The replica row sits above row 15 with the access gates only, a VSS shield on Metal2 separates column 15 from the replica column, whose bitlines rbl and rblb lie at 43.57 and 44.23 um, and rwl reaches the four pulling replica cells down a Metal2 strap on the right. The cells' source line vssa runs on Metal2 at every column edge to its own strap, and `spice/khaps.sp` ties it to VSS. The test layout (`layout/testslice.py`, `signoff/testslice.toml`) places the slice under four columns drawn by the same code, and its own row writes and reads the far cell through the join.
 
-The input-referred noise of the biased preamplifier is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so `benches/noise.sp` runs `.noise` on the biased stage, integrates its output noise from 1 MHz to 100 GHz and refers it to the bitlines by the low-frequency gain. The whole macro at typical, `make tt`, is recorded in `runs/tt.md` for commit 57367fd, with the schematic slice and array of that commit: 0 errors in all four backgrounds over all 64 words, access at most 2.09 ns. `make tt` and `make corners` now take the slice and the array from `make pex`'s extraction, and neither has been run on it. `make corners` wrote and read all four backgrounds over all 64 words at every corner with 0 errors in all 20 decks (`runs/corners.md`). Those decks simulate the schematic slice and array, at ss with the 8 um stage-one pair of commit e4a3ab3 and elsewhere with the 12 um pair of commit c54b9f9 (six fingers), all with the earlier sense timing, so their access times (worst 3.13 ns at ss) are not the extracted figures above. `runs/crossings.md` holds each bench on the extracted slice and the schematic array at the crossings of the specification's ranges, on commit dc7eb93, with no failure.
+The input-referred noise of the biased preamplifier is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so `benches/noise.sp` runs `.noise` on the biased stage, integrates its output noise from 1 MHz to 100 GHz and refers it to the bitlines by the low-frequency gain. The whole macro at typical, `make tt`, with the slice and the array from `make pex`'s extraction, is recorded in `runs/tt.md` for commit 20c0e51: 0 errors in all four backgrounds over all 64 words, access at most 2.19 ns. `make corners` also takes the extracted slice and array now, and has not been run on them. `make corners` wrote and read all four backgrounds over all 64 words at every corner with 0 errors in all 20 decks (`runs/corners.md`). Those decks simulate the schematic slice and array, at ss with the 8 um stage-one pair of commit e4a3ab3 and elsewhere with the 12 um pair of commit c54b9f9 (six fingers), all with the earlier sense timing, so their access times (worst 3.13 ns at ss) are not the extracted figures above. `runs/crossings.md` holds each bench on the extracted slice and the schematic array at the crossings of the specification's ranges, on commit dc7eb93, with no failure.
 
 ## Using it
 
@@ -113,7 +113,7 @@ make test    # regenerated netlists, the drawn blocks and their rule check, the 
 
 | Target | What it does | Record |
 |---|---|---|
-| `make tt` | four decks in parallel, one for each background (all 0, all 1, checkerboard, inverse checkerboard), schematic slice | `runs/tt.md` |
+| `make tt` | `make pex`, then four decks in parallel, one for each background (all 0, all 1, checkerboard, inverse checkerboard), extracted slice and array | `runs/tt.md` |
 | `make corners` | the same four decks at every corner of `signoff/khaps.toml`, one deck a core (`JOBS=N`), from a copy of the netlists; a deck with a result is not run again | `runs/corners.md` |
 | `make crossings` | each bench once, without mismatch, at the crossings in `benches/crossings.toml` | `runs/crossings.md` |
 | `make layout` | draws the slice, the array and the test layout of one slice under four array columns, with `doc/colslice.png` and `doc/array.png`, runs the kit's DRC and LVS on each through `signoff`, then `layout/rules.py` | printed |
