@@ -85,7 +85,7 @@ The figures that the present sense timing aims at, each from the CI run of 89a80
 | settled standby with mismatch at ff, 1.32 V, 85 C | at most 1 uA in every sample | 0.889 to 0.923 uA |
 | offset sigma at every corner | at most 5 mV | worst 4.95 mV at ff |
 | split_margin goal, mc_rw failures, wrong bits at every corner | at least 0, 0 of 200, 0 | 28.1 mV, 0, 0 |
-| tail currents at the replica crossing (bias bench on commit 0d58a2a, `doc/datasheet.md`) | within 5 % of final at ss, -40 C and ff | ss 97.1 % and 98.6 %; ff 90.8 % (stage one) and 97.0 %, missed (Open items) |
+| tail currents at the replica crossing (bias bench on commit c7afb6e, `doc/datasheet.md`) | within 5 % of final at ss, -40 C and ff | ss 97.1 % and 98.6 %; ff 90.8 % (stage one) and 97.0 %, missed (Open items) |
 | write pulse after the replica detect, ss and sf, 1.08 V, -40 C (CI run of dc7eb93, schematic array) | at least 1.5 times the slowest write | wp falls 1.79 ns after the replica data line crosses mid-rail at ss and 1.48 ns at sf, in the macro bench's write cycles, against 0.81 ns, 1.5 times the slowest write of any cell at -40 C in the samples that `runs/mc_first_178.md` summarises (0.54 ns from the rise of wp, whose timing is unchanged); not measured again on the extracted array |
 
 The drawn slice, the drawn array and the test layout are clean in the kit's DRC and match their schematics in LVS (1664 devices and 54 ports in the array, 462 devices and 33 ports in the test layout). The project's own rule script (`layout/rules.py`) gave a worst LU.b distance of 9.57 um on the slice and 9.08 um on the array and on the test layout, against 20 um, and no wide-metal spacing violation. The closest space is exactly its rule on each, 0.220 um beside a wide Metal1 rail in the slice and beside the wide source-line strap in the array. Its planted fault, `tests/faults/layout_missing_via.patch`, leaves out the via that joins the o1a load to its riser in the slice, and LVS fails on it.
@@ -183,7 +183,7 @@ The wait is shorter than its entry and the detect and the sae driver longer. The
 
 MC_PARAGRAPH
 
-The tail currents are not within 5 % of their final value at the replica crossing at ff. The bias bench with the extracted array gives 90.8 % for stage one and 97.0 % for stage two at ff, 1.32 V, 85 C, where pae rises only 0.51 ns before the crossing, and 97.1 % and 98.6 % at ss, 1.08 V, -40 C (`doc/datasheet.md`, commit 0d58a2a; 89.6 % and 96.1 % at ff with the schematic array). The mirror gate settles with a time constant of about 0.11 ns at ff on the drawn slice. The changes made are pae from the clock edge and mirror units of a fifth the gate area with a shorter reference, and the figures above are for both together. The wait copies stage one's RC, so the split row, not the bias, decides when sae fires. A kick on the mirror gate from the control is not built (`doc/design_notes.rst`, "Bias behind the replica at ff"). At ff the split is 92.6 mV at 85 C and 64.5 mV at -40 C (1.08 V, CI run of 89a8087), so the shortfall does not reach the split row.
+The tail currents are not within 5 % of their final value at the replica crossing at ff. The bias bench with the extracted array gives 90.8 % for stage one and 97.0 % for stage two at ff, 1.32 V, 85 C, where pae rises only 0.51 ns before the crossing, and 97.1 % and 98.6 % at ss, 1.08 V, -40 C (`doc/datasheet.md`, commit c7afb6e; 89.6 % and 96.1 % at ff with the schematic array). The mirror gate settles with a time constant of about 0.11 ns at ff on the drawn slice. The changes made are pae from the clock edge and mirror units of a fifth the gate area with a shorter reference, and the figures above are for both together. The wait copies stage one's RC, so the split row, not the bias, decides when sae fires. A kick on the mirror gate from the control is not built (`doc/design_notes.rst`, "Bias behind the replica at ff"). At ff the split is 92.6 mV at 85 C and 64.5 mV at -40 C (1.08 V, CI run of 89a8087), so the shortfall does not reach the split row.
 
 The access target of the sense timing, 3.3 ns at ss, 1.08 V, is missed at 85 C by 0.04 ns (3.34 ns with the extracted array, 3.31 ns with the schematic array in the run of dc7eb93). The attempts, all before the array was drawn, each run by hand with the macro deck on a copy of the project at ss and at ff, 1.32 V, -40 C with high-resistance rppd (the first on the previous drawing's extracted netlist with the new mirror sizes edited in), were a wait of gate delays after a small RC (3.40 ns at -40 C and 48.8 mV at the ff crossing), a wait dominated by 70 um of rppd and a PMOS gate with a stronger detector and sae path (3.26 ns at -40 C and 3.33 ns at 85 C with a 0.7 um2 capacitor), and a smaller capacitor, which reached 3.28 ns at 85 C but left 48.6 mV at the ff crossing. The kept capacitor (0.6 um2) left 50.3 mV there, and 49.1 mV with the extracted array (`doc/design_notes.rst`, "Sense wait set by gate delays"). The specification's access row (5.0 ns) and its stretch (4.0 ns) are met at every corner.
 

@@ -118,7 +118,7 @@ No stability or start-up row applies. The preamplifier is open-loop, with no fee
 
 ![Tail currents after pae at ss and ff](datasheet_bias.png)
 
-`signoff sim benches/datasheet.toml bias --corner ss` and `--corner ff`, extracted array and slice, commit `0d58a2a`:
+`signoff sim benches/datasheet.toml bias --corner ss` and `--corner ff`, extracted array and slice, commit `c7afb6e`:
 
 | Figure | ss | ff |
 |---|---|---|
@@ -130,7 +130,7 @@ No stability or start-up row applies. The preamplifier is open-loop, with no fee
 
 | Record | Command | Source commit |
 |---|---|---|
-| `runs/tt.md` | `make tt` | 57367fd |
+| `runs/tt.md` | `make tt` | 20c0e51 |
 | `runs/corners.md` | `make corners` | c54b9f9, e4a3ab3 |
 | `runs/crossings.md` | `make crossings` | dc7eb93 |
 | `runs/mc.md` | `make mc` | 156caab, 8ab871e |
