@@ -181,7 +181,7 @@ The wait is shorter than its entry and the detect and the sae driver longer. The
 
 ## Open items
 
-MC_PARAGRAPH
+`make mc` runs on the final design, with the loads of the drawn array lumped into `benches/mc.sp` (`doc/bench_settings.rst`). Each sample writes and reads back both values in all 31 cells of row 15 and column 15 with all four slices. `runs/mc_samples.tsv` holds 86 of its 200 samples (42 at -40 C and 44 at 85 C, seeds of `SEED=1`, netlist hash d917c520ff38), none with a failure, and `runs/mc.md` is written from it. A sample costs about 12.1 CPU-minutes (the record's CPU time of each pair, offset runs included, over its two samples), so the 200 samples take about 40 CPU-hours, over the 16 that the project allows. The step settings, the lumped loads and a count of the deck's time points (`doc/bench_settings.rst`) leave no cut that closes that gap, so the cost stays as `mc_cost` in `signoff/pending`. `runs/mc_first_178.md` keeps the figures of the 178 samples run on the earlier sense timing. Commit `runs/mc_samples.tsv` as it grows, since `make mc` on any machine resumes from it and runs only the pairs that it lacks for the netlists in the tree. To run a pair again, delete its lines. The item stays as `mc_all_cells` in `signoff/pending` until all 200 samples are recorded for one hash with zero failures. `.ci/run` prints the pending list before it starts.
 
 The tail currents are not within 5 % of their final value at the replica crossing at ff. The bias bench with the extracted array gives 90.8 % for stage one and 97.0 % for stage two at ff, 1.32 V, 85 C, where pae rises only 0.51 ns before the crossing, and 97.1 % and 98.6 % at ss, 1.08 V, -40 C (`doc/datasheet.md`, commit c7afb6e; 89.6 % and 96.1 % at ff with the schematic array). The mirror gate settles with a time constant of about 0.11 ns at ff on the drawn slice. The changes made are pae from the clock edge and mirror units of a fifth the gate area with a shorter reference, and the figures above are for both together. The wait copies stage one's RC, so the split row, not the bias, decides when sae fires. A kick on the mirror gate from the control is not built (`doc/design_notes.rst`, "Bias behind the replica at ff"). At ff the split is 92.6 mV at 85 C and 64.5 mV at -40 C (1.08 V, CI run of 89a8087), so the shortfall does not reach the split row.
 

@@ -10,20 +10,20 @@ Each pair of samples is one `signoff sim benches/mc.toml mc offset --corner ss -
 
 Each sample that finishes adds one line to `runs/mc_samples.tsv`, with its seed, temperature, source commit, netlist hash and figures. `make mc` runs a pair again only when the record lacks one of its two samples for the netlists as they are, so a run on another machine resumes from the committed record. The hash covers `benches/mc.sp`, `benches/offset.sp`, `layout/colslice.py`, `spice/bitcell.sp`, `spice/colmux.sp`, `spice/colslice.sp`, `spice/control.sp`, `spice/dff.sp`, `spice/precharge.sp`, `spice/predecode.sp`, `spice/senseamp.sp`, `spice/wldriver.sp` and `spice/writedrv.sp`.
 
-The netlists of this page have the hash `aed074279bba`. The record holds 0 lines for them, and 0 lines of other netlists.
+The netlists of this page have the hash `d917c520ff38`. The record holds 86 lines for them, and 0 lines of other netlists.
 
-Source commit of the samples: none yet.
+Source commit of the samples: 0200886, 12ca235, 1c899b2, 4d0d6fc, 51a6f09, 5a3d3d2, 6e9f488, 7e27d46, 886b09b, 95065e5, b21fdae, b70ec79, b863c67, cc44cf3.
 
 ## Failures
 
 A wrong bit is a judged output that is not at its expected level throughout the window from 0.4 to 0.1 ns before the next rising edge. A cell has lost its data when its level at the end of a cycle that does not write it differs from its level at the end of the cycle before. A write fails when its cell does not cross half VDD between the rise and the fall of wp, or does not hold the new value at the end of the cycle.
 
-200 of 200 samples are missing.
+114 of 200 samples are missing.
 
 | Temperature | Samples done | Missing | Runs that stopped | Failing samples | Wrong bits read back | Cells that lost data | Writes that did not flip in the pulse |
 |---|---|---|---|---|---|---|---|
-| -40 C | 0 of 100 | 100 | 0 | 0 | 0 | 0 | 0 |
-| 85 C | 0 of 100 | 100 | 0 | 0 | 0 | 0 | 0 |
+| -40 C | 42 of 100 | 58 | 0 | 0 | 0 | 0 | 0 |
+| 85 C | 44 of 100 | 56 | 0 | 0 | 0 | 0 | 0 |
 
 ## Margins
 
@@ -31,31 +31,34 @@ Each figure is the worst of one sample, and the table gives its worst, mean and 
 
 | Figure | Temperature | Worst | Mean | Sigma | Sigmas from failure |
 |---|---|---|---|---|---|
-| far cell write (ns) | -40 C | none | none | none | none |
-| far cell write (ns) | 85 C | none | none | none | none |
-| slowest write of any cell (ns) | -40 C | none | none | none | none |
-| slowest write of any cell (ns) | 85 C | none | none | none | none |
-| narrowest write pulse (ns) | -40 C | none | none | none | none |
-| narrowest write pulse (ns) | 85 C | none | none | none | none |
-| far cell write margin (ns) | -40 C | none | none | none | none |
-| far cell write margin (ns) | 85 C | none | none | none | none |
-| least write margin of any cell (ns) | -40 C | none | none | none | none |
-| least write margin of any cell (ns) | 85 C | none | none | none | none |
-| split on dl and dlb at sae (mV) | -40 C | none | none | none | none |
-| split on dl and dlb at sae (mV) | 85 C | none | none | none | none |
-| preamplifier output split at sae (mV) | -40 C | none | none | none | none |
-| preamplifier output split at sae (mV) | 85 C | none | none | none | none |
+| far cell write (ns) | -40 C | 0.490 | 0.470 | 0.011 |  |
+| far cell write (ns) | 85 C | 0.509 | 0.489 | 0.011 |  |
+| slowest write of any cell (ns) | -40 C | 0.517 | 0.493 | 0.011 |  |
+| slowest write of any cell (ns) | 85 C | 0.537 | 0.510 | 0.010 |  |
+| narrowest write pulse (ns) | -40 C | 2.329 | 2.380 | 0.026 |  |
+| narrowest write pulse (ns) | 85 C | 2.338 | 2.385 | 0.024 |  |
+| far cell write margin (ns) | -40 C | 1.863 | 1.914 | 0.029 | 66.4 |
+| far cell write margin (ns) | 85 C | 1.850 | 1.900 | 0.025 | 74.7 |
+| least write margin of any cell (ns) | -40 C | 1.834 | 1.890 | 0.028 | 67.0 |
+| least write margin of any cell (ns) | 85 C | 1.825 | 1.877 | 0.025 | 75.2 |
+| split on dl and dlb at sae (mV) | -40 C | 290.3 | 332.0 | 19.8 | 16.5 |
+| split on dl and dlb at sae (mV) | 85 C | 308.3 | 343.4 | 17.1 | 19.2 |
+| preamplifier output split at sae (mV) | -40 C | 211.2 | 271.3 | 31.1 | 8.7 |
+| preamplifier output split at sae (mV) | 85 C | 193.8 | 232.9 | 20.5 | 11.4 |
 
 ## Sense offset
 
 | Temperature | Offset runs | Mean (mV) | Sigma (mV) |
 |---|---|---|---|
-| -40 C | 0 | none | none |
-| 85 C | 0 | none | none |
+| -40 C | 42 | -0.30 | 3.84 |
+| 85 C | 44 | -0.91 | 4.98 |
 
 ## CPU time
 
-No sample of these netlists is recorded yet.
+The 86 samples took 17.35 CPU-hours, counting half of each sign-off call's user plus system time to each of its two samples. A call's time covers every process that it waited for: the extraction of the slice, both mc runs and the three offset runs. That is 12.11 CPU-minutes a sample.
+
+- At -40 C, 42 samples took 12.65 CPU-minutes each on average.
+- At 85 C, 44 samples took 11.58 CPU-minutes each on average.
 
 ## The first 178 samples
 
