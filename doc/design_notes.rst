@@ -127,8 +127,8 @@ With its pae tied low, the replica's copy of the sense amplifier loads the repli
 with about 11.3 fF over a 0.6 V fall at ss against 14.3 fF when biased, because the input
 pair's channel no longer follows the gate. A 0.6 by 0.45 um NMOS gate on ``rdl`` makes up the
 difference within 5 % at ss and ff in a standalone deck of the two copies. In ``mc_rw`` the
-replica data-line load is now lumped at 22 fF, which puts sae within 4 ps of the full replica
-column at ss, 1.08 V, -40 and 85 C.
+replica data-line load was then lumped at 22 fF, which put sae within 4 ps of the schematic
+replica column at ss, 1.08 V, -40 and 85 C. With the drawn array it is 19 fF (below).
 
 Split at the high-gain crossing
 -------------------------------
