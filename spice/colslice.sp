@@ -1,5 +1,5 @@
 * Column slice
-.subckt colslice bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 pch_b cs0 cs1 cs2 cs3 cs0_b cs1_b cs2_b cs3_b wp d pae sae q vdd vss
+.subckt colslice bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 pch_b cs0 cs1 cs2 cs3 cs0_b cs1_b cs2_b cs3_b wp d pae sae ret_hold q vdd vss
 
 * precharge and equalize
 xpc0 bl0 blb0 pch_b vdd precharge
@@ -12,5 +12,5 @@ xmux bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 cs0 cs1 cs2 cs3 cs0_b cs1_b cs2_b cs3_b
 
 * write and sense
 xwd dl dlb d wp vdd vss writedrv
-xsa dl dlb pae sae q vdd vss senseamp
+xsa dl dlb pae sae ret_hold q vdd vss senseamp
 .ends

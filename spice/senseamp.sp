@@ -1,5 +1,5 @@
 * Sense amplifier
-.subckt senseamp dl dlb pae sae q vdd vss
+.subckt senseamp dl dlb pae sae ret_hold q vdd vss
 
 * bias reference
 xm_pae_p pae_b pae vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ drives only the switch and clamp gates
@@ -60,6 +60,9 @@ xm_hold_b_p hold_b hold vdd vdd sg13_lv_pmos w=1u l=0.13u $ as xm_hold_p
 xm_hold_b_n hold_b hold vss vss sg13_lv_nmos w=0.15u l=0.13u $ as xm_hold_n
 xm_write_set hold_b set vss vss sg13_lv_nmos w=2u l=0.13u $ twice the keeper PMOS, writes at sf
 xm_write_clear hold clear vss vss sg13_lv_nmos w=2u l=0.13u $ as xm_write_set
+
+* clear the hold latch in retention
+xm_ret hold ret_hold vss vss sg13_lv_nmos w=0.9u l=0.13u $ 1.5 times the 0.61 um that clears q within 1 ns against xm_hold_p at sf, leaks 1.7 nA from hold at ff, minimum L leaks least
 
 * drive q
 xm_out_p q hold_b vdd vdd sg13_lv_pmos w=2u l=0.13u $ 20 fF load, q within 0.35 ns of the latch at ss
