@@ -685,6 +685,18 @@ vwire("m2", WIDTH - 4.31, NX - 1.0, HOLD)
 via(WIDTH - 4.31, HOLD, "Metal2", "Metal3")
 rail(YS, "vss", [3.3, 7.1])
 
+# retention reset
+# Turned on its side between q and the hold NMOS, so that its gate lies on the ret_hold line.
+RET = YS + 1.21
+RET_X = 7.1
+place(pcell("nmos", w="0.9u", l="0.13u", ng="1"), RET_X, RET - 0.405, 1)
+rect("poly", 5.65, RET - 0.15, RET_X - 1.08, RET + 0.15)
+via(5.8, RET, "GatPoly", "Metal3")
+line("ret_hold", RET)
+rect("m1", 6.5, YS, 6.8, RET - 0.255)
+rect("m1", RET_X - 0.1, RET + 0.175, 7.61, RET + 0.335)
+rect("m1", 7.45, RET + 0.175, 7.61, hold_n.bottom + 0.15)
+
 # reference joint
 # The drops run 0.28 um inside the strips' centres, clear of the supply straps' via stacks.
 JOINT_X = (column(0) + 0.28, column(7) - 0.28)
