@@ -8,7 +8,7 @@ from gen_macro import checkerboard
 ROWS = 16
 COLUMNS = 4
 ROW, COLUMN = 15, 3
-PORTS = ("pch_b cs0 cs1 cs2 cs3 cs0_b cs1_b cs2_b cs3_b wp d pae sae q "
+PORTS = ("pch_b cs0 cs1 cs2 cs3 cs0_b cs1_b cs2_b cs3_b wp d pae sae ret_hold q "
          + " ".join(f"wl{row}" for row in range(ROWS)) + " vdd vssa vss")
 
 # cycle starts: read the initial value, write its complement, read it back
@@ -49,7 +49,7 @@ def main():
              ".include $ROOT/spice/testslice.sp", "",
              ".options method=gear", "",
              "vvdd vdd 0 {vdd}",
-             f"xdut {PORTS.replace(' vssa vss', ' 0 0')} testslice",
+             f"xdut {PORTS.replace(' ret_hold ', ' 0 ').replace(' vssa vss', ' 0 0')} testslice",
              "cq q 0 20f"]
 
     # select column 3 throughout, d at the value written

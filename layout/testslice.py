@@ -12,7 +12,7 @@ LAYERS = {"m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "m3": (30, 0)}
 TEXTS = {"m1": (8, 25), "m2": (10, 25), "m3": (30, 25)}
 WIRE = 0.29  # Metal2 width and via pad, the blocks'
 VIA = 0.19
-SLICE_PORTS = ["pch_b"] + [f"cs{i}" for i in range(4)] + [f"cs{i}_b" for i in range(4)] + ["wp", "d", "pae", "sae", "q"]
+SLICE_PORTS = ["pch_b"] + [f"cs{i}" for i in range(4)] + [f"cs{i}_b" for i in range(4)] + ["wp", "d", "pae", "sae", "ret_hold", "q"]
 ARRAY_PORTS = [f"wl{row}" for row in range(16)] + ["vssa"]
 BITLINES = [f"bl{i}" for i in range(4)] + [f"blb{i}" for i in range(4)]
 
