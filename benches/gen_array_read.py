@@ -51,7 +51,7 @@ def main():
         pair = " ".join(f"bl{4 * j + k}" for k in range(4)) + " " + " ".join(f"blb{4 * j + k}" for k in range(4))
         lines += [f"xmux{j} {pair} 0 0 0 vdd vdd vdd vdd 0 dl{j} dlb{j} vdd 0 colmux",
                   f"xwd{j} dl{j} dlb{j} 0 0 vdd 0 writedrv",
-                  f"xsa{j} dl{j} dlb{j} vdd 0 q{j} vdd 0 senseamp"]
+                  f"xsa{j} dl{j} dlb{j} vdd 0 0 q{j} vdd 0 senseamp"]
     lines += ["xrep rbl rblb pch_b rdl vdd 0 replica"]
 
     # release the precharge before each read, the replica row rising with the read row

@@ -30,9 +30,9 @@ def probes(width, length):
              f"eblb_ref ref_blb_source 0 xdut.blb{4 * SLICE + 3} 0 1", "rref_blb3 ref_blb_source ref_blb3 500"]
     for net in ("bl0", "bl1", "bl2", "blb0", "blb1", "blb2", "pch_b", "cs3", "cs0_b", "cs1_b", "cs2_b", "pae"):
         lines.append(f"rref_{net} vddr ref_{net} 500")
-    for net in ("cs0", "cs1", "cs2", "cs3_b", "wp", "d", "sae"):
+    for net in ("cs0", "cs1", "cs2", "cs3_b", "wp", "d", "sae", "ret_hold"):
         lines.append(f"rref_{net} low ref_{net} 500")
-    ports = "bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 pch_b cs0 cs1 cs2 cs3 cs0_b cs1_b cs2_b cs3_b wp d pae sae".split()
+    ports = "bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 pch_b cs0 cs1 cs2 cs3 cs0_b cs1_b cs2_b cs3_b wp d pae sae ret_hold".split()
     lines += [f"xref {' '.join('ref_' + p for p in ports)} ref_q vddr 0 colslice", "cref_q ref_q 0 20f"]
 
     # Each probe is a tail unit whose terminals follow the slice's nodes through unity buffers, so

@@ -224,7 +224,7 @@ def deck(title, cycles, background_ic, standalone, settings, edges=None, control
                   "vvddg vddg 0 pwl(0 0 1n {vdd})",
                   f"vgp gp_s 0 {{vdd - 0.05 + {GAIN_PROBE_MV / 2000}}}", "rgp gp_s gp 500",
                   f"vgn gn_s 0 {{vdd - 0.05 - {GAIN_PROBE_MV / 2000}}}", "rgn gn_s gn 500",
-                  "xgain gp gn vddg 0 qg vddg 0 senseamp"]
+                  "xgain gp gn vddg 0 0 qg vddg 0 senseamp"]
 
     lines += ["", "* array contents at the start"]
     for row in range(16):

@@ -17,7 +17,7 @@ rblb1 vdd blb1 2k
 rblb2 vdd blb2 2k
 rblb3 vdd blb3 2k
 
-* column 0 selected, precharge and write off
+* column 0 selected, precharge, write and retention reset off
 vlow low 0 0
 rpch vdd pch_b 500
 rcs0 vdd cs0 500
@@ -30,6 +30,7 @@ rcs2_b vdd cs2_b 500
 rcs3_b vdd cs3_b 500
 rwp low wp 500
 rd low d 500
+rret low ret_hold 500
 
 * preamplifier and sense enables
 * Each run starts from the operating point with pae high, so sae fires on the settled
@@ -40,7 +41,7 @@ vsae sae_source 0 pwl(0 0 0.1n 0 0.2n {vdd})
 rpae pae_source pae 500
 rsae sae_source sae 500
 
-xslice bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 pch_b cs0 cs1 cs2 cs3 cs0_b cs1_b cs2_b cs3_b wp d pae sae q vdd 0 colslice
+xslice bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 pch_b cs0 cs1 cs2 cs3 cs0_b cs1_b cs2_b cs3_b wp d pae sae ret_hold q vdd 0 colslice
 cq q 0 20f
 
 * pair copies for the saturation margins
