@@ -27,7 +27,9 @@ SPLIT_LEVEL_MV = gen_macro.LAG_LEVEL_MV
 # the timing deck stops this long after its last edge, once Q has risen
 TIMING_TAIL_NS = 6.0
 PARAMETERS = ["CLOCK_TO_WORDLINE_NS", "CLOCK_TO_SENSE_NS", "SPLIT_RATE_MV_PER_NS", "OFFSET_MV",
-              "SENSE_TO_Q_NS", "WRITE_NS", "WRITE_PULSE_NS"]
+              "SENSE_TO_Q_NS", "WRITE_NS", "WRITE_PULSE_NS", "T_WAKE_NS"]
+# RET high in the March's retention step, at least 1 us
+RETENTION_MIN_NS = 1000.0
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 
@@ -86,6 +88,14 @@ def error_pct(model_ns, transistor_ns):
     if transistor_ns <= 0 or model_ns <= 0:
         raise BenchError(f"access times {model_ns} and {transistor_ns} ns are not both positive")
     return (model_ns - transistor_ns) / transistor_ns * 100
+
+
+def retention_step(retention_ns):
+    """Time RET was high in the March's retention step, which the bench prints as 0 when the step is missing"""
+    if retention_ns < RETENTION_MIN_NS:
+        raise BenchError(f"RET was high for {retention_ns:g} ns in the March's retention step, "
+                         f"not at least {RETENTION_MIN_NS:g} ns")
+    return retention_ns
 
 
 def interval(name, start, end):
@@ -251,6 +261,11 @@ def offset(runner, environment):
     return {"offset_mv": figures["vos_mv"]}
 
 
+def wake_time(runner, environment):
+    """Wake time t_wake, from RET's fall to the first edge that may start a read, from a run of the wake block"""
+    raise BenchError("the wake block run is not built")
+
+
 def far_word_cell(row, column):
     """Initial cell value: the far word and its neighbour complementary, checkerboard elsewhere"""
     if row == ROW and column % 4 in (FAR % 4, NEIGHBOUR % 4):
@@ -305,7 +320,8 @@ def model_parameters(figures):
             "OFFSET_MV": figures["offset_mv"],
             "SENSE_TO_Q_NS": figures["sense_to_q_ns"],
             "WRITE_NS": figures["write_ns"],
-            "WRITE_PULSE_NS": figures["write_pulse_ns"]}
+            "WRITE_PULSE_NS": figures["write_pulse_ns"],
+            "T_WAKE_NS": figures["t_wake_ns"]}
 
 
 def main():
@@ -321,7 +337,7 @@ def main():
     try:
         # block figures at this corner
         figures = {}
-        for step in (timing, write_time, offset):
+        for step in (timing, write_time, offset, wake_time):
             for name, value in step(runner, environment).items():
                 figures[name] = value
                 report(name, value)
@@ -339,7 +355,8 @@ def main():
                              f"and {read['read_violations']:g} setup or hold violations")
         report("model_access_ns", read["model_access_ns"])
         march = parse_figures(icarus(runner, "march_bench", blocks, sources=[CONTROLLER]),
-                              ["march_fails", "march_reads", "march_violations", "march_done", "march_flag"])
+                              ["march_fails", "march_reads", "march_violations", "march_done", "march_flag",
+                               "march_retention_ns"])
         if march["march_reads"] != MARCH_READS or march["march_done"] != 1:
             raise BenchError(f"the controller ran {march['march_reads']:g} reads of {MARCH_READS} "
                              f"and {'raised' if march['march_done'] else 'never raised'} done")
@@ -348,6 +365,7 @@ def main():
                              f"with {march['march_fails']:g} failing reads")
         report("march_fails", march["march_fails"])
         report("march_violations", march["march_violations"])
+        report("march_retention_ns", retention_step(march["march_retention_ns"]))
 
         # the same read on the whole transistor macro
         transistor = macro_read(runner, environment)

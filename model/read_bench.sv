@@ -9,6 +9,7 @@ module read_bench #(
     parameter real SENSE_TO_Q_NS = 0.0,
     parameter real WRITE_NS = 0.0,
     parameter real WRITE_PULSE_NS = 0.0,
+    parameter real T_WAKE_NS = 0.0,
     parameter int FAR = 63,
     parameter int NEIGHBOUR = 62,
     parameter logic [3:0] FAR_DATA = 4'b0101
@@ -35,8 +36,9 @@ module read_bench #(
         .OFFSET_MV(OFFSET_MV),
         .SENSE_TO_Q_NS(SENSE_TO_Q_NS),
         .WRITE_NS(WRITE_NS),
-        .WRITE_PULSE_NS(WRITE_PULSE_NS)
-    ) dut (.CLK(clk), .CE(ce), .WE(we), .A(a), .D(d), .Q(q));
+        .WRITE_PULSE_NS(WRITE_PULSE_NS),
+        .T_WAKE_NS(T_WAKE_NS)
+    ) dut (.CLK(clk), .CE(ce), .WE(we), .A(a), .D(d), .RET(1'b0), .Q(q));
 
     // clock, high for half of each period from the first edge
     initial begin

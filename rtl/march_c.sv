@@ -9,21 +9,32 @@ module march_c (
     output logic       we,
     output logic [5:0] a,
     output logic [3:0] d,
+    output logic       ret,
     output logic       done,
     output logic       fail,
     output logic [5:0] fail_addr
 );
 
-    typedef enum logic [1:0] {IDLE, RUN, FLUSH} phase_t;
+    typedef enum logic [1:0] {IDLE, RUN, RETAIN, FLUSH} phase_t;
 
     localparam logic [2:0] LAST_ELEMENT = 3'd5;
     localparam logic [5:0] TOP_ADDRESS = 6'd63;
+
+    // Retention step after up(r0, w1), counted in cycles of the retention phase
+    // The macro samples CE low at the end of cycle 0, and ret rises at the falling edge of cycle 1,
+    // 15 ns after the last access. ret stays high for 100 cycles, 1 us at 100 MHz, and falls at the
+    // falling edge of cycle 101, the phase's last. The next access is sampled 15 ns after ret
+    // falls, which covers the macro's wake time of at most 10 ns.
+    localparam logic [2:0] RETAIN_AFTER = 3'd1;
+    localparam logic [6:0] RET_RISE = 7'd1;
+    localparam logic [6:0] RET_FALL = 7'd101;
 
     logic       reset;
     phase_t     phase;
     logic [2:0] element;
     logic       second;
     logic [5:0] address;
+    logic [6:0] count;
 
     logic       descending;
     logic       two_ops;
@@ -79,6 +90,7 @@ module march_c (
             element <= 3'd0;
             second <= 1'b0;
             address <= 6'd0;
+            count <= 7'd0;
         end else begin
             case (phase)
                 IDLE: if (start) begin
@@ -94,9 +106,17 @@ module march_c (
                     end else if (element_done) begin
                         element <= element + 3'd1;
                         address <= runs_down(element + 3'd1) ? TOP_ADDRESS : 6'd0;
+                        if (element == RETAIN_AFTER) begin
+                            phase <= RETAIN;
+                            count <= 7'd0;
+                        end
                     end else if (word_done) begin
                         address <= descending ? address - 6'd1 : address + 6'd1;
                     end
+                end
+                RETAIN: begin
+                    count <= count + 7'd1;
+                    if (count == RET_FALL) phase <= RUN;
                 end
                 FLUSH: if (pending_last) phase <= IDLE;
                 default: phase <= IDLE;
@@ -112,6 +132,7 @@ module march_c (
             we <= 1'b0;
             a <= 6'd0;
             d <= 4'd0;
+            ret <= 1'b0;
             issue_read <= 1'b0;
             issue_last <= 1'b0;
             read_value <= 1'b0;
@@ -120,6 +141,7 @@ module march_c (
             we <= phase == RUN && !is_read;
             a <= address;
             d <= {4{value}};
+            ret <= phase == RETAIN && count >= RET_RISE && count < RET_FALL;
             issue_read <= phase == RUN && is_read;
             issue_last <= phase == RUN && last_step;
             read_value <= value;

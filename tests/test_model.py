@@ -12,6 +12,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import model  # noqa: E402
 
 WINDOW_BENCH = ROOT / "tests/cases/model/window_bench.sv"
+RETENTION_BENCH = ROOT / "tests/cases/model/retention_bench.sv"
 VDD = 1.2
 
 
@@ -88,6 +89,34 @@ def test_error_pct_known_answer():
 def test_interval_reversed_fails():
     with pytest.raises(model.BenchError):
         model.interval("sae to Q", 26.8, 26.4)
+
+
+def test_retention_step():
+    print("a step of 1 us passes, a shorter or missing one fails")
+    assert model.retention_step(1000.0) == 1000.0
+    assert model.retention_step(1250.0) == 1250.0
+    with pytest.raises(model.BenchError, match="at least 1000 ns"):
+        model.retention_step(990.0)
+    with pytest.raises(model.BenchError):
+        model.retention_step(0.0)
+
+
+def test_model_parameters_carry_wake_time():
+    print("every model parameter comes from its figure, the wake time included")
+    figures = {"clock_to_wordline_ns": 0.9, "clock_to_sense_ns": 2.4, "split_rate_mv_per_ns": 318.0,
+               "offset_mv": -0.7, "sense_to_q_ns": 0.36, "write_ns": 0.19, "write_pulse_ns": 1.96,
+               "t_wake_ns": 7.5}
+    parameters = model.model_parameters(figures)
+    assert sorted(parameters) == sorted(model.PARAMETERS)
+    assert parameters["T_WAKE_NS"] == 7.5
+    with pytest.raises(KeyError):
+        model.model_parameters({name: value for name, value in figures.items() if name != "t_wake_ns"})
+
+
+def test_wake_time_gives_no_figure_before_its_run():
+    print("the wake time is refused until its block run is built")
+    with pytest.raises(model.BenchError, match="not built"):
+        model.wake_time(None, {})
 
 
 def test_parse_figures():
@@ -168,3 +197,77 @@ def test_model_offset_against_split(tmp_path):
     assert window_run(tmp_path, OFFSET_MV=400.0)["q"] == "1010"
     assert window_run(tmp_path, OFFSET_MV=500.0)["q"] == "xxxx"
     assert window_run(tmp_path, OFFSET_MV=-500.0)["q"] == "xxxx"
+
+
+def retention_run(tmp_path, **parameters):
+    """Write 1010 to word 5, read it, hold it in retention with writes of 0101 ignored, wake and read"""
+    overrides = [f"-Pretention_bench.{name}={value}" for name, value in parameters.items()]
+    binary = tmp_path / "retention.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), "-s", "retention_bench"] + overrides
+                   + [str(ROOT / "model/khaps.sv"), str(RETENTION_BENCH)], check=True)
+    run = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True)
+    return run.returncode, dict(re.findall(r"^(\w+) = (\S+)$", run.stdout, re.MULTILINE)), run.stdout + run.stderr
+
+
+def test_model_retention_keeps_data(tmp_path):
+    print("Q low in retention and after the wake until the read, writes in retention ignored")
+    status, found, output = retention_run(tmp_path)
+    assert status == 0, output
+    assert found == {"q_before": "1010", "q_retained": "0000", "q_woken": "0000", "q": "1010", "word": "1010",
+                     "violations": "0"}
+
+
+def test_model_write_after_wake(tmp_path):
+    print("a write 13 ns after the wake takes")
+    status, found, output = retention_run(tmp_path, FIRST_WRITE=1)
+    assert status == 0, output
+    assert (found["q"], found["word"], found["violations"]) == ("0101", "0101", "0")
+
+
+def test_model_entry_without_idle_edge(tmp_path):
+    print("RET rising 2 ns after a read's edge, or before the idle edge, is counted")
+    status, found, output = retention_run(tmp_path, THIRD=1)
+    assert status == 0, output
+    assert (found["q_retained"], found["q"], found["violations"]) == ("0000", "1010", "1")
+    status, found, output = retention_run(tmp_path, RET_RISE_NS=25.0)
+    assert status == 0, output
+    assert (found["q"], found["violations"]) == ("1010", "1")
+
+
+def test_model_entry_cuts_write(tmp_path):
+    print("RET rising 0.5 ns after a write's edge is counted and leaves the word unknown")
+    status, found, output = retention_run(tmp_path, THIRD=2, RET_RISE_NS=30.5)
+    assert status == 0, output
+    assert (found["word"], found["q"], found["violations"]) == ("xxxx", "xxxx", "1")
+
+
+def test_model_wake_time(tmp_path):
+    print("a read 5 ns after RET falls passes with a 5 ns wake and is spoilt with 9.9 ns")
+    status, found, output = retention_run(tmp_path, RET_FALL_NS=85.0, T_WAKE_NS=5.0)
+    assert status == 0, output
+    assert (found["q"], found["violations"]) == ("1010", "0")
+    status, found, output = retention_run(tmp_path, RET_FALL_NS=85.0, T_WAKE_NS=9.9)
+    assert status == 0, output
+    assert (found["q"], found["word"], found["violations"]) == ("xxxx", "1010", "1")
+
+
+def test_model_write_inside_wake_time(tmp_path):
+    print("a write 5 ns after RET falls with a 9.9 ns wake leaves the word unknown")
+    status, found, output = retention_run(tmp_path, RET_FALL_NS=85.0, T_WAKE_NS=9.9, FIRST_WRITE=1)
+    assert status == 0, output
+    assert (found["q"], found["word"], found["violations"]) == ("xxxx", "xxxx", "1")
+
+
+@pytest.mark.parametrize("wake_ns", [0.0, -1.0, 10.5])
+def test_model_refuses_wake_time_out_of_range(tmp_path, wake_ns):
+    print(f"a wake time of {wake_ns} ns stops the model")
+    status, found, output = retention_run(tmp_path, T_WAKE_NS=wake_ns)
+    assert status != 0
+    assert "out of range" in output
+
+
+def test_model_accepts_wake_time_at_limit(tmp_path):
+    print("a wake time of 10 ns is within the limit, and a read 13 ns after the wake passes")
+    status, found, output = retention_run(tmp_path, T_WAKE_NS=10.0)
+    assert status == 0, output
+    assert (found["q"], found["violations"]) == ("1010", "0")

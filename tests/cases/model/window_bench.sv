@@ -29,7 +29,7 @@ module window_bench #(
         .SENSE_TO_Q_NS(0.4),
         .WRITE_NS(WRITE_NS),
         .WRITE_PULSE_NS(WRITE_PULSE_NS)
-    ) dut (.CLK(clk), .CE(ce), .WE(we), .A(a), .D(d), .Q(q));
+    ) dut (.CLK(clk), .CE(ce), .WE(we), .A(a), .D(d), .RET(1'b0), .Q(q));
 
     // rising edges at 10, 20 and 30 ns
     initial begin
