@@ -3,8 +3,10 @@ March C- self-test controller
 
 ``rtl/march_c.sv`` runs the March C- test on the macro. It drives the macro's ports from
 registers clocked on the falling edge, reads Q at the rising edge after each read, and reports
-when the test is done, whether any bit failed and the address of the first failing word. It
-runs from the same 100 MHz clock as the macro.
+when the test is done, whether any bit failed and the address of the first failing word.
+Between two of its elements it puts the macro into retention for 1 us and wakes it, so the
+reads after the wake show whether the words were kept. It runs from the same 100 MHz clock as
+the macro.
 
 Ports
 -----
@@ -31,6 +33,9 @@ Ports
    * - ``ce``, ``we``, ``a[5:0]``, ``d[3:0]``
      - output
      - The macro's CE, WE, A and D, launched on the falling edge. CE is low while the controller is idle.
+   * - ``ret``
+     - output
+     - The macro's RET, launched on the falling edge. It is high only in the retention step, and low in reset.
    * - ``done``
      - output
      - High from the last compare until the next start.
@@ -45,8 +50,9 @@ Elements
 --------
 
 Every word is written and read with all four bits alike, so w1 writes 1111 and r0 expects 0000.
-The test takes 640 accesses, one a cycle. ``done`` rises 641 cycles after the edge that takes
-``start``, because the last read is compared one cycle after the macro samples it.
+The test takes 640 accesses, one a cycle, and the retention step between elements 1 and 2
+takes 102 cycles more. ``done`` rises 743 cycles after the edge that takes ``start``, because
+the last read is compared one cycle after the macro samples it.
 
 .. list-table::
    :header-rows: 1
@@ -64,6 +70,10 @@ The test takes 640 accesses, one a cycle. ``done`` rises 641 cycles after the ed
      - r0, w1
      - 0 up to 63
      - 128
+   * - step
+     - retention for 1 us
+     -
+     - 0
    * - 2
      - r1, w0
      - 0 up to 63
@@ -113,10 +123,55 @@ time at the fast corner, where a flip-flop's clock-to-output delay is shorter th
      - 20 ns
      - rising edge k + 2
 
+Retention step
+--------------
+
+The macro's RET may rise only after an idle cycle, at least 10 ns after the edge of the last
+access, and a read or write may start only at a rising edge at least t_wake after RET falls,
+where t_wake is at most 10 ns. The controller counts the step in cycles of its retention phase,
+which starts at the edge after the macro samples the last access of element 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Event
+     - Time
+     - Edge
+   * - macro samples the last w1 of element 1
+     - 0 ns
+     - rising edge k
+   * - ``ce`` falls
+     - 5 ns
+     - falling edge
+   * - macro samples the idle cycle
+     - 10 ns
+     - rising edge k + 1
+   * - ``ret`` rises
+     - 15 ns
+     - falling edge
+   * - ``ret`` falls, 100 cycles later
+     - 1015 ns
+     - falling edge
+   * - macro samples an idle cycle
+     - 1020 ns
+     - rising edge k + 102
+   * - ``ce`` rises with the first r1 of element 2
+     - 1025 ns
+     - falling edge
+   * - macro samples that read
+     - 1030 ns
+     - rising edge k + 103
+
+So ``ret`` rises 15 ns after the last access, stays high for 1000 ns, and the next access comes
+15 ns after it falls, 5 ns more than the longest wake time. The clock keeps running through the
+step, which the macro ignores. CE and WE are low during the step and A and D hold the first
+access of element 2.
+
 ``rst_n`` is registered on the rising edge before it reaches any other register, so the
 falling-edge registers see the reset half a period after that register and not half a period
-after the port. With ``rst_n`` low, CE, WE, A and D are 0 from the first falling edge after the
-first rising edge, and every output is known from the second rising edge. Before that the
+after the port. With ``rst_n`` low, CE, WE, A, D and RET are 0 from the first falling edge after
+the first rising edge, and every output is known from the second rising edge. Before that the
 macro can sample an unknown CE, which is harmless because the test writes every word before it
 reads one.
 
@@ -135,13 +190,19 @@ Registers
      - ``rst_n`` inverted.
    * - ``phase``
      - rising
-     - Idle, running, or waiting for the last compare.
+     - Idle, running, in the retention step, or waiting for the last compare.
    * - ``element``, ``second``, ``address``
      - rising
      - The current element, its first or second operation, and the word.
+   * - ``count``
+     - rising
+     - The cycle of the retention step, 0 to 101.
    * - ``ce``, ``we``, ``a``, ``d``
      - falling
      - The access that the macro samples at the next rising edge.
+   * - ``ret``
+     - falling
+     - High in cycles 1 to 100 of the retention step.
    * - ``issue_read``, ``read_value``, ``issue_last``
      - falling
      - Whether that access is a read, the value it expects, and whether it is the last.
@@ -159,11 +220,16 @@ Testbench
 ---------
 
 ``tests/bist/march_c_bench.sv`` runs the controller around the macro model ``model/khaps.sv``
-at the model's default figures. A wrapper between them can make cells stuck, by storing a
-fixed value in one bit of a word at every write, and can delay the macro's inputs. The bench
-checks every access that the macro samples against its own list of the March C- sequence, in
-order, and at the end of each test it checks ``done``, ``fail``, ``fail_addr`` and the model's
-count of setup and hold violations. It prints ``errors``, the number of failed checks.
+at the model's default figures, with T_WAKE_NS of 5.0 ns. A wrapper between them can make
+cells stuck, by storing a fixed value in one bit of a word at every write, can delay the
+macro's inputs, can delay RET alone, and can let CE fall later than it rises. The bench checks
+every access that the macro samples against its own list of the March C- sequence, in order.
+It checks ``ret`` at the controller's port where it changes: it must rise once, after the 192
+accesses of elements 0 and 1, after an idle edge and at least 10 ns after the last access, and
+fall after at least 1000 ns with no access between. No access may come while ``ret`` is high
+or less than 10 ns after it falls, and ``ret`` must never be unknown after reset. At the end of
+each test it checks ``done``, ``fail``, ``fail_addr`` and the model's count of violations. It
+prints ``errors``, the number of failed checks.
 
 .. list-table::
    :header-rows: 1
@@ -183,17 +249,27 @@ count of setup and hold violations. It prints ``errors``, the number of failed c
      - ``fail_addr`` 10, although word 63 fails last
    * - inputs delayed to 0.2 ns after the rising edge
      - the model counts violations, and ``fail`` is not 0
+   * - RET 4 ns late at the macro, so the next access comes 11 ns after the wake
+     - ``fail`` 0, no violation
+   * - RET 12 ns late at the macro, so the first r1 of element 2 comes 3 ns after the wake
+     - the model counts a violation, and ``fail`` is not 0
+   * - CE falling one period late, so the macro samples a read at the idle edge and RET rises 5 ns after it
+     - the model counts a violation, and ``fail`` is 0, since Q is low in retention and that read is never compared
    * - nothing planted, after the cases above
      - ``fail`` 0, no violation
 
 The delayed case is the hazard that the falling-edge launch removes, since registers clocked
-on the rising edge change their outputs inside the macro's hold time.
+on the rising edge change their outputs inside the macro's hold time. The late RET stands for
+a macro whose wake outlasts the controller's wait, which no T_WAKE_NS within its 10 ns limit
+can give the model, and the late CE for a retention entry without its idle cycle.
 
 ``tests/bist/reset_bench.sv`` is the reset test. It holds ``rst_n`` low for two cycles with
 ``start`` and ``q`` unknown, releases it, and samples every output after both edges of three
 idle cycles. It then starts a test with ``q`` still unknown, which makes ``fail`` unknown,
-resets the controller in the middle of the test, and samples again. It prints
-``unknown_outputs``, the number of outputs that were X or Z at any of those samples.
+resets the controller in the middle of the test, and samples again. Last it starts a test,
+resets the controller ten cycles after ``ret`` has risen, and samples again. It prints
+``unknown_outputs``, the number of outputs, ``ret`` included, that were X or Z at any of those
+samples.
 
 Run both in Icarus with::
 
@@ -205,10 +281,11 @@ or through the sign-off configuration with::
 
 ``tests/test_march_c.py`` runs the same bench with ``tests/cases/bist/plain_memory.sv`` in
 place of the model. That stand-in writes and reads plainly, leaves Q unknown from 0.5 ns after
-a read's edge until 5.0 ns after it, and counts input changes inside the hold time. It checks
-that the controller compares Q correctly when Q comes at the specification's access time,
-where the model at its default figures gives it 2.8 ns after the edge. It runs under pytest in
-``make test``.
+a read's edge until 5.0 ns after it, and counts input changes inside the hold time. It holds Q
+low in retention and counts the breaches of the retention rules with a wake time of 10 ns, the
+limit. It checks that the controller compares Q correctly when Q comes at the specification's
+access time, where the model at its default figures gives it 2.8 ns after the edge. It runs
+under pytest in ``make test``.
 
 The planted fault ``tests/faults/march_c_down_element_numbering.patch`` numbers the down
 elements from one, so the first down element runs up and the final read element runs down.
@@ -266,9 +343,9 @@ taken at the controller's ``clk`` port, ahead of the clock tree.
    * - Ports
      - Constraint
      - Reason
-   * - ``ce``, ``we``, ``a``, ``d``
+   * - ``ce``, ``we``, ``a``, ``d``, ``ret``
      - output delay 1.0 ns late, -0.5 ns early
-     - the macro's setup and hold times
+     - the macro's setup and hold times, given to ``ret`` as well, since the same falling-edge registers launch it
    * - ``q``
      - input delay 5.0 ns late, 0 ns early
      - Q valid 5.0 ns after the edge, and taken to change at the edge itself
@@ -294,10 +371,9 @@ or through the sign-off configuration with::
 Results
 -------
 
-The figures below come from ``make bist`` on commit b26c7f6, and the two ``signoff sim``
-commands above gave the same figures on the same commit. ``make bist`` on commit 6cc02f0, which
-only adds a check to the flow script, gave them again. CPU time is user plus system time of
-every process that the command started.
+The figures below come from ``python3 tests/bist/run.py`` and ``python3 flow/run.py`` on
+commit 78c76db, the two commands of ``make bist``. CPU time is user plus system time of every
+process that the command started.
 
 .. list-table::
    :header-rows: 1
@@ -308,7 +384,7 @@ every process that the command started.
      - Run
    * - ``errors``
      - 0
-     - bench around the model, seven cases
+     - bench around the model, ten cases
    * - ``unknown_outputs``
      - 0
      - reset test
@@ -316,29 +392,32 @@ every process that the command started.
      - 0
      - 0 from the detailed router, 0 antenna violations
    * - ``setup_slack_ns``
-     - 2.449 ns
-     - slow corner (3.646 ns at the fast corner)
+     - 2.716 ns
+     - slow corner (3.624 ns at the fast corner)
    * - ``hold_slack_ns``
-     - 0.151 ns
-     - fast corner (0.345 ns at the slow corner)
+     - 0.139 ns
+     - fast corner (0.314 ns at the slow corner)
 
-The bench and the reset test took 0.5 CPU-seconds. On one thread a tool, the flow took 109
-and 97 CPU-seconds in the two runs of ``make bist`` (105 and 94 s of wall time) and 96
-CPU-seconds under ``signoff sim``. The worst setup path runs from the ``element`` register through the step decode to a
-falling-edge register, half a period. The worst hold path is ``rst_n`` from the port, whose
-early input delay of 0 ns the flow repaired with a delay cell.
+The bench and the reset test took 0.7 CPU-seconds. On one thread a tool, the flow took 127
+CPU-seconds (122 s of wall time for the stock flow). The worst setup path runs from the ``q``
+port, with its input delay of 5.0 ns, through two delay cells that the flow added for hold
+into a ``fail_addr`` register. The worst hold path is ``rst_n`` from the port, whose early
+input delay of 0 ns the flow repaired with a delay cell.
 
-After synthesis the controller has 218 cells, 42 of them flip-flops, in 3741 um2. The final
-layout has 4447 um2 of cells in a core of 9072 um2 (49 %), on a die of 131.7 um by 131.7 um
-that includes the flow's 17.5 um margin for the supply rings.
+After synthesis the controller has 292 cells, 51 of them flip-flops, in 4833 um2. The final
+layout has 5597 um2 of cells in a core of 11583 um2 (48 %), on a die of 144.9 um by 144.9 um
+that includes the flow's 17.5 um margin for the supply rings. Before the retention step
+(commit b26c7f6) it had 218 cells, 42 of them flip-flops, in 3741 um2, with a setup slack of
+2.449 ns and a hold slack of 0.151 ns.
 
-On the same layout the flow's ``make drc`` target, the kit's minimal KLayout deck, found 15
-violations, one for each density and coverage rule of a whole chip (Activ, GatPoly, Metal1 to
-Metal5, TopMetal1 and TopMetal2). It found no width, spacing or enclosure violation. Those
-rules apply to a whole chip, where fill is added, so the script neither runs that deck nor
-counts them.
+On the layout of commit b26c7f6 the flow's ``make drc`` target, the kit's minimal KLayout
+deck, found 15 violations, one for each density and coverage rule of a whole chip (Activ,
+GatPoly, Metal1 to Metal5, TopMetal1 and TopMetal2). It found no width, spacing or enclosure
+violation. Those rules apply to a whole chip, where fill is added, so the script neither runs
+that deck nor counts them.
 
-The planted fault was applied to a copy of commit b26c7f6, where
-``signoff sim signoff/khaps.toml bist`` printed ``errors`` 1344 and missed ``bist_bench``,
-while ``unknown_outputs`` stayed 0. Every result that the faulty controller reported was still
-right, including a pass on the model as built.
+The planted fault applies to commit 78c76db with ``patch -p1``. On a copy of that commit
+with the patch applied, ``python3 tests/bist/run.py`` printed ``errors`` 1920, while
+``unknown_outputs`` stayed 0. Every result that the faulty controller reported was still right,
+including a pass on the model as built. On a copy of commit b26c7f6, before the retention step,
+``signoff sim signoff/khaps.toml bist`` printed ``errors`` 1344 and missed ``bist_bench``.

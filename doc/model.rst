@@ -2,11 +2,11 @@ Real-number model
 =================
 
 ``model/khaps.sv`` is a SystemVerilog model of the macro for logic benches. It has the macro's
-ports, samples them on the rising clock edge, and works from seven real-number block figures
-that ``benches/model.py`` measures in ngspice at each corner. Every figure below is from the
-model, from reduced decks with the extracted slice, or from the whole transistor macro with
-the extracted slice, and says which. Icarus (``iverilog -g2012``) compiles it. It uses delays
-and real arithmetic, so it is not synthesised.
+ports, including the retention port RET, samples them on the rising clock edge, and works from
+eight real-number block figures that ``benches/model.py`` measures in ngspice at each corner.
+Every figure below is from the model, from reduced decks with the extracted slice, or from the
+whole transistor macro with the extracted slice, and says which. Icarus (``iverilog -g2012``)
+compiles it. It uses delays and real arithmetic, so it is not synthesised.
 
 Ports and state
 ---------------
@@ -26,21 +26,25 @@ Ports and state
    * - D
      - input logic [3:0]
      - write data
+   * - RET
+     - input logic
+     - retention, active high, a level
    * - Q
      - output logic [3:0]
-     - read data, unknown until the first read, held through write and idle cycles
+     - read data, unknown until the first read, held through write and idle cycles, low from RET's rise until the first read after the wake
    * - mem
      - logic [3:0] mem [0:63]
      - the words, unknown at the start
    * - violations
      - integer
-     - setup and hold violations counted since the start
+     - setup and hold violations and breaches of the retention rules counted since the start
 
 Parameters
 ----------
 
 Each parameter's default is the typical figure (tt, 1.2 V, 27 C) of the run listed under
-Figures. A bench that takes the model at another corner overrides all seven.
+Figures, except T_WAKE_NS, whose default of 5.0 ns is a typical value within its 10 ns limit
+and not a measured figure. A bench that takes the model at another corner overrides all eight.
 
 .. list-table::
    :header-rows: 1
@@ -69,6 +73,9 @@ Figures. A bench that takes the model at another corner overrides all seven.
    * - WRITE_PULSE_NS
      - time from the far wordline's rise until wp falls in a write
      - timing deck, write of word 63
+   * - T_WAKE_NS
+     - wake time, from RET's fall to the first rising edge that may start a read or a write, more than 0 and at most 10 ns
+     - wake block run, not built yet
 
 The timing deck and the write deck are the ``mc_rw`` circuit (``benches/gen_mc_rw.py``): the
 control, the decoder path of row 15, the replica, the cells of row 15 and column 15 and the far
@@ -103,6 +110,34 @@ The access time is composed from the blocks and not copied from a macro run. The
 runs the same far-word read on the model and on the whole transistor macro and prints the
 difference as ``access_error_pct``.
 
+Retention
+---------
+
+While RET is high no cycle starts. The model ignores CLK, running or not, and every other
+input, checks no setup or hold time, keeps every word and holds Q low. Q stays low after the
+wake until the first read. An unknown RET counts as high, with Q unknown.
+
+Two rules guard the mode, and the model adds one to ``violations`` for each breach.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rule
+     - Breach
+     - What the model does
+   * - RET rises after an idle edge (CE low at the rising edge), at least 10 ns after the edge of the last access
+     - RET rises with the last edge an access, or less than 10 ns after it
+     - A write still under way loses its word, which becomes unknown. A read under way leaves Q low.
+   * - a read or write starts at a rising edge at least T_WAKE_NS after RET falls
+     - CE is high or unknown at an earlier edge
+     - The access spoils what it touches. A read gives an unknown Q and a write leaves its word unknown.
+
+An edge before the first is taken as idle, so RET may rise before any cycle. The model stops
+at the start with ``$fatal`` when a block figure is out of range, T_WAKE_NS included.
+``tests/test_model.py`` checks the data kept, Q and each rule on
+``tests/cases/model/retention_bench.sv``, with T_WAKE_NS of 5.0, 9.9 and 10 ns and with values
+out of range.
+
 The model bench
 ---------------
 
@@ -124,12 +159,15 @@ runs these steps in turn and prints every figure as ``name = value``:
    * - offset deck
      - one extracted slice
      - offset_mv
+   * - wake block run, not built yet
+     - to be given with the retention circuits
+     - t_wake_ns
    * - ``model/read_bench.sv``
      - model
      - model_access_ns, and split_at_sense_mv, the model's split at sense enable from the equation above
    * - ``model/march_bench.sv``
      - model with the controller of ``rtl/march_c.sv``
-     - march_fails, march_violations
+     - march_fails, march_violations, march_retention_ns
    * - far-word read
      - whole macro, extracted slices
      - macro_access_ns, access_error_signed_pct, access_error_pct
@@ -142,8 +180,17 @@ set by initial condition and measured by ``benches/measure_macro.py``, whose acc
 slowest of the four outputs. The March bench runs the controller once from reset, counts every
 read whose Q differs from the value that the controller expects at the next rising edge, and
 fails the bench unless the controller reaches done after 320 reads with its fail flag set
-exactly when a read failed. The bench exits non-zero when a simulation, a crossing or a
-measurement fails.
+exactly when a read failed. It times RET at the model's port and prints the time it was high
+as ``march_retention_ns`` only when RET rose once and fell again with exactly the 192
+accesses of up(w0) and up(r0, w1) behind it, and 0 otherwise. The bench fails when that time
+is under 1000 ns. The bench exits non-zero when a simulation, a crossing or a measurement
+fails.
+
+The read bench ties RET low. Both benches take T_WAKE_NS from the wake block run, which is not
+built, so ``wake_time`` in ``benches/model.py`` stops the bench with the error "the wake block
+run is not built" after the offset deck. Until that run exists the bench gives no figure
+after offset_mv. The figures below are from commit 9cca314, before RET, except the retention
+figures at the end of the section.
 
 Run it at typical with::
 
@@ -259,6 +306,40 @@ Each run took 100 to 112 s of CPU time (user plus system of ngspice, the measure
 Icarus, read by the bench from the kernel's child accounting), three corners at a time on eight
 shared cores: 29 to 36 s for the timing deck, 9 to 12 s for the write deck, 2 s for the
 offset deck and 59 to 67 s for the far-word read on the whole macro.
+
+On commit 78c76db, which adds RET, the read bench and the March bench were compiled in Icarus
+as ``icarus()`` in ``benches/model.py`` compiles them, with the block figures of the table
+above passed by ``-P`` at each corner and T_WAKE_NS passed as 5.0, 9.9 and 10.0 ns. For
+example, the March bench at ss with T_WAKE_NS of 9.9 ns::
+
+    iverilog -g2012 -Wno-timescale -o march_bench.vvp -s march_bench \
+        -Pmarch_bench.CLOCK_TO_WORDLINE_NS=1.310 -Pmarch_bench.CLOCK_TO_SENSE_NS=3.316 \
+        -Pmarch_bench.SPLIT_RATE_MV_PER_NS=192.1 -Pmarch_bench.OFFSET_MV=-0.693 \
+        -Pmarch_bench.SENSE_TO_Q_NS=0.598 -Pmarch_bench.WRITE_NS=0.310 \
+        -Pmarch_bench.WRITE_PULSE_NS=2.688 -Pmarch_bench.T_WAKE_NS=9.9 \
+        model/khaps.sv rtl/march_c.sv model/march_bench.sv
+    vvp -n march_bench.vvp
+
+All 15 March runs gave these figures, and every read bench gave the model_access_ns of the
+table above with 0 errors and 0 violations.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Every corner, T_WAKE_NS 5.0, 9.9 and 10.0 ns
+   * - march_fails
+     - 0
+   * - march_violations
+     - 0
+   * - march_reads
+     - 320
+   * - march_retention_ns
+     - 1000.000
+
+With T_WAKE_NS of 10.5 ns the model stopped both benches at every corner with "a block figure
+is out of range" and vvp exited 1. The controller's next access comes 15 ns after RET falls,
+so no wake time within the limit breaks it (``doc/bist.rst``).
 
 Step settings
 -------------
