@@ -1,10 +1,9 @@
 * Self-timed control
-.subckt control clk ce we a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 ra2 ra3 ra4 ra5 d_reg0 d_reg1 d_reg2 d_reg3
-+ cs0 cs1 cs2 cs3 cs0_b cs1_b cs2_b cs3_b rdl rwl_far pch_b wl_en pae sae wp vdd vss
+.subckt control clk_b ce we a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 ret_hold ra2 ra3 ra4 ra5 d_reg0 d_reg1 d_reg2 d_reg3
++ cs0 cs1 cs2 cs3 cs0_b cs1_b cs2_b cs3_b rdl rwl_far pch_n wl_en pae sae wp vdd vss
 
 * buffer the clock
-xckn0 clk_b clk vss vss sg13_lv_nmos w=0.5u l=0.13u $ first stage, light load on the CLK pin
-xckp0 clk_b clk vdd vdd sg13_lv_pmos w=1u l=0.13u $ as xckn0
+* The first stage is the clock's isolation gate, on the always-on supply.
 xckn1 ck clk_b vss vss sg13_lv_nmos w=1.5u l=0.13u $ 13 register clock pins and wire, about 30 fF
 xckp1 ck clk_b vdd vdd sg13_lv_pmos w=5u l=0.25u $ off in standby, L 0.25 leaks a sixth as much at ff 85 C
 xckn2 ck_b ck vss vss sg13_lv_nmos w=0.3u l=0.13u $ local phase for the cycle flip-flop
@@ -49,12 +48,11 @@ xskn sb_fb ck_b sb vss sg13_lv_nmos w=0.15u l=0.13u $ keeper gate, closed while 
 xskp sb_fb ck sb vdd sg13_lv_pmos w=0.15u l=0.13u $ as xskn
 
 * release precharge until the far replica wordline has fallen
+* pch_n drives the precharge line's buffer, which is on the always-on supply.
 xpnn1 pch_n act vss vss sg13_lv_nmos w=0.5u l=0.13u $ NOR2 of act and rwl_far
 xpnn2 pch_n rwl_far vss vss sg13_lv_nmos w=0.5u l=0.13u $ as xpnn1
-xpnp1 pch_n act px vdd sg13_lv_pmos w=2u l=0.13u $ NOR2 stack, drives the pch_b inverter
+xpnp1 pch_n act px vdd sg13_lv_pmos w=2u l=0.13u $ NOR2 stack, drives the pch_b buffer
 xpnp2 px rwl_far vdd vdd sg13_lv_pmos w=2u l=0.13u $ as xpnp1
-xpbn pch_b pch_n vss vss sg13_lv_nmos w=2u l=0.13u $ 17 precharge units, about 50 fF
-xpbp pch_b pch_n vdd vdd sg13_lv_pmos w=6u l=0.25u $ off in standby, long L for leakage
 
 * wordline enable, four stages so the address predecode settles first
 xwen0 we0 act vss vss sg13_lv_nmos w=0.3u l=0.13u $ delay stage
@@ -98,8 +96,12 @@ xdln5 done dw0 vss vss sg13_lv_nmos w=1u l=0.13u $ drives the sae NAND and the r
 xdlp5 done dw0 vdd vdd sg13_lv_pmos w=2u l=0.13u $ as xdln5
 
 * sense enable, reads only
-xrdn rd we_r vss vss sg13_lv_nmos w=0.3u l=0.13u $ read command
-xrdp rd we_r vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ as xrdn
+* The replica data line is low while the bitlines come back after retention, so done can rise
+* before ret_hold falls. ret_hold blocks the read command, so sae cannot fire then.
+xrdn rd we_r vss vss sg13_lv_nmos w=0.3u l=0.13u $ NOR2 of we_r and ret_hold, read command
+xrdn2 rd ret_hold vss vss sg13_lv_nmos w=0.3u l=0.13u $ as xrdn
+xrdp rd we_r rdx vdd sg13_lv_pmos w=1.2u l=0.13u $ NOR2 stack doubled, settles from the register long before done
+xrdp2 rdx ret_hold vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ as xrdp
 xsen1 sae_n done sx1 vss sg13_lv_nmos w=1.2u l=0.13u $ NAND2 of done and rd, stack doubled
 xsen2 sx1 rd vss vss sg13_lv_nmos w=1.2u l=0.13u $ as xsen1
 xsep1 sae_n done vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ as xsen1
@@ -112,8 +114,10 @@ xrsn0 dd0 done vss vss sg13_lv_nmos w=0.3u l=0.13u $ delay stage
 xrsp0 dd0 done vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ as xrsn0
 xrsn1 dd1 dd0 vss vss sg13_lv_nmos w=0.3u l=0.13u $ delay stage
 xrsp1 dd1 dd0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ as xrsn1
-xrsn2 rst_b dd1 vss vss sg13_lv_nmos w=0.3u l=0.13u $ delay stage
-xrsp2 rst_b dd1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ as xrsn2
+xrsn2 rst_b dd1 vss vss sg13_lv_nmos w=0.3u l=0.13u $ NOR2 with ret_hold, delay stage
+xrsn4 rst_b ret_hold vss vss sg13_lv_nmos w=0.3u l=0.13u $ holds the cycle flip-flop clear, so precharge stays on through retention and the wake
+xrsp2 rst_b dd1 rsx vdd sg13_lv_pmos w=1.2u l=0.13u $ NOR2 stack doubled
+xrsp4 rsx ret_hold vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ as xrsp2
 xrsn3 rst rst_b vss vss sg13_lv_nmos w=0.3u l=0.13u $ clears the cycle flip-flop
 xrsp3 rst rst_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ as xrsn3
 

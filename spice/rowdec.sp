@@ -1,5 +1,5 @@
 * Row decoder
-.subckt rowdec ra2 ra3 ra4 ra5 wl_en wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl vdd vss
+.subckt rowdec ra2 ra3 ra4 ra5 wl_en ret_hold wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl vdd vss
 
 * predecode the row address
 xpredecode_a ra2 ra3 wl_en pa0 pa1 pa2 pa3 vdd vss predecode
@@ -61,5 +61,25 @@ xreplica_load_a3 replica_pa vss replica_load_wl3 vdd vss wldriver
 xreplica_load_b1 vss replica_pb replica_load_wl4 vdd vss wldriver
 xreplica_load_b2 vss replica_pb replica_load_wl5 vdd vss wldriver
 xreplica_load_b3 vss replica_pb replica_load_wl6 vdd vss wldriver
+
+* hold every wordline low through retention and the wake
+* The clamps are on the always-on gate ret_hold, so no wordline depends on the drivers' collapsed supply.
+xclamp0 wl0 ret_hold vss vss sg13_lv_nmos w=0.15u l=0.13u $ minimum, holds a floating wordline, its driver pulls it low whenever vddp is up
+xclamp1 wl1 ret_hold vss vss sg13_lv_nmos w=0.15u l=0.13u $ as xclamp0
+xclamp2 wl2 ret_hold vss vss sg13_lv_nmos w=0.15u l=0.13u $ as xclamp0
+xclamp3 wl3 ret_hold vss vss sg13_lv_nmos w=0.15u l=0.13u $ as xclamp0
+xclamp4 wl4 ret_hold vss vss sg13_lv_nmos w=0.15u l=0.13u $ as xclamp0
+xclamp5 wl5 ret_hold vss vss sg13_lv_nmos w=0.15u l=0.13u $ as xclamp0
+xclamp6 wl6 ret_hold vss vss sg13_lv_nmos w=0.15u l=0.13u $ as xclamp0
+xclamp7 wl7 ret_hold vss vss sg13_lv_nmos w=0.15u l=0.13u $ as xclamp0
+xclamp8 wl8 ret_hold vss vss sg13_lv_nmos w=0.15u l=0.13u $ as xclamp0
+xclamp9 wl9 ret_hold vss vss sg13_lv_nmos w=0.15u l=0.13u $ as xclamp0
+xclamp10 wl10 ret_hold vss vss sg13_lv_nmos w=0.15u l=0.13u $ as xclamp0
+xclamp11 wl11 ret_hold vss vss sg13_lv_nmos w=0.15u l=0.13u $ as xclamp0
+xclamp12 wl12 ret_hold vss vss sg13_lv_nmos w=0.15u l=0.13u $ as xclamp0
+xclamp13 wl13 ret_hold vss vss sg13_lv_nmos w=0.15u l=0.13u $ as xclamp0
+xclamp14 wl14 ret_hold vss vss sg13_lv_nmos w=0.15u l=0.13u $ as xclamp0
+xclamp15 wl15 ret_hold vss vss sg13_lv_nmos w=0.15u l=0.13u $ as xclamp0
+xclamp_replica rwl ret_hold vss vss sg13_lv_nmos w=0.15u l=0.13u $ as xclamp0
 
 .ends rowdec
