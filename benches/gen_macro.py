@@ -30,8 +30,9 @@ SETTINGS = {"macro": ("method=trap trtol=10", 200), "address": ("method=trap trt
             "standby": ("method=gear", 500), "standby_settled": ("method=gear reltol=3e-4", 5000)}
 
 # parents of the leaf cells, in the order they are defined
-PARENTS = ["array", "replica", "rowdec", "colslice", "control", "khaps"]
-LEAVES = ["bitcell", "refcell", "precharge", "colmux", "writedrv", "senseamp", "dff", "predecode", "wldriver"]
+PARENTS = ["array", "replica", "rowdec", "colslice", "control", "isolation", "khaps"]
+LEAVES = ["bitcell", "refcell", "precharge", "colmux", "writedrv", "senseamp", "dff", "predecode", "wldriver",
+          "isogate", "retention", "switches"]
 # drawn blocks, which the standalone decks take from make pex's extraction
 DRAWN = ["array", "colslice"]
 EXTRACTED = ROOT / "build/extracted"
@@ -210,7 +211,7 @@ def deck(title, cycles, background_ic, standalone, settings, edges=None, control
     # The operating point of a macro full of latches does not converge, so the run starts from the
     # initial conditions with the supply ramping up, and the reset cycles settle the rest.
     lines += ["* supply and the macro", "vvdd vdd 0 pwl(0 0 1n {vdd})",
-              "xdut clk ce we a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 q0 q1 q2 q3 vdd 0 khaps"]
+              "xdut clk ce we a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 ret q0 q1 q2 q3 vdd 0 khaps"]
     lines += [f"cq{j} q{j} 0 20f" for j in range(4)]
 
     lines += ["", "* clock and inputs through 500 ohm, 100 ps edges",
@@ -218,6 +219,7 @@ def deck(title, cycles, background_ic, standalone, settings, edges=None, control
     for name in INPUTS:
         levels = [intended(name, entry) for entry in cycles]
         lines += [f"v{name} {name}_s 0 pwl({pwl(levels, edges=edges)})", f"r{name} {name}_s {name} 500"]
+    lines += ["vret ret_s 0 0", "rret ret_s ret 500"]
 
     if not control:
         lines += ["", "* static gain probe on its own supply, biased throughout",
@@ -242,7 +244,7 @@ def deck(title, cycles, background_ic, standalone, settings, edges=None, control
     vectors = [saved["clk"], saved["vdd"], saved["supply_current"], saved["sae"], saved["gain_a"], saved["gain_b"]]
     vectors += saved["q"]
     vectors += ["v(xdut.pch_b)", "v(xdut.pae)", "v(xdut.wl_en)", "v(xdut.wp)", "v(xdut.rdl)",
-                "v(xdut.rwl)", "v(xdut.wl15)", "v(xdut.wl0)", "v(xdut.bl15)", "v(xdut.blb15)"]
+                "v(xdut.rwl)", "v(xdut.wl15)", "v(xdut.wl0)", "v(xdut.bl15)", "v(xdut.blb15)", "v(xdut.vddp)", "v(xdut.vssa)"]
     lines += ["", ".control", f"save {' '.join(vectors + list(nodes.values()))}",
               f"tran 50p {stop:g}n 0 {ceiling}p uic"]
     lines += [f"let {name} = {node}" for name, node in nodes.items()]

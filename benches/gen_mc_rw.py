@@ -119,30 +119,38 @@ def replica():
         raise SystemExit(f"gen_mc_rw: spice/gen_array.py has {pulling} pulling replica cells, the lumped loads assume 4")
     lines = ["* replica column, the cells held off and the data-line copy lumped"]
     for k in range(pulling):
-        nodes = {"bl": "rbl", "wl": "rwl_far", "q": f"replica_q{k}", "vssa": "0", "vss": "0"}
+        nodes = {"bl": "rbl", "wl": "rwl_far", "q": f"replica_q{k}", "vss": "0"}
         lines += copy_devices("refcell", ["xpg0", "xpd0"], nodes, f"replica{k}_")
     lines += [f"cb_replica rbl 0 {REPLICA_BITLINE_FF + HELD_CELLS_FF:g}f", f"cbb_replica rblb 0 {REPLICA_BITLINE_FF:g}f",
               f"cpair_replica rbl rblb {REPLICA_PAIR_FF:g}f",
-              "xpc_replica rbl rblb pch_b vdd precharge"]
-    lines += copy_devices("colmux", ["xn0", "xp0"], {"bl0": "rbl", "cs0": "vdd", "cs0_b": "0", "dl": "rdl", "vss": "0"},
-                          "replica_")
+              "xpc_replica rbl rblb pch_b vddp precharge"]
+    lines += copy_devices("colmux", ["xn0", "xp0"], {"bl0": "rbl", "cs0": "vddp", "cs0_b": "0", "dl": "rdl",
+                                                     "vdd": "vddp", "vss": "0"}, "replica_")
     lines += [f"cline_rdl rdl 0 {DATA_LINE_COPY_FF:g}f"]
     return lines
 
 
 def netlist():
-    lines = ["* control as in the macro",
-             "xctl clk ce we a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 ra2 ra3 ra4 ra5 d_reg0 d_reg1 d_reg2 d_reg3",
-             f"+ cs0 cs1 cs2 cs3 cs0_b cs1_b cs2_b cs3_b rdl rwl_far pch_b wl_en pae sae wp vdd 0 control_slice{SLICE}", ""]
+    # The three slices left out draw no current through the header here, only their gate loads.
+    lines = ["* always-on retention control, switches and isolation as in the macro, RET held low",
+             "xret ret vddp pch_n ret_hold foot_on head_small_b head_main_b pch_b vdd 0 retention",
+             "xswitch foot_on head_small_b head_main_b vssa vddp vdd 0 switches",
+             "xiso clk ce we a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 ret_hold clk_b ce_i we_i a0_i a1_i a2_i a3_i a4_i a5_i",
+             "+ d0_i d1_i d2_i d3_i q_unused0 q_unused1 q_unused2 q vdd 0 isolation", "",
+             "* control as in the macro",
+             "xctl clk_b ce_i we_i a0_i a1_i a2_i a3_i a4_i a5_i d0_i d1_i d2_i d3_i ret_hold ra2 ra3 ra4 ra5",
+             f"+ d_reg0 d_reg1 d_reg2 d_reg3 cs0 cs1 cs2 cs3 cs0_b cs1_b cs2_b cs3_b rdl rwl_far pch_n wl_en pae sae wp",
+             f"+ vddp 0 control_slice{SLICE}", ""]
     lines += replica()
 
     lines += ["", "* decoder path of row 15 and of the replica row, other outputs and drivers lumped",
-              "xpredecode_a ra2 ra3 wl_en pa3 vdd 0 predecode_output3",
-              "xpredecode_b ra4 ra5 vdd pb3 vdd 0 predecode_output3",
-              f"xrow{ROW} pa3 pb3 wl{ROW} vdd 0 wldriver",
-              "xreplica_a vdd vdd wl_en replica_pa vdd 0 predecode_output3",
-              "xreplica_b vdd vdd vdd replica_pb vdd 0 predecode_output3",
-              "xrow_replica replica_pa replica_pb rwl vdd 0 wldriver"]
+              "xpredecode_a ra2 ra3 wl_en pa3 vddp 0 predecode_output3",
+              "xpredecode_b ra4 ra5 vddp pb3 vddp 0 predecode_output3",
+              f"xrow{ROW} pa3 pb3 wl{ROW} vddp 0 wldriver",
+              "xreplica_a vddp vddp wl_en replica_pa vddp 0 predecode_output3",
+              "xreplica_b vddp vddp vddp replica_pb vddp 0 predecode_output3",
+              "xrow_replica replica_pa replica_pb rwl vddp 0 wldriver"]
+    lines += copy_devices("rowdec", [f"xclamp{ROW}", "xclamp_replica"], {"vss": "0"})
     lines += [f"cline_{net} {net} 0 {6 + DRIVER_INPUT_FF * 3:g}f" for net in ("pa3", "pb3", "replica_pa", "replica_pb")]
     lines += [f"cgates_{net} {net} 0 {ADDRESS_GATES_FF:g}f" for net in ("ra2", "ra3", "ra4", "ra5")]
     lines += [f"cgates_wl_en wl_en 0 {2 * ENABLE_GATES_FF:g}f", ""]
@@ -159,12 +167,12 @@ def netlist():
     for c in range(16):
         near = f"wl{ROW}" if c == 0 else f"wl{ROW}_{c - 1}"
         lines += [f"rw{c} {near} wl{ROW}_{c} {WORDLINE_OHMS}", f"cw{c} wl{ROW}_{c} 0 {WORDLINE_FF}f",
-                  f"xr{ROW}c{c} bl{c} blb{c} wl{ROW}_{c} vdd 0 0 bitcell"]
+                  f"xr{ROW}c{c} bl{c} blb{c} wl{ROW}_{c} vdd vssa 0 bitcell"]
 
     # critical column, other wordlines held low
     lines += ["", f"* column {COLUMN}"]
     for r in range(15):
-        lines += [f"xr{r}c{COLUMN} bl{COLUMN} blb{COLUMN} 0 vdd 0 0 bitcell"]
+        lines += [f"xr{r}c{COLUMN} bl{COLUMN} blb{COLUMN} 0 vdd vssa 0 bitcell"]
 
     # bitline wire and lumped cells
     lines += ["", "* bitline loads"]
@@ -175,9 +183,9 @@ def netlist():
     # far cell's slice, and precharge alone on the other columns
     bl = " ".join(f"bl{4 * SLICE + k}" for k in range(4)) + " " + " ".join(f"blb{4 * SLICE + k}" for k in range(4))
     lines += ["", "* slice of the far cell",
-              f"xslice {bl} pch_b cs0 cs1 cs2 cs3 cs0_b cs1_b cs2_b cs3_b wp d_reg{SLICE} pae sae q vdd 0 colslice",
+              f"xslice {bl} pch_b cs0 cs1 cs2 cs3 cs0_b cs1_b cs2_b cs3_b wp d_reg{SLICE} pae sae ret_hold q vddp 0 colslice",
               "cq q 0 20f", "", "* other columns, precharge only"]
-    lines += [f"xpc{c} bl{c} blb{c} pch_b vdd precharge" for c in range(4 * SLICE)]
+    lines += [f"xpc{c} bl{c} blb{c} pch_b vddp precharge" for c in range(4 * SLICE)]
     lines += ["", "* gates of the slices left out"]
     lines += [f"cmiss_{net} {net} 0 {ff:g}f" for net, ff in MISSING_SLICES_FF.items()]
     lines += [f"cdrawn_{net} {net} 0 {3 * ff:g}f" for net, ff in DRAWN_SLICE_WIRE_FF.items()]
@@ -230,7 +238,7 @@ def main():
     stop = FIRST_EDGE + len(sequence) * PERIOD
     lines = ["Khaps critical row and column under mismatch",
              "* Generated by benches/gen_mc_rw.py; edit the script, not this file.", "",
-             ".include $ROOT/spice/colslice.sp", "",
+             ".include $ROOT/spice/colslice.sp", ".include $ROOT/spice/isolation.sp", "",
              f".options {OPTIONS}", ""]
     lines += control()
     lines += predecoder_output3()
@@ -242,6 +250,7 @@ def main():
     for name in INPUTS:
         levels = [intended(name, entry) for entry in sequence]
         lines += [f"v{name} {name}_s 0 pwl({pwl(levels)})", f"r{name} {name}_s {name} 500"]
+    lines += ["vret ret_s 0 0", "rret ret_s ret 500"]
 
     lines += ["", "* checkerboard at the start"]
     for r, c in critical_cells():
