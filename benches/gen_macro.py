@@ -181,6 +181,11 @@ def slice_nodes():
     return nodes
 
 
+def larger(a, b):
+    """The larger of two ngspice expressions"""
+    return f"(({a}) + ({b}) + abs(({a}) - ({b}))) / 2"
+
+
 def cell_node(row, column, node):
     """A storage node of the extracted array, which is flat"""
     return f"xdut.xarray.xr{row}c{column}_{node}"
@@ -248,7 +253,17 @@ def deck(title, cycles, background_ic, standalone, settings, edges=None, control
     lines += ["", ".control", f"save {' '.join(vectors + list(nodes.values()))}",
               f"tran 50p {stop:g}n 0 {ceiling}p uic"]
     lines += [f"let {name} = {node}" for name, node in nodes.items()]
-    lines += [f"write macro.raw {' '.join(vectors + list(nodes))}", ".endc", ".end"]
+    lines += [f"write macro.raw {' '.join(vectors + list(nodes))}"]
+
+    # source line's rise in the far word's reads, the footer's drop while the far row's cells pull
+    far = [k for k, entry in enumerate(cycles) if entry["op"] == "read" and entry["judge"] and entry["addr"] == FAR]
+    if far:
+        lines += ["let vssa_bounce_mv = 0"]
+        for k in far:
+            lines += [f"meas tran vssa_peak{k} max v(xdut.vssa) from={edges[k]:g}n to={edges[k] + PERIOD:g}n",
+                      f"let vssa_bounce_mv = {larger('vssa_bounce_mv', f'vssa_peak{k} * 1000')}"]
+        lines += ["print vssa_bounce_mv"]
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
