@@ -18,8 +18,11 @@ MC_RECORD = runs/mc_samples.tsv
 SEED ?= 1
 # signoff sim runs at least two samples a call, and --seed X gives them ngspice seeds X0001 and X0002
 MC_PAIRS = 50
+BREAKDOWN = build/breakdown
+BREAKDOWN_BLOCKS = array array_schematic slices slices_schematic rowdec control replica
+BREAKDOWN_SIM = PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim benches/breakdown.toml
 
-.PHONY: netlists gds layout pex tt corners crossings mc model bist record datasheet test clean
+.PHONY: netlists gds layout pex tt corners crossings mc breakdown model bist record datasheet test clean
 
 # Python packages in a local environment
 $(VENV)/ready:
@@ -149,6 +152,37 @@ $(MC)/cold/seed_%0001.txt $(MC)/cold/seed_%0002.txt:
 
 $(MC)/hot/seed_%0001.txt $(MC)/hot/seed_%0002.txt:
 	$(call mc_pair,hot,85,$*)
+
+# Standby at ff block by block and the periphery's supply current in a far-word read at ss, outside CI. The whole
+# macro's run gives every block port and latch, then each block runs alone on those voltages, two decks at a time.
+breakdown: $(VENV)/ready gds
+	rm -rf $(BREAKDOWN)
+	mkdir -p $(BREAKDOWN)
+	$(PYTHON) benches/gen_breakdown.py
+	git describe --always --dirty > $(BREAKDOWN)/source
+	$(MAKE) -j2 $(addprefix $(BREAKDOWN)/,standby_ff.txt read_ss_cold.txt read_ss_hot.txt)
+	$(PYTHON) benches/gen_breakdown.py --blocks $(BREAKDOWN)/standby_ff/spec/breakdown_standby/ff/run.log
+	$(MAKE) -j2 $(addprefix $(BREAKDOWN)/,$(addsuffix _ff.txt,$(BREAKDOWN_BLOCKS)))
+	$(PYTHON) benches/summarise_breakdown.py $(BREAKDOWN)
+
+# one signoff sim a file, its output kept whole when it fails
+$(BREAKDOWN)/%_schematic_ff.txt:
+	$(BREAKDOWN_SIM) breakdown_$*_schematic --corner ff --samples 0 --schematic --out $(BREAKDOWN)/$*_schematic_ff \
+		> $@.part 2>&1 || { cat $@.part; exit 1; }
+	mv $@.part $@
+
+$(BREAKDOWN)/%_ff.txt:
+	$(BREAKDOWN_SIM) breakdown_$* --corner ff --samples 0 --out $(BREAKDOWN)/$*_ff > $@.part 2>&1 || { cat $@.part; exit 1; }
+	mv $@.part $@
+
+$(BREAKDOWN)/read_ss_cold.txt:
+	$(BREAKDOWN_SIM) breakdown_read --corner ss --samples 0 --out $(BREAKDOWN)/read_ss_cold > $@.part 2>&1 || { cat $@.part; exit 1; }
+	mv $@.part $@
+
+$(BREAKDOWN)/read_ss_hot.txt:
+	$(BREAKDOWN_SIM) breakdown_read --corner ss --at temp=85 --samples 0 --out $(BREAKDOWN)/read_ss_hot \
+		> $@.part 2>&1 || { cat $@.part; exit 1; }
+	mv $@.part $@
 
 # block figures at typical, the real-number model on them: March C- and the far-word read against the transistors
 model: gds $(VENV)/ready
