@@ -12,6 +12,7 @@ from pathlib import Path
 
 import gen_macro
 import gen_mc_rw
+import gen_retention
 from gen_macro import FIRST_EDGE, INPUTS, PERIOD, checkerboard, clock, cycle, intended, pwl
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -26,6 +27,13 @@ FAR_DATA = 0b0101
 SPLIT_LEVEL_MV = gen_macro.LAG_LEVEL_MV
 # the timing deck stops this long after its last edge, once Q has risen
 TIMING_TAIL_NS = 6.0
+# Supply capacitance of the periphery that the mc_rw circuit leaves out, the other three slices and
+# most of the row decoder. 0.6 pF puts t_wake within 2 % of the whole macro's wake bench at ss, 1.08 V,
+# -40 C, so this timing value is used rather than a charge count.
+WAKE_SUPPLY_FF = 600
+# always-on nodes that sit high in retention, set so that the wake run starts in that state
+WAKE_HELD_HIGH = ["ret_hold", "head_small_b", "head_main_b", "pch_b", "xret.up", "xret.wait1", "xret.wait3",
+                  "xret.hold_n", "xswitch.head_small_mid"]
 PARAMETERS = ["CLOCK_TO_WORDLINE_NS", "CLOCK_TO_SENSE_NS", "SPLIT_RATE_MV_PER_NS", "OFFSET_MV",
               "SENSE_TO_Q_NS", "WRITE_NS", "WRITE_PULSE_NS", "T_WAKE_NS"]
 # RET high in the March's retention step, at least 1 us
@@ -151,18 +159,18 @@ def crossing(name, node, direction, after, before, what):
             + checked(name, 0, f"{before:g}e-9", what) + [f"let {name}_ns = {name} * 1e9"])
 
 
-def stimulus(sequence):
+def stimulus(sequence, ret="0"):
     lines = ["* clock and inputs through 500 ohm, 100 ps edges",
              f"vclk clk_s 0 pwl({clock(len(sequence))})", "rclk clk_s clk 500"]
     for name in INPUTS:
         levels = [intended(name, entry) for entry in sequence]
         lines += [f"v{name} {name}_s 0 pwl({pwl(levels)})", f"r{name} {name}_s {name} 500"]
-    return lines
+    return lines + [f"vret ret_s 0 {ret}", "rret ret_s ret 500"]
 
 
-def reduced_deck(title, sequence, stop, environment, held_replica=False):
+def reduced_deck(title, sequence, stop, environment, held_replica=False, ret="0"):
     """The mc_rw circuit: control, row 15's decoder path, replica, far cell's slice, the rest lumped"""
-    lines = header(title, environment)
+    lines = header(title, environment) + [f".include {ROOT}/spice/isolation.sp"]
     lines += gen_mc_rw.control() + [f".options {gen_mc_rw.OPTIONS}", ""]
     lines += gen_mc_rw.predecoder_output3()
     lines += ["vvdd vdd 0 pwl(0 0 1n {vdd})", ""]
@@ -174,7 +182,7 @@ def reduced_deck(title, sequence, stop, environment, held_replica=False):
         if len(ports) != 1:
             raise BenchError("the control's rdl port is not found once in the mc_rw netlist")
         body[ports[0]] = body[ports[0]].replace(" rdl rwl_far ", " vdd rwl_far ")
-    lines += body + [""] + stimulus(sequence) + ["", "* checkerboard at the start"]
+    lines += body + [""] + stimulus(sequence, ret) + ["", "* checkerboard at the start"]
     for r, c in gen_mc_rw.critical_cells():
         value = checkerboard(r, c)
         lines.append(f".ic v(xr{r}c{c}.q)={{vdd*{value}}} v(xr{r}c{c}.qb)={{vdd*{1 - value}}}")
@@ -262,8 +270,24 @@ def offset(runner, environment):
 
 
 def wake_time(runner, environment):
-    """Wake time t_wake, from RET's fall to the first edge that may start a read, from a run of the wake block"""
-    raise BenchError("the wake block run is not built")
+    """Wake time t_wake, from RET's fall to the first edge that may start a read: the mc_rw circuit starts in
+    retention with vddp collapsed, RET falls, and ret_hold's fall plus the input setup is the figure"""
+    release = 1.0
+    stop = release + gen_retention.WAKE_LIMIT_NS + 2
+    ramp = gen_macro.RAMP / 2
+    ret = f"pwl(0 {{vdd}} {release - ramp:g}n {{vdd}} {release + ramp:g}n 0)"
+    lines = reduced_deck("Khaps model bench, wake time", [cycle("idle", judge=False)], stop, environment, ret=ret)
+    # start in retention: the periphery collapsed, the always-on control settled, vssa at its ceiling
+    start = [line for line in lines if line.startswith(".control")][0]
+    states = [f"cvddp_rest vddp 0 {WAKE_SUPPLY_FF:g}f", ".ic v(vddp)=0 v(vssa)={:g}".format(gen_retention.VSSA_CEILING)]
+    states += [f".ic v({node})={{vdd}}" for node in WAKE_HELD_HIGH]
+    lines = lines[:lines.index(start)] + states + lines[lines.index(start):]
+    lines += crossing("t_ret", "v(ret)", "fall", 0, stop, "RET does not fall")
+    lines += crossing("t_hold", "v(ret_hold)", "fall", "t_ret", stop, "ret_hold does not fall after the wake")
+    names = ["t_ret_ns", "t_hold_ns"]
+    lines += [f"print {name}" for name in names] + [".endc", ".end"]
+    times = runner.ngspice("wake", "\n".join(lines) + "\n", names)
+    return {"t_wake_ns": interval("ret_hold's fall", times["t_ret_ns"], times["t_hold_ns"]) + gen_macro.SETUP}
 
 
 def far_word_cell(row, column):

@@ -113,13 +113,13 @@ xsbp sae sae_n vdd vdd sg13_lv_pmos w=8u l=0.25u $ sae within 0.1 ns at ss, off 
 xrsn0 dd0 done vss vss sg13_lv_nmos w=0.3u l=0.13u $ delay stage
 xrsp0 dd0 done vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ as xrsn0
 xrsn1 dd1 dd0 vss vss sg13_lv_nmos w=0.3u l=0.13u $ delay stage
-xrsp1 dd1 dd0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ as xrsn1
+xrsp1 dd1 dd0 vdd vdd sg13_lv_pmos w=0.6u l=0.25u $ ends the cycle, off in standby, L 0.25 for leak
 xrsn2 rst_b dd1 vss vss sg13_lv_nmos w=0.3u l=0.13u $ NOR2 with ret_hold, delay stage
 xrsn4 rst_b ret_hold vss vss sg13_lv_nmos w=0.3u l=0.13u $ holds the cycle flip-flop clear, so precharge stays on through retention and the wake
 xrsp2 rst_b dd1 rsx vdd sg13_lv_pmos w=1.2u l=0.13u $ NOR2 stack doubled
 xrsp4 rsx ret_hold vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ as xrsp2
 xrsn3 rst rst_b vss vss sg13_lv_nmos w=0.3u l=0.13u $ clears the cycle flip-flop
-xrsp3 rst rst_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ as xrsn3
+xrsp3 rst rst_b vdd vdd sg13_lv_pmos w=0.6u l=0.25u $ as xrsp1
 
 * write pulse, from wl_en until wl_en falls
 xwpn1 wp_n wl_en wx vss sg13_lv_nmos w=0.6u l=0.13u $ NAND2 of wl_en and we_r, stack doubled
@@ -138,32 +138,32 @@ xa1p ra1_b ra1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ as xa1n
 * column 0
 xc0n1 cs0_b ra1_b cx0 vss sg13_lv_nmos w=1u l=0.13u $ NAND2, drives eight 1.5 um mux PMOS, about 25 fF
 xc0n2 cx0 ra0_b vss vss sg13_lv_nmos w=1u l=0.13u $ as xc0n1
-xc0p1 cs0_b ra1_b vdd vdd sg13_lv_pmos w=1u l=0.13u $ as xc0n1
-xc0p2 cs0_b ra0_b vdd vdd sg13_lv_pmos w=1u l=0.13u $ as xc0n1
+xc0p1 cs0_b ra1_b vdd vdd sg13_lv_pmos w=1u l=0.25u $ deselects, settled long before the wordline, L 0.25 leaks a seventh as much
+xc0p2 cs0_b ra0_b vdd vdd sg13_lv_pmos w=1u l=0.25u $ as xc0p1
 xc0bn cs0 cs0_b vss vss sg13_lv_nmos w=1u l=0.13u $ eight 1 um mux NMOS and wire, about 20 fF
 xc0bp cs0 cs0_b vdd vdd sg13_lv_pmos w=3u l=0.25u $ off in standby on three columns, long L for leakage
 
 * column 1
 xc1n1 cs1_b ra1_b cx1 vss sg13_lv_nmos w=1u l=0.13u $ as column 0
 xc1n2 cx1 ra0 vss vss sg13_lv_nmos w=1u l=0.13u $ as column 0
-xc1p1 cs1_b ra1_b vdd vdd sg13_lv_pmos w=1u l=0.13u $ as column 0
-xc1p2 cs1_b ra0 vdd vdd sg13_lv_pmos w=1u l=0.13u $ as column 0
+xc1p1 cs1_b ra1_b vdd vdd sg13_lv_pmos w=1u l=0.25u $ as column 0
+xc1p2 cs1_b ra0 vdd vdd sg13_lv_pmos w=1u l=0.25u $ as column 0
 xc1bn cs1 cs1_b vss vss sg13_lv_nmos w=1u l=0.13u $ as column 0
 xc1bp cs1 cs1_b vdd vdd sg13_lv_pmos w=3u l=0.25u $ as column 0
 
 * column 2
 xc2n1 cs2_b ra1 cx2 vss sg13_lv_nmos w=1u l=0.13u $ as column 0
 xc2n2 cx2 ra0_b vss vss sg13_lv_nmos w=1u l=0.13u $ as column 0
-xc2p1 cs2_b ra1 vdd vdd sg13_lv_pmos w=1u l=0.13u $ as column 0
-xc2p2 cs2_b ra0_b vdd vdd sg13_lv_pmos w=1u l=0.13u $ as column 0
+xc2p1 cs2_b ra1 vdd vdd sg13_lv_pmos w=1u l=0.25u $ as column 0
+xc2p2 cs2_b ra0_b vdd vdd sg13_lv_pmos w=1u l=0.25u $ as column 0
 xc2bn cs2 cs2_b vss vss sg13_lv_nmos w=1u l=0.13u $ as column 0
 xc2bp cs2 cs2_b vdd vdd sg13_lv_pmos w=3u l=0.25u $ as column 0
 
 * column 3
 xc3n1 cs3_b ra1 cx3 vss sg13_lv_nmos w=1u l=0.13u $ as column 0
 xc3n2 cx3 ra0 vss vss sg13_lv_nmos w=1u l=0.13u $ as column 0
-xc3p1 cs3_b ra1 vdd vdd sg13_lv_pmos w=1u l=0.13u $ as column 0
-xc3p2 cs3_b ra0 vdd vdd sg13_lv_pmos w=1u l=0.13u $ as column 0
+xc3p1 cs3_b ra1 vdd vdd sg13_lv_pmos w=1u l=0.25u $ as column 0
+xc3p2 cs3_b ra0 vdd vdd sg13_lv_pmos w=1u l=0.25u $ as column 0
 xc3bn cs3 cs3_b vss vss sg13_lv_nmos w=1u l=0.13u $ as column 0
 xc3bp cs3 cs3_b vdd vdd sg13_lv_pmos w=3u l=0.25u $ as column 0
 .ends

@@ -25,7 +25,7 @@ xsense_p2 up ret_b vdd vdd sg13_lv_pmos w=0.3u l=0.25u $ holds up high in retent
 xmain_n1 up_b up vss vss sg13_lv_nmos w=0.3u l=0.13u $ first stage, drives the final stage and the wake delay
 xmain_p1 up_b up vdd vdd sg13_lv_pmos w=1u l=0.25u $ as xmain_n1
 xmain_n2 head_main_b up_b vss vss sg13_lv_nmos w=1u l=0.13u $ the header gate in about 1 ns, the slope keeps the second inrush step small
-xmain_p2 head_main_b up_b vdd vdd sg13_lv_pmos w=2u l=0.25u $ turns the header off at entry
+xmain_p2 head_main_b up_b vdd vdd sg13_lv_pmos w=1u l=0.5u $ turns the header off at entry, no hurry, L 0.5 for leak
 
 * wait for precharge
 * The control is held reset and precharge on while ret_hold is high, so this wait covers the
@@ -47,7 +47,7 @@ xhold_p2 hold_n ret_b vdd vdd sg13_lv_pmos w=0.6u l=0.25u $ as xhold_n1
 xhold_n3 ret_hold_b hold_n vss vss sg13_lv_nmos w=0.3u l=0.13u $ buffer
 xhold_p3 ret_hold_b hold_n vdd vdd sg13_lv_pmos w=1u l=0.25u $ buffer
 xhold_n4 ret_hold ret_hold_b vss vss sg13_lv_nmos w=0.5u l=0.13u $ releases 13 isolation gates, 17 wordline and 4 Q clamps, 4 hold latch resets and the control, about 60 fF, off in retention
-xhold_p4 ret_hold ret_hold_b vdd vdd sg13_lv_pmos w=3u l=0.25u $ rises within 0.3 ns of ret at ss
+xhold_p4 ret_hold ret_hold_b vdd vdd sg13_lv_pmos w=1u l=0.5u $ off in normal mode, L 0.5 for leak, the entry has microseconds before vddp collapses
 
 * drive precharge
 * The buffer is always on, so the precharge is off while vddp is down and the bitlines float

@@ -54,13 +54,20 @@ cwire_replica_pb replica_pb vss 6f
 xrow_replica replica_pa replica_pb rwl vdd vss wldriver
 
 * load the replica lines
-* Each replica line carries three more driver inputs, held unselected as on a real line.
-xreplica_load_a1 replica_pa vss replica_load_wl1 vdd vss wldriver
-xreplica_load_a2 replica_pa vss replica_load_wl2 vdd vss wldriver
-xreplica_load_a3 replica_pa vss replica_load_wl3 vdd vss wldriver
-xreplica_load_b1 vss replica_pb replica_load_wl4 vdd vss wldriver
-xreplica_load_b2 vss replica_pb replica_load_wl5 vdd vss wldriver
-xreplica_load_b3 vss replica_pb replica_load_wl6 vdd vss wldriver
+* Each replica line carries the input gates of three more drivers, held unselected as on a real line.
+* Their outputs are left out, since an unselected copy would only leak.
+xreplica_load_a1n vss replica_pa vss vss sg13_lv_nmos w=0.6u l=0.13u $ gate of a driver's xmn_pa
+xreplica_load_a1p vdd replica_pa vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ gate of a driver's xmp_pa
+xreplica_load_a2n vss replica_pa vss vss sg13_lv_nmos w=0.6u l=0.13u $ as xreplica_load_a1n
+xreplica_load_a2p vdd replica_pa vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ as xreplica_load_a1p
+xreplica_load_a3n vss replica_pa vss vss sg13_lv_nmos w=0.6u l=0.13u $ as xreplica_load_a1n
+xreplica_load_a3p vdd replica_pa vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ as xreplica_load_a1p
+xreplica_load_b1n vss replica_pb vss vss sg13_lv_nmos w=0.6u l=0.13u $ gate of a driver's xmn_pb
+xreplica_load_b1p vdd replica_pb vdd vdd sg13_lv_pmos w=0.15u l=0.13u $ gate of a driver's xmp_pb
+xreplica_load_b2n vss replica_pb vss vss sg13_lv_nmos w=0.6u l=0.13u $ as xreplica_load_b1n
+xreplica_load_b2p vdd replica_pb vdd vdd sg13_lv_pmos w=0.15u l=0.13u $ as xreplica_load_b1p
+xreplica_load_b3n vss replica_pb vss vss sg13_lv_nmos w=0.6u l=0.13u $ as xreplica_load_b1n
+xreplica_load_b3p vdd replica_pb vdd vdd sg13_lv_pmos w=0.15u l=0.13u $ as xreplica_load_b1p
 
 * hold every wordline low through retention and the wake
 * The clamps are on the always-on gate ret_hold, so no wordline depends on the drivers' collapsed supply.

@@ -123,7 +123,8 @@ def test_summary_known_answer(tmp_path):
     assert check["write"]["pct"] == pytest.approx(100 * (0.83 - 0.84) / 0.84)
     groups = summary.leakers(folder / "rowdec_ff/spec/breakdown/ff/devices.txt", CELLS, "rowdec", "read", VDD)
     wordline = next(group for group in groups if group["cell"] == "wldriver" and group["name"] == "xmp_wl")
-    assert wordline["count"] == 23 and wordline["ua"] == pytest.approx(23e-3)
+    drivers = sum(line.split()[-1:] == ["wldriver"] for line in (ROOT / "spice/rowdec.sp").read_text().splitlines())
+    assert wordline["count"] == drivers and wordline["ua"] == pytest.approx(drivers * 1e-3)
     read = summary.read_current(folder / "read_ss_cold")
     assert read["peak_ns"] == pytest.approx(3.0)
     # 0.5 mA through two devices in series at 18.7 uA per um: 2 * 500 / 18.7

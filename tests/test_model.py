@@ -113,12 +113,6 @@ def test_model_parameters_carry_wake_time():
         model.model_parameters({name: value for name, value in figures.items() if name != "t_wake_ns"})
 
 
-def test_wake_time_gives_no_figure_before_its_run():
-    print("the wake time is refused until its block run is built")
-    with pytest.raises(model.BenchError, match="not built"):
-        model.wake_time(None, {})
-
-
 def test_parse_figures():
     print("figures read by name, missing, garbled and repeated ones refused")
     text = "t_clock             =  2.4e-08\nt_clock_ns = 2.4001e+01\nnoise line\nvos_mv = -0.69\n"
