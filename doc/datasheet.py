@@ -29,7 +29,9 @@ SOURCE = {"macro": "extracted array and slice", "address": "extracted array and 
           "standby": "extracted array and slice", "standby_settled": "extracted array and slice",
           "offset": "extracted slice", "noise": "extracted slice (.noise estimate)",
           "mc_rw": "extracted slice, array lumped from its extraction", "array_read": "extracted array",
-          "testslice_rw": "extracted test layout", "model": "model", "bist": "model", "flow": "routed controller"}
+          "testslice_rw": "extracted test layout", "model": "model", "bist": "model", "flow": "routed controller",
+          "retention": "extracted array and slice", "retention_clk": "extracted array and slice",
+          "wake": "extracted array and slice", "retention_margin": "schematic cell"}
 SOURCE_OF_ROW = {"model_agreement": "model against extracted array and slice", "split_ceiling": "extracted slice"}
 WHERE = {"bist": "no corner", "flow": "slow and fast Liberty, 5 % derate"}
 
@@ -38,6 +40,8 @@ PORTS = [("CLK", "input", "Clock. The rising edge samples every input."),
          ("WE", "input", "Write enable, active high. Low with CE high is a read."),
          ("A5 to A0", "input", "Address. A5 to A2 select the row, A1 and A0 the column in each slice."),
          ("D3 to D0", "input", "Write data."),
+         ("RET", "input", "Retention, active high, a level. While it is high no cycle starts, every other input is "
+          "ignored, every cell keeps its data, and Q is low."),
          ("Q3 to Q0", "output", "Read data, held until the next read. Q does not change in write or idle cycles."),
          ("VDD, VSS", "supply", "One supply, 1.08 to 1.32 V.")]
 
@@ -206,6 +210,47 @@ def bias_plot(traces, path):
     plt.close(figure)
 
 
+def standby_runs(out):
+    """Normal standby after a read and the retention state at every corner, without mismatch"""
+    found = {}
+    for corner in CORNERS:
+        folder = out / f"standby_{corner}"
+        print(f"datasheet: standby and retention at {corner}")
+        run = subprocess.run(["signoff", "sim", "benches/datasheet.toml", "standby", "retention", "--corner", corner,
+                              "--samples", "0", "--out", str(folder)], cwd=ROOT, capture_output=True, text=True)
+        figures = {}
+        for bench, names in (("standby", ("leak_ua", "leak_write_ua")), ("retention", ("leak_ua", "vssa_mv"))):
+            line = re.search(rf"^{bench} {corner}: (.*)$", run.stdout, re.MULTILINE)
+            for name in names:
+                value = re.search(rf"\b{name}=([-0-9.e+]+)", line.group(1)) if line else None
+                if value is None:
+                    fail(f"signoff sim of standby and retention at {corner} printed no {bench} {name}:\n"
+                         f"{run.stdout}{run.stderr}")
+                figures[f"{bench}.{name}"] = float(value.group(1))
+        found[corner] = figures
+    return found
+
+
+def retention_plot(found, path):
+    figure, (current, level) = plt.subplots(1, 2, figsize=(7, 3.0), dpi=100)
+    x = np.arange(len(CORNERS))
+    current.bar(x - 0.2, [found[c]["standby.leak_ua"] for c in CORNERS], 0.4, label="normal standby")
+    current.bar(x + 0.2, [found[c]["retention.leak_ua"] for c in CORNERS], 0.4, label="retention")
+    current.set_yscale("log")
+    current.set_ylabel("supply and input current (uA)")
+    current.legend(fontsize=7)
+    level.bar(x, [found[c]["retention.vssa_mv"] for c in CORNERS], 0.5, color="tab:green")
+    level.axhline(450, color="grey", linestyle="--", label="ceiling")
+    level.axhline(250, color="grey", linestyle=":", label="floor at ff")
+    level.set_ylabel("vssa in retention (mV)")
+    level.legend(fontsize=7)
+    for axis in (current, level):
+        axis.set_xticks(x, CORNERS)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
 def record_source(name):
     """Source commit or commits that a make record names"""
     path = RUNS / name
@@ -234,6 +279,8 @@ def main():
     offsets = offset_plot(DOC / "datasheet_offset.png")
     traces = bias_runs(args.build)
     bias_plot(traces, DOC / "datasheet_bias.png")
+    standby = standby_runs(args.build)
+    retention_plot(standby, DOC / "datasheet_retention.png")
     source = subprocess.run(["git", "describe", "--always", "--dirty", "--abbrev=7"], cwd=ROOT,
                             capture_output=True, text=True).stdout.strip()
 
@@ -290,6 +337,37 @@ def main():
               "ngspice has no periodic noise analysis and its devices are silent in transient.", "",
               "| Corner | Noise (mV rms) |", "|---|---|"]
     lines += [f"| {where} | {value:.3f} |" for value, where in noise]
+
+    lines += ["", "## Retention", "",
+              "With RET high the periphery's supply vddp is switched off behind a header, the cells' source line "
+              "vssa rises behind a footer to the level of a diode clamp, and every input, wordline and Q output is "
+              "held by always-on gates (`doc/retention.rst`). The table gives the supply current after a read in "
+              "normal mode (the `standby` bench's 20 ns window after the clock stops) and in the DC retention state "
+              "with every input high (the `retention` bench, the sum over VDD and every input), and vssa in that "
+              "state, at every corner without mismatch, extracted array and slice, "
+              f"`signoff sim benches/datasheet.toml standby retention --corner C --samples 0` on commit `{source}`. "
+              "The retention state is the settled one: after RET rises vssa takes microseconds to settle at ff and "
+              "about a millisecond at ss, -40 C, so a short retention at a cold corner saves less.", "",
+              "| Corner | Normal standby (uA) | Retention (uA) | vssa (mV) |", "|---|---|---|---|"]
+    lines += [f"| {c} | {standby[c]['standby.leak_ua']:.3f} | {standby[c]['retention.leak_ua']:.4f} | "
+              f"{standby[c]['retention.vssa_mv']:.0f} |" for c in CORNERS]
+    wake = {}
+    for row in values["khaps"]:
+        if row["row"] in ("wake_time", "wake_access", "inrush", "inrush_cold"):
+            wake.setdefault(row["row"], []).append((float(row["value"]), row["where"]))
+    if set(wake) != {"wake_time", "wake_access", "inrush", "inrush_cold"}:
+        fail("the records hold no wake_time, wake_access or inrush rows")
+    slowest = max(wake["wake_time"])
+    lines += ["", "![Standby and retention current, and vssa in retention, over the corners](datasheet_retention.png)",
+              "", f"A read may start at the first rising edge at least t_wake after RET falls. In the signoff run of "
+              f"`{commit}` (`wake` bench, extracted array and slice, from the retention state with vssa at its 450 mV "
+              f"ceiling) t_wake is at most {slowest[0]:.2f} ns ({slowest[1]}) against the 10 ns limit, the first read "
+              f"after it takes at most {max(wake['wake_access'])[0]:.2f} ns, and the supply's peak while the periphery "
+              f"powers up is at most {max(wake['inrush'] + wake['inrush_cold'])[0]:.2f} mA.", "",
+              "| Point | t_wake (ns) | First read access (ns) |", "|---|---|---|"]
+    access_at = dict((where, value) for value, where in wake["wake_access"])
+    lines += [f"| {where} | {value:.2f} | {access_at.get(where, float('nan')):.2f} |"
+              for value, where in sorted(wake["wake_time"], key=lambda item: item[1])]
 
     lines += ["", "## Layout", ""]
     if None in (area, array_area, test_area):

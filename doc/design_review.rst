@@ -5,7 +5,8 @@ The plan was reviewed before design work by reviewers who had no part in it, and
 review of the plan added cases C1 to C5. A review of the layout and simulation-cost plan added
 L1 to L6, and a review of the schematic macro added D1 to D4. A review of the second sense timing
 added S1 to S8, two findings from runs on the extracted slice added F1 and F2, and a review of the
-array layout plan added A1 to A5 (all in the second table). Each finding below gives the failing case, its
+array layout plan added A1 to A5 (all in the second table). A review of the retention mode added R1 to R6
+in the third table, whose IDs are its own. Each finding below gives the failing case, its
 severity, the fix, and the run that covers it. Where the covering run does not exist yet,
 the row says so and the item is listed in ``signoff/pending``.
 
@@ -241,3 +242,47 @@ Second sense timing
      - moderate
      - A VSS shield line on Metal2 runs between column 15 and the replica column, which leaves 0.036 fF between bl15 and rbl in the extraction.
      - ``macro`` split_mv on the far word with the extracted array, and the array's row ``far_split`` with the replica row rising alongside
+
+Review of the retention mode
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 10 26 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Every input but CLK reaches a diffusion in the gated periphery, so an input held at 1.32 V forward-biases into the collapsed vddp at ff, 85 C and powers the periphery from the pin, and a running CLK switches the clock tree. A bench that averages only the VDD source sees none of it.
+     - serious
+     - ``spice/isolation.sp`` puts an always-on gate (``spice/isogate.sp``) on CE, WE, A and D that holds its output low while ret_hold is high, and the clock's first stage is an always-on NOR with ret_hold. The retention benches add up the currents of VDD and every input source, with every input high and, in ``retention_clk``, with CLK running.
+     - rows ``retention_leak`` and ``retention_clk``, and the planted fault ``tests/faults/data_input_without_isolation.patch``, which leaves D0 without its gate and must fail ``retention_clk``
+   * - R2
+     - A Q clamp released with RET lets the unreset hold latch power up on its own, so Q rises before the first read. A clamp strong enough to hold Q against the Q driver would leak about 44 nA in normal standby.
+     - serious
+     - ``xm_ret`` in ``spice/senseamp.sp`` resets the hold latch from ret_hold (a new port of the slice, redrawn and checked again), so the Q driver holds Q low, and a minimum always-on NMOS on each Q holds it while vddp is down. The wake's first version still showed Q high before the read: the replica data line sits low while the bitlines come back, done rose and fired sae, and the latch's write overpowered the reset. ret_hold now also blocks the read command in ``spice/control.sp``.
+     - rows ``wake_read`` (Q low before the first read, then the read) and ``retention_hold``, at the access row's corners
+   * - R3
+     - An sg13_hv_pmos header is not allowed, and one thin-oxide device of 25 ohm leaks 0.35 uA at L = 0.13 um at ff, 85 C.
+     - serious
+     - The header is built from sg13_lv_pmos at L = 0.25 um, sized on the measured access growth. Its on gate draws gate current in normal mode (about 0.41 nA per um2 at ff, 85 C), and a stack of two needs four times the gate area for the same resistance while it cuts the off current only about twice at L = 0.25 um, so the main header is one device and the small one a stack (``doc/retention.rst``, "Header").
+     - rows ``retention_leak``, ``leakage`` and ``leakage_settled``, and ``macro`` access_ns at ss, 1.08 V, both temperatures
+   * - R4
+     - A diode clamp only sinks, so vssa takes about 0.6 ms to settle at ss, -40 C, beyond a transient's reach.
+     - serious
+     - The retention state is the whole macro's operating point with RET high and each cell's high node held by ``.ic`` (``.nodeset`` let the operating point fall into a state with every cell collapsed). The deck then runs 20 ns and stops if a cell lost its value or vssa moved by more than 1 mV. It converges at ff, where the current and the floor are judged, and not at ss, -40 C, so the ceiling is judged at every corner on the DC state of the array and its switches alone, which gave the same vssa within 0.1 mV as the whole macro's operating point with vddp held at ss and sf, -40 C. The wake bench starts from the retention state with vssa at the row's 450 mV ceiling, the worst state that the ceiling row allows, and the hold margin is taken at the same ceiling.
+     - rows ``vssa_floor``, ``vssa_retention``, ``retention_margin``, ``retention_margin_hot``, ``retention_hold``
+   * - R5
+     - The mode's rows as first planned would add at least 57 CPU-minutes to a CI run that already used 165 of its 180.
+     - serious
+     - The DC benches cost seconds at most corners, the wake runs once at each of the access row's points, the mode's fault reruns one run, and the cut that pays for them is named and measured before they were added (``doc/cpu_time.rst``).
+     - the CI run's CPU time per bench in ``doc/cpu_time.rst``
+   * - R6
+     - A 25 mV droop on vddp slows each stage at ss, 1.08 V by 3 to 4 %, about 0.1 ns on the whole access path.
+     - minor
+     - The header is sized on the measured access growth at ss, 1.08 V, 85 C against its retention leakage (``doc/retention.rst``, "Header").
+     - ``macro`` access_ns at ss, 1.08 V, -40 and 85 C
+

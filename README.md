@@ -31,10 +31,11 @@ A read is sensed by a pre-amplified latch: two resistor-loaded common-source sta
 | WE | input | Write enable, active high. Low with CE high is a read. |
 | A5 to A0 | input | Address. A5 to A2 select the row, A1 and A0 the column in each slice. |
 | D3 to D0 | input | Write data. |
+| RET | input | Retention, active high, a level. While it is high no cycle starts, every other input is ignored, every cell keeps its data and Q is low (`doc/retention.rst`). |
 | Q3 to Q0 | output | Read data, held until the next read. Q does not change in write or idle cycles. |
 | VDD, VSS | supply | One supply, 1.08 to 1.32 V. |
 
-Inputs have a setup time of 1.0 ns and a hold time of 0.5 ns. Each Q drives 20 fF.
+Inputs have a setup time of 1.0 ns and a hold time of 0.5 ns. Each Q drives 20 fF. RET may rise only after an idle cycle, at least 10 ns after the rising edge of the last access, and a cycle may start at the first rising edge at least t_wake (at most 10 ns) after RET falls.
 
 ## Results
 
@@ -136,16 +137,20 @@ While you work on one bench, run it alone at one corner with `signoff sim signof
 | replica | spice/replica.sp | rbl rblb pch_b rdl vdd vss | The replica column's periphery: its precharge, and a copy of the mux, write driver and sense amplifier as the data-line load, the copy unbiased with a gate load in place of its pair's. |
 | predecode | spice/predecode.sp | a0 a1 en p0..p3 vdd vss | Static 2-to-4 predecoder, NAND3 with en next to the output. |
 | wldriver | spice/wldriver.sp | pa pb wl vdd vss | NAND2 and wordline inverter. |
-| rowdec | spice/rowdec.sp | ra2..5 wl_en wl0..15 rwl vdd vss | Predecoders, 16 drivers, and the seventeenth replica driver. |
+| rowdec | spice/rowdec.sp | ra2..5 wl_en ret_hold wl0..15 rwl vdd vss | Predecoders, 16 drivers, the seventeenth replica driver, and an always-on clamp on each of the 17 wordlines. |
 | precharge | spice/precharge.sp | bl blb pch_b vdd | Two PMOS to VDD and an equaliser. |
 | colmux | spice/colmux.sp | bl0..3 blb0..3 cs0..3 cs0_b..cs3_b dl dlb vdd vss | 4:1 transmission gates. |
 | writedrv | spice/writedrv.sp | dl dlb d wp vdd vss | NMOS pull-down stacks gated by the data and wp. |
-| senseamp | spice/senseamp.sp | dl dlb pae sae q vdd vss | Resistor-referenced mirror, two-stage preamplifier, latch, hold latch and Q driver. |
-| colslice | spice/colslice.sp | bl0..3 blb0..3 pch_b cs0..3 cs0_b..cs3_b wp d pae sae q vdd vss | Four precharge units, mux, write driver and sense amplifier. Drawn by layout/colslice.py. |
-| testslice | spice/testslice.sp | pch_b cs0..3 cs0_b..cs3_b wp d pae sae q wl0..15 vdd vssa vss | Test layout of one slice under its four array columns (spice/array4.sp), checked in `signoff/testslice.toml` alone. Placed by layout/testslice.py. |
+| senseamp | spice/senseamp.sp | dl dlb pae sae ret_hold q vdd vss | Resistor-referenced mirror, two-stage preamplifier, latch, hold latch with its reset from ret_hold, and Q driver. |
+| colslice | spice/colslice.sp | bl0..3 blb0..3 pch_b cs0..3 cs0_b..cs3_b wp d pae sae ret_hold q vdd vss | Four precharge units, mux, write driver and sense amplifier. Drawn by layout/colslice.py. |
+| testslice | spice/testslice.sp | pch_b cs0..3 cs0_b..cs3_b wp d pae sae ret_hold q wl0..15 vdd vssa vss | Test layout of one slice under its four array columns (spice/array4.sp), checked in `signoff/testslice.toml` alone. Placed by layout/testslice.py. |
 | dff | spice/dff.sp | d clk q vdd vss | Static transmission-gate master-slave flip-flop. |
-| control | spice/control.sp | clk ce we a0..5 d0..3 ra2..5 d_reg0..3 cs0..3 cs0_b..cs3_b rdl rwl_far pch_b wl_en pae sae wp vdd vss | Clock buffer, input registers, self-resetting cycle flip-flop, precharge release, wordline enable, preamplifier enable from the clock edge, replica detect, the RC sense wait, sense enable and write pulse, column select. |
-| khaps | spice/khaps.sp | the macro ports | Top level with the control wire estimates outside the slices. It ties the array's vssa to VSS. |
+| control | spice/control.sp | clk_b ce we a0..5 d0..3 ret_hold ra2..5 d_reg0..3 cs0..3 cs0_b..cs3_b rdl rwl_far pch_n wl_en pae sae wp vdd vss | Clock buffer after the always-on first stage, input registers, self-resetting cycle flip-flop cleared by ret_hold, precharge release, wordline enable, preamplifier enable from the clock edge, replica detect, the RC sense wait, sense enable for reads outside retention and write pulse, column select. |
+| retention | spice/retention.sp | ret vddp pch_n ret_hold foot_on head_small_b head_main_b pch_b vdd vss | Always-on retention control: ret_hold and its wake delay, the footer and header gate drives, and the precharge line's buffer. |
+| switches | spice/switches.sp | foot_on head_small_b head_main_b vssa vddp vdd vss | Footer and diode clamp on the cells' source line, small header stack and main header of the gated supply vddp. |
+| isogate | spice/isogate.sp | in hold out vdd vss | Always-on input isolation gate, output low while hold is high. |
+| isolation | spice/isolation.sp | clk ce we a0..5 d0..3 ret_hold clk_b ce_i we_i a0_i..a5_i d0_i..d3_i q0..3 vdd vss | The clock's first stage as a NOR with ret_hold, an isolation gate on every other input, and a Q clamp on each output. |
+| khaps | spice/khaps.sp | the macro ports | Top level with the control wire estimates outside the slices. The array is on VDD with its source line vssa behind the footer, the rest of the periphery on vddp behind the header. |
 
 | Part | File | Content |
 |---|---|---|
