@@ -17,7 +17,7 @@ Stimulus
 
 Every bench feeds its inputs from PWL sources through 500 ohm with 100 ps edges. Each input
 holds its value only from 1.0 ns before to 0.5 ns after the rising edge and is at its
-complement otherwise, so the setup and hold times are exercised in every run. A macro full of
+complement otherwise, so the setup and hold times are exercised in every run. RET is held low through 500 ohm in every bench except the retention benches. A macro full of
 latches has no operating point that ngspice can find, so each whole-macro run starts from the
 array's initial condition with the supply ramping up in 1 ns, then runs one idle cycle and one
 unmeasured read before anything is judged.
@@ -33,7 +33,7 @@ unmeasured read before anything is judged.
    * - macro
      - whole macro, checkerboard at the start
      - an idle cycle and a read of word 0, then write 1111 to word 63, read it, write 1111 to word 0, write 0000 to word 63, read it, read word 0
-     - errors, access_ns, split_mv, split_dl_mv, split_pre_mv, pre_lag_ns, energy_pj
+     - errors, access_ns, split_mv, split_dl_mv, split_pre_mv, pre_lag_ns, energy_pj, and vssa_bounce_mv, the source line's highest level in the reads of word 63
    * - address
      - whole macro
      - walking ones and zeros over A5 to A2 in column 0 (ten rows, each holding its row number) and over A1 and A0 in row 0 (three words), every word distinct, all 13 read back
@@ -54,6 +54,26 @@ unmeasured read before anything is judged.
      - one column slice, preamplifier biased
      - ``.noise`` from bitline 0 to the stage-two outputs, 1 MHz to 100 GHz, then an operating point with a 300 mV split on the pair
      - noise_mv, gain_pre, ceiling_mv
+   * - retention
+     - whole macro with RET and every input high, the pattern after the standby bench's write held by ``.ic`` on each cell's high node in the operating point
+     - the operating point, then 20 ns; the run stops if a cell lost its value or vssa moved by more than 1 mV
+     - leak_ua, the current of VDD and every input source averaged over the last 10 ns, vssa_mv and vddp_mv at the operating point
+   * - retention_clk
+     - as retention, CLK running at 100 MHz
+     - the operating point, then three clock periods
+     - leak_ua, averaged over the last two periods
+   * - retention_vssa
+     - the array and its switches, footer off, wordlines low, bitlines floating
+     - the operating point with the checkerboard held, then 2 ns
+     - vssa_mv
+   * - retention_margin
+     - one cell with its loop opened by a noise source at each inverter's input, vssa at the 450 mV ceiling, bitlines at vssa, under mismatch
+     - DC sweeps of the noise from 0.6 to -0.6 V and back, each from a state that the sweep's start forces
+     - margin_mv, the smaller noise that flips the cell from either stored value
+   * - wake
+     - whole macro from the retention state (vssa at the 450 mV ceiling, vddp collapsed, the always-on control in its retention state), inverse checkerboard
+     - RET falls at 1 ns, CE high and A at word 63 throughout, the first rising edge at 11 ns, 10 ns after RET's fall
+     - t_wake_ns (RET's fall to ret_hold's fall, plus 1 ns setup), errors (Q not low before the read, wrong bits after it), access_ns, lost_cells over all 256 cells at RET's fall and at the end, inrush_ma (the supply's peak before the read)
    * - bias
      - whole macro and a second drawn slice biased throughout, whose selected pair follows bitlines 15; outside CI (``benches/datasheet.toml``)
      - an idle cycle and two reads of word 63

@@ -211,22 +211,24 @@ def bias_plot(traces, path):
 
 
 def standby_runs(out):
-    """Normal standby after a read and the retention state at every corner, without mismatch"""
+    """Normal standby after a read, the retention state and vssa in it at every corner, without mismatch; the
+    whole macro's retention operating point does not converge at ss, -40 C, which leaves that current out"""
     found = {}
     for corner in CORNERS:
         folder = out / f"standby_{corner}"
         print(f"datasheet: standby and retention at {corner}")
-        run = subprocess.run(["signoff", "sim", "benches/datasheet.toml", "standby", "retention", "--corner", corner,
-                              "--samples", "0", "--out", str(folder)], cwd=ROOT, capture_output=True, text=True)
+        run = subprocess.run(["signoff", "sim", "benches/datasheet.toml", "standby", "retention", "retention_vssa",
+                              "--corner", corner, "--samples", "0", "--out", str(folder)], cwd=ROOT,
+                             capture_output=True, text=True)
         figures = {}
-        for bench, names in (("standby", ("leak_ua", "leak_write_ua")), ("retention", ("leak_ua", "vssa_mv"))):
+        for bench, name in (("standby", "leak_ua"), ("retention_vssa", "vssa_mv"), ("retention", "leak_ua")):
             line = re.search(rf"^{bench} {corner}: (.*)$", run.stdout, re.MULTILINE)
-            for name in names:
-                value = re.search(rf"\b{name}=([-0-9.e+]+)", line.group(1)) if line else None
-                if value is None:
-                    fail(f"signoff sim of standby and retention at {corner} printed no {bench} {name}:\n"
-                         f"{run.stdout}{run.stderr}")
+            value = re.search(rf"\b{name}=([-0-9.e+]+)", line.group(1)) if line else None
+            if value is not None:
                 figures[f"{bench}.{name}"] = float(value.group(1))
+            elif bench != "retention" or not line or "operating point" not in line.group(1):
+                fail(f"signoff sim of standby and retention at {corner} printed no {bench} {name}:\n"
+                     f"{run.stdout}{run.stderr}")
         found[corner] = figures
     return found
 
@@ -235,11 +237,11 @@ def retention_plot(found, path):
     figure, (current, level) = plt.subplots(1, 2, figsize=(7, 3.0), dpi=100)
     x = np.arange(len(CORNERS))
     current.bar(x - 0.2, [found[c]["standby.leak_ua"] for c in CORNERS], 0.4, label="normal standby")
-    current.bar(x + 0.2, [found[c]["retention.leak_ua"] for c in CORNERS], 0.4, label="retention")
+    current.bar(x + 0.2, [found[c].get("retention.leak_ua", np.nan) for c in CORNERS], 0.4, label="retention")
     current.set_yscale("log")
     current.set_ylabel("supply and input current (uA)")
     current.legend(fontsize=7)
-    level.bar(x, [found[c]["retention.vssa_mv"] for c in CORNERS], 0.5, color="tab:green")
+    level.bar(x, [found[c]["retention_vssa.vssa_mv"] for c in CORNERS], 0.5, color="tab:green")
     level.axhline(450, color="grey", linestyle="--", label="ceiling")
     level.axhline(250, color="grey", linestyle=":", label="floor at ff")
     level.set_ylabel("vssa in retention (mV)")
@@ -343,14 +345,19 @@ def main():
               "vssa rises behind a footer to the level of a diode clamp, and every input, wordline and Q output is "
               "held by always-on gates (`doc/retention.rst`). The table gives the supply current after a read in "
               "normal mode (the `standby` bench's 20 ns window after the clock stops) and in the DC retention state "
-              "with every input high (the `retention` bench, the sum over VDD and every input), and vssa in that "
-              "state, at every corner without mismatch, extracted array and slice, "
-              f"`signoff sim benches/datasheet.toml standby retention --corner C --samples 0` on commit `{source}`. "
+              "with every input high (the `retention` bench, the sum over VDD and every input), and vssa in the DC "
+              "state of the array and its switches (the `retention_vssa` bench), at every corner without mismatch, "
+              "extracted array and slice, `signoff sim benches/datasheet.toml standby retention retention_vssa "
+              f"--corner C --samples 0` on commit `{source}`. The whole macro's retention operating point does not "
+              "converge at ss, -40 C, where the current is left out. "
               "The retention state is the settled one: after RET rises vssa takes microseconds to settle at ff and "
               "about a millisecond at ss, -40 C, so a short retention at a cold corner saves less.", "",
               "| Corner | Normal standby (uA) | Retention (uA) | vssa (mV) |", "|---|---|---|---|"]
-    lines += [f"| {c} | {standby[c]['standby.leak_ua']:.3f} | {standby[c]['retention.leak_ua']:.4f} | "
-              f"{standby[c]['retention.vssa_mv']:.0f} |" for c in CORNERS]
+    for c in CORNERS:
+        retained = standby[c].get("retention.leak_ua")
+        lines.append(f"| {c} | {standby[c]['standby.leak_ua']:.3f} | "
+                     f"{'no operating point' if retained is None else f'{retained:.4f}'} | "
+                     f"{standby[c]['retention_vssa.vssa_mv']:.0f} |")
     wake = {}
     for row in values["khaps"]:
         if row["row"] in ("wake_time", "wake_access", "inrush", "inrush_cold"):

@@ -169,3 +169,84 @@ high-resistance rppd from 50.3 mV to 49.1 mV (``signoff sim benches/crossings.to
 --corner ff_res_high_cold_high --samples 0`` on commit 245632f, whose uncommitted changes
 touched only the array's own bench). The lumped decks keep the
 coupling as a capacitor between the pair.
+
+Retention state that the operating point could not find
+-------------------------------------------------------
+
+The first retention deck held the cells' pattern by ``.nodeset`` in an operating point of the
+whole macro with RET high. At ff, 1.32 V, 85 C ngspice's direct iteration failed, gmin stepping
+took over, and the point it returned had every cell collapsed (q and qb both at 1.068 V) with
+vssa at 0.735 V. The hints of ``.nodeset`` are dropped once the solver falls back to gmin
+stepping, and the collapsed state is a solution too, because a diode clamp only sinks. Holding
+each cell's high node by ``.ic`` in the operating point that starts a transient kept the
+pattern, with vssa at 0.259 V. The same deck did not converge at ss, -40 C, with the high nodes
+held and vddp free, through gmin stepping, source stepping and ngspice's transient operating
+point alike, and with the options gmin, rshunt, pivtol, itl1 and the sparse solver tried one at a
+time, each run by hand on the wake and retention decks of that corner's failed runs. With vddp held as well it
+converged, and gave vssa of 315.04 mV at ss, -40 C and 309.81 mV at sf, -40 C, the same within
+0.1 mV as the array and its switches alone (315.05 and 309.82 mV) and whatever vddp it was held at
+(0, 0.18 or 0.3 V at sf). Held at 0.03 V it failed again at ss, -40 C. The whole macro's state is
+therefore taken at ff, where it converges with vddp free, and the vssa ceiling at every corner on
+the array and its switches alone (``retention_vssa``). The wake bench starts from a state set by
+``.ic`` with vssa at the ceiling, which needs no operating point.
+
+Bitlines leaking into the collapsed supply
+------------------------------------------
+
+With the precharge buffer in the control, on vddp, the precharge gates fell with vddp in
+retention and the precharge stayed half on. The bitlines sat at 52 mV, near the collapsed vddp,
+and every cell that held a 1 leaked into them through its off access device at full drain
+voltage. ``signoff sim`` of the retention deck at ff gave 0.228 uA. The buffer of ``pch_b`` now
+sits in ``spice/retention.sp`` on the always-on supply, so in retention it holds the precharge
+gates at VDD and the bitlines float up to the level that the cells' leakage sets. The same deck
+then gave 0.208 uA. Bitlines held at VDD from the always-on supply with the precharge and the mux
+on VDD wells were tried first and gave 0.330 uA, because the mux then carried VDD onto the data
+lines, whose preamplifier input gates then carry gate current with their channels at the collapsed
+supply (a lone sg13_lv_nmos draws about 3.8 nA per um2 with 1.32 V on its gate at ff, 85 C).
+
+Sense enable during the wake
+----------------------------
+
+In the first wake run at ff, 1.32 V, 85 C, Q rose to VDD before the first read. As vddp came
+up, the replica data line was still low from retention, so the replica detect saw a finished
+read, done rose, and sae fired about 4 ns after RET's fall. The latch then wrote the hold latch
+through its 2 um write device against the 0.9 um reset. ret_hold now blocks the read command
+in ``spice/control.sp`` (rd is a NOR of we_r and ret_hold), so sae cannot fire before ret_hold
+falls, and the same run gave Q low until the read and the read correct.
+
+Wake over 10 ns
+---------------
+
+The first wake at tt took 10.1 ns from RET's fall to ret_hold's fall plus the setup. The small
+header stack (two 4 um devices at L = 0.5 um) took 3.8 ns to bring vddp to half of VDD with a
+peak supply current of only 1.5 mA, and ret_hold fell 0.5 ns before the bitlines were restored.
+The small stack is now two 10 um devices. With it the wake takes at most 6.9 ns (ss, 1.08 V,
+85 C) and the supply's peak is at most 3.4 mA (ff, 1.32 V, 85 C), in ``signoff sim
+signoff/khaps.toml wake`` on commit f1fef7d.
+
+Header sized on three kinds of current
+--------------------------------------
+
+The plan sized the header as two long-L PMOS in series and assumed that the stack cuts the off
+current several times. At ff, 1.32 V, 85 C, with vddp at 50 mV, the stack cut it 3.6 times at
+L = 0.13 um, 2.1 times at L = 0.25 um and 1.9 times at L = 0.5 um, while it needs twice the width
+of each device, four times the gate area, for the same on resistance. The on header's gate draws
+about 0.41 nA per um2 of gate current at ff, 85 C in normal mode, which counts against the 1 uA
+leakage row. With a first header of two 100 um devices at L = 0.5 um the mode added 0.54 ns to the access
+time at ss, 1.08 V, 85 C (schematic slice, extracted array, run by hand on a copy). The main header is therefore one device at
+L = 0.25 um, sized on the access time against its off current in retention (``doc/retention.rst``,
+"Header").
+
+Split at the high-gain crossing
+-------------------------------
+
+The split at ff, 1.32 V, -40 C with high-resistance rppd stays at 48.6 mV against the 55 mV
+that the cold 1.08 V corners reach, in ``signoff sim benches/crossings.toml macro --corner
+ff_res_high_cold_high`` on commit f1fef7d. Three changes were tried on copies, each run at that
+crossing and with ``signoff sim signoff/khaps.toml macro --corner ss --at vdd=1.08 --at
+temp=85,-40``. A detector skewed to trip near VDD less the PMOS threshold should lengthen the wait
+at the high supply, where the gain is highest. With its NMOS at 0.3 um and its PMOS at 3 um it
+gave 55.4 mV at the crossing but 3.74 ns of access at ss, 85 C (3.53 ns before). With the NMOS at
+0.6 um it gave 54.0 mV and 3.65 ns, and the first skew with the wait capacitor cut to 0.75 um gave
+54.2 mV and 3.70 ns. The skew lengthened the wait by more at ss than at the crossing, so it does
+not follow the gain, and the design keeps its detector.

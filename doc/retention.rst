@@ -76,3 +76,77 @@ ret_hold can then fall with CLK high or low without making a rising edge inside 
 
 A macro that powers up with RET low goes through the same wake, so the control and the hold
 latches start cleared.
+
+Source line
+-----------
+
+The footer is a 20 um NMOS at L = 0.13 um from vssa to VSS, sized so that vssa rises at most 20 mV
+while the far row's 16 cells and the four replica cells pull their bitlines at ss, 1.08 V. It
+is off in retention and its gate is driven from RET on the always-on supply. The clamp is a
+diode-connected NMOS of minimum size. A diode only sinks, so the array's own leakage lifts vssa
+until the diode and the off footer carry it. Both leak in proportion to the array over process
+and temperature, so vssa settles between about 0.23 and 0.32 V at every corner. The floor is 250 mV at ff, 1.32 V,
+85 C, where the array's leakage is cut most, and the ceiling is 450 mV, where the hold margin of
+every cell under mismatch is still at least 50 mV. A longer NMOS would not make a weaker clamp,
+because a thin NMOS at L = 0.5 um leaks about nine times as much as at 0.13 um near its threshold.
+
+Header
+------
+
+The periphery draws 0.458 mA averaged over the 2 ns around the far wordline's rise at ss,
+1.08 V, with a peak of 1.7 mA (``doc/breakdown.rst``), and 0.29 mA of it is the preamplifiers'
+bias, which no decoupling can carry. A header must therefore pass that current with little
+drop, leak little when off in retention, and draw little gate current when on in normal mode,
+where it counts against the 1 uA leakage row. The table gives each choice's figures per um of
+width, from one device or stack of 100 um measured by operating points on a deck of its own:
+the resistance with 50 mV across at ss, 1.08 V, -40 C, the off current with vddp at 50 mV at ff,
+1.32 V, 85 C, and the on gate current at 0.41 nA per um2 of gate at ff, 85 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Header
+     - Resistance times width (ohm um)
+     - Off current (nA per um)
+     - Gate current on (nA per um)
+   * - one PMOS, L = 0.13 um
+     - 2643
+     - 3.26
+     - 0.05
+   * - one PMOS, L = 0.25 um
+     - 4402
+     - 0.52
+     - 0.10
+   * - one PMOS, L = 0.5 um
+     - 7661
+     - 0.26
+     - 0.21
+   * - two PMOS in series, L = 0.13 um
+     - 5282
+     - 0.91
+     - 0.11
+   * - two PMOS in series, L = 0.25 um
+     - 8798
+     - 0.25
+     - 0.21
+   * - two PMOS in series, L = 0.5 um
+     - 15317
+     - 0.14
+     - 0.41
+
+For a given resistance, the off current of every choice at L = 0.25 um or longer is within
+about 15 % (resistance times off current 1980 to 2290 nA ohm), while the gate current grows with
+the gate area, four times over for a stack. The main header is therefore one PMOS at
+L = 0.25 um. Its width sets the trade between the access time and the retention current. With
+the rest of the mode in place, the macro bench at ss, 1.08 V, 85 C (extracted array and slice,
+run by hand on commit f1fef7d and on a copy of it with only the header's width changed) gave
+3.42 ns with a 2000 um header (about 2 ohm, a trial that would leak about 1 uA in retention)
+and 3.53 ns with the 120 um header (about 37 ohm), against 3.34 ns before the mode (CI run of
+89a8087). The 120 um
+header leaks about 62 nA off and draws about 12 nA of gate current on. The small stack, two
+10 um PMOS at L = 0.5 um, charges vddp first and sets the inrush.
+
+The other 0.08 ns of the access time's growth comes with the rest of the mode: vssa rises up to
+18 mV through the footer while the far row's cells pull, which slows the cells and the replica
+alike, and the clock's first stage is now a NOR.
