@@ -82,10 +82,14 @@ Source line
 
 The footer is a 20 um NMOS at L = 0.13 um from vssa to VSS, sized so that vssa rises at most 20 mV
 while the far row's 16 cells and the four replica cells pull their bitlines at ss, 1.08 V. It
-is off in retention and its gate is driven from RET on the always-on supply. The clamp is a
-diode-connected NMOS of minimum size. A diode only sinks, so the array's own leakage lifts vssa
-until the diode and the off footer carry it. Both leak in proportion to the array over process
-and temperature, so vssa settles between about 0.23 and 0.32 V at every corner. The floor is 250 mV at ff, 1.32 V,
+is off in retention and its gate is driven from RET on the always-on supply. The clamp is two
+0.3 um NMOS in series with both gates on vssa. A diode only sinks, so the array's own leakage lifts
+vssa until the clamp and the off footer carry it. Both leak in proportion to the array over process
+and temperature, so vssa settles between 266 and 362 mV at every corner and both temperatures
+without mismatch (``signoff sim signoff/khaps.toml retention_vssa`` on commit 8f3c0a2's
+netlists). A single minimum diode gave 224 to 315 mV over 20 mismatch samples at ff, 85 C, where
+half the samples of the whole macro fell under the floor, and the pair gives 301 to 340 mV, since
+its two devices average their threshold spread. The floor is 250 mV at ff, 1.32 V,
 85 C, where the array's leakage is cut most, and the ceiling is 450 mV, where the hold margin of
 every cell under mismatch is still at least 50 mV. A longer NMOS would not make a weaker clamp,
 because a thin NMOS at L = 0.5 um leaks about nine times as much as at 0.13 um near its threshold.
