@@ -86,11 +86,11 @@ is off in retention and its gate is driven from RET on the always-on supply. The
 0.3 um NMOS in series with both gates on vssa. A diode only sinks, so the array's own leakage lifts
 vssa until the clamp and the off footer carry it. Both leak in proportion to the array over process
 and temperature, so vssa settles between 266 and 362 mV at every corner and both temperatures
-without mismatch (``signoff sim signoff/khaps.toml retention_vssa`` on commit 8f3c0a2's
-netlists). A single minimum diode gave 224 to 315 mV over 20 mismatch samples at ff, 85 C, where
-half the samples of the whole macro fell under the floor, and the pair gives 301 to 340 mV, since
-its two devices average their threshold spread. The floor is 250 mV at ff, 1.32 V,
-85 C, where the array's leakage is cut most, and the ceiling is 450 mV, where the hold margin of
+without mismatch (``signoff sim signoff/khaps.toml retention_vssa`` on commit d7a904d's
+netlists). Run by hand with 20 mismatch samples at ff, 85 C, a single minimum diode gave 224 to
+315 mV, and half of the whole macro's ten samples fell under the floor, while the pair gives 301
+to 340 mV, since its two devices average their threshold spread. The floor is 250 mV at ff,
+1.32 V, 85 C, where the array's leakage is cut most, and the ceiling is 450 mV, where the hold margin of
 every cell under mismatch is still at least 50 mV. A longer NMOS would not make a weaker clamp,
 because a thin NMOS at L = 0.5 um leaks about nine times as much as at 0.13 um near its threshold.
 
