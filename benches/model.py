@@ -28,9 +28,9 @@ SPLIT_LEVEL_MV = gen_macro.LAG_LEVEL_MV
 # the timing deck stops this long after its last edge, once Q has risen
 TIMING_TAIL_NS = 6.0
 # Supply capacitance of the periphery that the mc_rw circuit leaves out, the other three slices and
-# most of the row decoder. 0.6 pF puts t_wake within 2 % of the whole macro's wake bench at ss, 1.08 V,
+# most of the row decoder. 0.55 pF puts t_wake near the whole macro's wake bench at ss, 1.08 V,
 # -40 C, so this timing value is used rather than a charge count.
-WAKE_SUPPLY_FF = 600
+WAKE_SUPPLY_FF = 550
 # always-on nodes that sit high in retention, set so that the wake run starts in that state
 WAKE_HELD_HIGH = ["ret_hold", "head_small_b", "head_main_b", "pch_b", "xret.up", "xret.wait1", "xret.wait3",
                   "xret.hold_n", "xswitch.head_small_mid"]

@@ -160,7 +160,7 @@ runs these steps in turn and prints every figure as ``name = value``:
      - one extracted slice
      - offset_mv
    * - wake deck
-     - reduced macro, extracted slice, with the retention control, switches and isolation, started in retention (vddp collapsed, vssa at its 450 mV ceiling), 0.6 pF on vddp for the periphery that it leaves out
+     - reduced macro, extracted slice, with the retention control, switches and isolation, started in retention (vddp collapsed, vssa at its 450 mV ceiling), 0.55 pF on vddp for the periphery that it leaves out
      - t_wake_ns, RET's fall to ret_hold's fall plus the 1 ns input setup
    * - ``model/read_bench.sv``
      - model
@@ -186,11 +186,11 @@ accesses of up(w0) and up(r0, w1) behind it, and 0 otherwise. The bench fails wh
 is under 1000 ns. The bench exits non-zero when a simulation, a crossing or a measurement
 fails.
 
-The read bench ties RET low. Both benches take T_WAKE_NS from the wake deck. Its 0.6 pF on vddp
-stands for the supply capacitance of the three slices and the row decoder that the reduced macro
-leaves out, set so that t_wake at ss, 1.08 V, -40 C comes within 2 % of the whole macro's ``wake``
-bench (5.87 ns), and at ff, 1.32 V, 85 C the deck gave 4.61 ns against the bench's 4.52 ns
-(``signoff sim signoff/khaps.toml model --corner ff`` and ``wake``, commit f1fef7d). The figures
+The read bench ties RET low. Both benches take T_WAKE_NS from the wake deck. Its 0.55 pF on
+vddp stands for the supply capacitance of the three slices and the row decoder that the reduced
+macro leaves out. It was set by hand runs of the deck at ss, 1.08 V, -40 C on commit f1fef7d,
+where 0.5 pF gave 5.73 ns and 1.0 pF 7.49 ns against 5.87 ns from the whole macro's ``wake`` bench,
+and 0.6 pF gave 4.61 ns at ff, 1.32 V, 85 C against the bench's 4.52 ns. The figures
 below are from commit 9cca314, before RET, except the retention figures at the end of the section.
 
 Run it at typical with::
