@@ -39,6 +39,7 @@ netlists: $(VENV)/ready
 	$(PYTHON) benches/gen_bias.py
 	$(PYTHON) benches/gen_array_read.py
 	$(PYTHON) benches/gen_testslice_rw.py
+	$(PYTHON) benches/gen_retention.py
 
 # column slice drawn from the kit's PCells, the bitcell array drawn from shapes, and the slice under four array columns
 gds:

@@ -7,7 +7,10 @@ and names the devices that leak most, and gives the supply current of the periph
 read at ss, 1.08 V, the figure from which the retention mode's header is sized. Every figure here
 comes from one run of ``make breakdown`` on commit 4829555, about 5 minutes of wall time with two
 processes, except the two checks on copies of its read deck that the section on the read names.
-``make breakdown`` is not part of ``make test`` or of CI.
+``make breakdown`` is not part of ``make test`` or of CI. Commit 4829555 is the design before the retention mode.
+``benches/gen_breakdown.py`` splits the top level into the array, the slices, the row decoder,
+the control and the replica periphery, and holds none of the mode's always-on blocks, so on the
+design with the mode its sum would leave their share out. It has not been run on that design.
 
 Method
 ------
