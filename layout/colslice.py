@@ -229,11 +229,13 @@ for x in (1.3, WIDTH - 1.3):
     via(x, WVDD, "Metal1", "Metal2")
 
 # invert d for the dl stack
-xpi = Fet("pmos", 2.2, WVDD - 1.16, 0.6)
+xpi = Fet("pmos", 2.08, WVDD - 1.16, 0.6, 0.25)
 xni = Fet("nmos", 2.2, WVDD - 2.16, 0.3)
 xpi.strap(0, WVDD)
 xni.strap(0, WVSS)
 rect("poly", 2.39, xni.top, 2.52, xpi.bottom)
+x, length = xpi.gates[0]
+rect("poly", x - length / 2, D, x + length / 2, xpi.bottom)
 rect("poly", 1.905, D - 0.15, 2.52, D + 0.15)
 via(2.055, D, "GatPoly", "Metal1")
 via(2.055, D, "Metal1", "Metal3")
@@ -372,7 +374,7 @@ BVDD = SWITCH - 0.52
 BIAS = CLAMP + 0.15
 rect("nwell", 0, CROSS + 0.04, WIDTH, BVDD - 0.63)
 clamp = Fet("nmos", 1.5, CLAMP, 0.3)
-switch = Fet("pmos", 1.5, SWITCH, 1.0)
+switch = Fet("pmos", 1.5, SWITCH, 2.0, 0.18, 2)
 pae_n = Fet("nmos", 8.39, CLAMP, 0.3)
 pae_p = Fet("pmos", 8.39, SWITCH + 0.4, 0.6)
 for fet, pad in ((clamp, 1.0), (pae_n, 9.4)):
@@ -383,6 +385,8 @@ for fet, pad in ((clamp, 1.0), (pae_n, 9.4)):
 clamp.strap(0, BVSS)
 pae_n.strap(1, BVSS)
 switch.strap(0, BVDD)
+switch.strap(2, BVDD)
+join([(switch, 0), (switch, 1)], CROSS)
 pae_p.strap(1, BVDD)
 vwire("m1", 8.39, SWITCH + 0.7, CLAMP + 0.15, 0.16)
 hwire("m1", 1.0, 8.39, CROSS, 0.3)
@@ -402,8 +406,8 @@ R_TOP = BVDD - 1.6
 R_LENGTH = 36.0
 r_left = resistor(column(0), R_TOP - R_LENGTH, R_LENGTH)
 r_right = resistor(column(7), R_TOP - R_LENGTH, R_LENGTH)
-via(2.01, SWITCH + 0.5, "Metal1", "Metal2")
-hwire("m2", 2.01, 1.0, SWITCH + 0.5)
+via(switch.strips[1], SWITCH + 0.5, "Metal1", "Metal2")
+hwire("m2", switch.strips[1], 1.0, SWITCH + 0.5)
 vwire("m2", 1.0, SWITCH + 0.5, r_left[1])
 via(1.0, r_left[1], "Metal1", "Metal2")
 via(9.95, BIAS, "Metal2", "Metal3")
@@ -653,16 +657,19 @@ YC = PB - 0.35
 YS = PB - 2.72
 rect("nwell", 1.75, NX - 2.35, 8.65, YC + 0.02)
 rail(VM, "vdd", [6.3])
-hold_b_p, hold_p, out_p = Fet("pmos", 2.3, PB, 1.0), Fet("pmos", 7.59, PB, 1.0), Fet("pmos", 4.69, PB, 2.0)
+hold_b_p, hold_p, out_p = Fet("pmos", 2.3, PB, 1.2, 0.15), Fet("pmos", 7.59, PB, 0.6, 0.18), Fet("pmos", 4.66, PB, 2.8, 0.16, 2)
 hold_b_n, hold_n, out_n = Fet("nmos", 2.3, YC - 0.55, 0.15), Fet("nmos", 7.53, YC - 0.55, 0.15), Fet("nmos", 4.69, YC - 1.85, 1.5)
 for p, n, pad in ((hold_b_p, hold_b_n, 2.05), (hold_p, hold_n, 8.35), (out_p, out_n, 3.9)):
-    (xp, _), (xn, _) = p.gates[0], n.gates[0]
-    rect("poly", xp - 0.065, p.bottom, xp + 0.065, YC)
-    rect("poly", xn - 0.065, n.top, xn + 0.065, YC)
-    rect("poly", min(pad, xp, xn) - 0.15 * (pad < xp), YC - 0.15, max(pad, xp, xn) + 0.15 * (pad > xp), YC + 0.15)
+    for x, length in p.gates:
+        rect("poly", x - length / 2, p.bottom, x + length / 2, YC)
+    x, length = n.gates[0]
+    rect("poly", x - length / 2, n.top, x + length / 2, YC)
+    gates = [x for x, _ in p.gates + n.gates]
+    rect("poly", min(gates + [pad]) - 0.15 * (pad < min(gates)), YC - 0.15, max(gates + [pad]) + 0.15 * (pad > max(gates)), YC + 0.15)
     via(pad, YC, "GatPoly", "Metal1")
 hold_b_p.strap(0, VM)
 out_p.strap(0, VM)
+out_p.strap(2, VM)
 hold_p.strap(1, VM)
 hold_b_n.strap(0, YS)
 out_n.strap(0, YS)

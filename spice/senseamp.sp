@@ -4,7 +4,7 @@
 * bias reference
 xm_pae_p pae_b pae vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ drives only the switch and clamp gates
 xm_pae_n pae_b pae vss vss sg13_lv_nmos w=0.3u l=0.13u $ as xm_pae_p
-xm_switch reference pae_b vdd vdd sg13_lv_pmos w=1u l=0.13u $ under 50 mV drop, small for standby leakage
+xm_switch reference pae_b vdd vdd sg13_lv_pmos w=2u l=0.18u ng=2 $ drop 42 mV at ff and 35 mV at ss, L 0.18 leaks half of a 1/0.13 switch
 xr_reference reference bias vss rppd w=1u l=72u $ stage-one drop 0.15 V at ss and 0.31 V at ff with the short mirror, the loads' material so the drop tracks (VDD - Vgs)
 xm_diode bias bias foot vss sg13_lv_nmos w=0.5u l=0.2u $ mirror unit, short and small, so the mirror gate settles before the replica trips at ss
 xm_clamp bias pae_b vss vss sg13_lv_nmos w=0.3u l=0.13u $ holds the tails off while pae is low
@@ -54,17 +54,17 @@ xm_clear_p clear reset_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ as xm_set_p
 xm_clear_n clear reset_b vss vss sg13_lv_nmos w=0.3u l=0.13u $ as xm_set_p
 
 * hold latch
-xm_hold_p hold hold_b vdd vdd sg13_lv_pmos w=1u l=0.13u $ 1 um so each node rises fast once the other is written low
+xm_hold_p hold hold_b vdd vdd sg13_lv_pmos w=0.6u l=0.18u $ keeper against the clear write, weak so q falls sooner; its rise is off the q path, long L for standby leak
 xm_hold_n hold hold_b vss vss sg13_lv_nmos w=0.15u l=0.13u $ weak, gives way as soon as the other node falls
-xm_hold_b_p hold_b hold vdd vdd sg13_lv_pmos w=1u l=0.13u $ as xm_hold_p
+xm_hold_b_p hold_b hold vdd vdd sg13_lv_pmos w=1.2u l=0.15u $ raises hold_b for q falling, about the drive of 1/0.13 at 60 % of its leak
 xm_hold_b_n hold_b hold vss vss sg13_lv_nmos w=0.15u l=0.13u $ as xm_hold_n
 xm_write_set hold_b set vss vss sg13_lv_nmos w=2u l=0.13u $ twice the keeper PMOS, writes at sf
 xm_write_clear hold clear vss vss sg13_lv_nmos w=2u l=0.13u $ as xm_write_set
 
 * clear the hold latch in retention
-xm_ret hold ret_hold vss vss sg13_lv_nmos w=0.9u l=0.13u $ 1.5 times the 0.61 um that clears q within 1 ns against xm_hold_p at sf, leaks 1.7 nA from hold at ff, minimum L leaks least
+xm_ret hold ret_hold vss vss sg13_lv_nmos w=0.9u l=0.13u $ over three times the 0.27 um that clears q within 1 ns against xm_hold_p at sf, leaks 1.7 nA from hold at ff, minimum L leaks least
 
 * drive q
-xm_out_p q hold_b vdd vdd sg13_lv_pmos w=2u l=0.13u $ 20 fF load, q within 0.35 ns of the latch at ss
-xm_out_n q hold_b vss vss sg13_lv_nmos w=1.5u l=0.13u $ as xm_out_p
+xm_out_p q hold_b vdd vdd sg13_lv_pmos w=2.8u l=0.16u ng=2 $ 20 fF load, q within 0.35 ns of the latch at ss, L 0.16 leaks 4.6 nA at ff against 7.5 nA at 0.13
+xm_out_n q hold_b vss vss sg13_lv_nmos w=1.5u l=0.13u $ 20 fF load, q within 0.35 ns of the latch at ss
 .ends senseamp
