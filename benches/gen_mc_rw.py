@@ -7,15 +7,19 @@ from pathlib import Path
 SPICE = Path(__file__).resolve().parent.parent / "spice"
 sys.path.insert(0, str(SPICE))
 from gen_array import PULLING_ROWS  # noqa: E402
-from gen_macro import FIRST_EDGE, INPUTS, PERIOD, checkerboard, clock, cycle, intended, pwl  # noqa: E402
+from gen_macro import INPUTS, PERIOD, checkerboard, clock, cycle, intended, pwl  # noqa: E402
 
 FAR = 63
 SLICE = 3
 ROW = 15
 COLUMN = 15
 
-# integration options and step ceiling, chosen against a 10 ps Gear run of this deck
-OPTIONS = "method=trap trtol=4"
+# first rising edge, after one setup time and a quiet nanosecond from the operating point
+FIRST_EDGE_NS = 2.0
+
+# Integration options and step ceiling, chosen against a 10 ps Gear run of this deck. The operating
+# point's first Newton attempt meets a singular matrix, so noopiter goes straight to gmin stepping.
+OPTIONS = "method=trap trtol=10 noopiter"
 CEILING_PS = 1000
 
 # Array wiring from the drawn array's extraction (capacitance only), column 15, row 15 and the replica
@@ -62,14 +66,34 @@ DATA_LINE_COPY_FF = 19
 
 
 def cycles():
-    """One idle cycle to clear the control, then both values on the far cell, which starts at 0,
-    so both writes flip it"""
-    return [cycle("idle", judge=False),
+    """Both values on the far cell, which starts at 0, so both writes flip it"""
+    return [
         cycle("write", FAR, 0xF),
         cycle("read", FAR, 0xF),
         cycle("write", FAR, 0x0),
         cycle("read", FAR, 0x0),
     ]
+
+
+def driven_inputs():
+    """Input pins that reach the circuit, the data pins of the other slices left out"""
+    return [name for name in INPUTS if not (name[0] == "d" and int(name[1:]) != SLICE)]
+
+
+def edge_times(count):
+    """Rising clock edges from the first one"""
+    return [FIRST_EDGE_NS + k * PERIOD for k in range(count)]
+
+
+def held_latches():
+    """Initial conditions of every latch in the operating point. The registers hold zeros, so the first
+    access's address and data switch at its edge, as after an access to another word. The cycle
+    flip-flop is clear and the hold latch holds Q low, as ret_hold leaves them."""
+    registers = [line.split()[0] for line in control() if line.split()[-1:] == ["dff"]]
+    if len(registers) != 8:
+        raise SystemExit(f"gen_mc_rw: the control copy has {len(registers)} registers, not 8")
+    lines = [f".ic v(xctl.{name}.slave)={{vdd}}" for name in registers]
+    return lines + [".ic v(xctl.act)=0", ".ic v(xslice.xsa.hold)=0"]
 
 
 def critical_cells():
@@ -112,6 +136,25 @@ def control():
     return ["* control, the data registers of the other slices lumped"] + lines + [""]
 
 
+def isolation():
+    """Isolation without the data gates and Q clamps of the three slices left out, which drive nothing
+    here. Their gate load on ret_hold goes with them, which moves only the end of a power-up."""
+    text = (SPICE / "isolation.sp").read_text()
+    body = text[text.index(".subckt isolation "):text.index(".ends") + len(".ends")].replace("\n+", "")
+    others = [k for k in range(4) if k != SLICE]
+    ports = {name for k in others for name in (f"d{k}", f"d{k}_i", f"q{k}")}
+    devices = {name for k in others for name in (f"xd{k}", f"xq{k}")}
+    lines = body.splitlines()
+    header = [field for field in lines[0].split() if field not in ports]
+    if len(lines[0].split()) - len(header) != len(ports):
+        raise SystemExit("gen_mc_rw: spice/isolation.sp lacks one of the ports " + ", ".join(sorted(ports)))
+    header[1] = f"isolation_slice{SLICE}"
+    kept = [line for line in lines[1:] if line.split()[:1] not in ([name] for name in devices)]
+    if len(lines) - 1 - len(kept) != len(devices):
+        raise SystemExit("gen_mc_rw: spice/isolation.sp lacks one of " + ", ".join(sorted(devices)))
+    return ["* isolation, the gates of the other slices left out", " ".join(header)] + kept + [""]
+
+
 def replica():
     """Replica column at the far end of the replica row, its pulling cells and the pass gate onto rdl simulated"""
     pulling = len(PULLING_ROWS)
@@ -132,11 +175,11 @@ def replica():
 
 def netlist():
     # The three slices left out draw no current through the header here, only their gate loads.
-    lines = ["* always-on retention control, switches and isolation as in the macro, RET held low",
+    lines = ["* always-on retention control and switches as in the macro, RET held low, isolation of the pins in use",
              "xret ret vddp pch_n ret_hold foot_on head_small_b head_main_b pch_b vdd 0 retention",
              "xswitch foot_on head_small_b head_main_b vssa vddp vdd 0 switches",
-             "xiso clk ce we a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 ret_hold clk_b ce_i we_i a0_i a1_i a2_i a3_i a4_i a5_i",
-             "+ d0_i d1_i d2_i d3_i q_unused0 q_unused1 q_unused2 q vdd 0 isolation", "",
+             f"xiso clk ce we a0 a1 a2 a3 a4 a5 d{SLICE} ret_hold clk_b ce_i we_i a0_i a1_i a2_i a3_i a4_i a5_i",
+             f"+ d{SLICE}_i q vdd 0 isolation_slice{SLICE}", "",
              "* control as in the macro",
              "xctl clk_b ce_i we_i a0_i a1_i a2_i a3_i a4_i a5_i d0_i d1_i d2_i d3_i ret_hold ra2 ra3 ra4 ra5",
              f"+ d_reg0 d_reg1 d_reg2 d_reg3 cs0 cs1 cs2 cs3 cs0_b cs1_b cs2_b cs3_b rdl rwl_far pch_n wl_en pae sae wp",
@@ -194,19 +237,26 @@ def netlist():
     return lines
 
 
+def awake_check():
+    """Stop the run when its operating point is not the awake state, vddp up and ret_hold low"""
+    return ["let asleep = (v(vddp)[0] lt 0.95 * v(vdd)[0]) + (v(ret_hold)[0] gt 0.05 * v(vdd)[0])",
+            "if asleep gt 0", "  echo \"mc_rw: error: the run does not start with vddp up and ret_hold low\"",
+            "  quit 1", "end"]
+
+
 def checked(name, low, high, what):
     """Stop the run when a measure left its preset, since a failed meas keeps its old value"""
     return [f"if ({name} lt {low}) | ({name} gt {high})",
             f"  echo \"mc_rw: error: {what}\"", "  quit 1", "end"]
 
 
-def analog_figures(sequence):
+def analog_figures(sequence, edges):
     """Slowest far-cell write, and the smallest split at sae on the data lines and at the preamplifier's
     output, signed so that a split the wrong way is negative, so that mismatch shows beside the count"""
     far = f"v(xr{ROW}c{COLUMN}.q)"
     lines = ["let write_ns = 0", "let read_split_mv = 1e6", "let read_pre_mv = 1e6"]
     for k, entry in enumerate(sequence):
-        edge = FIRST_EDGE + k * PERIOD
+        edge = edges[k]
         end = edge + PERIOD
         bit = (entry["data"] >> SLICE) & 1
         if entry["op"] == "write":
@@ -235,23 +285,29 @@ def analog_figures(sequence):
 
 def main():
     sequence = cycles()
-    stop = FIRST_EDGE + len(sequence) * PERIOD
+    edges = edge_times(len(sequence))
+    stop = edges[-1] + PERIOD
     lines = ["Khaps critical row and column under mismatch",
              "* Generated by benches/gen_mc_rw.py; edit the script, not this file.", "",
-             ".include $ROOT/spice/colslice.sp", ".include $ROOT/spice/isolation.sp", "",
+             ".include $ROOT/spice/colslice.sp", "",
              f".options {OPTIONS}", ""]
     lines += control()
+    lines += isolation()
     lines += predecoder_output3()
-    lines += ["vvdd vdd 0 pwl(0 0 1n {vdd})", ""]
+    lines += ["vvdd vdd 0 {vdd}", ""]
     lines += netlist()
 
     lines += ["", "* clock and inputs through 500 ohm, 100 ps edges",
-              f"vclk clk_s 0 pwl({clock(len(sequence))})", "rclk clk_s clk 500"]
-    for name in INPUTS:
+              f"vclk clk_s 0 pwl({clock(len(sequence), edges)})", "rclk clk_s clk 500"]
+    for name in driven_inputs():
         levels = [intended(name, entry) for entry in sequence]
-        lines += [f"v{name} {name}_s 0 pwl({pwl(levels)})", f"r{name} {name}_s {name} 500"]
+        lines += [f"v{name} {name}_s 0 pwl({pwl(levels, edges=edges)})", f"r{name} {name}_s {name} 500"]
     lines += ["vret ret_s 0 0", "rret ret_s ret 500"]
 
+    # Start from the operating point with the supply up and RET low, in which the macro can be used,
+    # so no simulated time goes into the periphery's power-up. A latch left free in the operating
+    # point settles at mid-rail, so each one is held there by its initial condition.
+    lines += ["", "* latches at the start"] + held_latches()
     lines += ["", "* checkerboard at the start"]
     for r, c in critical_cells():
         value = checkerboard(r, c)
@@ -261,7 +317,7 @@ def main():
     checks = []
     for k, entry in enumerate(sequence):
         if entry["op"] == "read" and entry["judge"]:
-            checks.append(("v(q)", FIRST_EDGE + (k + 1) * PERIOD, (entry["data"] >> SLICE) & 1))
+            checks.append(("v(q)", edges[k] + PERIOD, (entry["data"] >> SLICE) & 1))
     final = {cell: checkerboard(*cell) for cell in critical_cells()}
     final[(ROW, COLUMN)] = (sequence[-1]["data"] >> SLICE) & 1
     checks += [(f"v(xr{r}c{c}.q)", stop, value) for (r, c), value in final.items()]
@@ -269,7 +325,8 @@ def main():
     # Take the checks on the 50 ps grid of linearize, because a step ceiling above their 0.3 ns
     # window could leave a window without a time point, and an empty window would pass.
     nodes = ["v(vdd)"] + list(dict.fromkeys(node for node, _, _ in checks))
-    lines += ["", ".control", f"tran 50p {stop:g}n 0 {CEILING_PS}p uic", "set run_plot = $curplot",
+    lines += ["", ".control", f"tran 50p {stop:g}n 0 {CEILING_PS}p"] + awake_check()
+    lines += ["set run_plot = $curplot",
               f"linearize {' '.join(nodes)}", "let half = vecmax(v(vdd)) / 2", f"let fails = {len(checks)}"]
     for node, end, value in checks:
         lines.append(f"let inside = (time gt {end - 0.4:g}n) * (time lt {end - 0.1:g}n)")
@@ -279,7 +336,7 @@ def main():
             lines.append(f"let fails = fails - (vecmax({node} * inside) le half)")
     # print the count first, so that it shows even when an analog figure stops the run
     lines += ["print fails", "setplot $run_plot", "let half = vecmax(v(vdd)) / 2"]
-    lines += analog_figures(sequence)
+    lines += analog_figures(sequence, edges)
     lines += ["print write_ns", "print read_split_mv", "print read_pre_mv", ".endc", ".end"]
 
     out = Path(__file__).with_name("mc_rw.sp")

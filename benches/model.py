@@ -12,7 +12,7 @@ from pathlib import Path
 
 import gen_macro
 import gen_mc_rw
-from gen_macro import FIRST_EDGE, INPUTS, PERIOD, checkerboard, clock, cycle, intended, pwl
+from gen_macro import FIRST_EDGE, PERIOD, checkerboard, clock, cycle, intended, pwl
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "model"
@@ -30,6 +30,10 @@ PARAMETERS = ["CLOCK_TO_WORDLINE_NS", "CLOCK_TO_SENSE_NS", "SPLIT_RATE_MV_PER_NS
               "SENSE_TO_Q_NS", "WRITE_NS", "WRITE_PULSE_NS", "T_WAKE_NS"]
 # RET high in the March's retention step, at least 1 us
 RETENTION_MIN_NS = 1000.0
+# Integration options and step ceiling of the reduced decks. They keep the setting that mc_rw had
+# when these decks were checked, since mc_rw's looser one was chosen against mc_rw's figures alone.
+OPTIONS = "method=trap trtol=4"
+CEILING_PS = 1000
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 
@@ -154,7 +158,7 @@ def crossing(name, node, direction, after, before, what):
 def stimulus(sequence):
     lines = ["* clock and inputs through 500 ohm, 100 ps edges",
              f"vclk clk_s 0 pwl({clock(len(sequence))})", "rclk clk_s clk 500"]
-    for name in INPUTS:
+    for name in gen_mc_rw.driven_inputs():
         levels = [intended(name, entry) for entry in sequence]
         lines += [f"v{name} {name}_s 0 pwl({pwl(levels)})", f"r{name} {name}_s {name} 500"]
     return lines
@@ -163,7 +167,8 @@ def stimulus(sequence):
 def reduced_deck(title, sequence, stop, environment, held_replica=False):
     """The mc_rw circuit: control, row 15's decoder path, replica, far cell's slice, the rest lumped"""
     lines = header(title, environment)
-    lines += gen_mc_rw.control() + [f".options {gen_mc_rw.OPTIONS}", ""]
+    lines += gen_mc_rw.control() + [f".options {OPTIONS}", ""]
+    lines += gen_mc_rw.isolation()
     lines += gen_mc_rw.predecoder_output3()
     lines += ["vvdd vdd 0 pwl(0 0 1n {vdd})", ""]
     body = gen_mc_rw.netlist()
@@ -178,7 +183,7 @@ def reduced_deck(title, sequence, stop, environment, held_replica=False):
     for r, c in gen_mc_rw.critical_cells():
         value = checkerboard(r, c)
         lines.append(f".ic v(xr{r}c{c}.q)={{vdd*{value}}} v(xr{r}c{c}.qb)={{vdd*{1 - value}}}")
-    return lines + ["", ".control", f"tran 50p {stop:g}n 0 {gen_mc_rw.CEILING_PS}p uic",
+    return lines + ["", ".control", f"tran 50p {stop:g}n 0 {CEILING_PS}p uic",
                     "let half = vecmax(v(vdd)) / 2"]
 
 
