@@ -161,7 +161,7 @@ def stimulus(sequence):
     for name in gen_mc_rw.driven_inputs():
         levels = [intended(name, entry) for entry in sequence]
         lines += [f"v{name} {name}_s 0 pwl({pwl(levels)})", f"r{name} {name}_s {name} 500"]
-    return lines
+    return lines + ["vret ret_s 0 0", "rret ret_s ret 500"]
 
 
 def reduced_deck(title, sequence, stop, environment, held_replica=False):
@@ -371,6 +371,13 @@ def main():
         report("march_fails", march["march_fails"])
         report("march_violations", march["march_violations"])
         report("march_retention_ns", retention_step(march["march_retention_ns"]))
+
+        # Leave out the whole-macro read once March C- fails on the model. The read takes about two
+        # thirds of the bench's CPU, and march_on_model fails without it, so the planted write-pulse
+        # fault is caught for a third of the cost. model_agreement then fails for want of its figure.
+        if march["march_fails"] > 0:
+            log("March C- fails on the model, so the far-word read on the whole macro is left out")
+            return 0
 
         # the same read on the whole transistor macro
         transistor = macro_read(runner, environment)
