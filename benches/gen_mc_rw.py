@@ -19,7 +19,9 @@ FIRST_EDGE_NS = 2.0
 
 # Integration options and step ceiling, chosen against a 10 ps Gear run of this deck. The operating
 # point's first Newton attempt meets a singular matrix, so noopiter goes straight to gmin stepping.
-OPTIONS = "method=trap trtol=10 noopiter"
+# Without gshunt, 1 pS from every node to ground, one of the row's 200 samples found no operating
+# point. It moves write_ns by at most 2.3 ps and the splits by at most 0.08 mV.
+OPTIONS = "method=trap trtol=10 noopiter gshunt=1e-12"
 CEILING_PS = 1000
 
 # Array wiring from the drawn array's extraction (capacitance only), column 15, row 15 and the replica

@@ -119,6 +119,18 @@ def test_wake_time_gives_no_figure_before_its_run():
         model.wake_time(None, {})
 
 
+def test_reduced_decks_hold_ret_low_and_define_the_isolation():
+    print("the reduced decks hold RET low, drive the pins that reach the circuit and define the isolation copy")
+    sequence = [model.cycle("idle", judge=False), model.cycle("write", model.FAR, 0xF)]
+    lines = model.stimulus(sequence)
+    assert lines[-2:] == ["vret ret_s 0 0", "rret ret_s ret 500"]
+    sources = [line.split()[0] for line in lines if line.startswith("v") and "pwl(" in line]
+    assert sources == ["vclk"] + [f"v{name}" for name in model.gen_mc_rw.driven_inputs()]
+    deck = model.reduced_deck("Known deck", sequence, 24.0, {"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.spice"})
+    assert sum(line.startswith(".subckt isolation_slice3 ") for line in deck) == 1
+    assert f".options {model.OPTIONS}" in deck and "tran 50p 24n 0 1000p uic" in deck
+
+
 def test_parse_figures():
     print("figures read by name, missing, garbled and repeated ones refused")
     text = "t_clock             =  2.4e-08\nt_clock_ns = 2.4001e+01\nnoise line\nvos_mv = -0.69\n"
