@@ -154,3 +154,63 @@ header leaks about 62 nA off and draws about 12 nA of gate current on. The small
 The other 0.08 ns of the access time's growth comes with the rest of the mode: vssa rises up to
 18 mV through the footer while the far row's cells pull, which slows the cells and the replica
 alike, and the clock's first stage is now a NOR.
+
+Normal standby
+--------------
+
+The mode's own devices draw current in normal mode too: the on header's and footer's gate
+current, the isolation gates, the clamps and the always-on logic. In the macro's ``standby``
+bench at ff, 1.32 V, 85 C (the supply averaged over the 20 ns window after a read, the locked
+leakage row) they took the figure from 0.931 uA (CI run of 89a8087) to 1.004 uA, over the 1 uA
+limit. The largest leakers that ``doc/breakdown.rst`` names were then trimmed by lengthening PMOS
+devices where the access time does not depend on them, never an NMOS:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Block
+     - Devices
+     - Change
+   * - control
+     - column-select NAND pull-ups, the reset chain's delay stages
+     - L from 0.13 to 0.25 um
+   * - registers (``spice/dff.sp``)
+     - master, slave input and output PMOS
+     - L from 0.18 to 0.25 um, widths up to keep the drive
+   * - row decoder
+     - the replica lines' six load copies of a driver
+     - their input gates only, the outputs that only leaked left out
+   * - always-on control and isolation
+     - ret_hold's and the main header drive's pull-ups, the isolation NOR's hold-gated PMOS
+     - L of 0.35 and 0.5 um
+   * - column slice
+     - Q driver, reference switch, data complement and hold latch PMOS
+     - L from 0.13 to 0.15 to 0.25 um, redrawn
+
+With the trims the same bench gives 0.926 uA after a read and 0.897 uA after a write (``signoff
+sim signoff/khaps.toml standby --corner ff`` on commit 8352d41), back under the figure before the
+mode. The 0.8 uA target for settled standby under mismatch is not reached. About 0.37 uA of the
+macro's settled standby is the array's own leakage, 0.13 uA of it through the access devices into
+the precharged bitlines, which no periphery trim can cut.
+
+Targets
+-------
+
+Three targets of the mode are missed, each after the attempts below. The project's rows are met.
+
+The retention current at ff, 1.32 V, 85 C, target 0.2 uA. The first design, with the precharge
+buffer on vddp and a header of two 100 um PMOS at L = 0.5 um in series, drew 0.228 uA. The
+precharge buffer on the always-on supply, which lets the bitlines float, took it to 0.208 uA with
+the same header, but that header cost 0.54 ns of access. With the main header of one 120 um PMOS
+and the always-on gates trimmed it is 0.227 uA without mismatch and 0.221 to 0.231 uA over the
+``retention_leak`` row's ten samples. Each figure is from the ``retention`` bench at ff run by hand
+on the commit of that change. The array draws about 0.12 uA of it, the header about 0.06 uA.
+
+The access time at ss, 1.08 V, 85 C with the footer and header in the path, target 3.45 ns. The
+first header of two 100 um PMOS at L = 0.5 um in series gave 0.54 ns more than without the mode,
+one 120 um PMOS at L = 0.25 um gives 3.53 ns, and a 2000 um trial header gave 3.42 ns at about ten
+times the retention current (section "Header").
+
+The split at ff, 1.32 V, -40 C with high-resistance rppd, target 55 mV, stays at 48.6 mV after the
+three attempts in ``doc/design_notes.rst``, "Split at the high-gain crossing".
