@@ -203,9 +203,11 @@ The retention current at ff, 1.32 V, 85 C, target 0.2 uA. The first design, with
 buffer on vddp and a header of two 100 um PMOS at L = 0.5 um in series, drew 0.228 uA. The
 precharge buffer on the always-on supply, which lets the bitlines float, took it to 0.208 uA with
 the same header, but that header cost 0.54 ns of access. With the main header of one 120 um PMOS
-and the always-on gates trimmed it is 0.227 uA without mismatch and 0.221 to 0.231 uA over the
-``retention_leak`` row's ten samples. Each figure is from the ``retention`` bench at ff run by hand
-on the commit of that change. The array draws about 0.12 uA of it, the header about 0.06 uA.
+and the always-on gates trimmed it was 0.227 uA without mismatch, and with the clamp of two
+devices it is 0.221 to 0.231 uA over the ``retention_leak`` row's ten samples. Each figure is from
+the ``retention`` bench at ff, run by hand on the working copy of that change. From operating
+points of the array alone and of one header device, the array draws about 0.12 uA of it and the
+header about 0.06 uA.
 
 The access time at ss, 1.08 V, 85 C with the footer and header in the path, target 3.45 ns. The
 first header of two 100 um PMOS at L = 0.5 um in series gave 0.54 ns more than without the mode,
