@@ -1198,3 +1198,447 @@ cost about 10.6 CPU-minutes. The cost is set by the devices that act in each cyc
 slices, the control with its eleven registers, the row decoder and the 31 cells) and by the
 6.75 active nanoseconds of each of the 76 cycles, none of which can go. The 16 CPU-hour figure
 is missed by a factor of about 2.6 on this deck.
+
+Cut ahead of the retention rows
+-------------------------------
+
+With the retention mode's always-on devices in place, ``mc_rw`` ran from a supply ramp through
+the periphery's power-up behind the header, then an idle cycle and the four judged cycles. Its
+200 runs were the largest part of CI, and the retention rows still had to be paid for. One run of
+the deck of commit 4bba582 at ss, 1.08 V, -40 C without mismatch, by hand with ``rusage all``,
+shows where its CPU went:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part of the run
+     - Accepted time points
+     - CPU s
+   * - reading and expanding the deck
+     - none
+     - 2.8
+   * - power-up and the idle cycle, up to the first write at 14 ns
+     - 253
+     - 4.3
+   * - the four judged cycles, 14 to 54 ns
+     - 1046 (246 to 276 a cycle)
+     - 31.4
+   * - whole run, with 6803 Newton iterations and 422 rejected time points
+     - 1300
+     - 38.5
+
+Loading the devices took 33.4 s of the 36.6 s of analysis. The part up to 14 ns was timed by a
+run stopped at 14 ns. Moving the first write to 7 ns, 1.6 ns after ret_hold falls at 85 C, saved
+only 3 % of the iterations, because the power-up itself still took 995 of the 6596 iterations.
+
+The deck now differs in three ways.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Reason
+   * - The supply is up from the start, and the transient starts from the operating point (no
+       ``uic``), with the 31 cells, the eight registers, the cycle flip-flop and the hold latch held
+       by initial conditions. The first edge comes at 2 ns, and the idle cycle is gone. The run
+       stops with an error when its operating point does not have vddp up and ret_hold low.
+     - No simulated time goes into the power-up. A latch left free settles at mid-rail in the
+       operating point, so each one is held. ``noopiter`` sends the operating point straight to
+       gmin stepping, since its first Newton attempt meets a singular matrix, and ``gshunt``
+       lets it converge in every sample (below).
+   * - The isolation copy (``isolation_slice3``) leaves out the gates of data pins 0 to 2 and the Q
+       clamps of the three slices left out, with their pins' sources.
+     - They drove nothing in the deck. 21 of the deck's 758 MOS devices go.
+   * - Trapezoidal integration with trtol 10 in place of 4, with the 1 ns ceiling kept.
+     - The chosen setting below, with about 26 % fewer transient iterations than trtol 4.
+
+The registers start at zero, so the first write's address and data switch at its edge, as after an
+access to another word. The power-up had left them holding ones at -40 C and zeros at 85 C, so the
+first write of the old deck switched its address at 85 C only. With trtol 4 and no mismatch, the
+new deck gives these figures against the deck of commit 4bba582:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Temperature
+     - write_ns
+     - read_split_mv
+     - read_pre_mv
+     - Newton iterations
+   * - commit 4bba582
+     - -40 C
+     - 1.6872
+     - 441.33
+     - 309.54
+     - 6803
+   * - new deck, trtol 4
+     - -40 C
+     - 1.7087
+     - 441.31
+     - 309.54
+     - 5852
+   * - commit 4bba582
+     - 85 C
+     - 1.7716
+     - 431.04
+     - 261.54
+     - 6327
+   * - new deck, trtol 4
+     - 85 C
+     - 1.7717
+     - 430.24
+     - 261.32
+     - 5729
+
+write_ns rises by 21 ps at -40 C because its first write now switches the address. The other
+figures move by under 1 mV. The new deck's iterations include its operating point's.
+
+The settings were then compared with a Gear run of 10 ps on six decks of the new circuit at ss,
+1.08 V: without mismatch at -40 and 85 C, and the two draws of ``signoff sim signoff/khaps.toml
+mc_rw --corner ss --at vdd=1.08 --at temp=-40,85 --samples 2 --seed 7`` at each temperature. Each
+run is the ``run.sp`` of that call run by hand as in Running a reference, with only its
+``.options`` and ``tran`` lines changed, before the start check was added. The runs without
+``noopiter`` differ from those with it only in the operating point's iterations. The iterations
+are those of the transient, and the CPU times come from up to three runs at once beside other
+work on the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Settings
+     - CPU s
+     - Iterations
+     - Fails
+     - write_ns
+     - read_split_mv
+     - read_pre_mv
+   * - -40 C, no mismatch
+     - Gear, 10 ps (reference)
+     - 74
+     - 12953
+     - 0
+     - 1.7063
+     - 442.13
+     - 309.49
+   * - -40 C, no mismatch
+     - trapezoidal, trtol 4
+     - 33
+     - 5707
+     - 0
+     - 1.7087 (+0.14 %)
+     - 441.31 (-0.82 mV)
+     - 309.54 (+0.05 mV)
+   * - -40 C, no mismatch
+     - trapezoidal, trtol 10
+     - 24
+     - 4185
+     - 0
+     - 1.7107 (+0.26 %)
+     - 441.58 (-0.55 mV)
+     - 309.85 (+0.36 mV)
+   * - -40 C, no mismatch
+     - trapezoidal, trtol 10, gshunt 1e-12 (chosen)
+     - 29
+     - 4150
+     - 0
+     - 1.7084 (+0.12 %)
+     - 441.63 (-0.50 mV)
+     - 309.86 (+0.37 mV)
+   * - -40 C, no mismatch
+     - trapezoidal, trtol 12
+     - 22
+     - 3976
+     - 0
+     - 1.7093 (+0.18 %)
+     - 445.03 (+2.90 mV)
+     - 310.56 (+1.07 mV)
+   * - -40 C, seed 70001
+     - Gear, 10 ps (reference)
+     - 81
+     - 13020
+     - 0
+     - 1.6871
+     - 466.07
+     - 341.05
+   * - -40 C, seed 70001
+     - trapezoidal, trtol 4
+     - 30
+     - 5851
+     - 0
+     - 1.6884 (+0.08 %)
+     - 465.31 (-0.76 mV)
+     - 341.07 (+0.02 mV)
+   * - -40 C, seed 70001
+     - trapezoidal, trtol 10
+     - 26
+     - 4326
+     - 0
+     - 1.6905 (+0.20 %)
+     - 464.68 (-1.38 mV)
+     - 341.23 (+0.17 mV)
+   * - -40 C, seed 70001
+     - trapezoidal, trtol 10, gshunt 1e-12 (chosen)
+     - 26
+     - 4308
+     - 0
+     - 1.6917 (+0.27 %)
+     - 464.68 (-1.38 mV)
+     - 341.23 (+0.17 mV)
+   * - -40 C, seed 70001
+     - trapezoidal, trtol 12
+     - 24
+     - 4063
+     - 0
+     - 1.6903 (+0.19 %)
+     - 464.08 (-1.99 mV)
+     - 341.41 (+0.36 mV)
+   * - -40 C, seed 70002
+     - Gear, 10 ps (reference)
+     - 82
+     - 13053
+     - 0
+     - 1.7292
+     - 357.53
+     - 333.97
+   * - -40 C, seed 70002
+     - trapezoidal, trtol 4
+     - 41
+     - 5961
+     - 0
+     - 1.7302 (+0.06 %)
+     - 356.78 (-0.75 mV)
+     - 333.99 (+0.02 mV)
+   * - -40 C, seed 70002
+     - trapezoidal, trtol 10
+     - 27
+     - 4361
+     - 0
+     - 1.7344 (+0.30 %)
+     - 357.96 (+0.43 mV)
+     - 334.58 (+0.61 mV)
+   * - -40 C, seed 70002
+     - trapezoidal, trtol 10, gshunt 1e-12 (chosen)
+     - 30
+     - 4307
+     - 0
+     - 1.7355 (+0.36 %)
+     - 357.96 (+0.43 mV)
+     - 334.58 (+0.61 mV)
+   * - -40 C, seed 70002
+     - trapezoidal, trtol 12
+     - 20
+     - 4045
+     - 0
+     - 1.7310 (+0.10 %)
+     - 357.65 (+0.12 mV)
+     - 334.45 (+0.48 mV)
+   * - 85 C, no mismatch
+     - Gear, 10 ps (reference)
+     - 75
+     - 12909
+     - 0
+     - 1.7684
+     - 431.06
+     - 261.32
+   * - 85 C, no mismatch
+     - trapezoidal, trtol 4
+     - 28
+     - 5377
+     - 0
+     - 1.7717 (+0.18 %)
+     - 430.24 (-0.82 mV)
+     - 261.32 (-0.00 mV)
+   * - 85 C, no mismatch
+     - trapezoidal, trtol 10
+     - 26
+     - 4003
+     - 0
+     - 1.7788 (+0.59 %)
+     - 432.14 (+1.08 mV)
+     - 262.00 (+0.67 mV)
+   * - 85 C, no mismatch
+     - trapezoidal, trtol 10, gshunt 1e-12 (chosen)
+     - 24
+     - 4001
+     - 0
+     - 1.7788 (+0.59 %)
+     - 432.17 (+1.12 mV)
+     - 262.08 (+0.75 mV)
+   * - 85 C, no mismatch
+     - trapezoidal, trtol 12
+     - 21
+     - 3739
+     - 0
+     - 1.7715 (+0.17 %)
+     - 432.20 (+1.14 mV)
+     - 262.39 (+1.07 mV)
+   * - 85 C, seed 70001
+     - Gear, 10 ps (reference)
+     - 62
+     - 12991
+     - 0
+     - 1.7502
+     - 451.44
+     - 286.18
+   * - 85 C, seed 70001
+     - trapezoidal, trtol 4
+     - 28
+     - 5516
+     - 0
+     - 1.7534 (+0.18 %)
+     - 450.67 (-0.77 mV)
+     - 286.19 (+0.01 mV)
+   * - 85 C, seed 70001
+     - trapezoidal, trtol 10
+     - 23
+     - 4028
+     - 0
+     - 1.7594 (+0.52 %)
+     - 452.27 (+0.83 mV)
+     - 286.76 (+0.58 mV)
+   * - 85 C, seed 70001
+     - trapezoidal, trtol 10, gshunt 1e-12 (chosen)
+     - 31
+     - 4037
+     - 0
+     - 1.7593 (+0.52 %)
+     - 452.27 (+0.83 mV)
+     - 286.76 (+0.58 mV)
+   * - 85 C, seed 70001
+     - trapezoidal, trtol 12
+     - 21
+     - 3801
+     - 0
+     - 1.7576 (+0.42 %)
+     - 452.22 (+0.78 mV)
+     - 287.02 (+0.84 mV)
+   * - 85 C, seed 70002
+     - Gear, 10 ps (reference)
+     - 66
+     - 12981
+     - 0
+     - 1.7890
+     - 364.75
+     - 279.02
+   * - 85 C, seed 70002
+     - trapezoidal, trtol 4
+     - 28
+     - 5434
+     - 0
+     - 1.7910 (+0.11 %)
+     - 364.49 (-0.26 mV)
+     - 279.16 (+0.13 mV)
+   * - 85 C, seed 70002
+     - trapezoidal, trtol 10
+     - 24
+     - 4053
+     - 0
+     - 1.7946 (+0.31 %)
+     - 365.01 (+0.26 mV)
+     - 279.60 (+0.57 mV)
+   * - 85 C, seed 70002
+     - trapezoidal, trtol 10, gshunt 1e-12 (chosen)
+     - 27
+     - 4036
+     - 0
+     - 1.7945 (+0.31 %)
+     - 365.01 (+0.26 mV)
+     - 279.60 (+0.57 mV)
+   * - 85 C, seed 70002
+     - trapezoidal, trtol 12
+     - 24
+     - 3822
+     - 0
+     - 1.7938 (+0.27 %)
+     - 365.67 (+0.92 mV)
+     - 279.81 (+0.78 mV)
+
+Trtol 10 keeps every figure within its bound on all six decks, with gshunt as well: write_ns
+within 0.59 %, read_split_mv within 1.38 mV and read_pre_mv within 0.75 mV. Trtol 12 puts
+read_split_mv 2.90 mV high without mismatch at -40 C, so the deck takes trtol 10.
+
+The whole row on the deck of commit 6724e52, ``signoff sim signoff/khaps.toml mc_rw --corner ss
+--at vdd=1.08 --at temp=-40,85 --samples 100 -j 3``, found no operating point in sample 38 at
+-40 C: dynamic and true gmin stepping, source stepping and the transient operating point all
+failed. With ``gshunt=1e-12``, 1 pS from every node to ground, the operating points of all 200
+samples converged, in 320 iterations on average. gshunt moves write_ns by at most 2.3 ps and the
+splits by at most 0.08 mV on the six decks above, so the deck keeps it.
+
+On the deck of commit 1a40a54, which has gshunt, the same call gave 0 failures in every one of
+the 200 samples, and the row was met. write_ns ranged from 1.662 to 1.791 ns at -40 C and from
+1.732 to 1.844 ns at 85 C, read_split_mv from 314 to 527 mV and from 330 to 508 mV, and
+read_pre_mv from 208 to 392 mV and from 194 to 321 mV. The call took 5175 s of CPU (user and
+system time, signoff's own included), 25.9 s a run, and 1741 s of wall time with three runs at
+once.
+
+The CPU times per run come from ``/usr/bin/time`` around ``signoff sim signoff/khaps.toml mc_rw
+--corner ss --at vdd=1.08 --at temp=-40 --samples 10 --seed 7 -j 1``, run at once in copies of
+commits 4bba582 and 566fb1d (the last CI run before the retention devices) and in the tree of
+commit 1a40a54, while other simulations shared the machine. All three gave 0 failures in all ten
+samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - CPU s for 10 runs
+     - CPU s a run
+   * - commit 566fb1d, before the retention devices
+     - 313.0
+     - 31.3
+   * - commit 4bba582, with the retention devices
+     - 406.9
+     - 40.7
+   * - commit 1a40a54
+     - 276.9
+     - 27.7
+
+The cut takes 31.9 % off a run of the deck of 4bba582, and leaves a run 11.5 % cheaper than before
+the retention devices. Two earlier pairs of the same calls on the new circuit, before gshunt, gave
+34.3 % and 30.4 % less than 4bba582, so the saving measured this way moves by a few percent with
+the other work on the machine. The Newton iterations without mismatch fell by 37 % at -40 C (6803
+to 4286, 136 of them in the operating point) and by 33 % at 85 C (6327 to 4251, 250 in the
+operating point). The operating point of a mismatch sample takes 320 iterations and about 3 s of
+CPU on average, since each of its iterations costs about twice a transient one.
+
+The planted fault ``write_pulse_driver_long_l`` reruns the model bench at all five corners on a
+patched copy, and March C- fails there before the whole-macro read, which took about two thirds
+of the bench's CPU. The bench now stops after printing march_fails when March C- fails on the
+model (commit 6724e52). march_on_model fails as before, and model_agreement fails for want of its
+figure, so a clean run whose March C- fails still fails both rows. A clean run still makes the
+whole-macro read. On a clean copy of commit 6724e52 at tt it printed march_fails 0 and
+access_error_pct 1.88 in 135.3 s of the bench's own CPU.
+
+The fault's cost was measured with ``signoff sim signoff/khaps.toml model --corner tt,ss,ff,sf,fs
+-j 1`` in two copies with the patch applied, one of commit 4bba582 and one of commit 6724e52. In
+both, the wake time returned the model's default of 5.0 ns, because the wake block run is not
+built on these commits. The copy of 4bba582 also took the isolation subcircuit and a RET source
+into its reduced decks, without which its timing deck stops at once. Both copies printed 320
+failing reads at every corner. The table gives the bench's own CPU line at each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Copy
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+     - Sum
+   * - commit 4bba582
+     - 120.6
+     - 128.7
+     - 145.3
+     - 125.7
+     - 144.4
+     - 664.7
+   * - commit 6724e52
+     - 55.9
+     - 44.4
+     - 56.6
+     - 53.0
+     - 55.0
+     - 264.9

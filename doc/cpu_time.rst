@@ -177,3 +177,14 @@ time point. No cut was needed to stay within 180 CPU-minutes.
 
 ``signoff run`` starts the runs in the order of the ``[[bench]]`` entries, which list the
 longest single runs first.
+
+Cut ahead of the retention rows
+-------------------------------
+
+Before the retention rows were added, ``mc_rw`` and the model bench's planted fault were cut
+(``doc/bench_settings.rst``, Cut ahead of the retention rows). On one machine with other work
+beside it, ten ``mc_rw`` runs of seed 7 at ss, 1.08 V, -40 C took 40.7 s of CPU a run on commit
+4bba582, which first carried the retention devices, 27.7 s on commit 1a40a54 and 31.3 s on commit
+566fb1d, before the retention devices. The model bench on the planted fault's copy took 664.7 s
+of CPU over its five corners on commit 4bba582 and 264.9 s on commit 6724e52. The table above
+still gives the run of 89a8087 and is remade from the next CI run.
