@@ -20,7 +20,10 @@ holds its value only from 1.0 ns before to 0.5 ns after the rising edge and is a
 complement otherwise, so the setup and hold times are exercised in every run. RET is held low through 500 ohm in every bench except the retention benches. A macro full of
 latches has no operating point that ngspice can find, so each whole-macro run starts from the
 array's initial condition with the supply ramping up in 1 ns, then runs one idle cycle and one
-unmeasured read before anything is judged.
+unmeasured read before anything is judged. The macro wakes from that power-up as it does from
+retention, with its control and hold latches cleared, well before the first judged cycle.
+``mc_rw`` is smaller and starts from its operating point with every latch held by initial
+condition, the supply up and ret_hold low, and the run stops if either is not so.
 
 .. list-table::
    :header-rows: 1
@@ -80,7 +83,7 @@ unmeasured read before anything is judged.
      - lead_ns, tail1_pct, tail2_pct
    * - mc_rw
      - row 15 and column 15 cells, slice 3, replica, row 15 decoder path and the control, other columns lumped
-     - one idle cycle, then on the far cell (row 15, column 15), which starts at 0, write 1, read it, write 0, read it; then every one of the 31 cells must hold its data
+     - from its operating point, the first edge at 2 ns, on the far cell (row 15, column 15), which starts at 0, write 1, read it, write 0, read it; then every one of the 31 cells must hold its data
      - fails, write_ns, read_split_mv, read_pre_mv
    * - model
      - command ``benches/model.py``: two reduced decks of the ``mc_rw`` circuit, the offset deck without mismatch, the model in Icarus, and the whole macro

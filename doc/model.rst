@@ -184,7 +184,9 @@ exactly when a read failed. It times RET at the model's port and prints the time
 as ``march_retention_ns`` only when RET rose once and fell again with exactly the 192
 accesses of up(w0) and up(r0, w1) behind it, and 0 otherwise. The bench fails when that time
 is under 1000 ns. The bench exits non-zero when a simulation, a crossing or a measurement
-fails.
+fails. When March C- fails on the model the bench stops after printing march_fails and leaves out the
+whole-macro read, which has nothing left to show, so a planted fault that moves a block figure
+costs the block decks and the model runs alone.
 
 The read bench ties RET low. Both benches take T_WAKE_NS from the wake deck. Its 0.55 pF on
 vddp stands for the supply capacitance of the three slices and the row decoder that the reduced
