@@ -116,7 +116,8 @@ make test    # regenerated netlists, the drawn blocks and their rule check, the 
 |---|---|---|
 | `make tt` | `make pex`, then four decks in parallel, one for each background (all 0, all 1, checkerboard, inverse checkerboard), extracted slice and array | `runs/tt.md` |
 | `make corners` | the same four decks at every corner of `signoff/khaps.toml`, one deck a core (`JOBS=N`), from a copy of the netlists; a deck with a result is not run again | `runs/corners.md` |
-| `make crossings` | each bench once, without mismatch, at the crossings in `benches/crossings.toml` | `runs/crossings.md` |
+| `make crossings` | each bench once, without mismatch, at the crossings in `benches/crossings.toml`, the retention benches among them | `runs/crossings.md` |
+| `make breakdown` | the settled standby at ff block by block and the periphery's supply in a read at ss, on the design before the retention mode (`doc/breakdown.rst`) | `doc/breakdown.rst` |
 | `make layout` | draws the slice, the array and the test layout of one slice under four array columns, with `doc/colslice.png` and `doc/array.png`, runs the kit's DRC and LVS on each through `signoff`, then `layout/rules.py` | printed |
 | `make pex` | `make layout`, then `signoff extract` of the slice and the array into `build/extracted/` | printed |
 | `make model` | the model bench at typical: block figures, March C- on the model, and the far-word read on the model and on the transistor macro (`doc/model.rst`) | printed |
@@ -125,7 +126,7 @@ make test    # regenerated netlists, the drawn blocks and their rule check, the 
 | `make record RUN=DIR` | copies the figures, verdicts and offset samples of the last `signoff run` in the checkout `DIR` into `runs/signoff/` | `runs/signoff/` |
 | `make datasheet` | `doc/datasheet.md` and its plots from the records in `runs/`, with the tail currents at the replica crossing simulated at ss and ff | `doc/datasheet.md` |
 
-While you work on one bench, run it alone at one corner with `signoff sim signoff/khaps.toml macro --corner tt -j 2`. The benches, their sequences and figures are described in `doc/benches.rst`, their step settings in `doc/bench_settings.rst`, and their CPU time in CI in `doc/cpu_time.rst`.
+While you work on one bench, run it alone at one corner with `signoff sim signoff/khaps.toml macro --corner tt -j 2`. The benches, their sequences and figures are described in `doc/benches.rst`, their step settings in `doc/bench_settings.rst`, and their CPU time in CI in `doc/cpu_time.rst`. The retention mode is described in `doc/retention.rst`.
 
 ## Files
 
