@@ -250,3 +250,14 @@ gave 55.4 mV at the crossing but 3.74 ns of access at ss, 85 C (3.53 ns before).
 0.6 um it gave 54.0 mV and 3.65 ns, and the first skew with the wait capacitor cut to 0.75 um gave
 54.2 mV and 3.70 ns. The skew lengthened the wait by more at ss than at the crossing, so it does
 not follow the gain, and the design keeps its detector.
+
+Column written twice after a leakage trim
+-----------------------------------------
+
+The CI run of commit 1aa3e53 failed ``address_tt``: word 0 read 1010, the data of word 1, and
+word 2 read 1100, the data of word 3. Each corrupted word had been written just before a write
+to the next column of the same row. The column-select NAND pull-ups had been lengthened from
+L = 0.13 to 0.25 um to cut their standby leakage, which halved the drive that deselects the last
+column when the address changes, so the last column's pass gates were still open when the next
+write pulse pulled the data line. The ``macro`` bench writes the far and near words alone and
+did not show it. The pull-ups are back at L = 0.13 um.

@@ -138,32 +138,32 @@ xa1p ra1_b ra1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ as xa1n
 * column 0
 xc0n1 cs0_b ra1_b cx0 vss sg13_lv_nmos w=1u l=0.13u $ NAND2, drives eight 1.5 um mux PMOS, about 25 fF
 xc0n2 cx0 ra0_b vss vss sg13_lv_nmos w=1u l=0.13u $ as xc0n1
-xc0p1 cs0_b ra1_b vdd vdd sg13_lv_pmos w=1u l=0.25u $ deselects, settled long before the wordline, L 0.25 leaks a seventh as much
-xc0p2 cs0_b ra0_b vdd vdd sg13_lv_pmos w=1u l=0.25u $ as xc0p1
+xc0p1 cs0_b ra1_b vdd vdd sg13_lv_pmos w=1u l=0.13u $ as xc0n1, deselects the last column before the next write pulse, so no longer L
+xc0p2 cs0_b ra0_b vdd vdd sg13_lv_pmos w=1u l=0.13u $ as xc0p1
 xc0bn cs0 cs0_b vss vss sg13_lv_nmos w=1u l=0.13u $ eight 1 um mux NMOS and wire, about 20 fF
 xc0bp cs0 cs0_b vdd vdd sg13_lv_pmos w=3u l=0.25u $ off in standby on three columns, long L for leakage
 
 * column 1
 xc1n1 cs1_b ra1_b cx1 vss sg13_lv_nmos w=1u l=0.13u $ as column 0
 xc1n2 cx1 ra0 vss vss sg13_lv_nmos w=1u l=0.13u $ as column 0
-xc1p1 cs1_b ra1_b vdd vdd sg13_lv_pmos w=1u l=0.25u $ as column 0
-xc1p2 cs1_b ra0 vdd vdd sg13_lv_pmos w=1u l=0.25u $ as column 0
+xc1p1 cs1_b ra1_b vdd vdd sg13_lv_pmos w=1u l=0.13u $ as column 0
+xc1p2 cs1_b ra0 vdd vdd sg13_lv_pmos w=1u l=0.13u $ as column 0
 xc1bn cs1 cs1_b vss vss sg13_lv_nmos w=1u l=0.13u $ as column 0
 xc1bp cs1 cs1_b vdd vdd sg13_lv_pmos w=3u l=0.25u $ as column 0
 
 * column 2
 xc2n1 cs2_b ra1 cx2 vss sg13_lv_nmos w=1u l=0.13u $ as column 0
 xc2n2 cx2 ra0_b vss vss sg13_lv_nmos w=1u l=0.13u $ as column 0
-xc2p1 cs2_b ra1 vdd vdd sg13_lv_pmos w=1u l=0.25u $ as column 0
-xc2p2 cs2_b ra0_b vdd vdd sg13_lv_pmos w=1u l=0.25u $ as column 0
+xc2p1 cs2_b ra1 vdd vdd sg13_lv_pmos w=1u l=0.13u $ as column 0
+xc2p2 cs2_b ra0_b vdd vdd sg13_lv_pmos w=1u l=0.13u $ as column 0
 xc2bn cs2 cs2_b vss vss sg13_lv_nmos w=1u l=0.13u $ as column 0
 xc2bp cs2 cs2_b vdd vdd sg13_lv_pmos w=3u l=0.25u $ as column 0
 
 * column 3
 xc3n1 cs3_b ra1 cx3 vss sg13_lv_nmos w=1u l=0.13u $ as column 0
 xc3n2 cx3 ra0 vss vss sg13_lv_nmos w=1u l=0.13u $ as column 0
-xc3p1 cs3_b ra1 vdd vdd sg13_lv_pmos w=1u l=0.25u $ as column 0
-xc3p2 cs3_b ra0 vdd vdd sg13_lv_pmos w=1u l=0.25u $ as column 0
+xc3p1 cs3_b ra1 vdd vdd sg13_lv_pmos w=1u l=0.13u $ as column 0
+xc3p2 cs3_b ra0 vdd vdd sg13_lv_pmos w=1u l=0.13u $ as column 0
 xc3bn cs3 cs3_b vss vss sg13_lv_nmos w=1u l=0.13u $ as column 0
 xc3bp cs3 cs3_b vdd vdd sg13_lv_pmos w=3u l=0.25u $ as column 0
 .ends
