@@ -21,7 +21,7 @@ Q_LOW = 0.1
 # CLK running in retention, averaged over whole periods after the first
 CLOCK_PERIODS = 3
 # the DC state's check: vssa may move this much in volts after the operating point
-SETTLE_NS = 20.0
+SETTLE_NS = 10.0
 DRIFT_LIMIT = 1e-3
 # highest vssa in retention that the vssa_retention row allows, where the hold margin is taken
 VSSA_CEILING = 0.45

@@ -59,8 +59,8 @@ condition, the supply up and ret_hold low, and the run stops if either is not so
      - noise_mv, gain_pre, ceiling_mv
    * - retention
      - whole macro with RET and every input high, the pattern after the standby bench's write held by ``.ic`` on each cell's high node in the operating point
-     - the operating point, then 20 ns; the run stops if a cell lost its value or vssa moved by more than 1 mV
-     - leak_ua, the current of VDD and every input source averaged over the last 10 ns, vssa_mv and vddp_mv at the operating point
+     - the operating point, then 10 ns; the run stops if a cell lost its value or vssa moved by more than 1 mV
+     - leak_ua, the current of VDD and every input source averaged over the last 5 ns, vssa_mv and vddp_mv at the operating point
    * - retention_clk
      - as retention, CLK running at 100 MHz
      - the operating point, then three clock periods

@@ -173,7 +173,7 @@ devices where the access time does not depend on them, never an NMOS:
      - Devices
      - Change
    * - control
-     - column-select NAND pull-ups, the reset chain's delay stages
+     - the reset chain's delay stages
      - L from 0.13 to 0.25 um
    * - registers (``spice/dff.sp``)
      - master, slave input and output PMOS
@@ -190,7 +190,8 @@ devices where the access time does not depend on them, never an NMOS:
 
 With the trims the same bench gives 0.926 uA after a read and 0.897 uA after a write (``signoff
 sim signoff/khaps.toml standby --corner ff`` on commit 8352d41), back under the figure before the
-mode. The 0.8 uA target for settled standby under mismatch is not reached. About 0.37 uA of the
+mode. The column-select pull-ups were lengthened too, and put back when the address bench showed
+that the write needs them (``doc/design_notes.rst``). The 0.8 uA target for settled standby under mismatch is not reached. About 0.37 uA of the
 macro's settled standby is the array's own leakage, 0.13 uA of it through the access devices into
 the precharged bitlines, which no periphery trim can cut.
 
