@@ -261,3 +261,14 @@ L = 0.13 to 0.25 um to cut their standby leakage, which halved the drive that de
 column when the address changes, so the last column's pass gates were still open when the next
 write pulse pulled the data line. The ``macro`` bench writes the far and near words alone and
 did not show it. The pull-ups are back at L = 0.13 um.
+
+Precharge buffer fed from the collapsed supply
+----------------------------------------------
+
+At the crossing sf, 1.32 V, -40 C, ``make crossings`` on commit 5212034 gave a retention current
+of 0.417 uA with CLK running, against 0.215 uA at ff, 85 C. There the fast header leaks more than
+the slow periphery, vddp floats to a partial level, and so does pch_n, the control's output into
+the always-on precharge buffer, whose inverter then drew crossing current. The buffer is now a
+NAND of pch_n and RET's complement, whose stack is off in retention, and the same call gave
+0.011 uA. RET's complement rises at the wake's start, so the precharge turns on as vddp comes up,
+as before.

@@ -51,7 +51,11 @@ xhold_p4 ret_hold ret_hold_b vdd vdd sg13_lv_pmos w=1u l=0.5u $ off in normal mo
 
 * drive precharge
 * The buffer is always on, so the precharge is off while vddp is down and the bitlines float
-* rather than leak into the collapsed supply. It turns on again as vddp comes up.
-xpch_n pch_b pch_n vss vss sg13_lv_nmos w=1.5u l=0.13u $ 17 precharge units, about 50 fF, off in retention
+* rather than leak into the collapsed supply. It turns on again as vddp comes up. It is a NAND
+* with ret_b, because pch_n floats to a partial level with vddp in retention, which would draw
+* crossing current through an inverter.
+xpch_n1 pch_b pch_n pch_x vss sg13_lv_nmos w=3u l=0.13u $ 17 precharge units, about 50 fF, stack doubled
+xpch_n2 pch_x ret_b vss vss sg13_lv_nmos w=3u l=0.13u $ as xpch_n1, off in retention
 xpch_p pch_b pch_n vdd vdd sg13_lv_pmos w=6u l=0.25u $ off in standby, long L for leakage
+xpch_p2 pch_b ret_b vdd vdd sg13_lv_pmos w=0.6u l=0.5u $ holds the precharge off in retention, L 0.5 for leak in normal mode
 .ends retention
