@@ -11,7 +11,7 @@ PORTS = ["clk"] + INPUTS + ["ret"]
 # every source that feeds a macro, whose currents add up to its retention current
 SOURCES = ["vdd"] + PORTS
 
-# wake: a short hold from the DC state, RET low, then two reads in the far row
+# wake: a short hold from the retention state, RET low, then a read of the far word
 HOLD_NS = 1.0
 WAKE_LIMIT_NS = 10.0
 TAIL_NS = 6.0

@@ -2,21 +2,21 @@
 .subckt retention ret vddp pch_n ret_hold foot_on head_small_b head_main_b pch_b vdd vss
 
 * complement ret
-xret_n ret_b ret vss vss sg13_lv_nmos w=0.3u l=0.13u $ four gate inputs
+xret_n ret_b ret vss vss sg13_lv_nmos w=0.3u l=0.13u $ seven small gate inputs
 xret_p ret_b ret vdd vdd sg13_lv_pmos w=0.6u l=0.25u $ off in retention, L 0.25 for leak
 
 * drive the footer
 xfoot_n foot_on ret vss vss sg13_lv_nmos w=0.3u l=0.13u $ turns the footer off at entry, no hurry
-xfoot_p foot_on ret vdd vdd sg13_lv_pmos w=2u l=0.25u $ footer gate, about 40 fF, on within 0.2 ns of the wake, off in retention
+xfoot_p foot_on ret vdd vdd sg13_lv_pmos w=2u l=0.25u $ footer gate, about 30 fF, pulls vssa down within about 0.3 ns of the wake, off in retention
 
 * drive the small header
 xsmall_n head_small_b ret_b vss vss sg13_lv_nmos w=0.6u l=0.13u $ opens the small stack at the wake
-xsmall_p head_small_b ret_b vdd vdd sg13_lv_pmos w=0.6u l=0.5u $ on in retention, L 0.5 since width costs no leak there
+xsmall_p head_small_b ret_b vdd vdd sg13_lv_pmos w=0.6u l=0.5u $ on in retention, off in normal mode, L 0.5 for leak
 
 * sense vddp near VDD
 * NAND of vddp and ret_b, with a weak stack so that it trips high on vddp. Its ret_b input
 * keeps the stack off in retention, where vddp sits near 0.
-xsense_n1 up vddp up_x vss sg13_lv_nmos w=0.3u l=0.13u $ weak stack against the PMOS, trips near 0.7 VDD
+xsense_n1 up vddp up_x vss sg13_lv_nmos w=0.3u l=0.13u $ weak stack against the PMOS, so it trips with vddp well above half VDD
 xsense_n2 up_x ret_b vss vss sg13_lv_nmos w=0.3u l=0.13u $ as xsense_n1
 xsense_p1 up vddp vdd vdd sg13_lv_pmos w=1u l=0.25u $ raises the trip point, L 0.25 for leak
 xsense_p2 up ret_b vdd vdd sg13_lv_pmos w=0.3u l=0.25u $ holds up high in retention
@@ -24,7 +24,7 @@ xsense_p2 up ret_b vdd vdd sg13_lv_pmos w=0.3u l=0.25u $ holds up high in retent
 * drive the main header
 xmain_n1 up_b up vss vss sg13_lv_nmos w=0.3u l=0.13u $ first stage, drives the final stage and the wake delay
 xmain_p1 up_b up vdd vdd sg13_lv_pmos w=1u l=0.25u $ as xmain_n1
-xmain_n2 head_main_b up_b vss vss sg13_lv_nmos w=1u l=0.13u $ the header gate in about 1 ns, the slope keeps the second inrush step small
+xmain_n2 head_main_b up_b vss vss sg13_lv_nmos w=1u l=0.13u $ small against the header's gate, so the second step's slope keeps its inrush small
 xmain_p2 head_main_b up_b vdd vdd sg13_lv_pmos w=1u l=0.5u $ turns the header off at entry, no hurry, L 0.5 for leak
 
 * wait for precharge
