@@ -17,12 +17,16 @@ COLUMN = 15
 # first rising edge, after one setup time and a quiet nanosecond from the operating point
 FIRST_EDGE_NS = 2.0
 
-# Integration options and step ceiling, chosen against a 10 ps Gear run of this deck. The operating
-# point's first Newton attempt meets a singular matrix, so noopiter goes straight to gmin stepping.
-# Without gshunt, 1 pS from every node to ground, one of the row's 200 samples found no operating
-# point. It moves write_ns by at most 2.3 ps and the splits by at most 0.08 mV.
-OPTIONS = "method=trap trtol=10 noopiter gshunt=1e-12"
+# Integration options and step ceiling, chosen against a 10 ps Gear run of this deck. Without gshunt,
+# 1 pS from every node to ground, one of the row's 200 samples found no operating point. It moves
+# write_ns by at most 2.3 ps and the splits by at most 0.08 mV.
+OPTIONS = "method=trap trtol=10 gshunt=1e-12"
 CEILING_PS = 1000
+# Operating point by a 20 ns transient in 100 ps steps, with the initial conditions held, for every
+# sample. Newton, gmin and source stepping found no operating point in 4 of the 200 samples at ss,
+# -40 C (3, 10, 83 and 90), where the KLU matrix went singular. In samples 1, 3, 83 and 90
+# this start moved write_ns by at most 3 ps and the splits by at most 0.2 mV against Newton's.
+OPTRAN = "optran 0 0 0 100p 20n 0"
 
 # Array wiring from the drawn array's extraction (capacitance only), column 15, row 15 and the replica
 # row and column. Each bitline couples to its partner, which a read leaves floating, so that part
@@ -327,7 +331,7 @@ def main():
     # Take the checks on the 50 ps grid of linearize, because a step ceiling above their 0.3 ns
     # window could leave a window without a time point, and an empty window would pass.
     nodes = ["v(vdd)"] + list(dict.fromkeys(node for node, _, _ in checks))
-    lines += ["", ".control", f"tran 50p {stop:g}n 0 {CEILING_PS}p"] + awake_check()
+    lines += ["", ".control", OPTRAN, f"tran 50p {stop:g}n 0 {CEILING_PS}p"] + awake_check()
     lines += ["set run_plot = $curplot",
               f"linearize {' '.join(nodes)}", "let half = vecmax(v(vdd)) / 2", f"let fails = {len(checks)}"]
     for node, end, value in checks:

@@ -1243,9 +1243,8 @@ The deck now differs in three ways.
        by initial conditions. The first edge comes at 2 ns, and the idle cycle is gone. The run
        stops with an error when its operating point does not have vddp up and ret_hold low.
      - No simulated time goes into the power-up. A latch left free settles at mid-rail in the
-       operating point, so each one is held. ``noopiter`` sends the operating point straight to
-       gmin stepping, since its first Newton attempt meets a singular matrix, and ``gshunt``
-       lets it converge in every sample (below).
+       operating point, so each one is held. ``gshunt`` lets it converge in more samples, and
+       the operating point is found by a short transient in every sample (below).
    * - The isolation copy (``isolation_slice3``) leaves out the gates of data pins 0 to 2 and the Q
        clamps of the three slices left out, with their pins' sources.
      - They drove nothing in the deck. 21 of the deck's 758 MOS devices go.

@@ -23,7 +23,9 @@ array's initial condition with the supply ramping up in 1 ns, then runs one idle
 unmeasured read before anything is judged. The macro wakes from that power-up as it does from
 retention, with its control and hold latches cleared, well before the first judged cycle.
 ``mc_rw`` is smaller and starts from its operating point with every latch held by initial
-condition, the supply up and ret_hold low, and the run stops if either is not so.
+condition, the supply up and ret_hold low, and the run stops if either is not so. ngspice finds
+that operating point by a 20 ns transient in 100 ps steps (``optran``), since Newton, gmin and
+source stepping failed in four of the row's 200 samples.
 
 .. list-table::
    :header-rows: 1
