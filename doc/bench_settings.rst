@@ -1641,3 +1641,28 @@ failing reads at every corner. The table gives the bench's own CPU line at each 
      - 53.0
      - 55.0
      - 264.9
+
+Operating point by a short transient
+------------------------------------
+
+In the CI run of commit bbbd683, four of the 200 runs gave no value: samples 3, 10, 83 and 90
+at -40 C found no operating point. Newton, dynamic and true gmin stepping, source stepping and
+ngspice's own transient operating point (100 ns steps up to 10 us) all failed, with KLU reporting
+a singular matrix. Run by hand on those decks, the sparse solver found the operating point of
+samples 3, 10 and 83 but not of 90 with ``noopiter``, and of 90 only after 75 s of CPU without it.
+An ``optran 0 0 0 100p 20n 0`` line before the ``tran`` skips Newton and both steppings and finds
+the operating point by a 20 ns transient in 100 ps steps with the initial conditions held. It
+converged in all four, and against Newton's operating point in samples 1, 3 and 83 (and against
+the sparse solver's in 90) it moved write_ns by at most 3 ps and the splits by at most 0.2 mV.
+The deck now takes that start in every sample. Its transient operating point takes about 850
+Newton iterations, against about 320 for Newton's, which adds about 12 % to a run's 4301
+transient iterations. A 5 ns transient took about 500 and moved the figures by at most 1 ps more
+in samples 1, 83 and 90, but at ss, 85 C the wake of a periphery that starts from zero takes
+about 7 ns, so the deck keeps 20 ns.
+
+The whole row on commit 81fe514, ``signoff sim signoff/khaps.toml mc_rw --corner ss --at
+vdd=1.08 --at temp=-40,85 --samples 100 -j 6``, gave 0 failures in all 200 samples. write_ns
+ranged from 1.662 to 1.748 ns at -40 C and from 1.731 to 1.811 ns at 85 C, read_split_mv from
+294.2 to 505.3 mV and from 317.6 to 482.4 mV, and read_pre_mv from 205.3 to 407.0 mV and from
+192.4 to 342.2 mV. The call took 7043 s of CPU (user and system time, signoff's own included),
+35.2 s a run, with six runs at once beside two other simulations.
