@@ -314,6 +314,8 @@ def main():
               "| Setup of CE, WE, A, D before the rising clock edge | 1.0 | | ns |",
               "| Hold of CE, WE, A, D after the rising clock edge | 0.5 | | ns |",
               f"| Clock to Q valid at 1.08 V, 20 fF load | | 5.0 (worst figure {max(access.values()):.2f}) | ns |",
+              "| RET rising after the rising edge of the last access, which an idle cycle follows | 10 | | ns |",
+              "| RET falling to the first rising edge of an access (t_wake) | 10 | | ns |",
               "", "## Operating range", "",
               "| Parameter | Min | Max | Unit |", "|---|---|---|---|",
               "| Supply VDD | 1.08 | 1.32 | V |", "| Temperature | -40 | 85 | C |", "",

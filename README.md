@@ -2,6 +2,8 @@
 
 Khaps is the array and read/write periphery of a 64-word by 4-bit synchronous SRAM macro on IHP SG13G2, the retention RAM of a microcontroller. It runs from 1.08 to 1.32 V with a 100 MHz clock over -40 to 85 C. Every block is a hand-written transistor netlist on the kit's `sg13_lv_nmos` and `sg13_lv_pmos` devices and its rppd resistors, simulated in ngspice. The column slice is drawn in KLayout from the kit's PCells and the 6T bitcell and array from plain shapes, and every bench simulates the slice from its extracted netlist and every whole-macro bench the array from its own.
 
+The cells hold their data on the always-on supply VDD, and the rest of the periphery runs from a gated supply vddp behind a header. When you raise RET, the macro enters its retention mode: a footer opens the cells' source line vssa, which a clamp holds a few hundred millivolts above VSS, the header turns vddp off, and an always-on part of the macro isolates every input and holds every wordline and Q low (`doc/retention.rst`).
+
 A read is sensed by a pre-amplified latch: two resistor-loaded common-source stages with NMOS input pairs, biased only while `pae` is high, ahead of a cross-coupled latch fired by `sae`. A replica bitline at the far end of a replica wordline starts the sense, so the data-line split tracks the far cell at every corner, and `sae` then waits for an rppd and MOS-gate copy of the preamplifier's stage time constant, so the preamplifier's output tracks its loads over process and the rppd corners. `pae` rises straight from the clock edge and falls one stage after the sense in reads and writes alike.
 
 ```
@@ -20,6 +22,10 @@ A read is sensed by a pre-amplified latch: two resistor-loaded common-source sta
  | predecode,       |  rwl       | replica row and column  |
  | 17 drivers       |----------->|                         |
  +------------------+            +-------------------------+
+
+ always on, on VDD: isolation.sp (input gates, CLK's first stage, Q clamps), retention.sp
+ (ret_hold, wake delay, switch drives, precharge buffer), switches.sp (vssa footer and clamp,
+ vddp header), the wordline clamps in rowdec.sp and the cells of array.sp
 ```
 
 ## Ports
@@ -161,7 +167,7 @@ While you work on one bench, run it alone at one corner with `signoff sim signof
 | self-test benches | tests/bist/ | The controller around the model with planted stuck cells and a late-launch case, and its reset test. |
 | flow | flow/ | One script and its configuration, constraints and reports for the stock OpenROAD flow on sg13g2_stdcell. |
 
-Every file in `spice/` is hand-written except `array.sp` and `array4.sp` (the four columns of the test layout), which `spice/gen_array.py` types out. The bench decks `benches/macro.sp`, `address.sp`, `standby.sp`, `standby_settled.sp` and `mc_rw.sp`, and their vector files, are written by `benches/gen_macro.py` and `benches/gen_mc_rw.py`, `benches/gen_mc.py` writes `mc.sp` for `make mc`, `benches/gen_bias.py` writes the bias deck `benches/bias.sp` from the macro deck, `benches/gen_array_read.py` writes the array's deck `array_read.sp`, `benches/gen_testslice_rw.py` the test layout's deck `testslice_rw.sp`, and `benches/gen_corners.py` writes the decks of `make corners`. `benches/offset.sp` and `benches/noise.sp` are hand-written. `benches/measure_macro.py` measures the macro and address runs. `layout/colslice.py` draws the slice, `layout/array.py` the bitcell, the array and the four columns of the test layout, `layout/testslice.py` places the slice under those four columns, and `layout/rules.py` measures two of the kit's rules on each (`doc/layout_rules.rst`). `tests/` holds the tests of the scripts and the planted faults.
+Every file in `spice/` is hand-written except `array.sp` and `array4.sp` (the four columns of the test layout), which `spice/gen_array.py` types out. The bench decks `benches/macro.sp`, `address.sp`, `standby.sp`, `standby_settled.sp` and `mc_rw.sp`, and their vector files, are written by `benches/gen_macro.py` and `benches/gen_mc_rw.py`, `benches/gen_mc.py` writes `mc.sp` for `make mc`, `benches/gen_bias.py` writes the bias deck `benches/bias.sp` from the macro deck, `benches/gen_array_read.py` writes the array's deck `array_read.sp`, `benches/gen_testslice_rw.py` the test layout's deck `testslice_rw.sp`, `benches/gen_retention.py` the retention decks `retention.sp`, `retention_clk.sp`, `retention_vssa.sp`, `retention_margin.sp` and `wake.sp`, `benches/gen_breakdown.py` the breakdown decks `breakdown_standby.sp` and `breakdown_read.sp`, and `benches/gen_corners.py` writes the decks of `make corners`. `benches/offset.sp` and `benches/noise.sp` are hand-written. `benches/measure_macro.py` measures the macro and address runs. `layout/colslice.py` draws the slice, `layout/array.py` the bitcell, the array and the four columns of the test layout, `layout/testslice.py` places the slice under those four columns, and `layout/rules.py` measures two of the kit's rules on each (`doc/layout_rules.rst`). `tests/` holds the tests of the scripts and the planted faults.
 
 ## Cycle
 
