@@ -4,11 +4,10 @@ CPU time in CI
 CI's budget is counted in CPU time, because a later machine may have only two cores and a CI
 run stops after 120 minutes. The project allows 180 CPU-minutes for the whole of ``.ci/run``
 with every part built, the drawn slice and array, the model, the self-test logic and its flow.
-Before the model and the flow were built it allowed 150 CPU-minutes for the rest.
 
-The figures below come from the CI run of commit 89a8087, ``.ci/run`` in a clean clone with an
-empty HOME on a machine with eight cores, while four ``make mc`` samples ran beside it on the same
-machine, which lengthens the wall time but not the CPU time of each process.
+The figures below come from the CI run of commit 171abdb, ``.ci/run`` in a clean clone with an
+empty HOME on a machine with eight cores, while ``make crossings JOBS=2`` ran beside it on the
+same machine, which lengthens the wall time but not the CPU time of each process.
 ``.ci/cpu_sample.py`` read the CPU time (user plus system) of every
 ngspice process inside the clone from ``/proc`` every 2 s, so each figure is up to 2 s short,
 and a run that ended between two reads was not seen at all. Short runs such as ``offset``
@@ -16,7 +15,7 @@ are therefore counted short, and the table is a ranking of the benches rather th
 exact cost. The flow's time below is the figure that ``flow/run.py`` printed itself. The whole
 run's CPU time is the shell's ``times`` over all its children, which counts every process that
 ``.ci/run`` waited for, ngspice, KLayout, Magic, Netgen, Yosys, OpenROAD, Icarus, pip and
-Python alike.
+Python alike. The last column gives the sums of the CI run of 89a8087, before the retention mode.
 
 .. list-table::
    :header-rows: 1
@@ -27,122 +26,185 @@ Python alike.
      - Median CPU a process (s)
      - Most (s)
      - Sum (s)
-     - Sum in the run of dc7eb93 (s)
+     - Sum in the run of 89a8087 (s)
    * - khaps
      - mc_rw
      - 200 of 200
-     - 18.9
-     - 29.1
+     - 26.6
+     - 37.2
+     - 5503
      - 4243
-     - 4314
    * - khaps
      - macro
      - 15 of 15
-     - 160.3
-     - 164.3
+     - 206.6
+     - 234.6
+     - 3133
      - 2378
-     - 2067
-   * - khaps
-     - offset
-     - 503 of 505
-     - 1.3
-     - 2.2
-     - 609
-     - 533
    * - khaps
      - standby_settled, 10 samples at ff
      - 10 of 10
-     - 54.6
-     - 60.5
+     - 89.0
+     - 93.5
+     - 879
      - 549
-     - 580
+   * - khaps
+     - offset
+     - 505
+     - 1.6
+     - 3.4
+     - 791
+     - 609
    * - khaps
      - address
      - 1 of 1
-     - 414.0
-     - 414.0
+     - 672.1
+     - 672.1
+     - 672
      - 414
-     - 435
    * - khaps
-     - model, four decks at each of five corners
-     - 20 of 20
-     - 12.0
-     - 48.6
+     - model, five decks at each of five corners
+     - 25
+     - 10.2
+     - 77.2
+     - 640
      - 357
-     - 445
+   * - khaps
+     - retention, 10 samples at ff
+     - 10 of 10
+     - 55.9
+     - 76.0
+     - 563
+     - not built
+   * - khaps
+     - wake, the access row's ten points and ff
+     - 11 of 11
+     - 43.2
+     - 53.7
+     - 481
+     - not built
    * - khaps
      - planted fault ``write_pulse_driver_long_l``, the model bench at five corners on the patched copy
-     - 18
-     - 15.4
-     - 50.9
+     - 20
+     - 9.0
+     - 38.7
+     - 278
      - 349
-     - 418
-   * - colslice
-     - offset
-     - 100 of 100
-     - 1.4
-     - 2.4
-     - 141
-     - 96
    * - khaps
      - planted fault ``sae_without_read_gate``, macro at tt on the patched copy
-     - 1 of 1
-     - 127.7
-     - 127.7
+     - 1
+     - 198.8
+     - 198.8
+     - 199
      - 128
+   * - colslice
+     - offset
+     - 100
+     - 1.5
+     - 2.8
+     - 151
      - 141
    * - khaps
      - standby, after a read and after a write
      - 1 of 1
-     - 91.6
-     - 91.6
+     - 114.4
+     - 114.4
+     - 114
      - 92
-     - 83
+   * - khaps
+     - retention_vssa, every corner at -40 and 85 C
+     - 10 of 10
+     - 10.9
+     - 15.1
+     - 109
+     - not built
    * - array
      - array_read, three corners
      - 3 of 3
-     - 25.8
-     - 27.5
+     - 34.2
+     - 36.2
+     - 105
      - 79
+   * - khaps
+     - planted fault ``data_input_without_isolation``, retention_clk at ff on the patched copy
+     - 1
+     - 70.7
+     - 70.7
+     - 71
+     - not built
+   * - khaps
+     - retention_clk, ff
+     - 1 of 1
+     - 60.4
+     - 60.4
+     - 60
      - not built
    * - testslice
      - testslice_rw, three corners
      - 3 of 3
-     - 7.9
-     - 8.1
+     - 13.5
+     - 13.5
+     - 38
      - 23
+   * - khaps
+     - retention_margin, 300 samples
+     - 80 of 300
+     - 0.2
+     - 0.8
+     - 19
+     - not built
+   * - khaps
+     - noise, 20 supply and temperature points over the five corners
+     - 10 of 20
+     - 0.2
+     - 0.7
+     - 2
+     - 1
+   * - tool
+     - vvp (Icarus)
+     - 1
+     - 0.1
+     - 0.1
+     - 0
      - not built
    * - khaps
      - flow (printed by ``flow/run.py``)
      - 1
+     - 109
+     - 109
+     - 109
      - 64
-     - 64
-     - 64
-     - 87
-   * - khaps
-     - noise, 20 supply and temperature points over the five corners
-     - 6 of 20
-     - 0.2
-     - 0.3
-     - 1
-     - 2
 
-The ngspice processes that were seen took 9362 s. The whole run took 169.9 CPU-minutes
-(168 min 33 s of user time and 1 min 25 s of system time) and 2417 s of wall time, within the
-180 CPU-minute budget, and would take about 85 minutes on two cores. The spec check of
-``signoff/khaps.toml`` took 2048 s of wall time and its three planted faults 226 s. The array's
-and the test layout's configurations, with their DRC, LVS and extraction, took 32 s and 11 s
-of wall time for their spec checks and under a minute each in all.
+The ngspice processes that were seen took 13808 s. The whole run took 252.6 CPU-minutes
+(250 min 16 s of user time and 2 min 18 s of system time) and 2675 s of wall time, over the
+180 CPU-minute budget (``ci_cpu_budget`` in ``signoff/pending``). On two cores it would take
+about 126 minutes, past the 120 minutes after which a CI run stops. The spec check of ``signoff/khaps.toml`` took 2291 s of wall time and its
+four planted faults 208 s.
 
 The model bench, its planted fault and the flow print their own CPU time, read from the
 kernel's accounting of the processes that they waited for, so their share is exact rather
-than sampled. In this run the model bench printed 371.0 s over its five corners (74.1 s at
-tt), the same bench on the copy with the planted fault 369.3 s, and the flow 64 s, against
-460.6 s, 444.3 s and 87 s in the run of dc7eb93. The model's far-word read on the whole macro
-took 46.5 to 49.0 s a corner. The ``bist`` bench and its planted fault take about a second each
-in Icarus. Taking those out leaves about 156.5 CPU-minutes (169.9 less 6.2, 6.2, 1.1 and well
-under 0.1) for the rest of CI, 6.5 over the earlier 150. ``mc_rw`` is the largest part of that,
-about 45 %.
+than sampled. In this run the model bench printed 663.9 s over its five corners (136.7 s at
+tt), the same bench on the copy with the planted fault 298.4 s, and the flow 109 s, against
+371.0 s, 369.3 s and 64 s in the run of 89a8087. The model bench now also runs the wake deck at
+each corner, and the planted fault stops after March C- fails (``doc/bench_settings.rst``, Cut
+ahead of the retention rows). ``mc_rw`` is the largest part of the run, about 36 % of the CPU.
+
+Growth since the run of 89a8087
+-------------------------------
+
+The run took 82.7 CPU-minutes more than that of 89a8087. The retention mode's own benches,
+``retention``, ``retention_clk``, ``retention_vssa``, ``retention_margin``, ``wake`` and the
+planted fault on isolation, took 1303 s of the sampled time, about 22 CPU-minutes. The rest of
+the growth is in benches that ran before the mode too, and part of it appears to come from the
+machine rather than the design. The slice's own offset bench, whose slice gained one device with
+the mode, took 151 s against 141 s. Run by hand side by side on this machine, ``signoff sim
+signoff/khaps.toml macro --corner tt`` (the macro at tt with its two 1.08 V points, three runs at
+once) took 638 s of user time on a copy of commit 566fb1d, the last before the mode, and 700 s
+on the tree of commit bbbd683, whose macro deck is that of 171abdb. The same three runs had taken 481 s
+on commit 177b4d1 in the side-by-side below. One ``mc_rw`` run of commit 566fb1d at ss, -40 C,
+run by hand on the machine, took 44.1 s of CPU against 21.3 s a run in the CI of that commit
+(4267 s over 200), in 6480 transient Newton iterations, against 4301 for a run of the present deck
+with about 850 more in its operating point. No cut beyond those of ``doc/bench_settings.rst`` was measured.
 
 Macro group before and after the drawn array
 --------------------------------------------
@@ -187,4 +249,4 @@ beside it, ten ``mc_rw`` runs of seed 7 at ss, 1.08 V, -40 C took 40.7 s of CPU 
 4bba582, which first carried the retention devices, 27.7 s on commit 1a40a54 and 31.3 s on commit
 566fb1d, before the retention devices. The model bench on the planted fault's copy took 664.7 s
 of CPU over its five corners on commit 4bba582 and 264.9 s on commit 6724e52. The table above
-still gives the run of 89a8087 and is remade from the next CI run.
+gives the first CI run with the retention rows.

@@ -209,7 +209,114 @@ packages. Each run leaves its decks and logs in ``build/sim_model/spec/model/COR
 Figures
 -------
 
-The figures below come from the command above on commit 9cca314, at every corner of
+The CI run of commit 171abdb, with the retention mode, printed these figures at every corner of
+``signoff/khaps.toml``. t_wake_ns comes from the wake deck at the corner, and march_retention_ns
+is the time for which March C- held RET high between two of its elements.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - clock_to_wordline_ns
+     - 0.946
+     - 1.401
+     - 0.720
+     - 1.168
+     - 0.832
+   * - clock_to_sense_ns
+     - 1.902
+     - 2.817
+     - 1.448
+     - 2.367
+     - 1.660
+   * - split_rate_mv_per_ns
+     - 273.1
+     - 159.7
+     - 400.3
+     - 193.6
+     - 342.0
+   * - offset_mv
+     - -0.693
+     - -0.693
+     - -1.162
+     - -0.693
+     - -1.162
+   * - sense_to_q_ns
+     - 0.355
+     - 0.578
+     - 0.252
+     - 0.464
+     - 0.302
+   * - write_ns
+     - 0.176
+     - 0.289
+     - 0.131
+     - 0.250
+     - 0.143
+   * - write_pulse_ns
+     - 1.549
+     - 2.350
+     - 1.151
+     - 1.947
+     - 1.342
+   * - t_wake_ns
+     - 4.944
+     - 5.962
+     - 4.575
+     - 5.216
+     - 4.825
+   * - split_at_sense_mv
+     - 261.0
+     - 226.1
+     - 291.5
+     - 232.3
+     - 283.2
+   * - model_access_ns
+     - 2.257
+     - 3.395
+     - 1.700
+     - 2.831
+     - 1.962
+   * - macro_access_ns
+     - 2.304
+     - 3.460
+     - 1.740
+     - 2.894
+     - 2.003
+   * - access_error_pct
+     - 2.06
+     - 1.87
+     - 2.32
+     - 2.17
+     - 2.07
+   * - march_fails
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - march_violations
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - march_retention_ns
+     - 1000
+     - 1000
+     - 1000
+     - 1000
+     - 1000
+
+The model is between 1.9 and 2.3 % fast at every corner, against the 10 % limit of the
+model_agreement row. Each corner's bench printed 126.6 to 136.7 s of CPU.
+
+The figures below come from the command above on commit 9cca314, before RET, at every corner of
 ``signoff/khaps.toml``. Block figures are from the reduced decks and the offset deck with the
 extracted slice, model_access_ns from the model, and macro_access_ns from the whole macro with
 the extracted slices.
