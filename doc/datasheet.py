@@ -221,13 +221,15 @@ def standby_runs(out):
                               "--corner", corner, "--samples", "0", "--out", str(folder)], cwd=ROOT,
                              capture_output=True, text=True)
         figures = {}
-        for bench, name in (("standby", "leak_ua"), ("retention_vssa", "vssa_mv"), ("retention", "leak_ua")):
-            line = re.search(rf"^{bench} {corner}: (.*)$", run.stdout, re.MULTILINE)
+        # the vssa row runs at both ends of the temperature range, the others at the corner itself
+        for bench, point, name in (("standby", "", "leak_ua"), ("retention_vssa", " temp=-40", "vssa_mv"),
+                                   ("retention_vssa", " temp=85", "vssa_mv"), ("retention", "", "leak_ua")):
+            line = re.search(rf"^{bench} {corner}{point}: (.*)$", run.stdout, re.MULTILINE)
             value = re.search(rf"\b{name}=([-0-9.e+]+)", line.group(1)) if line else None
             if value is not None:
-                figures[f"{bench}.{name}"] = float(value.group(1))
+                figures[f"{bench}{point}.{name}"] = float(value.group(1))
             elif bench != "retention" or not line or "operating point" not in line.group(1):
-                fail(f"signoff sim of standby and retention at {corner} printed no {bench} {name}:\n"
+                fail(f"signoff sim of standby and retention at {corner} printed no {bench}{point} {name}:\n"
                      f"{run.stdout}{run.stderr}")
         found[corner] = figures
     return found
@@ -241,7 +243,8 @@ def retention_plot(found, path):
     current.set_yscale("log")
     current.set_ylabel("supply and input current (uA)")
     current.legend(fontsize=7)
-    level.bar(x, [found[c]["retention_vssa.vssa_mv"] for c in CORNERS], 0.5, color="tab:green")
+    level.bar(x - 0.2, [found[c]["retention_vssa temp=-40.vssa_mv"] for c in CORNERS], 0.4, label="-40 C")
+    level.bar(x + 0.2, [found[c]["retention_vssa temp=85.vssa_mv"] for c in CORNERS], 0.4, label="85 C")
     level.axhline(450, color="grey", linestyle="--", label="ceiling")
     level.axhline(250, color="grey", linestyle=":", label="floor at ff")
     level.set_ylabel("vssa in retention (mV)")
@@ -348,18 +351,21 @@ def main():
               "held by always-on gates (`doc/retention.rst`). The table gives the supply current after a read in "
               "normal mode (the `standby` bench's 20 ns window after the clock stops) and in the DC retention state "
               "with every input high (the `retention` bench, the sum over VDD and every input), and vssa in the DC "
-              "state of the array and its switches (the `retention_vssa` bench), at every corner without mismatch, "
+              "state of the array and its switches at -40 and 85 C (the `retention_vssa` bench), at every corner "
+              "without mismatch, "
               "extracted array and slice, `signoff sim benches/datasheet.toml standby retention retention_vssa "
               f"--corner C --samples 0` on commit `{source}`. The whole macro's retention operating point does not "
               "converge at ss, -40 C, where the current is left out. "
               "The retention state is the settled one: after RET rises vssa takes microseconds to settle at ff and "
               "about a millisecond at ss, -40 C, so a short retention at a cold corner saves less.", "",
-              "| Corner | Normal standby (uA) | Retention (uA) | vssa (mV) |", "|---|---|---|---|"]
+              "| Corner | Normal standby (uA) | Retention (uA) | vssa at -40 C (mV) | vssa at 85 C (mV) |",
+              "|---|---|---|---|---|"]
     for c in CORNERS:
         retained = standby[c].get("retention.leak_ua")
         lines.append(f"| {c} | {standby[c]['standby.leak_ua']:.3f} | "
                      f"{'no operating point' if retained is None else f'{retained:.4f}'} | "
-                     f"{standby[c]['retention_vssa.vssa_mv']:.0f} |")
+                     f"{standby[c]['retention_vssa temp=-40.vssa_mv']:.0f} | "
+                     f"{standby[c]['retention_vssa temp=85.vssa_mv']:.0f} |")
     wake = {}
     for row in values["khaps"]:
         if row["row"] in ("wake_time", "wake_access", "inrush", "inrush_cold"):

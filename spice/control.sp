@@ -89,7 +89,7 @@ xdtp det rdl vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ as xdtn
 * so done waits for a copy of that RC rather than for gate delays. The copy's delay is flat over
 * temperature, so the wait is sized at -40 C, where the preamplifier is slowest.
 xr_wait det track vss rppd w=1u l=70u $ two stage-one loads in series, so the wait follows the rppd corner
-xm_wait_c vdd track vdd vdd sg13_lv_pmos w=1u l=0.6u $ PMOS gate capacitance, inverted over the whole swing, sized for 55 mV at ss and sf, -40 C and 48 mV at ff, 1.32 V, -40 C with high-resistance rppd
+xm_wait_c vdd track vdd vdd sg13_lv_pmos w=1u l=0.7u $ PMOS gate capacitance, inverted over the whole swing, sized for 55 mV at ss and sf, -40 C and 48 mV at ff, 1.32 V, -40 C with high-resistance rppd, where 0.7 um2 gives 49.2 mV
 xdln0 dw0 track vss vss sg13_lv_nmos w=0.6u l=0.13u $ trips at half VDD
 xdlp0 dw0 track vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ as xdln0
 xdln5 done dw0 vss vss sg13_lv_nmos w=1u l=0.13u $ drives the sae NAND and the reset chain
