@@ -246,7 +246,7 @@ Second sense timing
 Review of the retention mode
 ----------------------------
 
-Every row and planted fault named in the last column was judged in the CI run of commit 171abdb,
+Every row and planted fault named in the last column was judged in the CI run of commit 95b7392,
 which met each of them. R5's CPU budget was not met in that run.
 
 .. list-table::
@@ -282,7 +282,7 @@ which met each of them. R5's CPU budget was not met in that run.
      - The mode's rows as first planned would add at least 57 CPU-minutes to a CI run that already used 165 of its 180.
      - serious
      - The DC benches cost seconds at most corners, the wake runs once at each of the access row's points, the mode's fault reruns one run, and the cut that pays for them is named and measured before they were added (``doc/cpu_time.rst``).
-     - the CI run's CPU time per bench in ``doc/cpu_time.rst``: the run of 171abdb took 252.6 CPU-minutes, over the 180, and the item stays open as ``ci_cpu_budget``
+     - the CI run's CPU time per bench in ``doc/cpu_time.rst``: the run of 95b7392 took 285.9 CPU-minutes, over the 180, and the item stays open as ``ci_cpu_budget``
    * - R6
      - A 25 mV droop on vddp slows each stage at ss, 1.08 V by 3 to 4 %, about 0.1 ns on the whole access path.
      - minor

@@ -209,7 +209,7 @@ packages. Each run leaves its decks and logs in ``build/sim_model/spec/model/COR
 Figures
 -------
 
-The CI run of commit 171abdb, with the retention mode, printed these figures at every corner of
+The CI run of commit 95b7392, with the retention mode, printed these figures at every corner of
 ``signoff/khaps.toml``. t_wake_ns comes from the wake deck at the corner, and march_retention_ns
 is the time for which March C- held RET high between two of its elements.
 
@@ -223,17 +223,17 @@ is the time for which March C- held RET high between two of its elements.
      - sf
      - fs
    * - clock_to_wordline_ns
-     - 0.946
+     - 0.947
      - 1.401
      - 0.720
      - 1.168
      - 0.832
    * - clock_to_sense_ns
-     - 1.902
-     - 2.817
-     - 1.448
-     - 2.367
-     - 1.660
+     - 1.923
+     - 2.840
+     - 1.467
+     - 2.391
+     - 1.679
    * - split_rate_mv_per_ns
      - 273.1
      - 159.7
@@ -248,10 +248,10 @@ is the time for which March C- held RET high between two of its elements.
      - -1.162
    * - sense_to_q_ns
      - 0.355
-     - 0.578
-     - 0.252
+     - 0.577
+     - 0.251
      - 0.464
-     - 0.302
+     - 0.301
    * - write_ns
      - 0.176
      - 0.289
@@ -259,41 +259,41 @@ is the time for which March C- held RET high between two of its elements.
      - 0.250
      - 0.143
    * - write_pulse_ns
-     - 1.549
-     - 2.350
-     - 1.151
-     - 1.947
-     - 1.342
+     - 1.568
+     - 2.374
+     - 1.170
+     - 1.972
+     - 1.361
    * - t_wake_ns
      - 4.944
-     - 5.962
+     - 5.964
      - 4.575
      - 5.216
      - 4.825
    * - split_at_sense_mv
-     - 261.0
-     - 226.1
-     - 291.5
-     - 232.3
-     - 283.2
+     - 266.7
+     - 229.8
+     - 298.9
+     - 237.0
+     - 289.7
    * - model_access_ns
-     - 2.257
-     - 3.395
-     - 1.700
-     - 2.831
-     - 1.962
+     - 2.278
+     - 3.417
+     - 1.718
+     - 2.855
+     - 1.980
    * - macro_access_ns
-     - 2.304
-     - 3.460
-     - 1.740
-     - 2.894
-     - 2.003
+     - 2.329
+     - 3.484
+     - 1.759
+     - 2.913
+     - 2.023
    * - access_error_pct
-     - 2.06
-     - 1.87
+     - 2.18
+     - 1.91
      - 2.32
-     - 2.17
-     - 2.07
+     - 1.98
+     - 2.12
    * - march_fails
      - 0
      - 0
@@ -314,7 +314,7 @@ is the time for which March C- held RET high between two of its elements.
      - 1000
 
 The model is between 1.9 and 2.3 % fast at every corner, against the 10 % limit of the
-model_agreement row. Each corner's bench printed 126.6 to 136.7 s of CPU.
+model_agreement row. Each corner's bench printed 164.5 to 177.3 s of CPU.
 
 The figures below come from the command above on commit 9cca314, before RET, at every corner of
 ``signoff/khaps.toml``. Block figures are from the reduced decks and the offset deck with the

@@ -191,8 +191,8 @@ devices where the access time does not depend on them, never an NMOS:
 With the trims the same bench gives 0.926 uA after a read and 0.897 uA after a write (``signoff
 sim signoff/khaps.toml standby --corner ff`` on commit 8352d41), back under the figure before the
 mode. The column-select pull-ups were lengthened too, and put back when the address bench showed
-that the write needs them (``doc/design_notes.rst``). With them back, the CI run of commit 171abdb gives 0.934 uA after a read
-and 0.905 uA after a write. The 0.8 uA target for settled standby under mismatch is not reached. About 0.37 uA of the
+that the write needs them (``doc/design_notes.rst``). With them back, the CI run of commit 95b7392 gives 0.934 uA after a read
+and 0.906 uA after a write. The 0.8 uA target for settled standby under mismatch is not reached. About 0.37 uA of the
 macro's settled standby is the array's own leakage, 0.13 uA of it through the access devices into
 the precharged bitlines, which no periphery trim can cut.
 
@@ -209,18 +209,20 @@ and the always-on gates trimmed it was 0.227 uA without mismatch, and with the c
 devices it was 0.221 to 0.231 uA over the ``retention_leak`` row's ten samples. Each figure is from
 the ``retention`` bench at ff, run by hand on the working copy of that change. With the precharge
 buffer made a NAND with RET's complement (``doc/design_notes.rst``, "Precharge buffer fed from the
-collapsed supply"), the CI run of commit 171abdb gives 0.215 to 0.221 uA over the ten samples and
+collapsed supply"), the CI runs of commits 171abdb and 95b7392 give 0.215 to 0.221 uA over the ten samples and
 0.223 uA with CLK running. From operating points of the array alone and of one header device, the
 array draws about 0.12 uA of it and the header about 0.06 uA.
 
 The access time at ss, 1.08 V, 85 C with the footer and header in the path, target 3.45 ns. The
 first header of two 100 um PMOS at L = 0.5 um in series gave 0.54 ns more than without the mode,
-one 120 um PMOS at L = 0.25 um gives 3.53 ns, and a 2000 um trial header gave 3.42 ns at about ten
-times the retention current (section "Header").
+one 120 um PMOS at L = 0.25 um gave 3.53 ns, and a 2000 um trial header gave 3.42 ns at about ten
+times the retention current (section "Header"). The CI run of commit 95b7392 gives 3.56 ns, after the
+sense wait's capacitor grew for the split at the high-gain crossing (``doc/design_notes.rst``,
+"Split under its limit at the high-gain crossing").
 
 Settled standby with mismatch in normal mode at ff, 1.32 V, 85 C, target 0.8 uA. The trims of
 section "Normal standby" brought it back to its figure before the mode, 0.893 to 0.924 uA over the
-``leakage_settled`` row's ten samples in the CI run of commit 171abdb, against 0.889 to 0.923 uA
+``leakage_settled`` row's ten samples in the CI run of commit 95b7392, against 0.889 to 0.923 uA
 in that of 89a8087, and not under the target.
 
 The split at ff, 1.32 V, -40 C with high-resistance rppd, target 55 mV, stays at 48.6 mV after the

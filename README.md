@@ -45,27 +45,27 @@ Inputs have a setup time of 1.0 ns and a hold time of 0.5 ns. Each Q drives 20 f
 
 ## Results
 
-The column slice is drawn (`layout/colslice.py`, 10.40 by 102.06 um, 1061.4 um2), and so are the 6T bitcell (2.60 by 2.18 um, 5.668 um2) and the array of 16 by 16 cells with its replica row and column (`layout/array.py`, 47.11 by 40.15 um, 1891.3 um2). The whole-macro benches (`macro`, `address`, `standby`, `standby_settled`, `retention`, `retention_clk`, `wake` and the model's far-word read) simulate both from their extracted netlists (capacitance only), and the rest of the macro, the retention mode's blocks among it, is schematic, with the control wire estimates of `spice/khaps.sp`. `mc_rw` keeps schematic cells for row 15 and column 15 with the extracted slice and lumps the rest of the array with the wire capacitance of its extraction. The figures below come from the CI run of commit 171abdb (`.ci/run` on a clean clone with an empty HOME), in which `signoff run` gave SIGNOFF PASS on `signoff/array.toml`, `signoff/colslice.toml`, `signoff/khaps.toml` and `signoff/testslice.toml`. Every row of the specification was judged, each with RET held low except the retention rows. The items that stay open in `signoff/pending` are the full run of `make mc` and its cost, four targets of the retention mode, two of the sense timing and CI's CPU budget (see Open items). `doc/datasheet.md` holds the same figures with their margins and plots.
+The column slice is drawn (`layout/colslice.py`, 10.40 by 102.06 um, 1061.4 um2), and so are the 6T bitcell (2.60 by 2.18 um, 5.668 um2) and the array of 16 by 16 cells with its replica row and column (`layout/array.py`, 47.11 by 40.15 um, 1891.3 um2). The whole-macro benches (`macro`, `address`, `standby`, `standby_settled`, `retention`, `retention_clk`, `wake` and the model's far-word read) simulate both from their extracted netlists (capacitance only), and the rest of the macro, the retention mode's blocks among it, is schematic, with the control wire estimates of `spice/khaps.sp`. `mc_rw` keeps schematic cells for row 15 and column 15 with the extracted slice and lumps the rest of the array with the wire capacitance of its extraction. The figures below come from the CI run of commit 95b7392 (`.ci/run` on a clean clone with an empty HOME), in which `signoff run` gave SIGNOFF PASS on `signoff/array.toml`, `signoff/colslice.toml`, `signoff/khaps.toml` and `signoff/testslice.toml`. Every row of the specification was judged, each with RET held low except the retention rows. The items that stay open in `signoff/pending` are the full run of `make mc` and its cost, four targets of the retention mode, two of the sense timing and CI's CPU budget (see Open items). `doc/datasheet.md` holds the same figures with their margins and plots.
 
 | Row | Limit | Figure | Where | Netlist |
 |---|---|---|---|---|
 | function_tt, wrong bits, whole macro | 0 | 0 bits | tt, 1.2 V, 27 C | extracted array and slice |
 | function, wrong bits, whole macro | 0 | 0 bits at every corner | tt, ss, ff, sf, fs | extracted array and slice |
-| access, clock to Q | at most 5 ns (stretch 4 ns) | worst 3.53 ns, least 2.30 ns; the stretch is met at every corner | worst at ss, 1.08 V, 85 C | extracted array and slice |
-| split at sae, the smaller of dl and dlb and the preamplifier's output over its gain, on the far word with the replica column beside column 15 | at least 48 mV | least 56.8 mV, greatest 90.3 mV | least at ss, 1.08 V, -40 C | extracted array and slice |
-| energy per read | at most 5 pJ | 3.10 pJ | tt, 1.2 V | extracted array and slice |
+| access, clock to Q | at most 5 ns (stretch 4 ns) | worst 3.56 ns, least 2.32 ns; the stretch is met at every corner | worst at ss, 1.08 V, 85 C | extracted array and slice |
+| split at sae, the smaller of dl and dlb and the preamplifier's output over its gain, on the far word with the replica column beside column 15 | at least 48 mV | least 57.2 mV, greatest 91.2 mV | least at ss, 1.08 V, -40 C | extracted array and slice |
+| energy per read | at most 5 pJ | 3.12 pJ | tt, 1.2 V | extracted array and slice |
 | standby current after a read | at most 1 uA | 0.934 uA | ff, 1.32 V, 85 C | extracted array and slice |
 | offset sigma, 100 samples | at most 8 mV (stretch 5 mV) | worst 4.35 mV at ff, then 4.17 fs, 3.96 tt, 3.93 sf, 3.90 ss; the stretch is met | every process corner | extracted slice |
 | offset sigma of the slice alone (`signoff/colslice.toml`), 100 samples | at most 8 mV (stretch 5 mV) | 3.96 mV | tt | extracted slice |
 | mismatch_fails, 100 samples each | 0 | 0 of 200 | ss, 1.08 V, -40 and 85 C | extracted slice, array lumped from its extraction |
 | address_tt, the project's row for wrong bits after walking the row and column address bits | 0 | 0 bits | tt | extracted array and slice |
-| leakage_after_write, the project's row for standby after a write, the locked row's window | at most 1 uA | 0.905 uA | ff, 1.32 V, 85 C | extracted array and slice |
+| leakage_after_write, the project's row for standby after a write, the locked row's window | at most 1 uA | 0.906 uA | ff, 1.32 V, 85 C | extracted array and slice |
 | leakage_settled, the project's row for settled standby with mismatch, after a read and after a write, last two 100 ns windows within 1 % | at most 1 uA in every sample | 0.893 to 0.924 uA over 10 samples | ff, 1.32 V, 85 C | extracted array and slice |
 | offset_systematic, the project's row for the offset without mismatch | -2 to 2 mV | -0.69 mV at tt, ss and sf, -1.16 mV at ff and fs | every corner | extracted slice |
 | noise, the project's row for the input-referred noise, an estimate from `.noise` | at most 2 mV rms | 0.32 to 0.44 mV rms, worst at ff | every corner | extracted slice |
 | split_ceiling, the project's row for the fully steered stage-two output over the gain | at least 55 mV | least 70.6 mV | every corner at 1.08 and 1.32 V, -40 and 85 C, least at ss, 1.08 V, -40 C | extracted slice |
-| split_margin_mv, the project's goal: least split less six times the root sum of the worst offset sigma and noise | at least 0 | 30.6 mV | worst of each | extracted array and slice |
-| model_agreement, model access time against the transistor macro on the far word | at most 10 % | 2.06 % tt, 1.87 % ss, 2.32 % ff, 2.17 % sf, 2.07 % fs | every corner | model against extracted array and slice |
+| split_margin_mv, the project's goal: least split less six times the root sum of the worst offset sigma and noise | at least 0 | 30.9 mV | worst of each | extracted array and slice |
+| model_agreement, model access time against the transistor macro on the far word | at most 10 % | 2.18 % tt, 1.91 % ss, 2.32 % ff, 1.98 % sf, 2.12 % fs | every corner | model against extracted array and slice |
 | march_on_model, March C- with its retention step through `rtl/march_c.sv` on the model with the corner's block figures | 0 failures | 0 at every corner | every corner | model |
 | bist_bench, the controller's self-checking bench around the model | 0 errors | 0 | no corner | model |
 | bist_reset, controller outputs unknown after reset in Icarus | 0 | 0 | no corner | logic |
@@ -78,28 +78,28 @@ The column slice is drawn (`layout/colslice.py`, 10.40 by 102.06 um, 1061.4 um2)
 | retention_margin and retention_margin_hot, the project's rows for the hold margin of a cell under mismatch with vssa at 450 mV | at least 50 mV in every sample | least 206.5 mV (sf, -40 C), 236.5 mV at ss, 85 C | ss and sf, 1.08 V, -40 C, 100 samples each; ss, 1.08 V, 85 C, 100 samples | schematic cell |
 | retention_hold, the project's row for cells that lost their data through the hold, the wake and the first read | 0 | 0 of 256 | every corner at 1.08 V, -40 and 85 C | extracted array and slice |
 | wake_read, wrong bits in the first read after the wake, and Q not low before it | 0 | 0 | every corner at 1.08 V, -40 and 85 C | extracted array and slice |
-| wake_access, access of the first read after the wake | at most 5 ns | worst 3.46 ns | ss, 1.08 V, 85 C | extracted array and slice |
+| wake_access, access of the first read after the wake | at most 5 ns | worst 3.48 ns | ss, 1.08 V, 85 C | extracted array and slice |
 | wake_time, RET's fall to ret_hold's fall plus the 1 ns setup | at most 10 ns | worst 7.04 ns, least 4.57 ns | worst at ss, 1.08 V, 85 C | extracted array and slice |
 | inrush and inrush_cold, peak current from VDD at the wake | at most 5 mA | 3.12 mA at ff, 1.32 V, 85 C; 1.31 mA at ss, 1.08 V, -40 C | ff; ss, -40 C | extracted array and slice |
 | vssa_bounce, the project's row for vssa's rise in the far word's reads through the footer | at most 20 mV | 16.0 mV at -40 C, 17.9 mV at 85 C | ss, 1.08 V | extracted array and slice |
 | far_split (`signoff/array.toml`), the project's row for the data-line split of the far cell and the cell below it 0.4 ns after the wordline's mid-rise | at least 135 mV | 162.1 mV at ss, 313.0 mV at tt, 471.5 mV at ff | tt, ss (1.08 V, -40 C), ff (1.32 V, 85 C) | extracted array, schematic periphery |
 | testslice_rw (`signoff/testslice.toml`), the project's row for wrong bits of the far cell read, written to its complement and read back through the slice | 0 | 0 at every corner | tt, ss, ff | extracted test layout |
 
-At typical (tt, 1.2 V, 27 C) the same run's `macro` bench printed access_ns 2.30 (Q rising 2.26, falling 2.30), split_mv 74.4 (74.4 at the preamplifier, 534.2 on dl and dlb), pre_lag_ns 0.54 and energy_pj 3.10. Across the 200 `mc_rw` samples at ss the far cell's write crossed half VDD 1.66 to 1.81 ns after the clock edge, the split on dl and dlb at sae was 294 to 505 mV, and the preamplifier's output at sae was 192 to 407 mV, all the right way. Against the run of 89a8087, before the retention mode, the footer, the header and the clock's NOR add 0.19 ns to the worst access time (3.34 to 3.53 ns) and take 1.1 mV from the least split (57.9 to 56.8 mV), and energy per read rises from 2.91 to 3.10 pJ. Their shares of the energy were not separated.
+At typical (tt, 1.2 V, 27 C) the same run's `macro` bench printed access_ns 2.32 (Q rising 2.28, falling 2.32), split_mv 75.5 (75.5 at the preamplifier, 546.2 on dl and dlb), pre_lag_ns 0.54 and energy_pj 3.12. Across the 200 `mc_rw` samples at ss the far cell's write crossed half VDD 1.66 to 1.81 ns after the clock edge, the split on dl and dlb at sae was 305 to 517 mV, and the preamplifier's output at sae was 195 to 410 mV, all the right way. Against the run of 89a8087, before the retention mode, the footer, the header, the clock's NOR and the larger sense-wait capacitor add 0.22 ns to the worst access time (3.34 to 3.56 ns) and take 0.7 mV from the least split (57.9 to 57.2 mV), and energy per read rises from 2.91 to 3.12 pJ. Their shares of the energy were not separated.
 
 ### Retention mode
 
-The mode's targets, each from the CI run of 171abdb unless the row names another run (`doc/retention.rst`):
+The mode's targets, each from the CI run of 95b7392 unless the row names another run (`doc/retention.rst`):
 
 | Figure | Target | Result |
 |---|---|---|
 | retention current with mismatch at ff, 1.32 V, 85 C, every sample, VDD and inputs | at most 0.2 uA (goal 0.1 uA; the row allows 0.25 uA) | 0.215 to 0.221 uA over 10 samples, 0.223 uA with CLK running; missed (Open items) |
 | vssa in the retention state, every corner | between the 250 mV floor and the 450 mV ceiling | 266 to 362 mV on the array and its switches at every corner, -40 and 85 C; 300 to 334 mV in the whole macro under mismatch at ff |
 | cell hold margin at the 450 mV ceiling, 100 samples each | at least 50 mV in every sample | least 206.5 mV at sf, -40 C; 236.5 mV at ss, 85 C |
-| lost cells through retention and wake, first read after t_wake, at the access row's corners | 0 lost, read correct, access at most 5.0 ns, Q low before it, t_wake at most 10 ns | 0 lost, 0 wrong bits, Q low, access at most 3.46 ns, t_wake at most 7.04 ns |
+| lost cells through retention and wake, first read after t_wake, at the access row's corners | 0 lost, read correct, access at most 5.0 ns, Q low before it, t_wake at most 10 ns | 0 lost, 0 wrong bits, Q low, access at most 3.48 ns, t_wake at most 7.04 ns |
 | vssa rise during a far-row read, ss, 1.08 V, both temperatures | at most 20 mV | 16.0 mV at -40 C, 17.9 mV at 85 C |
 | inrush at the wake, ff, 1.32 V, 85 C and ss, 1.08 V, -40 C | at most 5 mA | 3.12 mA and 1.31 mA |
-| access at ss, 1.08 V, 85 C in normal mode, footer and header in the path | at most 3.45 ns | 3.53 ns; missed (Open items) |
+| access at ss, 1.08 V, 85 C in normal mode, footer and header in the path | at most 3.45 ns | 3.56 ns; missed (Open items) |
 | settled standby with mismatch in normal mode at ff, 1.32 V, 85 C, the mode's devices included | at most 0.8 uA | 0.893 to 0.924 uA; missed (Open items) |
 | split at ff, 1.32 V, -40 C with high-resistance rppd | at least 55 mV | 48.6 mV (`runs/crossings.md`); missed (Open items) |
 
@@ -107,24 +107,24 @@ The breakdown of the standby current and of the periphery's supply in a read, wh
 
 ### Sense timing
 
-The figures that the sense timing aims at, each from the CI run of 171abdb with the extracted array unless the row names another run:
+The figures that the sense timing aims at, each from the CI run of 95b7392 with the extracted array unless the row names another run:
 
 | Figure | Target | Result |
 |---|---|---|
-| access at ss, 1.08 V, -40 and 85 C | at most 3.3 ns | 3.45 ns at -40 C, 3.53 ns at 85 C with the retention mode's footer and header; missed (Open items) |
-| split at ss and sf, 1.08 V, -40 C | at least 55 mV | 56.8 mV at ss, 59.6 mV at sf |
-| split at every corner | at least 48 mV | least 56.8 mV |
+| access at ss, 1.08 V, -40 and 85 C | at most 3.3 ns | 3.47 ns at -40 C, 3.56 ns at 85 C with the retention mode's footer and header; missed (Open items) |
+| split at ss and sf, 1.08 V, -40 C | at least 55 mV | 57.2 mV at ss, 60.1 mV at sf |
+| split at every corner | at least 48 mV | least 57.2 mV |
 | split at the crossings of `make crossings` | at least 48 mV | least 48.6 mV at ff with high-resistance rppd, 1.32 V, -40 C (`runs/crossings.md`) |
 | ceiling, the steered stage-two output over the gain | at least 55 mV | least 70.6 mV at the corners, 67.2 mV at the crossings (`runs/crossings.md`) |
-| energy per read at tt, 1.2 V | at most 3.0 pJ | 3.10 pJ; missed (Open items) |
-| standby at ff, 1.32 V, 85 C on the locked row's bench | at most 0.964 uA after a read and after a write | 0.934 uA after a read, 0.905 uA after a write |
+| energy per read at tt, 1.2 V | at most 3.0 pJ | 3.12 pJ; missed (Open items) |
+| standby at ff, 1.32 V, 85 C on the locked row's bench | at most 0.964 uA after a read and after a write | 0.934 uA after a read, 0.906 uA after a write |
 | settled standby with mismatch at ff, 1.32 V, 85 C | at most 1 uA in every sample | 0.893 to 0.924 uA |
 | offset sigma at every corner | at most 5 mV | worst 4.35 mV at ff |
-| split_margin goal, mc_rw failures, wrong bits at every corner | at least 0, 0 of 200, 0 | 30.6 mV, 0, 0 |
+| split_margin goal, mc_rw failures, wrong bits at every corner | at least 0, 0 of 200, 0 | 30.9 mV, 0, 0 |
 | tail currents at the replica crossing (bias bench on commit c7afb6e, `doc/datasheet.md`) | within 5 % of final at ss, -40 C and ff | ss 97.1 % and 98.6 %; ff 90.8 % (stage one) and 97.0 %, missed (Open items); not run again on the retention mode's design |
 | write pulse after the replica detect, ss and sf, 1.08 V, -40 C (CI run of dc7eb93, schematic array) | at least 1.5 times the slowest write | wp falls 1.79 ns after the replica data line crosses mid-rail at ss and 1.48 ns at sf, in the macro bench's write cycles, against 0.81 ns, 1.5 times the slowest write of any cell at -40 C in the samples that `runs/mc_first_178.md` summarises (0.54 ns from the rise of wp, whose timing is unchanged); not measured again on the extracted array or the retention mode's design |
 
-The drawn slice, the drawn array and the test layout are clean in the kit's DRC and match their schematics in LVS (79 devices and 25 ports in the slice, 1664 devices and 54 ports in the array, 463 devices and 34 ports in the test layout, CI run of 171abdb). The project's own rule script (`layout/rules.py`) gave a worst LU.b distance of 9.57 um on the slice and 9.08 um on the array and on the test layout, against 20 um, and no wide-metal spacing violation. The closest space is exactly its rule on each, 0.220 um beside a wide Metal1 rail in the slice and beside the wide source-line strap in the array. Its planted fault, `tests/faults/layout_missing_via.patch`, leaves out the via that joins the o1a load to its riser in the slice, and LVS fails on it.
+The drawn slice, the drawn array and the test layout are clean in the kit's DRC and match their schematics in LVS (79 devices and 25 ports in the slice, 1664 devices and 54 ports in the array, 463 devices and 34 ports in the test layout, CI run of 95b7392). The project's own rule script (`layout/rules.py`) gave a worst LU.b distance of 9.57 um on the slice and 9.08 um on the array and on the test layout, against 20 um, and no wide-metal spacing violation. The closest space is exactly its rule on each, 0.220 um beside a wide Metal1 rail in the slice and beside the wide source-line strap in the array. Its planted fault, `tests/faults/layout_missing_via.patch`, leaves out the via that joins the o1a load to its riser in the slice, and LVS fails on it.
 
 ![The drawn column slice, whole and in three close-ups](doc/colslice.png)
 
@@ -222,22 +222,22 @@ The wait is shorter than its entry and the detect and the sae driver longer. The
 
 ## Open items
 
-The retention mode misses four of its targets, each after the attempts in `doc/retention.rst`, "Targets", and each stays in `signoff/pending`. The project's rows and the specification's are met. The retention current at ff, 1.32 V, 85 C under mismatch is 0.215 to 0.221 uA against the 0.2 uA target and the 0.1 uA goal (`retention_current_target`); about 0.12 uA of it is the array's own leakage and about 0.06 uA the off header. The access time at ss, 1.08 V, 85 C with the footer and header in the path is 3.53 ns against 3.45 ns (`access_header_target`); a 2000 um header trial gave 3.42 ns at about ten times the retention current. Settled standby under mismatch in normal mode is 0.893 to 0.924 uA against 0.8 uA (`standby_trim_target`), after the PMOS trims of `doc/retention.rst`, "Normal standby", which brought the figure back to that before the mode but not under it; about 0.37 uA of it is the array's own leakage. The split at ff, 1.32 V, -40 C with high-resistance rppd is 48.6 mV against 55 mV (`split_crossing_target`), after three circuit attempts in `doc/design_notes.rst`, "Split at the high-gain crossing", each of which cost access time: a skewed detector gave 55.4 mV and 3.74 ns, a wider detector NMOS 54.0 mV and 3.65 ns, and the skewed detector with a larger wait capacitor 54.2 mV and 3.70 ns.
+The retention mode misses four of its targets, each after the attempts in `doc/retention.rst`, "Targets", and each stays in `signoff/pending`. The project's rows and the specification's are met. The retention current at ff, 1.32 V, 85 C under mismatch is 0.215 to 0.221 uA against the 0.2 uA target and the 0.1 uA goal (`retention_current_target`); about 0.12 uA of it is the array's own leakage and about 0.06 uA the off header. The access time at ss, 1.08 V, 85 C with the footer and header in the path is 3.56 ns against 3.45 ns (`access_header_target`), 3.53 ns before the sense-wait capacitor grew for the split at the high-gain crossing; a 2000 um header trial gave 3.42 ns at about ten times the retention current. Settled standby under mismatch in normal mode is 0.893 to 0.924 uA against 0.8 uA (`standby_trim_target`), after the PMOS trims of `doc/retention.rst`, "Normal standby", which brought the figure back to that before the mode but not under it; about 0.37 uA of it is the array's own leakage. The split at ff, 1.32 V, -40 C with high-resistance rppd is 48.6 mV against 55 mV (`split_crossing_target`), after three circuit attempts in `doc/design_notes.rst`, "Split at the high-gain crossing", each of which cost access time: a skewed detector gave 55.4 mV and 3.74 ns, a wider detector NMOS 54.0 mV and 3.65 ns, and the skewed detector with a larger wait capacitor 54.2 mV and 3.70 ns.
 
-The sense timing's own targets of 3.3 ns for access at ss, 1.08 V and 3.0 pJ for energy per read at tt are missed with the retention mode in the path: 3.45 ns at -40 C and 3.53 ns at 85 C (3.27 and 3.34 ns before the mode, CI run of 89a8087), and 3.10 pJ (2.91 pJ before). The specification's rows, 5.0 ns with its 4.0 ns stretch and 5 pJ, are met.
+The sense timing's own targets of 3.3 ns for access at ss, 1.08 V and 3.0 pJ for energy per read at tt are missed with the retention mode in the path: 3.47 ns at -40 C and 3.56 ns at 85 C (3.27 and 3.34 ns before the mode, CI run of 89a8087), and 3.12 pJ (2.91 pJ before). The specification's rows, 5.0 ns with its 4.0 ns stretch and 5 pJ, are met.
 
 The whole macro's retention operating point does not converge at ss, 1.08 V, -40 C, so the `retention` and `retention_clk` benches run at ff, where their rows are judged, and at the other corners where they converge. The vssa ceiling is judged at every corner on the array and its switches alone (`doc/design_review.rst`, R4), the datasheet leaves the retention current at ss out, and `retention_clk` gives no value at the slow crossings of `make crossings`. A 20 ns transient operating point converges there but leaves the state unsettled (0.027 uA after 20 ns in 100 ps steps, 0.081 uA after 2 ns in 10 ps steps, run by hand at ss), so it is not used for these benches.
 
-CI took more than the 180 CPU-minutes that the project allows (`ci_cpu_budget`, `doc/cpu_time.rst`). The CI run of 171abdb took 252.6 CPU-minutes (250 min 16 s of user time and 2 min 18 s of system time) and 2675 s of wall time on eight cores, which would take about 126 minutes on two cores, past the 120 after which a CI run stops. Part of the growth appears to come from the machine rather than the design: the slice's offset bench, whose slice gained one device with the mode, took 170 s against 141 s in the run of 89a8087, and a copy of commit 566fb1d, the last before the mode, took 638 s of CPU for its `macro` run at tt with its two 1.08 V points, run beside the same call on the present tree (700 s), where the same three runs of commit 177b4d1 had taken 481 s in the side-by-side of `doc/cpu_time.rst`. The mode's own benches (`retention`, `retention_clk`, `retention_vssa`, `retention_margin`, `wake` and the planted fault on isolation) took about 23 CPU-minutes. `mc_rw` was cut by about a third per run before the mode's rows were added (`doc/bench_settings.rst`, "Cut ahead of the retention rows"), its new start from a transient operating point adds about 12 % of its iterations back, and no further cut was measured.
+CI took more than the 180 CPU-minutes that the project allows (`ci_cpu_budget`, `doc/cpu_time.rst`). The CI run of 95b7392 took 285.9 CPU-minutes (283 min 28 s of user time and 2 min 29 s of system time) and 3142 s of wall time on eight cores, with `make crossings JOBS=3` beside it, which would take about 143 minutes on two cores, past the 120 after which a CI run stops. The CI run of 171abdb, whose benches differ only in the sense-wait capacitor, took 252.6 CPU-minutes, so the same work varies by about 13 % between runs on this machine. Part of the growth over the 169.9 CPU-minutes of the run of 89a8087 appears to come from the machine rather than the design: a copy of commit 566fb1d, the last before the mode, took 638 s of user time for its `macro` run at tt with its two 1.08 V points, run beside the same call on the tree of bbbd683 (700 s), where the same three runs of commit 177b4d1 had taken 481 s in the side-by-side of `doc/cpu_time.rst`. The mode's own benches (`retention`, `retention_clk`, `retention_vssa`, `retention_margin`, `wake` and the planted fault on isolation) took about 22 CPU-minutes in each of the two runs. `mc_rw` was cut by about a third per run before the mode's rows were added (`doc/bench_settings.rst`, "Cut ahead of the retention rows"), its new start from a transient operating point adds about 12 % of its iterations back, and no further cut was measured.
 
 `make mc` runs on the final design, with the loads of the drawn array lumped into `benches/mc.sp` (`doc/bench_settings.rst`). Each sample writes and reads back both values in all 31 cells of row 15 and column 15 with all four slices. Its netlists changed with the retention mode, so none of the 86 samples in `runs/mc_samples.tsv` (netlist hash d917c520ff38, 42 at -40 C and 44 at 85 C, seeds of `SEED=1`, none with a failure) carry over, and no sample has run on the present netlists. `runs/mc.md` is written from the record. A sample cost about 12.1 CPU-minutes on the earlier netlists, so the 200 samples take about 40 CPU-hours, over the 16 that the project allows. The step settings, the lumped loads and a count of the deck's time points (`doc/bench_settings.rst`) leave no cut that closes that gap, so the cost stays as `mc_cost` in `signoff/pending`. `runs/mc_first_178.md` keeps the figures of the 178 samples run on the earlier sense timing. Commit `runs/mc_samples.tsv` as it grows, since `make mc` on any machine resumes from it and runs only the pairs that it lacks for the netlists in the tree. To run a pair again, delete its lines. The item stays as `mc_all_cells` in `signoff/pending` until all 200 samples are recorded for one hash with zero failures. `.ci/run` prints the pending list before it starts.
 
 `make tt` and `make corners` have not been run on the retention mode's design, and `make breakdown` describes the design before the mode, whose breakdown sized the header (`doc/breakdown.rst`).
 
-The tail currents are not within 5 % of their final value at the replica crossing at ff. The bias bench with the extracted array gives 90.8 % for stage one and 97.0 % for stage two at ff, 1.32 V, 85 C, where pae rises only 0.51 ns before the crossing, and 97.1 % and 98.6 % at ss, 1.08 V, -40 C (`doc/datasheet.md`, commit c7afb6e; 89.6 % and 96.1 % at ff with the schematic array). The bias bench has not been run on the retention mode's design. The mirror gate settles with a time constant of about 0.11 ns at ff on the drawn slice. The changes made are pae from the clock edge and mirror units of a fifth the gate area with a shorter reference, and the figures above are for both together. The wait copies stage one's RC, so the split row, not the bias, decides when sae fires. A kick on the mirror gate from the control is not built (`doc/design_notes.rst`, "Bias behind the replica at ff"). At ff the split is 90.1 mV at 85 C and 63.2 mV at -40 C (1.08 V, CI run of 171abdb), so the shortfall does not reach the split row.
+The tail currents are not within 5 % of their final value at the replica crossing at ff. The bias bench with the extracted array gives 90.8 % for stage one and 97.0 % for stage two at ff, 1.32 V, 85 C, where pae rises only 0.51 ns before the crossing, and 97.1 % and 98.6 % at ss, 1.08 V, -40 C (`doc/datasheet.md`, commit c7afb6e; 89.6 % and 96.1 % at ff with the schematic array). The bias bench has not been run on the retention mode's design. The mirror gate settles with a time constant of about 0.11 ns at ff on the drawn slice. The changes made are pae from the clock edge and mirror units of a fifth the gate area with a shorter reference, and the figures above are for both together. The wait copies stage one's RC, so the split row, not the bias, decides when sae fires. A kick on the mirror gate from the control is not built (`doc/design_notes.rst`, "Bias behind the replica at ff"). At ff the split is 91.0 mV at 85 C and 63.8 mV at -40 C (1.08 V, CI run of 95b7392), so the shortfall does not reach the split row.
 
-The least stage-one drop, 138.9 mV at ss with low-resistance rppd (`runs/crossings.md`), is under the 150 mV that the plan aims at, and the smaller mirror spreads the stage-one drop under mismatch, so the least stage-one pair margin over 100 samples at ff is about 31 mV (`doc/design_notes.rst`). Neither is a row, and the offset rows hold.
+The least stage-one drop, 143.8 mV at ss with low-resistance rppd (`runs/crossings.md`), is under the 150 mV that the plan aims at, and the smaller mirror spreads the stage-one drop under mismatch, so the least stage-one pair margin over 100 samples at ff is about 31 mV (`doc/design_notes.rst`). Neither is a row, and the offset rows hold.
 
-The planted faults are `tests/faults/sae_without_read_gate.patch`, which ties the read input of the sae gate to VDD so that Q takes the written data in a write (function_tt must fail), `tests/faults/write_pulse_driver_long_l.patch`, which draws the write pulse's driver with ten times its channel length so that the far cell's write outlasts the pulse (march_on_model must fail), `tests/faults/march_c_down_element_numbering.patch`, which makes a down element of the March run the wrong way (bist_bench must fail), `tests/faults/data_input_without_isolation.patch`, which leaves D0 without its always-on isolation gate so that D0 held high feeds the collapsed periphery through its register's input (retention_clk must fail), and `tests/faults/layout_missing_via.patch` (LVS of the slice must fail). All five failed as they must in the run of 171abdb.
+The planted faults are `tests/faults/sae_without_read_gate.patch`, which ties the read input of the sae gate to VDD so that Q takes the written data in a write (function_tt must fail), `tests/faults/write_pulse_driver_long_l.patch`, which draws the write pulse's driver with ten times its channel length so that the far cell's write outlasts the pulse (march_on_model must fail), `tests/faults/march_c_down_element_numbering.patch`, which makes a down element of the March run the wrong way (bist_bench must fail), `tests/faults/data_input_without_isolation.patch`, which leaves D0 without its always-on isolation gate so that D0 held high feeds the collapsed periphery through its register's input (retention_clk must fail), and `tests/faults/layout_missing_via.patch` (LVS of the slice must fail). All five failed as they must in the run of 95b7392.
 
 The limits files of the array and the test layout, `signoff/array.limits.toml` and `signoff/testslice.limits.toml`, hold the slice's three corners and are not in the lock yet, so `signoff` notes that their limits are the configurations' own. Their rows, `far_split` and `testslice_rw`, are the project's.
