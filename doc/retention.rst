@@ -225,5 +225,7 @@ section "Normal standby" brought it back to its figure before the mode, 0.893 to
 ``leakage_settled`` row's ten samples in the CI run of commit 95b7392, against 0.889 to 0.923 uA
 in that of 89a8087, and not under the target.
 
-The split at ff, 1.32 V, -40 C with high-resistance rppd, target 55 mV, stays at 48.6 mV after the
-three attempts in ``doc/design_notes.rst``, "Split at the high-gain crossing".
+The split at ff, 1.32 V, -40 C with high-resistance rppd, target 55 mV, stays at 49.2 mV after the
+three attempts in ``doc/design_notes.rst``, "Split at the high-gain crossing", and a larger sense
+wait capacitor, which brought it back over the 48 mV limit from 47.6 mV (``runs/crossings.md``,
+commit 95b7392).

@@ -101,7 +101,7 @@ The mode's targets, each from the CI run of 95b7392 unless the row names another
 | inrush at the wake, ff, 1.32 V, 85 C and ss, 1.08 V, -40 C | at most 5 mA | 3.12 mA and 1.31 mA |
 | access at ss, 1.08 V, 85 C in normal mode, footer and header in the path | at most 3.45 ns | 3.56 ns; missed (Open items) |
 | settled standby with mismatch in normal mode at ff, 1.32 V, 85 C, the mode's devices included | at most 0.8 uA | 0.893 to 0.924 uA; missed (Open items) |
-| split at ff, 1.32 V, -40 C with high-resistance rppd | at least 55 mV | 48.6 mV (`runs/crossings.md`); missed (Open items) |
+| split at ff, 1.32 V, -40 C with high-resistance rppd | at least 55 mV | 49.2 mV (`runs/crossings.md`, commit 95b7392); missed (Open items) |
 
 The breakdown of the standby current and of the periphery's supply in a read, which sized the header, is in `doc/breakdown.rst`, made on the design before the mode. The review's faults R1 to R6 and the rows that cover them are in `doc/design_review.rst`.
 
@@ -114,8 +114,8 @@ The figures that the sense timing aims at, each from the CI run of 95b7392 with 
 | access at ss, 1.08 V, -40 and 85 C | at most 3.3 ns | 3.47 ns at -40 C, 3.56 ns at 85 C with the retention mode's footer and header; missed (Open items) |
 | split at ss and sf, 1.08 V, -40 C | at least 55 mV | 57.2 mV at ss, 60.1 mV at sf |
 | split at every corner | at least 48 mV | least 57.2 mV |
-| split at the crossings of `make crossings` | at least 48 mV | least 48.6 mV at ff with high-resistance rppd, 1.32 V, -40 C (`runs/crossings.md`) |
-| ceiling, the steered stage-two output over the gain | at least 55 mV | least 70.6 mV at the corners, 67.2 mV at the crossings (`runs/crossings.md`) |
+| split at the crossings of `make crossings` | at least 48 mV | least 49.2 mV at ff with high-resistance rppd, 1.32 V, -40 C (`runs/crossings.md`, commit 95b7392) |
+| ceiling, the steered stage-two output over the gain | at least 55 mV | least 70.6 mV at the corners, 66.9 mV at the crossings (`runs/crossings.md`, commit 81fe514) |
 | energy per read at tt, 1.2 V | at most 3.0 pJ | 3.12 pJ; missed (Open items) |
 | standby at ff, 1.32 V, 85 C on the locked row's bench | at most 0.964 uA after a read and after a write | 0.934 uA after a read, 0.906 uA after a write |
 | settled standby with mismatch at ff, 1.32 V, 85 C | at most 1 uA in every sample | 0.893 to 0.924 uA |
@@ -134,7 +134,7 @@ The drawn slice, the drawn array and the test layout are clean in the kit's DRC 
 
 `doc/array.png` is written by `layout/array.py`. The bitcell is drawn from plain shapes under the kit's logic rules, with its diffusions in horizontal strips and the wells in stripes shared by pairs of rows. Mirrored neighbours share the bitline contacts, the vssa and vdd contacts on the column edges and the well ties, and the cell draws its edge shapes whole, so the edge row has no half contacts to complete. The bitlines run on Metal2 at 0.2 um inside the array and leave the edge row at 0.29 um in the slice's order, crossing over on Metal3 in the odd columns. The wordlines run on Metal1 from the left edge. Substrate tie rows lie about 18.5 um apart. The replica row sits above row 15 with the access gates only, a VSS shield on Metal2 separates column 15 from the replica column, whose bitlines rbl and rblb lie at 43.57 and 44.23 um, and rwl reaches the four pulling replica cells down a Metal2 strap on the right. The cells' source line vssa runs on Metal2 at every column edge to its own strap, and `spice/khaps.sp` joins it to VSS through the footer of `spice/switches.sp`. The test layout (`layout/testslice.py`, `signoff/testslice.toml`) places the slice under four columns drawn by the same code, and its own row writes and reads the far cell through the join.
 
-The input-referred noise of the biased preamplifier is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so `benches/noise.sp` runs `.noise` on the biased stage, integrates its output noise from 1 MHz to 100 GHz and refers it to the bitlines by the low-frequency gain. The whole macro at typical, `make tt`, with the slice and the array from `make pex`'s extraction, is recorded in `runs/tt.md` for commit 20c0e51, before the retention mode: 0 errors in all four backgrounds over all 64 words, access at most 2.19 ns. `make corners` also takes the extracted slice and array now, and has not been run on them. `make corners` wrote and read all four backgrounds over all 64 words at every corner with 0 errors in all 20 decks (`runs/corners.md`). Those decks simulate the schematic slice and array, at ss with the 8 um stage-one pair of commit e4a3ab3 and elsewhere with the 12 um pair of commit c54b9f9 (six fingers), all with the earlier sense timing, so their access times (worst 3.13 ns at ss) are not the extracted figures above. `runs/crossings.md` holds each bench on the extracted slice and the schematic array at the crossings of the specification's ranges, on commit dc7eb93, with no failure.
+The input-referred noise of the biased preamplifier is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so `benches/noise.sp` runs `.noise` on the biased stage, integrates its output noise from 1 MHz to 100 GHz and refers it to the bitlines by the low-frequency gain. The whole macro at typical, `make tt`, with the slice and the array from `make pex`'s extraction, is recorded in `runs/tt.md` for commit 20c0e51, before the retention mode: 0 errors in all four backgrounds over all 64 words, access at most 2.19 ns. `make corners` also takes the extracted slice and array now, and has not been run on them. `make corners` wrote and read all four backgrounds over all 64 words at every corner with 0 errors in all 20 decks (`runs/corners.md`). Those decks simulate the schematic slice and array, at ss with the 8 um stage-one pair of commit e4a3ab3 and elsewhere with the 12 um pair of commit c54b9f9 (six fingers), all with the earlier sense timing, so their access times (worst 3.13 ns at ss) are not the extracted figures above. `runs/crossings.md` holds each bench on the extracted slice and array at the crossings of the specification's ranges, on commits 81fe514 and 95b7392: no wrong bit, no mc_rw failure and no lost cell, every split above 48 mV, vssa's rise over the project's 20 mV at the fast-NMOS crossings' 1.08 V points (a row that CI judges at ss only), and no retention operating point at the three slow crossings.
 
 ## Using it
 
@@ -222,7 +222,7 @@ The wait is shorter than its entry and the detect and the sae driver longer. The
 
 ## Open items
 
-The retention mode misses four of its targets, each after the attempts in `doc/retention.rst`, "Targets", and each stays in `signoff/pending`. The project's rows and the specification's are met. The retention current at ff, 1.32 V, 85 C under mismatch is 0.215 to 0.221 uA against the 0.2 uA target and the 0.1 uA goal (`retention_current_target`); about 0.12 uA of it is the array's own leakage and about 0.06 uA the off header. The access time at ss, 1.08 V, 85 C with the footer and header in the path is 3.56 ns against 3.45 ns (`access_header_target`), 3.53 ns before the sense-wait capacitor grew for the split at the high-gain crossing; a 2000 um header trial gave 3.42 ns at about ten times the retention current. Settled standby under mismatch in normal mode is 0.893 to 0.924 uA against 0.8 uA (`standby_trim_target`), after the PMOS trims of `doc/retention.rst`, "Normal standby", which brought the figure back to that before the mode but not under it; about 0.37 uA of it is the array's own leakage. The split at ff, 1.32 V, -40 C with high-resistance rppd is 48.6 mV against 55 mV (`split_crossing_target`), after three circuit attempts in `doc/design_notes.rst`, "Split at the high-gain crossing", each of which cost access time: a skewed detector gave 55.4 mV and 3.74 ns, a wider detector NMOS 54.0 mV and 3.65 ns, and the skewed detector with a larger wait capacitor 54.2 mV and 3.70 ns.
+The retention mode misses four of its targets, each after the attempts in `doc/retention.rst`, "Targets", and each stays in `signoff/pending`. The project's rows and the specification's are met. The retention current at ff, 1.32 V, 85 C under mismatch is 0.215 to 0.221 uA against the 0.2 uA target and the 0.1 uA goal (`retention_current_target`); about 0.12 uA of it is the array's own leakage and about 0.06 uA the off header. The access time at ss, 1.08 V, 85 C with the footer and header in the path is 3.56 ns against 3.45 ns (`access_header_target`), 3.53 ns before the sense-wait capacitor grew for the split at the high-gain crossing; a 2000 um header trial gave 3.42 ns at about ten times the retention current. Settled standby under mismatch in normal mode is 0.893 to 0.924 uA against 0.8 uA (`standby_trim_target`), after the PMOS trims of `doc/retention.rst`, "Normal standby", which brought the figure back to that before the mode but not under it; about 0.37 uA of it is the array's own leakage. The split at ff, 1.32 V, -40 C with high-resistance rppd is 49.2 mV against 55 mV (`split_crossing_target`), with the sense wait's capacitor grown from 0.6 to 0.7 um2 after it had fallen to 47.6 mV, under the 48 mV limit (`doc/design_notes.rst`, "Split under its limit at the high-gain crossing"), and after three circuit attempts in `doc/design_notes.rst`, "Split at the high-gain crossing", each of which cost access time: a skewed detector gave 55.4 mV and 3.74 ns, a wider detector NMOS 54.0 mV and 3.65 ns, and the skewed detector with a larger wait capacitor 54.2 mV and 3.70 ns.
 
 The sense timing's own targets of 3.3 ns for access at ss, 1.08 V and 3.0 pJ for energy per read at tt are missed with the retention mode in the path: 3.47 ns at -40 C and 3.56 ns at 85 C (3.27 and 3.34 ns before the mode, CI run of 89a8087), and 3.12 pJ (2.91 pJ before). The specification's rows, 5.0 ns with its 4.0 ns stretch and 5 pJ, are met.
 
