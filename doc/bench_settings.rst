@@ -1657,8 +1657,9 @@ the sparse solver's in 90) it moved write_ns by at most 3 ps and the splits by a
 The deck now takes that start in every sample. Its transient operating point takes about 850
 Newton iterations, against about 320 for Newton's, which adds about 12 % to a run's 4301
 transient iterations. A 5 ns transient took about 500 and moved the figures by at most 1 ps more
-in samples 1, 83 and 90, but at ss, 85 C the wake of a periphery that starts from zero takes
-about 7 ns, so the deck keeps 20 ns.
+in samples 1, 83 and 90, but it was not run at 85 C, where the wake bench's t_wake is 7.04 ns at
+ss (6.04 ns from RET's fall to ret_hold's fall), so the deck keeps 20 ns, which all 200 samples
+passed.
 
 The whole row on commit 81fe514, ``signoff sim signoff/khaps.toml mc_rw --corner ss --at
 vdd=1.08 --at temp=-40,85 --samples 100 -j 6``, gave 0 failures in all 200 samples. write_ns

@@ -7,7 +7,7 @@ with every part built, the drawn slice and array, the model, the self-test logic
 
 The figures below come from the CI run of commit 95b7392, ``.ci/run`` in a clean clone with an
 empty HOME on a machine with eight cores, while ``make crossings JOBS=3`` ran beside it on the
-same machine, which lengthens the wall time but not the CPU time of each process.
+same machine, which lengthens the wall time and may also lengthen each process's CPU time.
 ``.ci/cpu_sample.py`` read the CPU time (user plus system) of every
 ngspice process inside the clone from ``/proc`` every 2 s, so each figure is up to 2 s short,
 and a run that ended between two reads was not seen at all. Short runs such as ``offset``

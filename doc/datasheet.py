@@ -345,6 +345,7 @@ def main():
               "| Corner | Noise (mV rms) |", "|---|---|"]
     lines += [f"| {where} | {value:.3f} |" for value, where in noise]
 
+    missing = [c for c in CORNERS if "retention.leak_ua" not in standby[c]]
     lines += ["", "## Retention", "",
               "With RET high the periphery's supply vddp is switched off behind a header, the cells' source line "
               "vssa rises behind a footer to the level of a diode clamp, and every input, wordline and Q output is "
@@ -354,9 +355,10 @@ def main():
               "state of the array and its switches at -40 and 85 C (the `retention_vssa` bench), at every corner "
               "without mismatch, "
               "extracted array and slice, `signoff sim benches/datasheet.toml standby retention retention_vssa "
-              f"--corner C --samples 0` on commit `{source}`. The whole macro's retention operating point does not "
-              "converge at ss, -40 C, where the current is left out. "
-              "The retention state is the settled one: after RET rises vssa takes microseconds to settle at ff and "
+              f"--corner C --samples 0` on commit `{source}`. "
+              + (f"The whole macro's retention operating point was not found at {', '.join(missing)}, where the current "
+                 "is left out. " if missing else "")
+              + "The retention state is the settled one: after RET rises vssa takes microseconds to settle at ff and "
               "about a millisecond at ss, -40 C, so a short retention at a cold corner saves less.", "",
               "| Corner | Normal standby (uA) | Retention (uA) | vssa at -40 C (mV) | vssa at 85 C (mV) |",
               "|---|---|---|---|---|"]

@@ -278,11 +278,11 @@ Split under its limit at the high-gain crossing
 
 ``make crossings JOBS=2`` on commit 81fe514 gave a split of 47.6 mV at ff, 1.32 V, -40 C with
 high-resistance rppd, under the 48 mV limit, where commit f1fef7d had given 48.6 mV. The locked
-split row judges only 1.08 V, so CI did not see it. Copies of that commit run at the crossing
-alone (``signoff sim benches/crossings.toml macro --corner ff_res_high_cold_high --at vdd=1.32
+split row judges only 1.08 V, so CI did not see it. Copies of commit 9de6f38, whose circuit is that
+of 81fe514, run at the crossing alone (``signoff sim benches/crossings.toml macro --corner ff_res_high_cold_high --at vdd=1.32
 --at temp=-40``) gave 47.9 mV with the precharge buffer back as an inverter and 47.8 mV with the
 column-select pull-ups back at L = 0.25 um, so the NAND's larger load on pch_n and the faster
-column select each took a few tenths of a millivolt, and the rest came with the other changes
-since f1fef7d. The wait capacitor, sized for 48 mV at that crossing, is now 0.7 um2 in place of
+column select took 0.27 and 0.16 mV, and the other 0.5 mV since f1fef7d was not traced to a
+change. The wait capacitor, sized for 48 mV at that crossing, is now 0.7 um2 in place of
 0.6 um2. Run the same way, 0.65 um2 gave 48.6 mV and 0.7 um2 49.2 mV at the crossing, and
 3.545 ns and 3.557 ns of access at ss, 1.08 V, 85 C against 3.532 ns.

@@ -45,7 +45,7 @@ Inputs have a setup time of 1.0 ns and a hold time of 0.5 ns. Each Q drives 20 f
 
 ## Results
 
-The column slice is drawn (`layout/colslice.py`, 10.40 by 102.06 um, 1061.4 um2), and so are the 6T bitcell (2.60 by 2.18 um, 5.668 um2) and the array of 16 by 16 cells with its replica row and column (`layout/array.py`, 47.11 by 40.15 um, 1891.3 um2). The whole-macro benches (`macro`, `address`, `standby`, `standby_settled`, `retention`, `retention_clk`, `wake` and the model's far-word read) simulate both from their extracted netlists (capacitance only), and the rest of the macro, the retention mode's blocks among it, is schematic, with the control wire estimates of `spice/khaps.sp`. `mc_rw` keeps schematic cells for row 15 and column 15 with the extracted slice and lumps the rest of the array with the wire capacitance of its extraction. The figures below come from the CI run of commit 95b7392 (`.ci/run` on a clean clone with an empty HOME), in which `signoff run` gave SIGNOFF PASS on `signoff/array.toml`, `signoff/colslice.toml`, `signoff/khaps.toml` and `signoff/testslice.toml`. Every row of the specification was judged, each with RET held low except the retention rows. The items that stay open in `signoff/pending` are the full run of `make mc` and its cost, four targets of the retention mode, two of the sense timing and CI's CPU budget (see Open items). `doc/datasheet.md` holds the same figures with their margins and plots.
+The column slice is drawn (`layout/colslice.py`, 10.40 by 102.06 um, 1061.4 um2), and so are the 6T bitcell (2.60 by 2.18 um, 5.668 um2) and the array of 16 by 16 cells with its replica row and column (`layout/array.py`, 47.11 by 40.15 um, 1891.3 um2). The whole-macro benches (`macro`, `address`, `standby`, `standby_settled`, `retention`, `retention_clk`, `wake` and the model's far-word read) simulate both from their extracted netlists (capacitance only), and the rest of the macro, the retention mode's blocks among it, is schematic, with the control wire estimates of `spice/khaps.sp`. `mc_rw` keeps schematic cells for row 15 and column 15 with the extracted slice and lumps the rest of the array with the wire capacitance of its extraction. The figures below come from the CI run of commit 95b7392 (`.ci/run` on a clean clone with an empty HOME), in which `signoff run` gave SIGNOFF PASS on `signoff/array.toml`, `signoff/colslice.toml`, `signoff/khaps.toml` and `signoff/testslice.toml`. Every row of the specification was judged, each with RET held low except the retention rows. The items that stay open in `signoff/pending` are the full run of `make mc` and its cost, four targets of the retention mode, three of the sense timing and CI's CPU budget (see Open items). `doc/datasheet.md` holds the same figures with their margins and plots.
 
 | Row | Limit | Figure | Where | Netlist |
 |---|---|---|---|---|
@@ -121,7 +121,7 @@ The figures that the sense timing aims at, each from the CI run of 95b7392 with 
 | settled standby with mismatch at ff, 1.32 V, 85 C | at most 1 uA in every sample | 0.893 to 0.924 uA |
 | offset sigma at every corner | at most 5 mV | worst 4.35 mV at ff |
 | split_margin goal, mc_rw failures, wrong bits at every corner | at least 0, 0 of 200, 0 | 30.9 mV, 0, 0 |
-| tail currents at the replica crossing (bias bench on commit c7afb6e, `doc/datasheet.md`) | within 5 % of final at ss, -40 C and ff | ss 97.1 % and 98.6 %; ff 90.8 % (stage one) and 97.0 %, missed (Open items); not run again on the retention mode's design |
+| tail currents at the replica crossing (bias bench of `make datasheet` on commit 1974bc9, whose circuit is that of 95b7392, `doc/datasheet.md`) | within 5 % of final at ss, -40 C and ff | ss 94.9 % (stage one) and 95.7 %; ff 87.7 % and 93.5 %; missed at both (Open items) |
 | write pulse after the replica detect, ss and sf, 1.08 V, -40 C (CI run of dc7eb93, schematic array) | at least 1.5 times the slowest write | wp falls 1.79 ns after the replica data line crosses mid-rail at ss and 1.48 ns at sf, in the macro bench's write cycles, against 0.81 ns, 1.5 times the slowest write of any cell at -40 C in the samples that `runs/mc_first_178.md` summarises (0.54 ns from the rise of wp, whose timing is unchanged); not measured again on the extracted array or the retention mode's design |
 
 The drawn slice, the drawn array and the test layout are clean in the kit's DRC and match their schematics in LVS (79 devices and 25 ports in the slice, 1664 devices and 54 ports in the array, 463 devices and 34 ports in the test layout, CI run of 95b7392). The project's own rule script (`layout/rules.py`) gave a worst LU.b distance of 9.57 um on the slice and 9.08 um on the array and on the test layout, against 20 um, and no wide-metal spacing violation. The closest space is exactly its rule on each, 0.220 um beside a wide Metal1 rail in the slice and beside the wide source-line strap in the array. Its planted fault, `tests/faults/layout_missing_via.patch`, leaves out the via that joins the o1a load to its riser in the slice, and LVS fails on it.
@@ -228,13 +228,13 @@ The sense timing's own targets of 3.3 ns for access at ss, 1.08 V and 3.0 pJ for
 
 The whole macro's retention operating point does not converge at ss, 1.08 V, -40 C, so the `retention` and `retention_clk` benches run at ff, where their rows are judged, and at the other corners where they converge. The vssa ceiling is judged at every corner on the array and its switches alone (`doc/design_review.rst`, R4), the datasheet leaves the retention current at ss out, and `retention_clk` gives no value at the slow crossings of `make crossings`. A 20 ns transient operating point converges there but leaves the state unsettled (0.027 uA after 20 ns in 100 ps steps, 0.081 uA after 2 ns in 10 ps steps, run by hand at ss), so it is not used for these benches.
 
-CI took more than the 180 CPU-minutes that the project allows (`ci_cpu_budget`, `doc/cpu_time.rst`). The CI run of 95b7392 took 285.9 CPU-minutes (283 min 28 s of user time and 2 min 29 s of system time) and 3142 s of wall time on eight cores, with `make crossings JOBS=3` beside it, which would take about 143 minutes on two cores, past the 120 after which a CI run stops. The CI run of 171abdb, whose benches differ only in the sense-wait capacitor, took 252.6 CPU-minutes, so the same work varies by about 13 % between runs on this machine. Part of the growth over the 169.9 CPU-minutes of the run of 89a8087 appears to come from the machine rather than the design: a copy of commit 566fb1d, the last before the mode, took 638 s of user time for its `macro` run at tt with its two 1.08 V points, run beside the same call on the tree of bbbd683 (700 s), where the same three runs of commit 177b4d1 had taken 481 s in the side-by-side of `doc/cpu_time.rst`. The mode's own benches (`retention`, `retention_clk`, `retention_vssa`, `retention_margin`, `wake` and the planted fault on isolation) took about 22 CPU-minutes in each of the two runs. `mc_rw` was cut by about a third per run before the mode's rows were added (`doc/bench_settings.rst`, "Cut ahead of the retention rows"), its new start from a transient operating point adds about 12 % of its iterations back, and no further cut was measured.
+CI took more than the 180 CPU-minutes that the project allows (`ci_cpu_budget`, `doc/cpu_time.rst`). The CI run of 95b7392 took 285.9 CPU-minutes (283 min 28 s of user time and 2 min 29 s of system time) and 3142 s of wall time on eight cores, with `make crossings JOBS=3` beside it, which would take about 143 minutes on two cores, past the 120 after which a CI run stops. The CI run of 171abdb, whose benches differ only in the sense-wait capacitor, took 252.6 CPU-minutes with `make crossings JOBS=2` beside it, so the same work varied by about 13 % between two runs on this machine. Part of the growth over the 169.9 CPU-minutes of the run of 89a8087 appears to come from the machine rather than the design: a copy of commit 566fb1d, the last before the mode, took 638 s of user time for its `macro` run at tt with its two 1.08 V points, run beside the same call on the tree of bbbd683 (700 s), where the same three runs of commit 177b4d1 had taken 481 s in the side-by-side of `doc/cpu_time.rst`. The mode's own benches (`retention`, `retention_clk`, `retention_vssa`, `retention_margin`, `wake` and the planted fault on isolation) took about 22 CPU-minutes in each of the two runs. `mc_rw` was cut by about a third per run before the mode's rows were added (`doc/bench_settings.rst`, "Cut ahead of the retention rows"), its new start from a transient operating point adds about 12 % of its iterations back, and no further cut was measured.
 
 `make mc` runs on the final design, with the loads of the drawn array lumped into `benches/mc.sp` (`doc/bench_settings.rst`). Each sample writes and reads back both values in all 31 cells of row 15 and column 15 with all four slices. Its netlists changed with the retention mode, so none of the 86 samples in `runs/mc_samples.tsv` (netlist hash d917c520ff38, 42 at -40 C and 44 at 85 C, seeds of `SEED=1`, none with a failure) carry over, and no sample has run on the present netlists. `runs/mc.md` is written from the record. A sample cost about 12.1 CPU-minutes on the earlier netlists, so the 200 samples take about 40 CPU-hours, over the 16 that the project allows. The step settings, the lumped loads and a count of the deck's time points (`doc/bench_settings.rst`) leave no cut that closes that gap, so the cost stays as `mc_cost` in `signoff/pending`. `runs/mc_first_178.md` keeps the figures of the 178 samples run on the earlier sense timing. Commit `runs/mc_samples.tsv` as it grows, since `make mc` on any machine resumes from it and runs only the pairs that it lacks for the netlists in the tree. To run a pair again, delete its lines. The item stays as `mc_all_cells` in `signoff/pending` until all 200 samples are recorded for one hash with zero failures. `.ci/run` prints the pending list before it starts.
 
 `make tt` and `make corners` have not been run on the retention mode's design, and `make breakdown` describes the design before the mode, whose breakdown sized the header (`doc/breakdown.rst`).
 
-The tail currents are not within 5 % of their final value at the replica crossing at ff. The bias bench with the extracted array gives 90.8 % for stage one and 97.0 % for stage two at ff, 1.32 V, 85 C, where pae rises only 0.51 ns before the crossing, and 97.1 % and 98.6 % at ss, 1.08 V, -40 C (`doc/datasheet.md`, commit c7afb6e; 89.6 % and 96.1 % at ff with the schematic array). The bias bench has not been run on the retention mode's design. The mirror gate settles with a time constant of about 0.11 ns at ff on the drawn slice. The changes made are pae from the clock edge and mirror units of a fifth the gate area with a shorter reference, and the figures above are for both together. The wait copies stage one's RC, so the split row, not the bias, decides when sae fires. A kick on the mirror gate from the control is not built (`doc/design_notes.rst`, "Bias behind the replica at ff"). At ff the split is 91.0 mV at 85 C and 63.8 mV at -40 C (1.08 V, CI run of 95b7392), so the shortfall does not reach the split row.
+The tail currents are not within 5 % of their final value at the replica crossing at ff, and with the retention mode no longer at ss either. The bias bench of `make datasheet` on commit 1974bc9, whose circuit is that of 95b7392, gives 87.7 % for stage one and 93.5 % for stage two at ff, 1.32 V, 85 C, where pae rises only 0.53 ns before the crossing, and 94.9 % and 95.7 % at ss, 1.08 V, -40 C (`doc/datasheet.md`), against 90.8 % and 97.0 % at ff and 97.1 % and 98.6 % at ss before the mode (commit c7afb6e). The cause of the drop with the mode was not measured, and no change has been tried. The mirror gate settles with a time constant of about 0.11 ns at ff on the drawn slice. The changes made are pae from the clock edge and mirror units of a fifth the gate area with a shorter reference, and the figures above are for both together. The wait copies stage one's RC, so the split row, not the bias, decides when sae fires. A kick on the mirror gate from the control is not built (`doc/design_notes.rst`, "Bias behind the replica at ff"). At ff the split is 91.0 mV at 85 C and 63.8 mV at -40 C (1.08 V, CI run of 95b7392), so the shortfall does not reach the split row.
 
 The least stage-one drop, 143.8 mV at ss with low-resistance rppd (`runs/crossings.md`), is under the 150 mV that the plan aims at, and the smaller mirror spreads the stage-one drop under mismatch, so the least stage-one pair margin over 100 samples at ff is about 31 mV (`doc/design_notes.rst`). Neither is a row, and the offset rows hold.
 
