@@ -118,7 +118,7 @@ The input-referred noise of the biased preamplifier is an estimate from `.noise`
 
 ## Retention
 
-With RET high the periphery's supply vddp is switched off behind a header, the cells' source line vssa rises behind a footer to the level of a diode clamp, and every input, wordline and Q output is held by always-on gates (`doc/retention.rst`). The table gives the supply current after a read in normal mode (the `standby` bench's 20 ns window after the clock stops) and in the DC retention state with every input high (the `retention` bench, the sum over VDD and every input), and vssa in the DC state of the array and its switches at -40 and 85 C (the `retention_vssa` bench), at every corner without mismatch, extracted array and slice, `signoff sim benches/datasheet.toml standby retention retention_vssa --corner C --samples 0` on commit `1974bc9`. The whole macro's retention operating point does not converge at ss, -40 C, where the current is left out. The retention state is the settled one: after RET rises vssa takes microseconds to settle at ff and about a millisecond at ss, -40 C, so a short retention at a cold corner saves less.
+With RET high the periphery's supply vddp is switched off behind a header, the cells' source line vssa rises behind a footer to the level of a diode clamp, and every input, wordline and Q output is held by always-on gates (`doc/retention.rst`). The table gives the supply current after a read in normal mode (the `standby` bench's 20 ns window after the clock stops) and in the DC retention state with every input high (the `retention` bench, the sum over VDD and every input), and vssa in the DC state of the array and its switches at -40 and 85 C (the `retention_vssa` bench), at every corner without mismatch, extracted array and slice, `signoff sim benches/datasheet.toml standby retention retention_vssa --corner C --samples 0` on commit `8980977`. The whole macro's retention operating point was not found at ss, where the current is left out. The retention state is the settled one: after RET rises vssa takes microseconds to settle at ff and about a millisecond at ss, -40 C, so a short retention at a cold corner saves less.
 
 | Corner | Normal standby (uA) | Retention (uA) | vssa at -40 C (mV) | vssa at 85 C (mV) |
 |---|---|---|---|---|
@@ -163,7 +163,7 @@ No stability or start-up row applies. The preamplifier is open-loop, with no fee
 
 ![Tail currents after pae at ss and ff](datasheet_bias.png)
 
-`signoff sim benches/datasheet.toml bias --corner ss` and `--corner ff`, extracted array and slice, commit `1974bc9`:
+`signoff sim benches/datasheet.toml bias --corner ss` and `--corner ff`, extracted array and slice, commit `8980977`:
 
 | Figure | ss | ff |
 |---|---|---|
@@ -177,6 +177,6 @@ No stability or start-up row applies. The preamplifier is open-loop, with no fee
 |---|---|---|
 | `runs/tt.md` | `make tt` | 20c0e51 |
 | `runs/corners.md` | `make corners` | c54b9f9, e4a3ab3 |
-| `runs/crossings.md` | `make crossings` | dc7eb93 |
+| `runs/crossings.md` | `make crossings` | 81fe514, 95b7392 |
 | `runs/mc.md` | `make mc` | 12ca235, 156caab, 1c899b2, 4d0d6fc, 51a6f09, 5a3d3d2, 6e9f488, 7e27d46, 886b09b, 8ab871e, 95065e5, b21fdae, b70ec79, b863c67, cc44cf3 |
 | `runs/signoff/` | `signoff run` on every configuration, `make record` | 95b7392 |
