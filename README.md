@@ -121,7 +121,7 @@ The figures that the sense timing aims at, each from the CI run of 95b7392 with 
 | settled standby with mismatch at ff, 1.32 V, 85 C | at most 1 uA in every sample | 0.893 to 0.924 uA |
 | offset sigma at every corner | at most 5 mV | worst 4.35 mV at ff |
 | split_margin goal, mc_rw failures, wrong bits at every corner | at least 0, 0 of 200, 0 | 30.9 mV, 0, 0 |
-| tail currents at the replica crossing (bias bench of `make datasheet` on commit 1974bc9, whose circuit is that of 95b7392, `doc/datasheet.md`) | within 5 % of final at ss, -40 C and ff | ss 94.9 % (stage one) and 95.7 %; ff 87.7 % and 93.5 %; missed at both (Open items) |
+| tail currents at the replica crossing (bias bench of `make datasheet` on commits 1974bc9 and 8980977, whose circuit is that of 95b7392, `doc/datasheet.md`) | within 5 % of final at ss, -40 C and ff | ss 94.9 % (stage one) and 95.7 %; ff 87.7 % and 93.5 %; missed at both (Open items) |
 | write pulse after the replica detect, ss and sf, 1.08 V, -40 C (CI run of dc7eb93, schematic array) | at least 1.5 times the slowest write | wp falls 1.79 ns after the replica data line crosses mid-rail at ss and 1.48 ns at sf, in the macro bench's write cycles, against 0.81 ns, 1.5 times the slowest write of any cell at -40 C in the samples that `runs/mc_first_178.md` summarises (0.54 ns from the rise of wp, whose timing is unchanged); not measured again on the extracted array or the retention mode's design |
 
 The drawn slice, the drawn array and the test layout are clean in the kit's DRC and match their schematics in LVS (79 devices and 25 ports in the slice, 1664 devices and 54 ports in the array, 463 devices and 34 ports in the test layout, CI run of 95b7392). The project's own rule script (`layout/rules.py`) gave a worst LU.b distance of 9.57 um on the slice and 9.08 um on the array and on the test layout, against 20 um, and no wide-metal spacing violation. The closest space is exactly its rule on each, 0.220 um beside a wide Metal1 rail in the slice and beside the wide source-line strap in the array. Its planted fault, `tests/faults/layout_missing_via.patch`, leaves out the via that joins the o1a load to its riser in the slice, and LVS fails on it.
@@ -234,7 +234,7 @@ CI took more than the 180 CPU-minutes that the project allows (`ci_cpu_budget`, 
 
 `make tt` and `make corners` have not been run on the retention mode's design, and `make breakdown` describes the design before the mode, whose breakdown sized the header (`doc/breakdown.rst`).
 
-The tail currents are not within 5 % of their final value at the replica crossing at ff, and with the retention mode no longer at ss either. The bias bench of `make datasheet` on commit 1974bc9, whose circuit is that of 95b7392, gives 87.7 % for stage one and 93.5 % for stage two at ff, 1.32 V, 85 C, where pae rises only 0.53 ns before the crossing, and 94.9 % and 95.7 % at ss, 1.08 V, -40 C (`doc/datasheet.md`), against 90.8 % and 97.0 % at ff and 97.1 % and 98.6 % at ss before the mode (commit c7afb6e). The cause of the drop with the mode was not measured, and no change has been tried. The mirror gate settles with a time constant of about 0.11 ns at ff on the drawn slice. The changes made are pae from the clock edge and mirror units of a fifth the gate area with a shorter reference, and the figures above are for both together. The wait copies stage one's RC, so the split row, not the bias, decides when sae fires. A kick on the mirror gate from the control is not built (`doc/design_notes.rst`, "Bias behind the replica at ff"). At ff the split is 91.0 mV at 85 C and 63.8 mV at -40 C (1.08 V, CI run of 95b7392), so the shortfall does not reach the split row.
+The tail currents are not within 5 % of their final value at the replica crossing at ff, and with the retention mode no longer at ss either. The bias bench of `make datasheet` on commits 1974bc9 and 8980977, whose circuit is that of 95b7392, gives 87.7 % for stage one and 93.5 % for stage two at ff, 1.32 V, 85 C, where pae rises only 0.53 ns before the crossing, and 94.9 % and 95.7 % at ss, 1.08 V, -40 C (`doc/datasheet.md`), against 90.8 % and 97.0 % at ff and 97.1 % and 98.6 % at ss before the mode (commit c7afb6e). The cause of the drop with the mode was not measured, and no change has been tried. The mirror gate settles with a time constant of about 0.11 ns at ff on the drawn slice. The changes made are pae from the clock edge and mirror units of a fifth the gate area with a shorter reference, and the figures above are for both together. The wait copies stage one's RC, so the split row, not the bias, decides when sae fires. A kick on the mirror gate from the control is not built (`doc/design_notes.rst`, "Bias behind the replica at ff"). At ff the split is 91.0 mV at 85 C and 63.8 mV at -40 C (1.08 V, CI run of 95b7392), so the shortfall does not reach the split row.
 
 The least stage-one drop, 143.8 mV at ss with low-resistance rppd (`runs/crossings.md`), is under the 150 mV that the plan aims at, and the smaller mirror spreads the stage-one drop under mismatch, so the least stage-one pair margin over 100 samples at ff is about 31 mV (`doc/design_notes.rst`). Neither is a row, and the offset rows hold.
 
