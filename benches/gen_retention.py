@@ -11,7 +11,7 @@ PORTS = ["clk"] + INPUTS + ["ret"]
 # every source that feeds a macro, whose currents add up to its retention current
 SOURCES = ["vdd"] + PORTS
 
-# wake: a short hold from the retention state, RET low, then a read of the far word
+# wake: a 1 ns hold from initial conditions of the retention state, RET low, then a read of the far word
 HOLD_NS = 1.0
 WAKE_LIMIT_NS = 10.0
 TAIL_NS = 6.0
@@ -172,7 +172,8 @@ def retention_state(name, pattern, vssa):
 
 
 def wake_deck():
-    """From the DC retention state: a short hold, RET low, then a read of the far word at t_wake"""
+    """From initial conditions of the retention state, not a settled retention: a short hold, RET low, then a
+    read of the far word at t_wake"""
     first = HOLD_NS + WAKE_LIMIT_NS
     stop = first + TAIL_NS
     half_ramp = RAMP / 2

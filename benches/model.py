@@ -31,7 +31,7 @@ TIMING_TAIL_NS = 6.0
 # most of the row decoder. 0.55 pF puts t_wake near the whole macro's wake bench at ss, 1.08 V,
 # -40 C, so this timing value is used rather than a charge count.
 WAKE_SUPPLY_FF = 550
-# always-on nodes that sit high in retention, set so that the wake run starts in that state
+# always-on nodes that sit high in retention, set at the wake run's start; up_b is not set
 WAKE_HELD_HIGH = ["ret_hold", "head_small_b", "head_main_b", "pch_b", "xret.up", "xret.wait1", "xret.wait3",
                   "xret.hold_n", "xswitch.head_small_mid"]
 PARAMETERS = ["CLOCK_TO_WORDLINE_NS", "CLOCK_TO_SENSE_NS", "SPLIT_RATE_MV_PER_NS", "OFFSET_MV",
@@ -276,13 +276,13 @@ def offset(runner, environment):
 
 def wake_time(runner, environment):
     """Wake time t_wake, from RET's fall to the first edge that may start a read: the mc_rw circuit starts in
-    retention with vddp collapsed, RET falls, and ret_hold's fall plus the input setup is the figure"""
+    retention 1 ns before RET falls, as the wake bench does, and ret_hold's fall plus the input setup is the figure"""
     release = 1.0
     stop = release + gen_retention.WAKE_LIMIT_NS + 2
     ramp = gen_macro.RAMP / 2
     ret = f"pwl(0 {{vdd}} {release - ramp:g}n {{vdd}} {release + ramp:g}n 0)"
     lines = reduced_deck("Khaps model bench, wake time", [cycle("idle", judge=False)], stop, environment, ret=ret)
-    # start in retention: the periphery collapsed, the always-on control settled, vssa at its ceiling
+    # start in retention: vddp at 0 V, the always-on control's high nodes set, vssa at its ceiling
     start = [line for line in lines if line.startswith(".control")][0]
     states = [f"cvddp_rest vddp 0 {WAKE_SUPPLY_FF:g}f", ".ic v(vddp)=0 v(vssa)={:g}".format(gen_retention.VSSA_CEILING)]
     states += [f".ic v({node})={{vdd}}" for node in WAKE_HELD_HIGH]

@@ -76,7 +76,7 @@ source stepping failed in four of the row's 200 samples.
      - DC sweeps of the noise from 0.6 to -0.6 V and back, each from a state that the sweep's start forces
      - margin_mv, the smaller noise that flips the cell from either stored value
    * - wake
-     - whole macro from the retention state (vssa at the 450 mV ceiling, vddp collapsed, the always-on control in its retention state), inverse checkerboard
+     - whole macro started by initial conditions 1 ns before RET falls (vssa at the 450 mV ceiling, vddp at 0 V, the always-on control's high nodes set but not the main header's drive up_b), inverse checkerboard. This is not a settled retention: at RET's fall vddp has not yet collapsed as it does in a long retention
      - RET falls at 1 ns, CE high and A at word 63 throughout, the first rising edge at 11 ns, 10 ns after RET's fall
      - t_wake_ns (RET's fall to ret_hold's fall, plus 1 ns setup), errors (Q not low before the read, wrong bits after it), access_ns, lost_cells over all 256 cells at RET's fall and at the end, inrush_ma (the supply's peak before the read)
    * - bias

@@ -377,10 +377,12 @@ def main():
     slowest = max(wake["wake_time"])
     lines += ["", "![Standby and retention current, and vssa in retention, over the corners](datasheet_retention.png)",
               "", f"A read may start at the first rising edge at least t_wake after RET falls. In the signoff run of "
-              f"`{commit}` (`wake` bench, extracted array and slice, from the retention state with vssa at its 450 mV "
-              f"ceiling) t_wake is at most {slowest[0]:.2f} ns ({slowest[1]}) against the 10 ns limit, the first read "
-              f"after it takes at most {max(wake['wake_access'])[0]:.2f} ns, and the supply's peak while the periphery "
-              f"powers up is at most {max(wake['inrush'] + wake['inrush_cold'])[0]:.2f} mA.", "",
+              f"`{commit}` (`wake` bench, extracted array and slice, from a start 1 ns before RET falls, with vssa at "
+              f"its 450 mV ceiling and vddp not yet collapsed) t_wake is at most {slowest[0]:.2f} ns ({slowest[1]}) "
+              f"against the 10 ns limit, the first read after it takes at most {max(wake['wake_access'])[0]:.2f} ns, "
+              f"and the supply's peak while the periphery powers up is at most "
+              f"{max(wake['inrush'] + wake['inrush_cold'])[0]:.2f} mA. A wake after a longer retention, from a lower "
+              "vddp, takes longer than these figures. Use the 10 ns of the timing table.", "",
               "| Point | t_wake (ns) | First read access (ns) |", "|---|---|---|"]
     access_at = dict((where, value) for value, where in wake["wake_access"])
     lines += [f"| {where} | {value:.2f} | {access_at.get(where, float('nan')):.2f} |"

@@ -276,7 +276,7 @@ which met each of them. R5's CPU budget was not met in that run.
    * - R4
      - A diode clamp only sinks, so vssa takes about 0.6 ms to settle at ss, -40 C, beyond a transient's reach.
      - serious
-     - The retention state is the whole macro's operating point with RET high and each cell's high node held by ``.ic`` (``.nodeset`` let the operating point fall into a state with every cell collapsed). The deck then runs 10 ns and stops if a cell lost its value or vssa moved by more than 1 mV. It converges at ff, where the current and the floor are judged, and not at ss, -40 C, so the ceiling is judged at every corner on the DC state of the array and its switches alone, which gave the same vssa within 0.1 mV as the whole macro's operating point with vddp held at ss and sf, -40 C. The wake bench starts from the retention state with vssa at the row's 450 mV ceiling, the worst state that the ceiling row allows, and the hold margin is taken at the same ceiling.
+     - The retention state is the whole macro's operating point with RET high and each cell's high node held by ``.ic`` (``.nodeset`` let the operating point fall into a state with every cell collapsed). The deck then runs 10 ns and stops if a cell lost its value or vssa moved by more than 1 mV. It converges at ff, where the current and the floor are judged, and not at ss, -40 C, so the ceiling is judged at every corner on the DC state of the array and its switches alone, which gave the same vssa within 0.1 mV as the whole macro's operating point with vddp held at ss and sf, -40 C. The wake bench starts 1 ns before RET falls with vssa at the row's 450 mV ceiling and vddp not yet collapsed, so a wake after a longer retention, from a lower vddp, takes longer than its t_wake. The hold margin is taken at the same ceiling.
      - rows ``vssa_floor``, ``vssa_retention``, ``retention_margin``, ``retention_margin_hot``, ``retention_hold``
    * - R5
      - The mode's rows as first planned would add at least 57 CPU-minutes to a CI run that already used 165 of its 180.

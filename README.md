@@ -79,7 +79,7 @@ The column slice is drawn (`layout/colslice.py`, 10.40 by 102.06 um, 1061.4 um2)
 | retention_hold, the project's row for cells that lost their data through the hold, the wake and the first read | 0 | 0 of 256 | every corner at 1.08 V, -40 and 85 C | extracted array and slice |
 | wake_read, wrong bits in the first read after the wake, and Q not low before it | 0 | 0 | every corner at 1.08 V, -40 and 85 C | extracted array and slice |
 | wake_access, access of the first read after the wake | at most 5 ns | worst 3.48 ns | ss, 1.08 V, 85 C | extracted array and slice |
-| wake_time, RET's fall to ret_hold's fall plus the 1 ns setup | at most 10 ns | worst 7.04 ns, least 4.57 ns | worst at ss, 1.08 V, 85 C | extracted array and slice |
+| wake_time, RET's fall to ret_hold's fall plus the 1 ns setup | at most 10 ns | worst 7.04 ns from a start before vddp has collapsed, least 4.57 ns | worst at ss, 1.08 V, 85 C | extracted array and slice |
 | inrush and inrush_cold, peak current from VDD at the wake | at most 5 mA | 3.12 mA at ff, 1.32 V, 85 C; 1.31 mA at ss, 1.08 V, -40 C | ff; ss, -40 C | extracted array and slice |
 | vssa_bounce, the project's row for vssa's rise in the far word's reads through the footer | at most 20 mV | 16.0 mV at -40 C, 17.9 mV at 85 C | ss, 1.08 V | extracted array and slice |
 | far_split (`signoff/array.toml`), the project's row for the data-line split of the far cell and the cell below it 0.4 ns after the wordline's mid-rise | at least 135 mV | 162.1 mV at ss, 313.0 mV at tt, 471.5 mV at ff | tt, ss (1.08 V, -40 C), ff (1.32 V, 85 C) | extracted array, schematic periphery |
@@ -96,7 +96,7 @@ The mode's targets, each from the CI run of 95b7392 unless the row names another
 | retention current with mismatch at ff, 1.32 V, 85 C, every sample, VDD and inputs | at most 0.2 uA (goal 0.1 uA; the row allows 0.25 uA) | 0.215 to 0.221 uA over 10 samples, 0.223 uA with CLK running; missed (Open items) |
 | vssa in the retention state, every corner | between the 250 mV floor and the 450 mV ceiling | 266 to 362 mV on the array and its switches at every corner, -40 and 85 C; 300 to 334 mV in the whole macro under mismatch at ff |
 | cell hold margin at the 450 mV ceiling, 100 samples each | at least 50 mV in every sample | least 206.5 mV at sf, -40 C; 236.5 mV at ss, 85 C |
-| lost cells through retention and wake, first read after t_wake, at the access row's corners | 0 lost, read correct, access at most 5.0 ns, Q low before it, t_wake at most 10 ns | 0 lost, 0 wrong bits, Q low, access at most 3.48 ns, t_wake at most 7.04 ns |
+| lost cells through retention and wake, first read after t_wake, at the access row's corners | 0 lost, read correct, access at most 5.0 ns, Q low before it, t_wake at most 10 ns | 0 lost, 0 wrong bits, Q low, access at most 3.48 ns, t_wake at most 7.04 ns from a start before vddp has collapsed |
 | vssa rise during a far-row read, ss, 1.08 V, both temperatures | at most 20 mV | 16.0 mV at -40 C, 17.9 mV at 85 C |
 | inrush at the wake, ff, 1.32 V, 85 C and ss, 1.08 V, -40 C | at most 5 mA | 3.12 mA and 1.31 mA |
 | access at ss, 1.08 V, 85 C in normal mode, footer and header in the path | at most 3.45 ns | 3.56 ns; missed (Open items) |

@@ -130,7 +130,7 @@ With RET high the periphery's supply vddp is switched off behind a header, the c
 
 ![Standby and retention current, and vssa in retention, over the corners](datasheet_retention.png)
 
-A read may start at the first rising edge at least t_wake after RET falls. In the signoff run of `95b7392` (`wake` bench, extracted array and slice, from the retention state with vssa at its 450 mV ceiling) t_wake is at most 7.04 ns (ss temp=85 vdd=1.08) against the 10 ns limit, the first read after it takes at most 3.48 ns, and the supply's peak while the periphery powers up is at most 3.12 mA.
+A read may start at the first rising edge at least t_wake after RET falls. In the signoff run of `95b7392` (`wake` bench, extracted array and slice, from a start 1 ns before RET falls, with vssa at its 450 mV ceiling and vddp not yet collapsed) t_wake is at most 7.04 ns (ss temp=85 vdd=1.08) against the 10 ns limit, the first read after it takes at most 3.48 ns, and the supply's peak while the periphery powers up is at most 3.12 mA. A wake after a longer retention, from a lower vddp, takes longer than these figures. Use the 10 ns of the timing table.
 
 | Point | t_wake (ns) | First read access (ns) |
 |---|---|---|

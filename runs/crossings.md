@@ -99,7 +99,7 @@ The whole macro's retention operating point is not found at the three slow cross
 
 ## Wake (wake)
 
-From the retention state with vssa at the 450 mV ceiling, RET falls, and the far word is read at the first rising edge after t_wake.
+From a start 1 ns before RET falls, with vssa at the 450 mV ceiling and vddp not yet collapsed, RET falls, and the far word is read at the first rising edge after t_wake.
 
 | Crossing | Supply, temperature | t_wake (ns) | Access of the first read (ns) | Wrong bits | Lost cells | Inrush (mA) |
 |---|---|---|---|---|---|---|
