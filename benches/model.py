@@ -276,7 +276,8 @@ def offset(runner, environment):
 
 def wake_time(runner, environment):
     """Wake time t_wake, from RET's fall to the first edge that may start a read: the mc_rw circuit starts in
-    retention 1 ns before RET falls, as the wake bench does, and ret_hold's fall plus the input setup is the figure"""
+    retention 1 ns before RET falls, with VDD ramping up in that time, and ret_hold's fall plus the input setup is
+    the figure"""
     release = 1.0
     stop = release + gen_retention.WAKE_LIMIT_NS + 2
     ramp = gen_macro.RAMP / 2

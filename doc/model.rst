@@ -75,7 +75,7 @@ and not a measured figure. A bench that takes the model at another corner overri
      - timing deck, write of word 63
    * - T_WAKE_NS
      - wake time, from RET's fall to the first rising edge that may start a read or a write, more than 0 and at most 10 ns
-     - wake deck, fitted to the ``wake`` bench's start 1 ns before RET falls, before vddp has collapsed, so the model's wake is shorter than one after a long retention
+     - wake deck, whose supply capacitance is fitted to the ``wake`` bench's t_wake, taken from a start 1 ns before RET falls, before vddp has collapsed, so the model's wake is shorter than one after a long retention
 
 The timing deck and the write deck are the ``mc_rw`` circuit (``benches/gen_mc_rw.py``): the
 control, the decoder path of row 15, the replica, the cells of row 15 and column 15 and the far
@@ -160,7 +160,7 @@ runs these steps in turn and prints every figure as ``name = value``:
      - one extracted slice
      - offset_mv
    * - wake deck
-     - reduced macro, extracted slice, with the retention control, switches and isolation, started 1 ns before RET falls with vddp at 0 V, vssa at its 450 mV ceiling and the always-on control's high nodes set but not the main header's drive up_b, as the ``wake`` bench starts, 0.55 pF on vddp for the periphery that it leaves out
+     - reduced macro, extracted slice, with the retention control, switches and isolation, started 1 ns before RET falls with VDD ramping up over that nanosecond, vddp at 0 V, vssa at its 450 mV ceiling, the cells' low nodes at 0 V and the always-on control's high nodes set but not the main header's drive up_b, 0.55 pF on vddp for the periphery that it leaves out
      - t_wake_ns, RET's fall to ret_hold's fall plus the 1 ns input setup
    * - ``model/read_bench.sv``
      - model
